@@ -1,0 +1,43 @@
+LNA power-up and 5 GHz tone at -30 dBm, trim code 15
+
+* supply ramp and bench current
+Vdd vdd 0 pwl(0 0 50n {vdd})
+Iref 0 iref dc 100u
+Rref iref 0 10Meg
+
+* code 15 from the ramping supply
+Rc3 vdd code3 1k
+Rc2 vdd code2 1k
+Rc1 vdd code1 1k
+Rc0 vdd code0 1k
+
+* -30 dBm available from 50 ohm, switched on once the bias has settled
+.param tone_on = 500n
+.param tone_amp = 0.02
+Vsource source 0 sin(0 {tone_amp} 5e9 {tone_on})
+Rsource source rfin 50
+Rload rfout 0 50
+
+* quadrature products for a one-bin DFT
+Bcos dft_cos 0 v = v(rfout)*cos(2*pi*5e9*(time - tone_on))
+Bsin dft_sin 0 v = v(rfout)*sin(2*pi*5e9*(time - tone_on))
+
+Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+.include circuits/lna.spice
+
+.control
+set noaskquit
+save v(rfout) v(dft_cos) v(dft_sin) i(Vdd)
+tran 10p 530n 0 10p
+meas tran sum_cos integ v(dft_cos) from=510n to=530n
+meas tran sum_sin integ v(dft_sin) from=510n to=530n
+meas tran idd_avg avg i(Vdd) from=400n to=500n
+let amplitude = 2*sqrt(sum_cos^2 + sum_sin^2)/20n
+let gain_db = 20*log10(2*amplitude/0.02)
+let out_mv = 1000*amplitude
+let idd_ma = -1000*idd_avg
+echo "gain_db = $&gain_db"
+echo "out_amplitude_mv = $&out_mv"
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,270 @@
+"""Trim procedure tests"""
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from trim.procedure import CODES, pick_code, read_tester_data  # noqa: E402
+from trim.procedure import TesterDataError as DataError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+KNOWN = CASES / "tester_known.csv"
+GAIN_TRAP = CASES / "tester_gain_trap.csv"
+TWO_FREQS = CASES / "tester_two_freqs.csv"
+HEADER = "code,freq_hz,gain_db,noise_dbm_hz"
+
+
+def run_cli(path, freq):
+    return subprocess.run(
+        [sys.executable, "-m", "trim.procedure", str(path), "--freq", freq],
+        cwd=ROOT, capture_output=True, text=True, check=False)
+
+
+def data_lines(path):
+    lines = path.read_text(encoding="utf-8").splitlines()
+    assert lines[0] == HEADER, f"{path} does not start with the header"
+    return lines[1:]
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "tester.csv"
+    path.write_text("".join(line + "\n" for line in lines), encoding="utf-8")
+    return path
+
+
+def flat_table(input_noise):
+    return [f"{code},5e9,15.0,{input_noise(code) + 15.0:.2f}" for code in CODES]
+
+
+def edit(lines, code, column, text):
+    edited = []
+    for line in lines:
+        fields = line.split(",")
+        if fields[0] == str(code):
+            fields[column] = text
+        edited.append(",".join(fields))
+    return edited
+
+
+def least(rows, score):
+    return min(CODES, key=lambda code: (score(rows[code]), code))
+
+
+# Known answer
+
+def test_known_answer():
+    rows = read_tester_data(KNOWN)
+    pick = pick_code(rows, 5e9)
+    print(f"known: code {pick.code}, {pick.input_noise_dbm_hz:.3f} dBm/Hz")
+    assert pick.code == 9
+    assert pick.input_noise_dbm_hz == pytest.approx(-172.4, abs=1e-9)
+    assert pick.table[10] == pytest.approx(-172.35, abs=1e-9)
+    assert sorted(pick.table) == list(CODES)
+
+
+def test_known_file_catches_slips():
+    # Check that each usual slip in the formula would move the pick away from code 9
+    by_code = {row.code: row for row in read_tester_data(KNOWN)}
+    slips = {
+        "output noise": lambda row: row.noise_dbm_hz,
+        "noise plus gain": lambda row: row.noise_dbm_hz + row.gain_db,
+        "gain minus noise": lambda row: row.gain_db - row.noise_dbm_hz,
+        "halved noise": lambda row: row.noise_dbm_hz / 2 - row.gain_db,
+        "halved gain": lambda row: row.noise_dbm_hz - row.gain_db / 2,
+        "doubled gain": lambda row: row.noise_dbm_hz - 2 * row.gain_db,
+    }
+    for name, score in slips.items():
+        code = least(by_code, score)
+        print(f"known with {name}: code {code}")
+        assert code != 9, name
+
+
+def test_known_answer_cli():
+    result = run_cli(KNOWN, "5e9")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = result.stdout.splitlines()
+    assert "trim_code = 9" in lines
+    assert "input_noise_dbm_hz = -172.400" in lines
+
+
+# Row order and code order
+
+@pytest.mark.parametrize("position", ["first", "last"])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_best_row_position(tmp_path, position, seed):
+    lines = data_lines(KNOWN)
+    best = [line for line in lines if line.startswith("9,")]
+    rest = [line for line in lines if not line.startswith("9,")]
+    random.Random(seed).shuffle(rest)
+    ordered = best + rest if position == "first" else rest + best
+    pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + ordered)), 5e9)
+    print(f"best row {position}, seed {seed}: code {pick.code}")
+    assert pick.code == 9
+
+
+@pytest.mark.parametrize("expected, input_noise", [
+    (0, lambda code: -172.0 + 0.1 * code),
+    (15, lambda code: -172.0 - 0.1 * code),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_code_at_ends(tmp_path, expected, input_noise, reverse):
+    lines = flat_table(input_noise)
+    if reverse:
+        lines.reverse()
+    pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    print(f"best code {expected}, reversed {reverse}: code {pick.code}")
+    assert pick.code == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tie_keeps_lower_code(tmp_path, reverse):
+    lines = flat_table(lambda code: -172.0 if code in (3, 12) else -171.0)
+    if reverse:
+        lines.reverse()
+    pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    print(f"tie, reversed {reverse}: code {pick.code}")
+    assert pick.code == 3
+
+
+# Gain trap
+
+def test_gain_trap():
+    rows = read_tester_data(GAIN_TRAP)
+    by_code = {row.code: row for row in rows}
+    quietest_output = least(by_code, lambda row: row.noise_dbm_hz)
+    pick = pick_code(rows, 5e9)
+    print(f"gain trap: output noise picks {quietest_output}, procedure picks {pick.code}")
+    assert quietest_output == 0
+    assert pick.code == 14
+    assert pick.input_noise_dbm_hz == pytest.approx(-172.5, abs=1e-9)
+
+
+def test_gain_trap_cli():
+    result = run_cli(GAIN_TRAP, "5e9")
+    assert result.returncode == 0, result.stderr
+    assert "trim_code = 14" in result.stdout.splitlines()
+
+
+# Several frequencies
+
+@pytest.mark.parametrize("freq, expected", [
+    (2e9, 4),
+    (5e9, 11),
+    (2.000001e9, 4),
+    (4.999999e9, 11),
+])
+def test_two_frequencies(freq, expected):
+    pick = pick_code(read_tester_data(TWO_FREQS), freq)
+    print(f"two frequencies at {freq:g} Hz: code {pick.code}")
+    assert pick.code == expected
+
+
+@pytest.mark.parametrize("freq, expected", [("2e9", 4), ("5e9", 11)])
+def test_two_frequencies_cli(freq, expected):
+    result = run_cli(TWO_FREQS, freq)
+    assert result.returncode == 0, result.stderr
+    assert f"trim_code = {expected}" in result.stdout.splitlines()
+
+
+def test_frequency_outside_tolerance():
+    rows = read_tester_data(TWO_FREQS)
+    with pytest.raises(DataError, match="no rows"):
+        pick_code(rows, 5.00001e9)
+
+
+# Refused files
+
+def known_without_header():
+    return data_lines(KNOWN)
+
+
+def known_with(*changes, drop=None, extra=()):
+    lines = [line for line in data_lines(KNOWN) if not line.startswith(f"{drop},")]
+    for code, column, text in changes:
+        lines = edit(lines, code, column, text)
+    return [HEADER] + lines + list(extra)
+
+
+def two_freqs_without_code_at_5ghz(code):
+    lines = [line for line in data_lines(TWO_FREQS) if not line.startswith(f"{code},5.0e9,")]
+    return [HEADER] + lines
+
+
+BAD_FILES = {
+    "empty file": (lambda: [], "empty file"),
+    "header only": (lambda: [HEADER], "no data rows"),
+    "wrong header": (lambda: ["code,freq,gain_db,noise_dbm_hz"] + data_lines(KNOWN), "header"),
+    "missing header": (known_without_header, "header"),
+    "extra column": (lambda: known_with(extra=["3,5e9,13.3,-157.3,0"]), "5 columns"),
+    "short row": (lambda: known_with(extra=["3,5e9,13.3"]), "3 columns"),
+    "blank line": (lambda: known_with(extra=["", "3,2e9,13.3,-157.3"]), "0 columns"),
+    "bad number": (lambda: known_with((5, 2, "15.O")), "not a number"),
+    "empty field": (lambda: known_with((5, 3, "")), "not a number"),
+    "fractional code": (lambda: known_with((5, 0, "5.5")), "not an integer"),
+    "code written as float": (lambda: known_with((5, 0, "5.0")), "not an integer"),
+    "missing code": (lambda: known_with(drop=7), "missing.*7"),
+    "duplicate row": (lambda: known_with(extra=["7,5e9,16.3,-155.7"]), "twice"),
+    "duplicate within tolerance": (lambda: known_with(extra=["7,5.000000001e9,16.3,-155.7"]), "twice"),
+    "nan gain": (lambda: known_with((4, 2, "nan")), "nan"),
+    "nan noise": (lambda: known_with((4, 3, "NaN")), "NaN"),
+    "nan freq": (lambda: known_with((4, 1, "nan")), "nan"),
+    "inf noise": (lambda: known_with((4, 3, "inf")), "inf"),
+    "minus inf gain": (lambda: known_with((4, 2, "-inf")), "-inf"),
+    "code 16": (lambda: known_with(extra=["16,5e9,18.0,-153.0"]), "code 16 outside"),
+    "code -1": (lambda: known_with(extra=["-1,5e9,10.0,-159.0"]), "code -1 outside"),
+    "zero freq": (lambda: known_with(extra=["3,0,13.3,-157.3"]), "not positive"),
+    "negative freq": (lambda: known_with(extra=["3,-5e9,13.3,-157.3"]), "not positive"),
+    "gain too high": (lambda: known_with((15, 2, "61")), "gain_db 61 outside"),
+    "gain too low": (lambda: known_with((0, 2, "-41")), "gain_db -41 outside"),
+    "noise too high": (lambda: known_with((15, 3, "-99")), "noise_dbm_hz -99 outside"),
+    "noise too low": (lambda: known_with((0, 3, "-201")), "noise_dbm_hz -201 outside"),
+    "bad row at another frequency": (lambda: known_with(extra=["3,2e9,nan,-157.3"]), "nan"),
+    "no rows at asked frequency": (lambda: [HEADER] + [line.replace(",5e9,", ",2e9,")
+                                                       for line in data_lines(KNOWN)], "no rows"),
+    "missing code at one of two frequencies": (lambda: two_freqs_without_code_at_5ghz(4), "missing.*4"),
+}
+
+
+@pytest.mark.parametrize("name", list(BAD_FILES))
+def test_bad_file_refused(tmp_path, name):
+    build, message = BAD_FILES[name]
+    path = write(tmp_path, build())
+    with pytest.raises(DataError, match=message) as caught:
+        pick_code(read_tester_data(path), 5e9)
+    print(f"{name}: refused, {caught.value}")
+
+
+@pytest.mark.parametrize("name", list(BAD_FILES))
+def test_bad_file_refused_cli(tmp_path, name):
+    build, message = BAD_FILES[name]
+    path = write(tmp_path, build())
+    result = run_cli(path, "5e9")
+    print(f"{name}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert "error:" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert "trim_code" not in result.stdout
+
+
+def test_missing_file_refused(tmp_path):
+    path = tmp_path / "absent.csv"
+    with pytest.raises(DataError, match="cannot read"):
+        read_tester_data(path)
+    result = run_cli(path, "5e9")
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
+    assert "trim_code" not in result.stdout
+
+
+@pytest.mark.parametrize("freq", ["0", "-5e9", "nan", "inf"])
+def test_bad_frequency_refused_cli(freq):
+    result = run_cli(KNOWN, freq)
+    assert result.returncode == 2
+    assert "trim_code" not in result.stdout
