@@ -101,9 +101,11 @@ def run(deck, folder, name="run", timeout=1800):
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    # A singular matrix that gmin stepping gets past is only a warning; a failed step is not
     problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|singular matrix|timestep too small|no such vector"
-                             r"|could not find|not available", line, re.IGNORECASE)]
+                if re.search(r"\berror\b|stepping failed|transient op|iteration limit"
+                             r"|timestep too small|no such vector|could not find|not available",
+                             line, re.IGNORECASE)]
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail} (see {folder / name}.log)")

@@ -12,7 +12,7 @@ Rc1 vdd code1 1k
 Rc0 vdd code0 1k
 
 * -30 dBm available from 50 ohm, switched on once the bias has settled
-.param tone_on = 500n
+.param tone_on = 1u
 .param tone_amp = 0.02
 Vsource source 0 sin(0 {tone_amp} 5e9 {tone_on})
 Rsource source rfin 50
@@ -28,10 +28,10 @@ Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 .control
 set noaskquit
 save v(rfout) v(dft_cos) v(dft_sin) i(Vdd)
-tran 10p 530n 0 10p
-meas tran sum_cos integ v(dft_cos) from=510n to=530n
-meas tran sum_sin integ v(dft_sin) from=510n to=530n
-meas tran idd_avg avg i(Vdd) from=400n to=500n
+tran 10p 1.03u 0 10p
+meas tran sum_cos integ v(dft_cos) from=1.01u to=1.03u
+meas tran sum_sin integ v(dft_sin) from=1.01u to=1.03u
+meas tran idd_avg avg i(Vdd) from=0.9u to=1u
 let amplitude = 2*sqrt(sum_cos^2 + sum_sin^2)/20n
 let gain_db = 20*log10(2*amplitude/0.02)
 let out_mv = 1000*amplitude

@@ -6,10 +6,10 @@
 
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
 
-* input coil to VSS: resonates the input near 5 GHz, 5.3 ohm DC
-Xlin rfin vss coil l=1.7n
+* input coil to VSS: resonates the input near 4.5 GHz for NF at 3.1 GHz, 6.3 ohm DC
+Xlin rfin vss coil l=2.0n
 
-* gate couplings: C_A is 20 times M_A's gate, C_B 20 times M_B's
+* gate couplings, 13 to 18 times the gate capacitance they drive
 XCa rfin ga cap_cmim w=73u l=73u
 XCb cgd gb cap_cmim w=25.8u l=25.8u
 

@@ -14,8 +14,8 @@ XRcg vdd cgd vss rppd w=4u l=2.8u
 * canceling device: gm_A = 55 mS at 4.35 mA (code 8), 12 uA/um, gm/ID 12.6
 XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
 
-* combining device: gm_B = 14 mS at 1.95 mA, 54 uA/um, gm/ID 7.2 for IM3
-XMb x gb vss vss sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
+* combining device: gm_B = 14 mS at 1.44 mA, 24 uA/um, gm/ID 9.7; 7 S/A left M_B under 20 mV of V_DS margin
+XMb x gb vss vss sg13_lv_nmos w=60u l=0.13u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
 
 * cascode: 6.3 mA at 31 uA/um, V_dsat 0.21 V; wider lifts the Miller load on M_A less than it loads out
 XMc out vcas x vss sg13_lv_nmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u

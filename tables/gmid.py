@@ -10,7 +10,7 @@ from benches import runner  # noqa: E402
 
 WIDTH_UM = 10.0
 FINGERS = 10
-LENGTHS_UM = (0.13, 0.26, 0.5)
+LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0, 4.0, 10.0)
 VDS = 0.6
 COLUMNS = ("l_um", "vgs", "id_ua_per_um", "gm_id", "ft_ghz", "vdsat", "gm_gds", "vth")
 OPERATING = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vdss", "vth")

@@ -1,0 +1,169 @@
+* LNA bias generator
+
+* Device notes quote tables/nmos_typ.csv and pmos_typ.csv.
+.subckt lna_bias vdd vss iref code3 code2 code1 code0 vcg va vb vcas vsf vsn
+
+* reference input
+* 100 uA at 1.4 uA/um, gm/ID 10 (nmos_typ, L 4). The 250 mV on Rin and Rp cuts the error of the
+* 1:5 copy that the 0.35 V swing of the Mp drain over the supply range would cause.
+XMin iref iref sin vss sg13_lv_nmos w=72u l=4u ng=10 as=15.84p ad=13.68p ps=90.8u pd=75.8u
+XRin sin vss vss rppd w=5u l=47.92u
+XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
+XRp sp vss vss rppd w=1u l=48.38u
+
+* PMOS master and branch sources
+* 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
+XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMpcg vcg pm vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+XMpb nb pm vdd vdd sg13_lv_pmos w=45u l=2u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+XMpsn vsn pm vdd vdd sg13_lv_pmos w=105u l=2u ng=21 as=20.7p ad=20.7p ps=118.28u pd=118.28u
+XMpcas vcas pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+
+* CG gate
+* M_CG runs at 26 uA/um, gm/ID 9.2 (nmos_typ, L 0.13). One 1.5 um finger at 25 uA sets 1.9 mA.
+* The narrow finger tracks M_CG within 3 % over the corners, where a 6 um finger would take 150 uA.
+XMrcg vcg vcg scg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* L_in's DC resistance times 76 (500 ohm), so the replica source sits within 1 mV of M_CG's
+XRcg scg vss vss rppd w=2u l=3.6u
+XCcg vcg vss cap_cmim w=51.6u l=51.6u
+
+* M_B gate
+* M_B runs at 24 uA/um, gm/ID 9.7 (nmos_typ, L 0.13); one 0.94 um finger at 22.5 uA sets 1.44 mA
+XMrb nb nb vss vss sg13_lv_nmos w=0.94u l=0.13u ng=1 as=0.3196p ad=0.3196p ps=2.56u pd=2.56u
+XCb nb vss cap_cmim w=36.5u l=36.5u
+XRb nb vb vss rppd w=0.5u l=19.42u
+
+* sink gate
+* M_SN runs at 74 uA/um, gm/ID 6.1 (nmos_typ, L 0.13); one 0.97 um finger at 53 uA sets 5.9 mA
+XMrsn vsn vsn vss vss sg13_lv_nmos w=0.97u l=0.13u ng=1 as=0.3298p ad=0.3298p ps=2.62u pd=2.62u
+XCsn vsn vss cap_cmim w=36.5u l=36.5u
+
+* cascode gate
+* M_C runs at 31.5 uA/um, gm/ID 8.6 (nmos_typ, L 0.13). One 2 um finger at 40 uA over 7.9 kohm
+* puts x at 0.29 V. At 1.08 V the vcas source is left with about 0.1 V and gives 12 % less
+* current. This holds x near 0.27 V, which M_C needs for headroom, and M_A keeps 60 mV.
+XMrc vcas vcas sx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRx sx vss vss rppd w=0.5u l=15.28u
+XCcas vcas vss cap_cmim w=51.6u l=51.6u
+
+* follower gate at vdd, 20 ns RC
+XRsf vdd vsf vss rppd w=0.5u l=19.42u
+XCsf vsf vss cap_cmim w=36.5u l=36.5u
+
+* DAC reference
+* cascode bias: 40 uA at 1.7 uA/um, gm/ID 18 (nmos_typ, L 0.5)
+XMkr vk vk nd vss sg13_lv_nmos w=24u l=0.5u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
+* twenty units in one device, 40 uA, so that the unit gate line settles within 0.2 us of power-up
+XMdref nd nd vss vss sg13_lv_nmos w=80u l=10u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* Shared cascode at 4 uA/um (code 8). It holds s about 50 mV below nd, which leaves 70 mV of
+* saturation margin to the units at slow and to Mk at slow_cold.
+XMk nsum vk s vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+
+* DAC units
+* 2 uA at 0.5 uA/um, gm/ID 10.5 (nmos_typ, L 10). With the kit's per-device 3.9 mV*um for VT and
+* 0.5 %*um for beta, and gm/ID up to 12.4 (slow_cold, fast), a 4 um by 10 um unit has 0.8 % sigma.
+* The switches sit at the drains so that they add no source degeneration.
+
+* 24 base units
+XMu_base0 d_base0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base0 s vdd d_base0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base1 d_base1 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base1 s vdd d_base1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base2 d_base2 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base2 s vdd d_base2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base3 d_base3 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base3 s vdd d_base3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base4 d_base4 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base4 s vdd d_base4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base5 d_base5 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base5 s vdd d_base5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base6 d_base6 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base6 s vdd d_base6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base7 d_base7 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base7 s vdd d_base7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base8 d_base8 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base8 s vdd d_base8 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base9 d_base9 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base9 s vdd d_base9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base10 d_base10 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base10 s vdd d_base10 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base11 d_base11 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base11 s vdd d_base11 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base12 d_base12 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base12 s vdd d_base12 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base13 d_base13 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base13 s vdd d_base13 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base14 d_base14 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base14 s vdd d_base14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base15 d_base15 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base15 s vdd d_base15 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base16 d_base16 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base16 s vdd d_base16 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base17 d_base17 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base17 s vdd d_base17 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base18 d_base18 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base18 s vdd d_base18 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base19 d_base19 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base19 s vdd d_base19 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base20 d_base20 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base20 s vdd d_base20 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base21 d_base21 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base21 s vdd d_base21 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base22 d_base22 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base22 s vdd d_base22 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_base23 d_base23 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_base23 s vdd d_base23 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* code0, 1 unit
+XMu_code0_0 d_code0_0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code0_0 s code0 d_code0_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* code1, 2 units
+XMu_code1_0 d_code1_0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code1_0 s code1 d_code1_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code1_1 d_code1_1 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code1_1 s code1 d_code1_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* code2, 4 units
+XMu_code2_0 d_code2_0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code2_0 s code2 d_code2_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code2_1 d_code2_1 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code2_1 s code2 d_code2_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code2_2 d_code2_2 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code2_2 s code2 d_code2_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code2_3 d_code2_3 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code2_3 s code2 d_code2_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* code3, 8 units
+XMu_code3_0 d_code3_0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_0 s code3 d_code3_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_1 d_code3_1 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_1 s code3 d_code3_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_2 d_code3_2 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_2 s code3 d_code3_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_3 d_code3_3 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_3 s code3 d_code3_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_4 d_code3_4 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_4 s code3 d_code3_4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_5 d_code3_5 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_5 s code3 d_code3_5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_6 d_code3_6 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_6 s code3 d_code3_6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu_code3_7 d_code3_7 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs_code3_7 s code3 d_code3_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* A gate
+* DAC sum mirrored 17:31, 64 uA to 116 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
+* L 1 keeps nsum high enough for Mk at slow_cold.
+XMpd nsum nsum vdd vdd sg13_lv_pmos w=85u l=1u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
+XMpa na nsum vdd vdd sg13_lv_pmos w=155u l=1u ng=31 as=30.2p ad=30.2p ps=172.08u pd=172.08u
+* M_C replica near M_C's density holds the drain of Mra 20 to 40 mV under x, close to the VDS of M_A
+XMrca na vcas xa vss sg13_lv_nmos w=3.8u l=0.13u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
+* one 10 um finger of M_A: 12 uA/um, gm/ID 11.8 (nmos_typ, L 0.13)
+XMra xa na vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XCa na vss cap_cmim w=36.5u l=36.5u
+* 6 kohm gate feed: ga settles with C_A in about 50 ns
+XRa na va vss rppd w=0.5u l=11.54u
+
+.ends lna_bias
