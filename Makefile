@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp trim tran power op dac resnoise trim_mc
 
-.PHONY: all build tables test check typical clean
+.PHONY: all deps build tables test check typical clean
 
 all: build
 
@@ -16,6 +16,10 @@ tables:
 # Build every generated view into build/ for comparison with the committed ones
 build:
 	$(PYTHON) tables/gmid.py --out build/tables --work build/tables/work
+
+# Python packages the tests import
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest
 
 test:
 	$(PYTHON) -m pytest -q tests
