@@ -89,17 +89,32 @@ def worst_in_band(nf_by_code):
     return worst, best
 
 
-def sweep_codes(folder):
-    """Gain and device noise over the band at every code, in one ngspice run."""
+def code_sweep(points, start, stop):
+    """Control lines for gain and device noise at every code, into gain_N.dat and noise_N.dat."""
     control = ""
     for code in CODES:
         control += set_code(code)
-        control += f"ac lin {BAND_POINTS} {BAND_START} {BAND_STOP}\n"
+        control += f"ac lin {points} {start} {stop}\n"
         control += f"wrdata gain_{code}.dat mag(v(rfout))\n"
-        control += f"noise v(rfout) V1 lin {BAND_POINTS} {BAND_START} {BAND_STOP}\n"
+        control += f"noise v(rfout) V1 lin {points} {start} {stop}\n"
         control += "setplot previous\n"
         control += f"wrdata noise_{code}.dat onoise_spectrum\n"
-    runner.run(deck(NOISE_PORTS, control), folder, name="codes")
+    return control
+
+
+def run_command(main):
+    """Exit with the bench's status; a failed simulation or refused data exits 1."""
+    try:
+        sys.exit(main())
+    except (runner.SimulationError, procedure.TesterDataError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def sweep_codes(folder):
+    """Gain and device noise over the band at every code, in one ngspice run."""
+    runner.run(deck(NOISE_PORTS, code_sweep(BAND_POINTS, BAND_START, BAND_STOP)), folder,
+               name="codes")
 
     results = {}
     for code in CODES:
@@ -209,8 +224,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (runner.SimulationError, procedure.TesterDataError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -5,8 +5,8 @@ import sys
 
 from benches import runner
 from trim import procedure
-from trim.bench import (CODES, NOISE_PORTS, PICK_FREQ, corner_name, deck, noise_factor,
-                        set_code, tester_row, work_folder)
+from trim.bench import (CODES, NOISE_PORTS, PICK_FREQ, code_sweep, corner_name, deck,
+                        noise_factor, run_command, set_code, tester_row, work_folder)
 
 NF_LIMIT_DB = 5.0
 # Two solves of the same circuit agree to the solver's tolerance, far below a new mismatch draw
@@ -21,13 +21,7 @@ def main():
 
     # Sweep codes in one run, M_A's current at code 8 before and after
     control = set_code(8) + f"op\nlet ia_first = {PROBE}\n"
-    for code in CODES:
-        control += set_code(code)
-        control += f"ac lin 2 {PICK_FREQ} {PICK_FREQ * 1.02}\n"
-        control += f"wrdata gain_{code}.dat mag(v(rfout))\n"
-        control += f"noise v(rfout) V1 lin 2 {PICK_FREQ} {PICK_FREQ * 1.02}\n"
-        control += "setplot previous\n"
-        control += f"wrdata noise_{code}.dat onoise_spectrum\n"
+    control += code_sweep(2, PICK_FREQ, PICK_FREQ * 1.02)
     control += set_code(8) + f"op\nlet ia_last = {PROBE}\n"
     control += 'let ia_first_ua = 1e6*op1.ia_first\nlet ia_last_ua = 1e6*ia_last\n'
     control += 'echo "ia_first_ua = $&ia_first_ua"\necho "ia_last_ua = $&ia_last_ua"\n'
@@ -72,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (runner.SimulationError, procedure.TesterDataError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)
