@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp trim tran power op dac resnoise trim_mc
 
-.PHONY: all deps build tables test check typical clean
+.PHONY: all deps build tables test check pending typical clean
 
 all: build
 
@@ -30,6 +30,13 @@ check: build test
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+	@$(MAKE) --no-print-directory pending
+
+# The open items: every row not met and every part not built yet
+pending:
+	@test -s signoff/pending || { echo "signoff/pending is missing or empty"; exit 1; }
+	@echo "open items (signoff/pending):"
+	@sed 's/^/    /' signoff/pending
 
 # Typical-corner characterisation, one bench at a time
 typical:
