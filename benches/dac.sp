@@ -17,37 +17,21 @@ Rcode1 drive1 code1 1k
 Rcode2 drive2 code2 1k
 Rcode3 drive3 code3 1k
 
-Xbias vdd 0 iref code3 code2 code1 code0 vcg va vb vcas vsf vsn lna_bias
-
-* M_A copy, drain held at 0.3 V
-XMa xa va 0 0 sg13_lv_nmos w=360u l=0.13u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u
-Vxa xa 0 0.3
-
-* M_B copy
-XMb xb vb 0 0 sg13_lv_nmos w=60u l=0.13u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-Vxb xb 0 0.3
-
-* M_CG copy over the input coil's 6.3 ohm
-XMcg dcg vcg scg 0 sg13_lv_nmos w=72u l=0.13u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
-Rcoil scg 0 6.3
-Vdcg dcg 0 0.8
-
-* M_C copy
-XMc dc vcas xc 0 sg13_lv_nmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-Vdc dc 0 0.7
-Vxc xc 0 0.3
-
-* follower loads vsf and vsn
-Xfollower vdd 0 out vsf vsn rfout lna_follower
-Vout out 0 0.7
+* 50 ohm terminations, no RF
+Rsource rfin 0 50
 Rload rfout 0 50
 
+* the whole LNA, so that the DAC drives the core's own M_A at its own summing node
+Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+.include circuits/lna.spice
+
 .control
+save @n.xlna.xcore.xma.nsg13_lv_nmos[ids]
 tran 5n 32u
 
 * sample I_A 5 ns before each code change
 linearize
-let current = -i(Vxa)
+let current = @n.xlna.xcore.xma.nsg13_lv_nmos[ids]
 let ia = vector(16)
 let code = 0
 while code < 16

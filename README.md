@@ -6,8 +6,8 @@ matches the 50 ohm source. Its channel noise is cancelled by two common-source d
 currents meet in one NMOS cascode with a shunt-peaked load: M_A is gated at the input and M_B at
 the CG drain, and the CG noise cancels when gm_A·R_s = gm_B·R_CG while the signal of both paths
 adds. A source follower drives the 50 ohm mixer port through a MIM capacitor. A 4-bit current DAC
-trims M_A's bias over about ±25 % in 3.1 % steps, and a production procedure in Python picks the
-code from tester data.
+trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac` bench at typ, on
+the schematic), and a production procedure in Python picks the code from tester data.
 
 ```
              VDD                       VDD                 VDD
