@@ -2,19 +2,29 @@
 
 import math
 import sys
+import tomllib
 
 from benches import runner
 from trim import procedure
 from trim.bench import (CODES, NOISE_PORTS, PICK_FREQ, code_sweep, corner_name, deck,
                         noise_factor, run_command, set_code, tester_row, work_folder)
 
-NF_LIMIT_DB = 5.0
+LIMITS = runner.ROOT / "signoff" / "lna.limits.toml"
 # Two solves of the same circuit agree to the solver's tolerance, far below a new mismatch draw
 SAME_CURRENT_REL = 1e-4
 PROBE = "@n.xlna.xcore.xma.nsg13_lv_nmos[ids]"
 
 
+def nf_limit_db():
+    """The specification's NF limit, from the locked nf_max row; each sample meets it at 5 GHz."""
+    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
+        if row.get("name") == "nf_max" and "max" in row:
+            return float(row["max"])
+    sys.exit(f"error: {LIMITS} has no nf_max row with a max")
+
+
 def main():
+    limit_db = nf_limit_db()
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"trim_mc bench at {corner_name()}, work in {folder}", flush=True)
@@ -54,7 +64,7 @@ def main():
     nf_picked = nf[pick.code]
     print(f"trim_code = {pick.code}")
     print(f"nf_5g_db = {nf_picked:.4f}")
-    print(f"nf_pass = {1 if nf_picked <= NF_LIMIT_DB else 0}")
+    print(f"nf_pass = {1 if nf_picked <= limit_db else 0}")
     print(f"ia_first_ua = {first:.6f}")
     print(f"ia_last_ua = {last:.6f}")
 
