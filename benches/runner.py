@@ -27,17 +27,21 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner_header(name, seed=1):
-    """Model and corner lines for a run outside signoff, as signoff writes them."""
-    corner = corners()[name]
-    process = corner["process"]
-    res = corner.get("res", "typ")
-    cap = corner.get("cap", "typ")
+def corner_header(corner, seed=1):
+    """Model and corner lines for a run outside signoff, as signoff writes them.
+
+    corner is a locked corner's name, or a dict with name, process, temp and vdd (and res and
+    cap, typ if left out) for a crossing that the locked corners do not hold."""
+    if isinstance(corner, str):
+        corner = dict(corners()[corner], name=corner)
+    for key in ("name", "process", "temp", "vdd"):
+        if key not in corner:
+            raise SimulationError(f"corner {corner.get('name', '?')} has no {key}")
     lines = [
-        f"* {name}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f"* {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".option seed={seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -65,7 +69,7 @@ def leaf_netlist():
 
 
 def preamble(corner=None):
-    """Models, corner and leaf cells: signoff's inside a run, else the named corner's."""
+    """Models, corner and leaf cells: signoff's inside a run, else the given corner's."""
     sources = signoff_sources()
     if sources:
         header, netlist = sources
@@ -73,6 +77,39 @@ def preamble(corner=None):
     if corner is None:
         raise SimulationError("no corner given and no signoff header set")
     return corner_header(corner) + leaf_netlist()
+
+
+def spice_options(config=ROOT / "signoff" / "lna.toml"):
+    """The [spice] options that signoff adds to every simulation."""
+    with open(config, "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
+def plain_deck(path, corner):
+    """A plain bench deck made runnable outside signoff at a corner (see corner_header)."""
+    lines = Path(path).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include circuits/", f".include {ROOT}/circuits/")
+    options = spice_options()
+    return (f"{lines[0]}\n{corner_header(corner)}{leaf_netlist()}"
+            + (f".options {options}\n" if options else "") + body + "\n")
+
+
+def command_environment(corner, folder):
+    """Environment in which a command bench runs at a corner outside signoff."""
+    if isinstance(corner, str):
+        corner = dict(corners()[corner], name=corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    options = spice_options()
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner) + (f".options {options}\n" if options else ""))
+    netlist = folder / "cells.spice"
+    netlist.write_text(leaf_netlist())
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner["name"],
+                SIGNOFF_PROCESS=corner["process"], SIGNOFF_RES=corner.get("res", "typ"),
+                SIGNOFF_CAP=corner.get("cap", "typ"), SIGNOFF_TEMP=str(corner["temp"]),
+                SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_SEED="", OMP_NUM_THREADS="1")
 
 
 def write_spiceinit(folder):

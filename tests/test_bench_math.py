@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import runner  # noqa: E402
-from trim import bench  # noqa: E402
+from trim import bench, bench_mc  # noqa: E402
 
 KT0_DBM_HZ = 10 * math.log10(1.380649e-23 * 290 / 1e-3)
 
@@ -118,3 +118,186 @@ def test_contribution_table_sorts_and_skips_sub_sources():
     assert [name for name, _ in parts] == ["n.xma.nsg13_lv_nmos", "rl"]
     assert parts[0][1] == pytest.approx(0.3)
     assert total == pytest.approx(0.5)
+
+
+# S-parameters from the port voltages
+
+@pytest.mark.parametrize("load_ohm", [25.0, 50.0, 150.0])
+def test_s_parameters_of_a_shunt_resistor(load_ohm):
+    # a shunt resistor R across a through line, driven by 1 V behind 50 ohm into 50 ohm
+    shunt = load_ohm * 50 / (load_ohm + 50)
+    v_port = shunt / (50 + shunt)
+    s11_db, s21_db = bench.s_parameters(complex(v_port, 0), complex(v_port, 0))
+    gamma = (shunt - 50) / (shunt + 50)
+    assert s11_db == pytest.approx(20 * math.log10(abs(gamma)), abs=1e-9)
+    assert s21_db == pytest.approx(20 * math.log10(2 * v_port), abs=1e-9)
+
+
+def test_s_parameters_of_an_amplifier_keep_phase():
+    # matched input (v_in = 0.5) and a gain of 4 from EMF with a phase turn: 12.04 dB
+    s11_db, s21_db = bench.s_parameters(complex(0.5, 1e-6), 2 * complex(0, -1))
+    assert s21_db == pytest.approx(20 * math.log10(4), abs=1e-9)
+    assert s11_db < -100
+    # a reflected wave of 0.3 in antiphase: v_in = (1 + S11)/2
+    s11_db, _ = bench.s_parameters(complex(0.35, 0), 1)
+    assert s11_db == pytest.approx(20 * math.log10(0.3), abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_match_and_gain_take_the_worst_in_both_orders(reverse):
+    rows = [(3.1e9, 0, complex(0.5 + 0.1, 0), 2.0),   # S11 -14 dB, S21 12.04 dB
+            (5.0e9, 0, complex(0.5 + 0.2, 0), 1.5),   # S11 -7.96 dB, S21 9.54 dB
+            (7.0e9, 0, complex(0.5 - 0.05, 0), 3.0)]  # S11 -20 dB, S21 15.56 dB
+    if reverse:
+        rows.reverse()
+    s21_min, s11_max = bench.match_and_gain(rows)
+    assert s21_min == pytest.approx(20 * math.log10(3.0), abs=1e-9)
+    assert s11_max == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+
+
+# Tester conditions and error
+
+def test_tester_errors_are_fixed_by_the_seed_and_of_the_stated_size():
+    assert bench.tester_errors(3) == bench.tester_errors(3)
+    assert bench.tester_errors(3) != bench.tester_errors(4)
+    assert bench.tester_errors("nominal") != bench.tester_errors(1)
+    gains, noises = [], []
+    for seed in range(400):
+        for gain_error, noise_error in bench.tester_errors(seed).values():
+            gains.append(gain_error)
+            noises.append(noise_error)
+    rms = lambda values: math.sqrt(sum(value ** 2 for value in values) / len(values))
+    print(f"tester error rms: gain {rms(gains):.4f} dB, noise {rms(noises):.4f} dB")
+    assert rms(gains) == pytest.approx(bench.GAIN_ERROR_DB, rel=0.05)
+    assert rms(noises) == pytest.approx(bench.NOISE_ERROR_DB, rel=0.05)
+
+
+def test_tester_row_adds_the_errors_with_their_sign():
+    gain = 2.5
+    clean = bench.tester_row(7, 5e9, gain, source_noise(gain)).split(",")
+    shifted = bench.tester_row(7, 5e9, gain, source_noise(gain), 0.05, -0.1).split(",")
+    assert float(shifted[2]) - float(clean[2]) == pytest.approx(0.05, abs=2e-4)
+    assert float(shifted[3]) - float(clean[3]) == pytest.approx(-0.1, abs=2e-4)
+
+
+def test_set_conditions_moves_temperature_then_supply():
+    lines = bench.set_conditions(27.0, 1.2).splitlines()
+    assert lines == ["option temp=27", "alter Vdd dc = 1.2"]
+    assert bench.set_conditions(-20.0, 1.08).splitlines()[0] == "option temp=-20"
+
+
+def test_set_code_drives_pins_at_the_present_supply():
+    lines = bench.set_code(9).splitlines()
+    assert lines[0] == "let vsupply = @Vdd[dc]"
+    assert lines[1:] == ["alter Vc0 dc = $&vsupply", "alter Vc1 dc = 0", "alter Vc2 dc = 0",
+                         "alter Vc3 dc = $&vsupply"]
+
+
+@pytest.mark.parametrize("temp, vdd, problem", [
+    (None, "1.08", "SIGNOFF_TEMP is not set"),
+    ("85", None, "SIGNOFF_VDD is not set"),
+    ("hot", "1.08", "not a number"),
+    ("85", "", "not a number"),
+    ("85", "nan", "not a number"),
+])
+def test_corner_conditions_refuse_missing_or_garbled(monkeypatch, temp, vdd, problem):
+    for key, value in (("SIGNOFF_TEMP", temp), ("SIGNOFF_VDD", vdd)):
+        if value is None:
+            monkeypatch.delenv(key, raising=False)
+        else:
+            monkeypatch.setenv(key, value)
+    with pytest.raises(runner.SimulationError, match=problem):
+        bench.corner_conditions()
+
+
+def test_corner_conditions_read_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    assert bench.corner_conditions() == (-20.0, 1.32)
+
+
+@pytest.mark.parametrize("text, expected", [("", "nominal"), ("7", 7)])
+def test_sample_seed(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_SEED", text)
+    assert bench.sample_seed() == expected
+
+
+@pytest.mark.parametrize("text", [None, "x1", "-3", "1.5"])
+def test_sample_seed_refuses_missing_or_garbled(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", text)
+    with pytest.raises(runner.SimulationError):
+        bench.sample_seed()
+
+
+# Sweep files
+
+def write_sweep(folder, prefix, code, ac_lines, noise_lines):
+    (folder / f"{prefix}ac_{code}.dat").write_text("".join(line + "\n" for line in ac_lines))
+    (folder / f"{prefix}noise_{code}.dat").write_text("".join(line + "\n" for line in noise_lines))
+
+
+def ac_line(freq, v_in, v_out):
+    return (f" {freq:e} {v_in.real:e} {freq:e} {v_in.imag:e} {freq:e} {v_out.real:e}"
+            f" {freq:e} {v_out.imag:e}")
+
+
+def test_read_sweep_and_noise_figures_known_answer(tmp_path):
+    gain = complex(0, -2.0)
+    for code in bench.CODES:
+        write_sweep(tmp_path, "corner_", code,
+                    [ac_line(5e9, complex(0.51, 0), gain), ac_line(6e9, complex(0.6, 0), gain / 2)],
+                    [f" 5e9 {source_noise(2.0):e}", f" 6e9 {2 * source_noise(1.0):e}"])
+    sweep = bench.read_sweep(tmp_path, "corner_", ac_points=2, noise_points=2)
+    ac_rows, noise_rows = sweep[4]
+    assert ac_rows[0][1] == pytest.approx(2.0)
+    nf = bench.noise_figures(ac_rows, noise_rows)
+    assert nf[0] == (5e9, pytest.approx(10 * math.log10(2)))
+    assert nf[1] == (6e9, pytest.approx(10 * math.log10(5)))
+    s21_min, s11_max = bench.match_and_gain(ac_rows)
+    assert s21_min == pytest.approx(20 * math.log10(2.0))
+    assert s11_max == pytest.approx(20 * math.log10(0.2))
+
+
+@pytest.mark.parametrize("damage", ["missing code", "short row", "wrong count", "no 5 GHz"])
+def test_read_sweep_refuses_damaged_files(tmp_path, damage):
+    for code in bench.CODES:
+        write_sweep(tmp_path, "tester_", code, [ac_line(5e9, 0.5, 2.0)], [" 5e9 1e-9"])
+    if damage == "missing code":
+        (tmp_path / "tester_ac_9.dat").unlink()
+    elif damage == "short row":
+        (tmp_path / "tester_ac_9.dat").write_text(" 5e9 0.5 5e9 0 5e9 2.0\n")
+    elif damage == "wrong count":
+        with pytest.raises(runner.SimulationError):
+            bench.read_sweep(tmp_path, "tester_", ac_points=2)
+        return
+    else:
+        (tmp_path / "tester_noise_9.dat").write_text(" 5.1e9 1e-9\n")
+    with pytest.raises((runner.SimulationError, OSError)):
+        sweep = bench.read_sweep(tmp_path, "tester_")
+        bench.write_tester_file(tmp_path / "tester.csv", sweep, 1)
+
+
+# Mismatch-draw guard of trim_mc
+
+def test_current_checks_pass_a_sound_run():
+    assert bench_mc.current_checks(4200.0, 4141.0, 4200.2, at_tester=False) == []
+    assert bench_mc.current_checks(4200.0, 4200.1, 4200.2, at_tester=True) == []
+
+
+@pytest.mark.parametrize("first, last", [(4200.0, 4243.0), (4243.0, 4200.0)])
+def test_current_checks_refuse_a_new_draw_in_both_orders(first, last):
+    problems = bench_mc.current_checks(first, 4100.0, last, at_tester=False)
+    assert len(problems) == 1 and "one mismatch draw" in problems[0]
+
+
+def test_current_checks_refuse_a_corner_that_did_not_take_effect():
+    problems = bench_mc.current_checks(4200.0, 4200.1, 4200.0, at_tester=False)
+    assert len(problems) == 1 and "did not take effect" in problems[0]
+
+
+def test_current_checks_refuse_a_move_at_tester_conditions():
+    problems = bench_mc.current_checks(4200.0, 4100.0, 4200.0, at_tester=True)
+    assert len(problems) == 1 and "tester conditions" in problems[0]

@@ -268,3 +268,58 @@ def test_bad_frequency_refused_cli(freq):
     result = run_cli(KNOWN, freq)
     assert result.returncode == 2
     assert "trim_code" not in result.stdout
+
+
+# Noisy data around a flat optimum
+
+FLAT_CENTRE = 11
+FLAT_CODES = range(8, 15)
+
+
+def true_input_noise(code):
+    # within 0.36 dB of the optimum over codes 8 to 14, 0.64 dB or more outside
+    return -172.0 + 0.04 * (code - FLAT_CENTRE) ** 2
+
+
+def noisy_table(seed, gain_error_db=0.05, noise_error_db=0.1):
+    draw = random.Random(seed)
+    lines = []
+    for code in CODES:
+        gain_db = 12.0 + 0.3 * code + draw.gauss(0, gain_error_db)
+        noise_db = true_input_noise(code) + 12.0 + 0.3 * code + draw.gauss(0, noise_error_db)
+        lines.append(f"{code},5e9,{gain_db:.4f},{noise_db:.4f}")
+    return lines
+
+
+def test_noisy_flat_optimum_stays_in_the_flat_region(tmp_path):
+    picks = []
+    for seed in range(200):
+        pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + noisy_table(seed))), 5e9)
+        picks.append(pick.code)
+        assert pick.code in FLAT_CODES, f"seed {seed} picked {pick.code}"
+    counts = {code: picks.count(code) for code in sorted(set(picks))}
+    print(f"picks over 200 noisy tables: {counts}")
+    # The errors do move the pick, so the test is not a clean table in disguise
+    assert len(counts) >= 3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_noisy_flat_optimum_in_both_row_orders(tmp_path, reverse):
+    lines = noisy_table(17)
+    first = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    lines.reverse() if reverse else random.Random(5).shuffle(lines)
+    second = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    print(f"seed 17: code {first.code}, reordered ({'reversed' if reverse else 'shuffled'}) "
+          f"code {second.code}")
+    assert second.code == first.code
+    assert first.code in FLAT_CODES
+
+
+def test_noisy_data_with_a_far_optimum_is_still_found(tmp_path):
+    # the same errors on a table whose optimum is sharp at code 3
+    draw = random.Random(23)
+    lines = [f"{code},5e9,15.0,{-157.0 + abs(code - 3) * 0.5 + draw.gauss(0, 0.1):.4f}"
+             for code in CODES]
+    pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    print(f"sharp optimum at 3: code {pick.code}")
+    assert pick.code == 3

@@ -1,7 +1,8 @@
-"""Trim bench: 16 codes, tester data, pick, noise figures"""
+"""Trim bench: tester data at 27 C and 1.2 V, pick, noise figures at the corner"""
 
 import math
 import os
+import random
 import sys
 from pathlib import Path
 
@@ -16,6 +17,17 @@ BAND_START = 3.1e9
 BAND_STOP = 7.0e9
 PICK_FREQ = 5.0e9
 CODES = range(16)
+
+# Tester conditions and repeatability
+TESTER_TEMP = 27.0
+TESTER_VDD = 1.2
+NOISE_ERROR_DB = 0.1
+GAIN_ERROR_DB = 0.05
+ERROR_SEED = "lna tester"
+
+# ngspice writes one ac point and two noise points for this grid
+TESTER_GRID = (2, PICK_FREQ, PICK_FREQ * 1.02)
+BAND_GRID = (BAND_POINTS, BAND_START, BAND_STOP)
 
 STIMULUS = """
 * supply, bench current and code pins
@@ -41,11 +53,6 @@ Rsource src rfin 50 noisy=0
 Rload rfout 0 50 noisy=0
 """
 
-SP_PORTS = """
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-"""
-
 
 def work_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
@@ -55,13 +62,37 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "typ")
 
 
+def environment_number(key):
+    text = os.environ.get(key)
+    if text is None:
+        raise runner.SimulationError(f"{key} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise runner.SimulationError(f"{key} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise runner.SimulationError(f"{key} is {text!r}, not a number")
+    return value
+
+
+def corner_conditions():
+    """Temperature and supply of the corner, as signoff sets them."""
+    return environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD")
+
+
 def deck(ports, control):
     return (f"trim bench\n{runner.preamble(corner_name())}"
             f".include {runner.ROOT}/circuits/lna.spice\n{STIMULUS}{ports}\n"
             f".options sparse\n.control\nset noaskquit\n{control}.endc\n.end\n")
 
 
+def set_conditions(temp, vdd):
+    """Move the next analyses to temp and vdd; the code pins follow at the next set_code."""
+    return f"option temp={temp:g}\nalter Vdd dc = {vdd:g}\n"
+
+
 def set_code(code):
+    # Drive the code pins at the present supply level, so call it after every supply change
     lines = ["let vsupply = @Vdd[dc]"]
     for bit in range(4):
         level = "$&vsupply" if code >> bit & 1 else "0"
@@ -74,11 +105,24 @@ def noise_factor(noise_v, gain):
     return 1 + noise_v ** 2 / (gain ** 2 * 4 * BOLTZMANN * T0 * R_SOURCE)
 
 
-def tester_row(code, freq, gain, noise_v):
-    """Gain and output noise into 50 ohm, as a tester sees them with a source at T0."""
+def s_parameters(v_in, v_out):
+    """S11 and S21 in dB from the port voltages of a 1 V source EMF behind 50 ohm into 50 ohm."""
+    s11 = 2 * v_in - 1
+    s21 = 2 * v_out
+    return 20 * math.log10(abs(s11)), 20 * math.log10(abs(s21))
+
+
+def tester_errors(seed):
+    """Fixed-seed gain and noise errors of the tester, one pair for each code."""
+    draw = random.Random(f"{ERROR_SEED} {seed}")
+    return {code: (draw.gauss(0, GAIN_ERROR_DB), draw.gauss(0, NOISE_ERROR_DB)) for code in CODES}
+
+
+def tester_row(code, freq, gain, noise_v, gain_error_db=0.0, noise_error_db=0.0):
+    """Gain and output noise into 50 ohm, as a tester reads them with a source at T0."""
     total = noise_v ** 2 + gain ** 2 * 4 * BOLTZMANN * T0 * R_SOURCE
-    gain_db = 20 * math.log10(2 * gain)
-    noise_dbm_hz = 10 * math.log10(total / R_SOURCE / 1e-3)
+    gain_db = 20 * math.log10(2 * gain) + gain_error_db
+    noise_dbm_hz = 10 * math.log10(total / R_SOURCE / 1e-3) + noise_error_db
     return f"{code},{freq:.6g},{gain_db:.4f},{noise_dbm_hz:.4f}\n"
 
 
@@ -89,17 +133,82 @@ def worst_in_band(nf_by_code):
     return worst, best
 
 
-def code_sweep(points, start, stop):
-    """Control lines for gain and device noise at every code, into gain_N.dat and noise_N.dat."""
+def code_sweep(prefix, ac_grid, noise_grid):
+    """Control lines for port voltages and device noise at every code, into PREFIX files."""
     control = ""
     for code in CODES:
         control += set_code(code)
-        control += f"ac lin {points} {start} {stop}\n"
-        control += f"wrdata gain_{code}.dat mag(v(rfout))\n"
-        control += f"noise v(rfout) V1 lin {points} {start} {stop}\n"
+        control += "ac lin {} {} {}\n".format(*ac_grid)
+        control += (f"wrdata {prefix}ac_{code}.dat real(v(rfin)) imag(v(rfin))"
+                    " real(v(rfout)) imag(v(rfout))\n")
+        control += "noise v(rfout) V1 lin {} {} {}\n".format(*noise_grid)
         control += "setplot previous\n"
-        control += f"wrdata noise_{code}.dat onoise_spectrum\n"
+        control += f"wrdata {prefix}noise_{code}.dat onoise_spectrum\n"
     return control
+
+
+def read_sweep(folder, prefix, ac_points=None, noise_points=None):
+    """Per code: ac rows (freq, gain, v_in, v_out) and noise rows (freq, density)."""
+    sweep = {}
+    for code in CODES:
+        ac = runner.read_table(folder / f"{prefix}ac_{code}.dat")
+        noise = runner.read_table(folder / f"{prefix}noise_{code}.dat")
+        if ac_points and len(ac) != ac_points or noise_points and len(noise) != noise_points:
+            raise runner.SimulationError(
+                f"{prefix}code {code}: expected {ac_points} ac and {noise_points} noise points")
+        if any(len(row) != 8 for row in ac) or any(len(row) != 2 for row in noise):
+            raise runner.SimulationError(f"{prefix}code {code}: unexpected columns")
+        ac_rows = []
+        for row in ac:
+            v_out = complex(row[5], row[7])
+            ac_rows.append((row[0], abs(v_out), complex(row[1], row[3]), v_out))
+        noise_rows = [(row[0], row[1]) for row in noise]
+        sweep[code] = (ac_rows, noise_rows)
+    return sweep
+
+
+def at_frequency(rows, freq):
+    """The row at freq from rows that start with their frequency."""
+    for row in rows:
+        if abs(row[0] - freq) <= 1:
+            return row
+    raise runner.SimulationError(f"no point at {freq:g} Hz")
+
+
+def noise_figures(ac_rows, noise_rows):
+    """NF in dB at each noise point, with the gain of the ac point at the same frequency."""
+    return [(freq, 10 * math.log10(noise_factor(density, at_frequency(ac_rows, freq)[1])))
+            for freq, density in noise_rows]
+
+
+def match_and_gain(ac_rows):
+    """Least S21 and largest S11 in dB over the ac points."""
+    pairs = [s_parameters(v_in, v_out) for _, _, v_in, v_out in ac_rows]
+    return min(s21 for _, s21 in pairs), max(s11 for s11, _ in pairs)
+
+
+def write_tester_file(path, sweep, seed):
+    """Tester data at 5 GHz from the tester pass, with the tester's fixed-seed errors."""
+    errors = tester_errors(seed)
+    with open(path, "w") as handle:
+        handle.write(",".join(procedure.HEADER) + "\n")
+        for code in CODES:
+            ac_rows, noise_rows = sweep[code]
+            freq, density = at_frequency(noise_rows, PICK_FREQ)
+            gain = at_frequency(ac_rows, PICK_FREQ)[1]
+            handle.write(tester_row(code, freq, gain, density, *errors[code]))
+
+
+def sample_seed():
+    """The mismatch sample's seed, or 'nominal' where signoff runs no sample (an empty seed)."""
+    text = os.environ.get("SIGNOFF_SEED")
+    if text is None:
+        raise runner.SimulationError("SIGNOFF_SEED is not set")
+    if text == "":
+        return "nominal"
+    if not text.isdigit():
+        raise runner.SimulationError(f"SIGNOFF_SEED is {text!r}, not a whole number")
+    return int(text)
 
 
 def run_command(main):
@@ -111,45 +220,14 @@ def run_command(main):
         sys.exit(1)
 
 
-def sweep_codes(folder):
-    """Gain and device noise over the band at every code, in one ngspice run."""
-    runner.run(deck(NOISE_PORTS, code_sweep(BAND_POINTS, BAND_START, BAND_STOP)), folder,
-               name="codes")
-
-    results = {}
-    for code in CODES:
-        gain = runner.read_table(folder / f"gain_{code}.dat")
-        noise = runner.read_table(folder / f"noise_{code}.dat")
-        if len(gain) != BAND_POINTS or len(noise) != BAND_POINTS:
-            raise runner.SimulationError(f"code {code}: expected {BAND_POINTS} points")
-        rows = []
-        for (freq, magnitude), (noise_freq, density) in zip(
-                [(row[0], row[1]) for row in gain], [(row[0], row[1]) for row in noise]):
-            if abs(freq - noise_freq) > 1:
-                raise runner.SimulationError(f"code {code}: ac and noise grids differ")
-            rows.append((freq, magnitude, density))
-        results[code] = rows
-    return results
-
-
-def picked_code_checks(folder, code):
-    """S-parameters and per-device noise at the picked code."""
-    control = set_code(code)
-    control += f"sp lin {BAND_POINTS} {BAND_START} {BAND_STOP} 0\n"
-    control += "let s21_min = vecmin(db(s_2_1))\nlet s11_max = vecmax(db(s_1_1))\n"
-    control += 'echo "s21_min = $&s21_min"\necho "s11_max = $&s11_max"\n'
-    runner_log = runner.run(deck(SP_PORTS, control), folder, name="picked_sp")
-    values = runner.figures(runner_log)
-    for name in ("s21_min", "s11_max"):
-        if name not in values:
-            raise runner.SimulationError(f"picked code: {name} not printed")
-
-    control = set_code(code)
+def picked_contributions(folder, code, temp, vdd):
+    """Per-device noise at 5 GHz at the picked code, at the corner."""
+    control = set_conditions(temp, vdd) + set_code(code)
     control += f"noise v(rfout) V1 lin 1 {PICK_FREQ} {PICK_FREQ} 1\n"
     control += "setplot noise1\nset filetype=ascii\nwrite contributions.raw all\n"
-    control += "ac lin 1 5e9 5e9\nwrdata gain_picked.dat mag(v(rfout))\n"
+    control += f"ac lin 1 {PICK_FREQ} {PICK_FREQ}\nwrdata gain_picked.dat mag(v(rfout))\n"
     runner.run(deck(NOISE_PORTS, control), folder, name="picked_noise")
-    return values, runner.read_raw(folder / "contributions.raw"), \
+    return runner.read_raw(folder / "contributions.raw"), \
         runner.read_table(folder / "gain_picked.dat")[0][1]
 
 
@@ -171,42 +249,42 @@ def contribution_table(vectors, gain):
 
 
 def main():
+    temp, vdd = corner_conditions()
+    seed = sample_seed()
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"trim bench at {corner_name()}, work in {folder}", flush=True)
+    print(f"trim bench at {corner_name()} ({temp:g} C, {vdd:g} V), work in {folder}", flush=True)
 
-    # Sweep all codes
-    print("sweeping 16 codes: ac and noise from 3.1 to 7 GHz", flush=True)
-    results = sweep_codes(folder)
+    # Sweep all codes at tester conditions, then over the band at the corner
+    print(f"sweeping 16 codes at {TESTER_TEMP:g} C and {TESTER_VDD:g} V, then at the corner",
+          flush=True)
+    control = set_conditions(TESTER_TEMP, TESTER_VDD) + code_sweep("tester_", TESTER_GRID,
+                                                                   TESTER_GRID)
+    control += set_conditions(temp, vdd) + code_sweep("corner_", BAND_GRID, BAND_GRID)
+    runner.run(deck(NOISE_PORTS, control), folder, name="codes")
+    tester = read_sweep(folder, "tester_")
+    corner = read_sweep(folder, "corner_", BAND_POINTS, BAND_POINTS)
 
-    # Write tester data
+    # Pick from tester data with the production procedure
     tester_file = folder / "tester.csv"
-    with open(tester_file, "w") as handle:
-        handle.write(",".join(procedure.HEADER) + "\n")
-        for code, rows in results.items():
-            for freq, gain, noise_v in rows:
-                handle.write(tester_row(code, freq, gain, noise_v))
-    print(f"wrote {tester_file}", flush=True)
-
-    # Pick with the production procedure
+    write_tester_file(tester_file, tester, seed)
+    print(f"wrote {tester_file} (errors {GAIN_ERROR_DB} dB rms on gain, {NOISE_ERROR_DB} dB rms"
+          f" on noise, seed {seed})", flush=True)
     pick = procedure.pick_code(procedure.read_tester_data(tester_file), PICK_FREQ)
     print(f"procedure picks code {pick.code} at 5 GHz", flush=True)
 
-    # Noise figures per code
-    nf = {code: [10 * math.log10(noise_factor(noise_v, gain)) for _, gain, noise_v in rows]
-          for code, rows in results.items()}
-    freqs = [freq for freq, _, _ in results[0]]
-    index_5g = min(range(len(freqs)), key=lambda i: abs(freqs[i] - PICK_FREQ))
-    if abs(freqs[index_5g] - PICK_FREQ) > 1:
-        raise runner.SimulationError("band grid misses 5 GHz")
-    print("code  NF 5 GHz  NF worst in band  gain 5 GHz", flush=True)
+    # Judge every code at the corner
+    nf = {code: noise_figures(*corner[code]) for code in CODES}
+    nf_5g = {code: at_frequency(nf[code], PICK_FREQ)[1] for code in CODES}
+    worst, best_code = worst_in_band({code: [value for _, value in nf[code]] for code in CODES})
+    print("code  NF 5 GHz  NF worst in band  S21 5 GHz")
     for code in CODES:
-        gain_db = 20 * math.log10(2 * results[code][index_5g][1])
-        print(f"{code:4d}  {nf[code][index_5g]:8.3f}  {max(nf[code]):16.3f}  {gain_db:10.2f}")
-    worst, best_code = worst_in_band(nf)
+        s21_5g = s_parameters(*at_frequency(corner[code][0], PICK_FREQ)[2:])[1]
+        print(f"{code:4d}  {nf_5g[code]:8.3f}  {worst[code]:16.3f}  {s21_5g:9.2f}")
+    s21_min, s11_max = match_and_gain(corner[pick.code][0])
 
-    # Check the picked code
-    values, vectors, gain_5g = picked_code_checks(folder, pick.code)
+    # Show noise contributions at the picked code
+    vectors, gain_5g = picked_contributions(folder, pick.code, temp, vdd)
     parts, total = contribution_table(vectors, gain_5g)
     print(f"noise contributions at 5 GHz, code {pick.code} (share of F - 1 = {total:.3f})")
     for device, share in parts:
@@ -215,11 +293,11 @@ def main():
 
     print(f"trim_code = {pick.code}")
     print(f"nf_max_db = {worst[pick.code]:.4f}")
-    print(f"nf_5g_db = {nf[pick.code][index_5g]:.4f}")
+    print(f"nf_5g_db = {nf_5g[pick.code]:.4f}")
     print(f"nf_best_max_db = {worst[best_code]:.4f}")
     print(f"nf_penalty_db = {worst[pick.code] - worst[best_code]:.4f}")
-    print(f"s21_min_db = {values['s21_min']:.4f}")
-    print(f"s11_max_db = {values['s11_max']:.4f}")
+    print(f"s21_min_db = {s21_min:.4f}")
+    print(f"s11_max_db = {s11_max:.4f}")
     return 0
 
 

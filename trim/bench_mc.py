@@ -1,18 +1,20 @@
-"""Trim bench for one mismatch sample at 5 GHz"""
+"""Trim bench for one mismatch sample"""
 
-import math
 import sys
 import tomllib
 
 from benches import runner
 from trim import procedure
-from trim.bench import (CODES, NOISE_PORTS, PICK_FREQ, code_sweep, corner_name, deck,
-                        noise_factor, run_command, set_code, tester_row, work_folder)
+from trim.bench import (BAND_GRID, CODES, NOISE_PORTS, PICK_FREQ, TESTER_GRID, TESTER_TEMP,
+                        TESTER_VDD, at_frequency, code_sweep, corner_conditions, corner_name,
+                        deck, match_and_gain, noise_figures, read_sweep, run_command,
+                        sample_seed, set_code, set_conditions, work_folder, write_tester_file)
 
 LIMITS = runner.ROOT / "signoff" / "lna.limits.toml"
 # Two solves of the same circuit agree to the solver's tolerance, far below a new mismatch draw
 SAME_CURRENT_REL = 1e-4
 PROBE = "@n.xlna.xcore.xma.nsg13_lv_nmos[ids]"
+NOISE_GRID = TESTER_GRID
 
 
 def nf_limit_db():
@@ -20,59 +22,86 @@ def nf_limit_db():
     for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
         if row.get("name") == "nf_max" and "max" in row:
             return float(row["max"])
-    sys.exit(f"error: {LIMITS} has no nf_max row with a max")
+    raise runner.SimulationError(f"{LIMITS} has no nf_max row with a max")
+
+
+def code8_current(name):
+    """Control lines that print M_A's current at code 8 in uA under name."""
+    return (set_code(8) + f"op\nlet {name} = 1e6*{PROBE}\n"
+            f"echo \"{name} = $&{name}\"\n")
+
+
+def current_checks(first, corner, last, at_tester):
+    """Problems with M_A's three code-8 currents; an empty list when the run is sound."""
+    problems = []
+    if abs(first - last) > SAME_CURRENT_REL * abs(first):
+        problems.append(f"M_A current at code 8 moved from {first} to {last} uA at tester "
+                        "conditions, so the codes did not all see one mismatch draw")
+    moved = abs(corner - first) > SAME_CURRENT_REL * abs(first)
+    if at_tester and moved:
+        problems.append(f"the corner is at tester conditions, yet M_A's current moved from "
+                        f"{first} to {corner} uA")
+    if not at_tester and not moved:
+        problems.append(f"M_A current at the corner equals the tester's ({corner} uA), so the "
+                        "corner's temperature and supply did not take effect")
+    return problems
 
 
 def main():
     limit_db = nf_limit_db()
+    temp, vdd = corner_conditions()
+    seed = sample_seed()
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"trim_mc bench at {corner_name()}, work in {folder}", flush=True)
+    print(f"trim_mc bench at {corner_name()} ({temp:g} C, {vdd:g} V), seed {seed}, work in "
+          f"{folder}", flush=True)
 
-    # Sweep codes in one run, M_A's current at code 8 before and after
-    control = set_code(8) + f"op\nlet ia_first = {PROBE}\n"
-    control += code_sweep(2, PICK_FREQ, PICK_FREQ * 1.02)
-    control += set_code(8) + f"op\nlet ia_last = {PROBE}\n"
-    control += 'let ia_first_ua = 1e6*op1.ia_first\nlet ia_last_ua = 1e6*ia_last\n'
-    control += 'echo "ia_first_ua = $&ia_first_ua"\necho "ia_last_ua = $&ia_last_ua"\n'
-    print("sweeping 16 codes at 5 GHz by alter, no reset", flush=True)
+    # Sweep in one run: tester pass, corner pass, tester conditions again
+    # Codes change by alter with no reset, so every pass sees the same mismatch draw.
+    control = set_conditions(TESTER_TEMP, TESTER_VDD) + code8_current("ia_first_ua")
+    control += code_sweep("tester_", TESTER_GRID, TESTER_GRID)
+    control += set_conditions(temp, vdd) + code8_current("ia_corner_ua")
+    control += code_sweep("corner_", BAND_GRID, NOISE_GRID)
+    control += set_conditions(TESTER_TEMP, TESTER_VDD) + code8_current("ia_last_ua")
+    print("sweeping 16 codes at tester conditions and at the corner by alter, no reset",
+          flush=True)
     log = runner.run(deck(NOISE_PORTS, control), folder, name="codes")
     values = runner.figures(log)
-    for name in ("ia_first_ua", "ia_last_ua"):
+    for name in ("ia_first_ua", "ia_corner_ua", "ia_last_ua"):
         if name not in values:
             raise runner.SimulationError(f"{name} not printed")
-    first, last = values["ia_first_ua"], values["ia_last_ua"]
+    tester = read_sweep(folder, "tester_")
+    corner = read_sweep(folder, "corner_", ac_points=BAND_GRID[0])
 
-    # Write tester data and pick
+    # Pick from tester data
     tester_file = folder / "tester.csv"
-    nf = {}
-    with open(tester_file, "w") as handle:
-        handle.write(",".join(procedure.HEADER) + "\n")
-        for code in CODES:
-            freq, gain = runner.read_table(folder / f"gain_{code}.dat")[0][:2]
-            noise_freq, noise_v = runner.read_table(folder / f"noise_{code}.dat")[0][:2]
-            if abs(freq - PICK_FREQ) > 1 or abs(noise_freq - PICK_FREQ) > 1:
-                raise runner.SimulationError(f"code {code}: data not at 5 GHz")
-            handle.write(tester_row(code, freq, gain, noise_v))
-            nf[code] = 10 * math.log10(noise_factor(noise_v, gain))
+    write_tester_file(tester_file, tester, seed)
     pick = procedure.pick_code(procedure.read_tester_data(tester_file), PICK_FREQ)
-    print("code  NF 5 GHz")
+    print("code  NF 5 GHz  S21 min  S11 max")
+    nf_5g = {}
     for code in CODES:
-        print(f"{code:4d}  {nf[code]:8.3f}")
+        nf_5g[code] = at_frequency(noise_figures(*corner[code]), PICK_FREQ)[1]
+        s21_min, s11_max = match_and_gain(corner[code][0])
+        print(f"{code:4d}  {nf_5g[code]:8.3f}  {s21_min:7.2f}  {s11_max:7.2f}")
     print(f"procedure picks code {pick.code}", flush=True)
 
-    nf_picked = nf[pick.code]
+    s21_min, s11_max = match_and_gain(corner[pick.code][0])
+    first, last = values["ia_first_ua"], values["ia_last_ua"]
     print(f"trim_code = {pick.code}")
-    print(f"nf_5g_db = {nf_picked:.4f}")
-    print(f"nf_pass = {1 if nf_picked <= limit_db else 0}")
+    print(f"nf_5g_db = {nf_5g[pick.code]:.4f}")
+    print(f"nf_pass = {1 if nf_5g[pick.code] <= limit_db else 0}")
     print(f"ia_first_ua = {first:.6f}")
     print(f"ia_last_ua = {last:.6f}")
+    print(f"ia_corner_ua = {values['ia_corner_ua']:.6f}")
+    print(f"s21_min_db = {s21_min:.4f}")
+    print(f"s11_max_db = {s11_max:.4f}")
 
-    # Refuse a run whose codes did not all see the same mismatch draw
-    if abs(first - last) > SAME_CURRENT_REL * abs(first):
-        print(f"error: M_A current at code 8 moved from {first} to {last} uA", file=sys.stderr)
-        return 1
-    return 0
+    # Refuse a run with a new draw or a corner that did not take effect
+    at_tester = temp == TESTER_TEMP and vdd == TESTER_VDD
+    problems = current_checks(first, values["ia_corner_ua"], last, at_tester)
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
