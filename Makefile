@@ -3,9 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp trim tran power op dac resnoise trim_mc
 
-.PHONY: all deps build tables test check pending typical clean
+.PHONY: all deps build tables test check pending typical crossings clean
 
 all: build
 
@@ -38,11 +37,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
 
-# Typical-corner characterisation, one bench at a time
+# Typical-corner characterisation: every bench of signoff/lna.toml, then a summary
 typical:
-	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim signoff/lna.toml $$bench --corner typ || exit 1; \
-	done
+	$(PYTHON) -m benches.typical
+
+# Crossings of the corners, outside CI: writes doc/crossings.rst
+crossings:
+	$(PYTHON) -m benches.crossings
 
 clean:
 	rm -rf build
