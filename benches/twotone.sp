@@ -33,6 +33,8 @@ save v(rfout) v(tone_level)
 * Open the window 0.6 us after power-up. C_A's 6 kohm gate feed has a time constant near
 * 50 ns, so the gate bias is within 1 % by 0.5 to 0.6 us, and the tones have been on for
 * 0.3 us (six time constants) by then, so the shift they rectify onto the gates has settled too.
+* Steps are held at 5 ps. Against 2.5 ps the IIP3 at typ moves by 0.02 dB, and 6 dB less drive
+* lowers IM3 by 18.7 dB, so IM3 lies well above the simulator's numerical floor.
 tran 5p 0.7u 0.6u 5p
 
 * DFT over one 100 ns beat
