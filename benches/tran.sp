@@ -14,7 +14,7 @@ Rc0 vdd code0 1k
 * tone of tone_dbm available from 50 ohm, switched on once the bias is up
 .param tone_dbm = -30
 .param tone_amp = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
-.param tone_on = 0.3u
+.param tone_on = 0.5u
 Vsource source 0 sin(0 {tone_amp} 5e9 {tone_on})
 Rsource source rfin 50
 Rload rfout 0 50
@@ -33,13 +33,13 @@ Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 set noaskquit
 save v(rfout) v(dft_cos) v(dft_sin) v(tone_level) i(Vdd)
 
-* Open the window 0.6 us after power-up, when C_A's gate feed (about 50 ns) has settled
-* within 1 % and the tone has been on for six of its time constants.
-tran 10p 0.62u 0 10p
-meas tran sum_cos integ v(dft_cos) from=0.6u to=0.62u
-meas tran sum_sin integ v(dft_sin) from=0.6u to=0.62u
-meas tran idd_avg avg i(Vdd) from=0.2u to=0.3u
-meas tran emf_amp find v(tone_level) at=0.6u
+* Open the window at 0.7 us, when C_A's gate feed (about 50 ns) and out have settled at
+* slow_cold and the tone has been on for four of the feed's time constants
+tran 10p 0.72u 0 10p
+meas tran sum_cos integ v(dft_cos) from=0.7u to=0.72u
+meas tran sum_sin integ v(dft_sin) from=0.7u to=0.72u
+meas tran idd_avg avg i(Vdd) from=0.7u to=0.72u
+meas tran emf_amp find v(tone_level) at=0.7u
 let amplitude = 2*sqrt(sum_cos^2 + sum_sin^2)/20n
 let gain_db = 20*log10(2*amplitude/emf_amp)
 let out_mv = 1000*amplitude

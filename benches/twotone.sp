@@ -14,7 +14,7 @@ Rc0 vdd code0 1k
 * two tones of tone_dbm available each from 50 ohm, 10 MHz apart
 .param tone_dbm = -30
 .param tone_amp = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
-.param tone_on = 0.3u
+.param tone_on = 0.5u
 Vtone1 tone1 0 sin(0 {tone_amp} 5.000e9 {tone_on})
 Vtone2 source tone1 sin(0 {tone_amp} 5.010e9 {tone_on})
 Rsource source rfin 50
@@ -30,12 +30,13 @@ Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 set noaskquit
 save v(rfout) v(tone_level)
 
-* Open the window 0.6 us after power-up. C_A's 6 kohm gate feed has a time constant near
-* 50 ns, so the gate bias is within 1 % by 0.5 to 0.6 us, and the tones have been on for
-* 0.3 us (six time constants) by then, so the shift they rectify onto the gates has settled too.
+* Switch the tones on at 0.5 us, once M_A's current is within 4 % of its final value at
+* slow_cold, and open the window at 0.7 us. C_A's 6 kohm gate feed settles with a time constant
+* near 50 ns, so at slow_cold M_A's current is within 1 % by 0.6 us and out within 1 mV by
+* 0.7 us, and the shift that the tones rectify onto the gates has had four time constants.
 * Steps are held at 5 ps. Against 2.5 ps the IIP3 at typ moves by 0.02 dB, and 6 dB less drive
 * lowers IM3 by 18.7 dB, so IM3 lies well above the simulator's numerical floor.
-tran 5p 0.7u 0.6u 5p
+tran 5p 0.8u 0.7u 5p
 
 * DFT over one 100 ns beat
 * The last sample repeats the first one period later, so it is left out of the sums.

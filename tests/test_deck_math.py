@@ -103,7 +103,7 @@ def test_twotone_ignores_tones_on_other_bins(tmp_path):
 
 def test_twotone_refuses_a_window_that_is_not_one_beat(tmp_path):
     deck = synthetic_deck(TWOTONE, two_tones(0.1, 0.1, 0.001, 0.001),
-                          [("tran 5p 0.7u 0.6u 5p", "tran 5p 0.69u 0.6u 5p")])
+                          [("tran 5p 0.8u 0.7u 5p", "tran 5p 0.79u 0.7u 5p")])
     with pytest.raises(runner.SimulationError, match="not one 100 ns beat"):
         run(tmp_path, deck)
 

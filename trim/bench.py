@@ -1,4 +1,4 @@
-"""Trim bench: tester data at 27 C and 1.2 V, pick, noise figures at the corner"""
+"""Trim bench at tester conditions and at the corner"""
 
 import math
 import os
@@ -18,14 +18,14 @@ BAND_STOP = 7.0e9
 PICK_FREQ = 5.0e9
 CODES = range(16)
 
-# Tester conditions and repeatability
+# Tester conditions and repeatability (rms error in dB)
 TESTER_TEMP = 27.0
 TESTER_VDD = 1.2
 NOISE_ERROR_DB = 0.1
 GAIN_ERROR_DB = 0.05
 ERROR_SEED = "lna tester"
 
-# ngspice writes one ac point and two noise points for this grid
+# Sweep grids: 5 GHz for the tester, the band at the corner
 TESTER_GRID = (2, PICK_FREQ, PICK_FREQ * 1.02)
 BAND_GRID = (BAND_POINTS, BAND_START, BAND_STOP)
 
