@@ -37,7 +37,7 @@ FIGURES = ["sp.s21_min_db", "sp.s11_max_db", "sp.mu_min", "op.i_cg_ma",
            "power.p_mw"]
 
 # Kicks: net, node in the deck, time of the kick, and the time the next one starts
-KICKS = [("out", "xlna.out", 0.60e-6, 0.62e-6), ("x", "xlna.xcore.x", 0.62e-6, 0.64e-6)]
+KICKS = [("out", "xlna.out", 0.70e-6, 0.72e-6), ("x", "xlna.xcore.x", 0.72e-6, 0.74e-6)]
 KICK_BASELINE = 5e-9
 # A response counts as decayed only if it then stays under 10 % for this long before the next kick
 KICK_QUIET = 5e-9
@@ -199,9 +199,9 @@ def write_doc(results, failures, kicks, rows):
                 missed.append(f"``{figure}`` was not printed at {name}")
                 continue
             verdict = meets(values[key], figure, rows)
-            line.append(f"{values[key]:.4g}" + (" (missed)" if verdict is False else ""))
+            line.append(f"{values[key]:.5g}" + (" (missed)" if verdict is False else ""))
             if verdict is False:
-                missed.append(f"``{figure}`` = {values[key]:.4g} at {name} "
+                missed.append(f"``{figure}`` = {values[key]:.5g} at {name} "
                               f"(limit {limits_of(figure, rows)})")
         figures.append(line)
 
@@ -251,10 +251,11 @@ missed only against a row that holds at every corner. Power is run at the typica
 Kick response
 -------------
 
-A bench current source injects 1 mA for 50 ps into ``out`` at 0.60 us and into ``x`` at
-0.62 us, after power-up at code 15. The table gives the peak of the response, the ringing period
-from its zero crossings down to 1 % of the peak (``no ringing`` where fewer than three half
-cycles are seen), and the time from the kick until the response stays below 10 % of its peak.
+A bench current source injects 1 mA for 50 ps into ``out`` at {1e6 * KICKS[0][2]:.2f} us and
+into ``x`` at {1e6 * KICKS[1][2]:.2f} us, after power-up at code 15. The table gives the peak of
+the response, the ringing period from its zero crossings down to 1 % of the peak (``no ringing``
+where fewer than three half cycles are seen), and the time from the kick until the response
+stays below 10 % of its peak.
 
 {table(["corner", "net", "peak (mV)", "period (ps)", "half cycles", "10 % after (ns)"],
        kick_rows)}"""

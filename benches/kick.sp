@@ -15,9 +15,9 @@ Rc0 vdd code0 1k
 Rsource rfin 0 50
 Rload rfout 0 50
 
-* 1 mA for 50 ps into out, then into x, each once the gate feeds have settled
-.param kick_out = 0.6u
-.param kick_x = 0.62u
+* 1 mA for 50 ps into out, then into x, once out has settled at slow_cold
+.param kick_out = 0.7u
+.param kick_x = 0.72u
 Ikick_out 0 xlna.out pulse(0 1m {kick_out} 10p 10p 50p 1)
 Ikick_x 0 xlna.xcore.x pulse(0 1m {kick_x} 10p 10p 50p 1)
 
@@ -27,7 +27,7 @@ Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 .control
 set noaskquit
 save v(xlna.out) v(xlna.xcore.x)
-tran 1p 0.64u 0.59u 10p
+tran 1p 0.74u 0.69u 10p
 linearize v(xlna.out) v(xlna.xcore.x)
 wrdata kick.dat v(xlna.out) v(xlna.xcore.x)
 .endc
