@@ -35,7 +35,7 @@ save v(rfout) v(tone_level)
 * near 50 ns, so at slow_cold M_A's current is within 1 % by 0.6 us and out within 1 mV by
 * 0.7 us, and the shift that the tones rectify onto the gates has had four time constants.
 * Steps are held at 5 ps. Against 2.5 ps the IIP3 at typ moves by 0.02 dB, and 6 dB less drive
-* lowers IM3 by 18.7 dB, so IM3 lies well above the simulator's numerical floor.
+* lowers IM3 by 18.6 dB, so IM3 lies well above the simulator's numerical floor.
 tran 5p 0.8u 0.7u 5p
 
 * DFT over one 100 ns beat

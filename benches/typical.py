@@ -11,10 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
 CORNER = "typ"
+# signoff runs the samples of a mismatch bench side by side; keep to three simulators
+CORES = 3
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
-FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE_PAIR = re.compile(r"^\w+=[-+0-9.eE]+$")
+FIGURE = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+FIGURE_PAIR = re.compile(rf"^\w+={NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?$")
 
 
 @dataclass
@@ -98,8 +101,9 @@ def classify(bench, returncode, output, rows, corner=CORNER):
 
 def run_bench(bench, rows):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER], cwd=ROOT,
-                            capture_output=True, text=True, check=False)
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER,
+                             "-j", str(CORES)], cwd=ROOT, capture_output=True, text=True,
+                            check=False)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
     print(output.rstrip(), flush=True)

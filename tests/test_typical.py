@@ -90,6 +90,24 @@ def test_unknown_row_could_not_run():
     assert not outcome.ran
 
 
+def test_mismatch_figures_with_rows_of_another_corner():
+    rows = dict(ROWS, nf_yield={"name": "nf_yield", "corners": ["slow"], "samples": 30})
+    outcome = typical.classify("trim_mc", 0, output(
+        "row nf_yield, met on the schematic: 1 (at least 0.9) at typ, mean of 30 samples",
+        figures="trim_mc typ mismatch: trim_code=4..15(sigma 2.69), nf_pass=1, "
+                "s21_min_db=12.085..13.047(sigma 0.187), ia_first_ua=3.9769e+03..4717.3(sigma 215)"),
+        rows)
+    print(outcome)
+    assert outcome.ran and outcome.met == [] and outcome.missed == []
+    assert outcome.figures.startswith("trim_code=4..15")
+
+
+def test_garbled_mismatch_figures_could_not_run():
+    outcome = typical.classify("trim_mc", 0, output(
+        figures="trim_mc typ mismatch: trim_code=4..(sigma 2.69), nf_pass=1"), ROWS)
+    assert not outcome.ran
+
+
 def test_pending_rows_are_read_from_lna_spec_keys(tmp_path):
     path = tmp_path / "pending"
     path.write_text("lna:spec:iip3          no model yet\nlayout   not drawn\n\n"
