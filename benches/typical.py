@@ -60,6 +60,8 @@ def judged_here(row, corner):
 
 def classify(bench, returncode, output, rows, corner=CORNER):
     """Outcome of one signoff sim run from its exit code and printed lines."""
+    # signoff sim exits 1 both for a missed row and for a row that it could not measure, and 2
+    # for a bench or configuration that it cannot read, so the row lines decide which it was.
     outcome = Outcome(bench)
     lines = output.splitlines()
     statuses = {}
@@ -132,7 +134,8 @@ def main():
             status = "missed " + ", ".join(notes)
             unmet += [name for name in outcome.missed if name not in pending]
         else:
-            status = f"{len(outcome.met)} rows met" if outcome.met else "no row at this corner"
+            count = len(outcome.met)
+            status = f"{count} row{'s' if count != 1 else ''} met" if count else "no row gates here"
         print(f"{outcome.bench:10s} {outcome.cpu_s:7.1f} s CPU  {status}")
     if broken:
         print(f"benches that could not run: {', '.join(broken)}")

@@ -106,3 +106,14 @@ def test_command_environment_sets_the_corner(tmp_path):
     assert environment["SIGNOFF_SEED"] == ""
     assert "mos_ff" in Path(environment["SIGNOFF_HEADER"]).read_text()
     assert "lna_core.spice" in Path(environment["SIGNOFF_NETLIST"]).read_text()
+
+
+def test_plain_deck_gets_the_corner_and_the_circuit_path():
+    deck = runner.plain_deck(ROOT / "benches" / "op.sp", crossings.CROSSINGS[4])
+    lines = deck.splitlines()
+    assert lines[0] == (ROOT / "benches" / "op.sp").read_text().splitlines()[0]
+    assert lines[1] == "* tt_low"
+    assert f".include {ROOT}/circuits/lna.spice" in lines
+    assert ".include circuits/lna.spice" not in lines
+    assert ".param vdd=1.08" in lines
+    assert any(line.startswith(".options") and "method=gear" in line for line in lines)
