@@ -13,14 +13,24 @@ Xlin rfin vss coil l=2.0n
 XCa rfin ga cap_cmim w=73u l=73u
 XCb cgd gb cap_cmim w=25.8u l=25.8u
 
-* load: 72 ohm sets gm_A*R_L = 4, 14 um wide for 6.3 mA
+* load: 72 ohm sets gm_A*R_L = 4.5, 14 um wide
 XRl vdd pk vss rppd w=14u l=3.6u
-* shunt peaking: resonates the out node near 5 GHz to hold S21 up to 7 GHz
-Xlpk pk out coil l=2.5n
+* shunt peaking: 3.4 nH holds S21 at 7 GHz with the bleed's and cascode's capacitance on x
+Xlpk pk out coil l=3.4n
 
-Xcore vdd vss rfin ga gb cgd vcg vcas out lna_core
-Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn lna_bias
-Xfollower vdd vss out vsf vsn rfout lna_follower
+* Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/2 a finger contacted once at
+* both ends, divided by the finger count (R_sq = 3 ohm, R_c = 15 ohm, L = 0.13 um)
+XRg_mcg vcg vcg_gate Rparasitic r=0.315
+XRg_ma ga ga_gate Rparasitic r=0.238
+XRg_mb gb gb_gate Rparasitic r=0.378
+XRg_mc vcas vcas_gate Rparasitic r=0.113
+
+* M_SF is not drawn: 24 fingers of 5 um, contacted at both ends like the core
+XRg_msf gsf gsf_gate Rparasitic r=0.713
+
+Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl lna_core
+Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
+Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
 * wire loads, estimated from the floorplan
 Xwrfin rfin vss cparasitic c=30f

@@ -1,7 +1,7 @@
 * LNA bias generator
 
 * Device notes quote tables/nmos_typ.csv and pmos_typ.csv.
-.subckt lna_bias vdd vss iref code3 code2 code1 code0 vcg va vb vcas vsf vsn
+.subckt lna_bias vdd vss iref code3 code2 code1 code0 vcg va vb vcas vsf vsn vbl
 
 * reference input
 * 100 uA at 1.4 uA/um, gm/ID 10 (nmos_typ, L 4). The 250 mV on Rin and Rp cuts the error of the
@@ -14,38 +14,68 @@ XRp sp vss vss rppd w=1u l=48.38u
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMpcg vcg pm vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-XMpb nb pm vdd vdd sg13_lv_pmos w=45u l=2u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
-XMpsn vsn pm vdd vdd sg13_lv_pmos w=105u l=2u ng=21 as=20.7p ad=20.7p ps=118.28u pd=118.28u
+XMpb nb pm vdd vdd sg13_lv_pmos w=95u l=2u ng=19 as=18.8p ad=18.8p ps=107.52u pd=107.52u
+XMpsn vsn pm vdd vdd sg13_lv_pmos w=150u l=2u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
 XMpcas vcas pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
-* CG gate
-* M_CG runs at 26 uA/um, gm/ID 9.2 (nmos_typ, L 0.13). One 1.5 um finger at 25 uA sets 1.9 mA.
-* The narrow finger tracks M_CG within 3 % over the corners, where a 6 um finger would take 150 uA.
-XMrcg vcg vcg scg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* L_in's DC resistance times 76 (500 ohm), so the replica source sits within 1 mV of M_CG's
-XRcg scg vss vss rppd w=2u l=3.6u
+* NMOS sinks
+* 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1); the sinks need only 0.1 V
+XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+* The reference sink is cascoded from the DAC's vk, so that its V_DS stays near the diode's
+* and the reference drop does not follow the supply.
+XMkref dref vk dk vss sg13_lv_nmos w=13u l=0.5u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u
+XMsref dk nn vss vss sg13_lv_nmos w=52.5u l=1u ng=21 as=10.35p ad=10.35p ps=63.28u pd=63.28u
+XMsbl vbl nn vss vss sg13_lv_nmos w=50u l=1u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u
+
+* CG gate loop
+* The replica is one 2 um finger of M_CG with 36 times R_CG in its drain and 36 times L_in's DC
+* resistance in its source, so its V_DS follows M_CG's over the supply. A diode cannot hold that
+* drain, so an OTA sets vcg until the replica drop equals 52.5 uA in an equal reference resistor.
+XRrep vdd dr vss rppd w=0.5u l=14.76u
+XMrcg dr vcg scg vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRcgs scg vss vss rppd w=2u l=1.51u
+XRref vdd dref vss rppd w=0.5u l=14.76u
+* Equal rhigh dividers bring both drops down to 0.6 of the drain voltage, where a PMOS pair
+* still has room at 1.08 V and the output can reach vcg at fast.
+XRdr1 dr tr vss rhigh w=0.5u l=18.5u
+XRdr2 tr vss vss rhigh w=0.5u l=27.8u
+XRdf1 dref tf vss rhigh w=0.5u l=18.5u
+XRdf2 tf vss vss rhigh w=0.5u l=27.8u
+* OTA: 5 uA a side, pair at 0.5 uA/um (pmos_typ, L 0.5), mirror at 1 uA/um (nmos_typ, L 1)
+XMptail tail pm vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMo1 o1 tr tail vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMo2 vcg tf tail vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMo3 o1 o1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMo4 vcg o1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The bypass of the CG gate is also the loop's dominant pole.
 XCcg vcg vss cap_cmim w=51.6u l=51.6u
 
 * M_B gate
-* M_B runs at 24 uA/um, gm/ID 9.7 (nmos_typ, L 0.13); one 0.94 um finger at 22.5 uA sets 1.44 mA
-XMrb nb nb vss vss sg13_lv_nmos w=0.94u l=0.13u ng=1 as=0.3196p ad=0.3196p ps=2.56u pd=2.56u
+* One 2 um finger of M_B at 47.5 uA (36 in M_B), under a cascode finger on vcas so that its V_DS follows x
+XMrcb nb vcas xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrb xb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCb nb vss cap_cmim w=36.5u l=36.5u
 XRb nb vb vss rppd w=0.5u l=19.42u
 
 * sink gate
-* M_SN runs at 74 uA/um, gm/ID 6.1 (nmos_typ, L 0.13); one 0.97 um finger at 53 uA sets 5.9 mA
-XMrsn vsn vsn vss vss sg13_lv_nmos w=0.97u l=0.13u ng=1 as=0.3298p ad=0.3298p ps=2.62u pd=2.62u
+* One 1 um finger of M_SN at 75 uA, 68 uA/um, gm/ID 6.4 (nmos_typ, L 0.13)
+XMrsn vsn vsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCsn vsn vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate
-* M_C runs at 31.5 uA/um, gm/ID 8.6 (nmos_typ, L 0.13). One 2 um finger at 40 uA over 7.9 kohm
-* puts x at 0.29 V. At 1.08 V the vcas source is left with about 0.1 V and gives 12 % less
-* current. This holds x near 0.27 V, which M_C needs for headroom, and M_A keeps 60 mV.
+* One 2 um finger of M_C at 40 uA, below M_C's density at code 15. The source resistor sets x
+* near 0.27 V at slow, where M_B keeps 55 mV and M_C the rest.
 XMrc vcas vcas sx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRx sx vss vss rppd w=0.5u l=15.28u
+XRx sx vss vss rppd w=0.5u l=15.8u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u
+
+* bleed gate
+* One 2 um finger of M_BL at 50 uA over 88 times its degeneration
+XMrbl vbl vbl srbl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRrbl vdd srbl vss rppd w=0.5u l=7.15u
+XCbl vbl vdd cap_cmim w=36.5u l=36.5u
 
 * follower gate at vdd, 20 ns RC
 XRsf vdd vsf vss rppd w=0.5u l=19.42u
@@ -154,14 +184,14 @@ XMu_code3_7 d_code3_7 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p 
 XMs_code3_7 s code3 d_code3_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * A gate
-* DAC sum mirrored 17:31, 64 uA to 116 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
+* DAC sum mirrored 17:35, 64 uA to 132 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
 * L 1 keeps nsum high enough for Mk at slow_cold.
 XMpd nsum nsum vdd vdd sg13_lv_pmos w=85u l=1u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
-XMpa na nsum vdd vdd sg13_lv_pmos w=155u l=1u ng=31 as=30.2p ad=30.2p ps=172.08u pd=172.08u
-* M_C replica near M_C's density holds the drain of Mra 20 to 40 mV under x, close to the VDS of M_A
-XMrca na vcas xa vss sg13_lv_nmos w=3.8u l=0.13u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
-* one 10 um finger of M_A: 12 uA/um, gm/ID 11.8 (nmos_typ, L 0.13)
-XMra xa na vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMpa na nsum vdd vdd sg13_lv_pmos w=175u l=1u ng=35 as=34p ad=34p ps=193.6u pd=193.6u
+* two M_C fingers near M_C's density hold the drain of Mra 20 to 40 mV under x, close to the VDS of M_A
+XMrca na vcas xa vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* two 5 um fingers of M_A: 13 uA/um, gm/ID 11.6 (nmos_typ, L 0.13)
+XMra xa na vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u

@@ -1,23 +1,33 @@
 * Noise-cancelling LNA core
 
-* Sizes come from tables/nmos_typ.csv (L = 0.13 um, |VDS| = 0.6 V).
-* CG noise cancels when gm_A*R_s = gm_B*R_CG (2.75 against 2.79 at typ, code 8).
-.subckt lna_core vdd vss rfin ga gb cgd vcg vcas out
+* Sizes come from tables/nmos_typ.csv and pmos_typ.csv (L = 0.13 um, |VDS| = 0.6 V).
+* CG noise cancels when gm_A*R_s = gm_B*R_CG; code 15 sits above the balance on purpose.
+* Every gate is split into narrow fingers, contacted at both ends, so that the gate resistance
+* estimates in lna.spice stay under 0.4 ohm and each bias replica is one whole finger.
+.subckt lna_core vdd vss rfin ga gb cgd vcg vcas out vbl
 
 * common-gate match: gm+gmb = 20 mS at 1.9 mA, 26 uA/um, gm/ID 9.6
-* 6 um fingers with the drain on the inner strips keep cgd under 45 fF
-XMcg cgd vcg rfin vss sg13_lv_nmos w=72u l=0.13u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
+* 2 um fingers with the drain on the inner strips keep cgd under 45 fF
+XMcg cgd vcg rfin vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
 
-* CG load: 200 ohm (A_CG = 3.6), 4 um wide for 1.9 mA
-XRcg vdd cgd vss rppd w=4u l=2.8u
+* CG load: 216 ohm (A_CG = 3.9), 4 um wide for 1.9 mA
+XRcg vdd cgd vss rppd w=4u l=3.1u
 
-* canceling device: gm_A = 55 mS at 4.35 mA (code 8), 12 uA/um, gm/ID 12.6
-XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
+* canceling device: gm_A = 63 mS at 5.1 mA (code 8), 14 uA/um, gm/ID 12.4
+XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=397.96u pd=387.36u
 
-* combining device: gm_B = 14 mS at 1.44 mA, 24 uA/um, gm/ID 9.7; 7 S/A left M_B under 20 mV of V_DS margin
-XMb x gb vss vss sg13_lv_nmos w=60u l=0.13u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* combining device: gm_B = 17 mS at 1.75 mA, 24 uA/um, gm/ID 9.7; 36 fingers keep 55 mV of
+* V_DS margin at slow, where 30 left it under 50 mV
+XMb x gb vss vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
 
-* cascode: 6.3 mA at 31 uA/um, V_dsat 0.21 V; wider lifts the Miller load on M_A less than it loads out
-XMc out vcas x vss sg13_lv_nmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* Cascode: 3.2 to 3.8 mA once the bleed is taken off, 24 uA/um, gm/ID 9.5. 150 um lifts S21 at
+* 7 GHz by 1 dB over 200 um at slow, because less of its capacitance loads x and out.
+XMc out vcas x vss sg13_lv_nmos w=150u l=0.13u ng=75 as=28.8p ad=28.8p ps=180.8u pd=180.8u
+
+* Bleed into the summing node: 3.5 to 5.2 mA of M_A and M_B bypass R_L and L_pk, so that the
+* cascode output keeps 0.3 V of downswing at 1.08 V. 25 uA/um, gm/ID 7.2 (pmos_typ, L 0.13);
+* the 44 ohm degeneration halves its drain noise, which adds at x like M_A's and is not cancelled.
+XMbl x vbl sbl vdd sg13_lv_pmos w=176u l=0.13u ng=88 as=34.04p ad=33.44p ps=214.04u pd=209.44u
+XRbl vdd sbl vss rppd w=22u l=3.46u
 
 .ends lna_core
