@@ -22,8 +22,8 @@ Xlpk pk out coil l=3.4n
 * both ends, divided by the finger count (R_sq = 3 ohm, R_c = 15 ohm, L = 0.13 um)
 XRg_mcg vcg vcg_gate Rparasitic r=0.315
 XRg_ma ga ga_gate Rparasitic r=0.238
-XRg_mb gb gb_gate Rparasitic r=0.378
-XRg_mc vcas vcas_gate Rparasitic r=0.113
+XRg_mb gb gb_gate Rparasitic r=0.315
+XRg_mc vcas vcas_gate Rparasitic r=0.151
 
 * M_SF is not drawn: 24 fingers of 5 um, contacted at both ends like the core
 XRg_msf gsf gsf_gate Rparasitic r=0.713

@@ -21,7 +21,8 @@ XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u 
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * NMOS sinks
-* 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1); the sinks need only 0.1 V
+* 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1). The bleed sink has only 8 mV over
+* V_dsat at slow, where vbl sits at 0.16 V.
 XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 * The reference sink is cascoded from the DAC's vk, so that its V_DS stays near the diode's
 * and the reference drop does not follow the supply.
@@ -53,7 +54,7 @@ XMo4 vcg o1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 XCcg vcg vss cap_cmim w=51.6u l=51.6u
 
 * M_B gate
-* One 2 um finger of M_B at 47.5 uA (36 in M_B), under a cascode finger on vcas so that its V_DS follows x
+* One 2 um finger of M_B at 47.5 uA, under a cascode finger on vcas so that its V_DS follows x
 XMrcb nb vcas xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrb xb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCb nb vss cap_cmim w=36.5u l=36.5u
@@ -188,7 +189,7 @@ XMs_code3_7 s code3 d_code3_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 * L 1 keeps nsum high enough for Mk at slow_cold.
 XMpd nsum nsum vdd vdd sg13_lv_pmos w=85u l=1u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
 XMpa na nsum vdd vdd sg13_lv_pmos w=175u l=1u ng=35 as=34p ad=34p ps=193.6u pd=193.6u
-* two M_C fingers near M_C's density hold the drain of Mra 20 to 40 mV under x, close to the VDS of M_A
+* two M_C fingers near M_C's density hold the drain of Mra 20 to 40 mV under x, near M_A's V_DS
 XMrca na vcas xa vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * two 5 um fingers of M_A: 13 uA/um, gm/ID 11.6 (nmos_typ, L 0.13)
 XMra xa na vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -16,8 +16,8 @@ XRcg vdd cgd vss rppd w=4u l=3.1u
 * canceling device: gm_A = 63 mS at 5.1 mA (code 8), 14 uA/um, gm/ID 12.4
 XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=397.96u pd=387.36u
 
-* combining device: gm_B = 17 mS at 1.75 mA, 24 uA/um, gm/ID 9.7; 36 fingers keep 55 mV of
-* V_DS margin at slow, where 30 left it under 50 mV
+* combining device: gm_B = 17 mS at 1.7 mA, 24 uA/um, gm/ID 9.7; 36 fingers give 12 mV more
+* V_DS margin at slow than 30 at the same current
 XMb x gb vss vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
 
 * Cascode: 3.2 to 3.8 mA once the bleed is taken off, 24 uA/um, gm/ID 9.5. 150 um lifts S21 at

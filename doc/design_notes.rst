@@ -1,71 +1,495 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. The
-figures come from ngspice runs on the schematic at the corner named.
+These notes explain how the LNA reached its present sizes and what each change cost. Each entry is
+a failure met on the way, with its cause and the fix, and names the run that gave its figures.
+Every figure comes from ngspice on the schematic (no layout is extracted yet). Runs named
+``signoff sim`` are the project's benches (``signoff sim signoff/lna.toml BENCH --corner C``).
+Runs named scratch are hand-run decks under ``build/`` (not committed) that use the same circuits,
+the corner header of ``benches/runner.py`` and the same stimulus as the bench they stand in for.
+NF is referred to 290 K and taken at trim code 15, which the procedure picks at every corner.
 
-Gain of the first cut
----------------------
+Output branch at 1.08 V
+-----------------------
 
-With ideal gate biases the first cut gave 9.2 dB of S21 at 5 GHz (typ). Three losses added up:
-the follower passed only 0.56 of the cascode output to the 50 ohm port, a 5 pF C_A lost 13 % of
-the input to M_A's gate, and the resistive load rolled off above 4 GHz. The load is now
-shunt-peaked with a 2.5 nH coil that resonates the output node near 5 GHz, C_A is 8 pF and C_F is
-2 pF. S21 at typ is now 12.5 to 14.7 dB over the band.
+In the first cut the cascode output sat at VDD - I_C*(R_L + R_coil), with I_C = I_A + I_B =
+7.3 mA at code 15. At 1.08 V the 0.58 V drop left M_C 16 mV over V_dsat at slow and 61 mV at
+slow_cold, against 50 mV and 300 mV. S21 at code 15 fell below code 8, and the transistor two-tone
+gave an IIP3 of -11.4 dBm at slow_cold (scratch two-tone, 10 ps steps). Lowering R_L would have
+cost the gain, so the branch now has a bleed.
 
-Input capacitance of M_A
+A PMOS current source (M_BL) is placed in lna_core between VDD and the summing node x. It carries
+3.5 to 5.2 mA of M_A's and M_B's current past R_L and L_pk, so I_C drops to 3.2 to 3.8 mA at code
+15. Its source sits on a 44 ohm rppd degeneration, and its gate (new core port ``vbl``) comes from
+a one-finger replica over 88 times that resistance in ``lna_bias``. The bleed is placed at x rather
+than at out because x has about 0.8 V of V_DS to spare at 1.08 V, which the degeneration uses. Note
+that the drawn core's netlist changes: lna_core has two more devices (M_BL, R_BL) and one more port.
+
+The bleed's drain noise adds at x like M_A's and is not cancelled. In the noise contributions
+(scratch .noise, code 15) it is 8.8 % of the output noise at 5 GHz at typ (R_BL 4.7 %, M_BL 4.1 %)
+and 7.0 % at 3.1 GHz at slow. Without that noise, NF would be 0.22 dB lower at 5 GHz at typ (3.50
+against 3.72 dB) and 0.21 dB lower at 3.1 GHz at slow (4.76 against 4.97 dB). Halving the
+degeneration to 32 ohm raised the slow worst-case NF by a further 0.08 dB in an earlier state
+(4.98 against 4.90 dB, scratch). The replica's gate has no room for more: vbl sits at 0.16 V at
+slow, where the sink that pulls it keeps only 8 mV over V_dsat.
+
+With the bleed, M_C keeps 266 mV over V_dsat at slow and 307 mV at slow_cold, and the least margin
+of the six signal devices is 55 mV (M_B at slow), from ``signoff sim ... op`` at every corner.
+
+Cascode and peaking coil
 ------------------------
 
-M_A at 14 S/A (560 um) put about 0.9 pF on the input. About half of it is the gate-drain overlap
-(0.43 fF/um) multiplied by the gain of about 2 from the gate to the summing node x. The match could
-not then cover 3.1 and 7 GHz together. M_A was cut to 360 um at 12.6 S/A, which keeps gm_A at
-55 mS for 4.35 mA.
+With I_C at 3.7 mA, M_C's gm fell and the pole at x moved into the band. S21 at 7 GHz at slow and
+code 8 came to 9.7 dB with a 200 um cascode and L_pk of 2.5 nH. M_C is now 150 um in 2 um
+fingers, which raised that figure by 1.0 dB because less of its capacitance loads x and out, and
+L_pk is 3.4 nH, which gave 0.6 dB more than 2.5 nH. A 3.9 nH coil gave no more at 7 GHz, only
+more peaking at 5 GHz (scratch sp at slow).
 
-Cascode width
--------------
+R_CG is 216 ohm (A_CG of 3.9). At 200 ohm NF at slow was 0.05 dB higher, and at 240 ohm it did
+not improve further (4.966 dB, scratch).
 
-A 300 um cascode lowered the Miller gain on M_A, but its drain capacitance detuned the peaked load,
-and a 160 um one raised the Miller gain until S11 at 7 GHz failed. 200 um is the compromise.
-
-Wire loads and the input coil
------------------------------
-
-The estimated wire loads moved S11 at 7 GHz to -7.96 dB with L_in at 2.1 nH. At 1.7 nH the match
-held at every corner, but NF at 3.1 GHz reached 5.2 dB at slow (ss, 1.08 V, 85 C), where the coil Q
-is 6.2 and the CG noise is only partly cancelled. L_in is now 2.0 nH, which trades S11 at fast
-(-7.6 dB at 7 GHz) for NF at slow (4.8 dB at 3.1 GHz).
-
-Headroom of M_B
+Gate resistance
 ---------------
 
-M_B at 7 S/A (36 um, 1.95 mA) had a V_DS margin of 19 mV at typ and code 15, because the summing node
-sits near 0.27 V. M_B is now 60 um at 9.7 S/A (1.44 mA), with its bias replica scaled to match, which
-gives 67 mV at typ.
+Each core gate port has the kit's Rparasitic in series in ``circuits/lna.spice``, written
+``XRg_ma ga ga_gate Rparasitic r=0.238`` with the outer net first. The estimate assumes every
+finger contacted once at each end (k = 1), so that R_f = R_sq*W_f/(12*L) + R_c/(2*k) and
+R_g = R_f/n_fingers, with R_sq = 3 ohm/sq (rshg of the kit's RF card), R_c = 15 ohm a poly contact
+and L = 0.13 um. The metal gate line is left out.
 
-Headroom of the cascode at 1.08 V
----------------------------------
+.. list-table::
+   :header-rows: 1
 
-At slow and code 15 the output branch carries 7.3 mA through R_L and L_pk, so the cascode output
-sits at 0.50 V and M_C keeps only 16 mV over V_dsat. S21 at code 15 is then lower than at code 8.
-A wider cascode raised the summing node through its bias replica and made it worse, and a lower
-cascode bias moves the shortfall to M_A and M_B. The 0.3 V downswing that the plan asks for at
-slow_cold is not available with this load. This stays open (``signoff/pending``).
+   * - Instance
+     - Device
+     - W_f (um)
+     - Fingers
+     - R_sq*W_f/(12*L) (ohm)
+     - R_c/2 (ohm)
+     - R_f (ohm)
+     - R_g (ohm)
+   * - XRg_mcg
+     - M_CG
+     - 2
+     - 36
+     - 3.846
+     - 7.5
+     - 11.346
+     - 0.315
+   * - XRg_ma
+     - M_A
+     - 5
+     - 72
+     - 9.615
+     - 7.5
+     - 17.115
+     - 0.238
+   * - XRg_mb
+     - M_B
+     - 2
+     - 36
+     - 3.846
+     - 7.5
+     - 11.346
+     - 0.315
+   * - XRg_mc
+     - M_C
+     - 2
+     - 75
+     - 3.846
+     - 7.5
+     - 11.346
+     - 0.151
+   * - XRg_msf
+     - M_SF
+     - 5
+     - 24
+     - 9.615
+     - 7.5
+     - 17.115
+     - 0.713
+
+M_A's gate resistance adds almost directly to the input noise, so its fingers are 5 um wide; at
+the first cut's 10 um fingers it would be 0.74 ohm. Narrow fingers also let each bias replica be
+one whole finger at little current.
+
+The follower is not drawn, and its gate is not a port of the core, so its estimate was meant to
+sit inside ``lna_follower.spice``. signoff refuses an Rparasitic inside a listed cell ("the
+schematic of lna_follower has no .subckt rparasitic", although the kit's resistors library defines
+it; cparasitic passes). The follower therefore exposes its gate as two ports (``gsf``, the
+coupling side, and ``gsf_gate``, the device side) and ``XRg_msf`` sits in the top with the core's
+estimates.
+
+Bias replicas
+-------------
+
+Every replica is now at least one whole finger of its device at about its current density:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Replica
+     - Current
+     - V_DS
+   * - M_CG (36 x 2 um)
+     - 1 finger, 36 x R_CG in the drain, 36 x L_in's DC resistance in the source
+     - 52.5 uA
+     - follows M_CG's drain (bias loop)
+   * - M_A (72 x 5 um)
+     - 2 fingers under a 2-finger cascode on vcas
+     - 132 uA at code 8
+     - near x
+   * - M_B (36 x 2 um)
+     - 1 finger under a cascode finger on vcas
+     - 47.5 uA
+     - near x
+   * - M_C (75 x 2 um)
+     - 1 finger, diode with a source resistor that sets x
+     - 40 uA
+     - V_GS
+   * - M_BL (88 x 2 um)
+     - 1 finger over 88 x R_BL, diode
+     - 50 uA
+     - V_SG
+   * - M_SN (80 x 1 um)
+     - 1 finger, diode
+     - 75 uA
+     - V_GS
+
+The first whole-finger M_B replica was a plain diode at V_DS = V_GS, and I_B came out 22 % below
+its design value because M_B sits at x, 0.25 V lower. The replica now sits under a cascode finger
+on vcas, like M_A's. M_SN's replica stays a diode: its drain would have to follow the follower's
+source, which lies above its gate at fast, so I_SN still moves 13.6 % from 1.08 to 1.32 V at typ
+(scratch op at typ).
+
+CG bias loop
+------------
+
+A diode cannot hold the CG replica's drain at VDD - R_CG*I_CG, so an OTA sets vcg. The OTA compares
+the replica drain (dr) with the drop of 52.5 uA in an equal resistor (dref), both divided down to
+0.6 of their voltage by equal rhigh dividers so that its PMOS pair has room at 1.08 V and its
+output can reach vcg at fast. The reference sink is cascoded from the DAC's vk so that its own
+V_DS does not follow the supply. The 4 pF bypass of the CG gate is the loop's dominant pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - Overshoot of vcg after a 5 % step of iref (%)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Time to half of the vcg step (ns)
+     - 54
+     - 66
+     - 50
+     - 46
+   * - I_CG step for the 5 % step of iref (%)
+     - 4.93
+     - 4.84
+     - 4.94
+     - 4.86
+   * - OTA offset, dr - dref (mV)
+     - 26
+     - 31
+     - 27
+     - 22
+   * - I_CG (mA)
+     - 1.850
+     - 1.795
+     - 1.765
+     - 1.899
+
+The overshoot comes from ``signoff sim ... cgloop`` (own row ``cg_loop``, at most 20 %, which a
+two-pole loop with 45 degrees of phase margin would exceed). The deck first reads two known
+second-order steps (16.3 %, rising and falling) and a first-order one (0 %) and stops if it reads
+any of them wrong. The loop's own step is first order at every corner, and I_CG follows the step
+of iref. The OTA leaves a systematic offset of 22 to 31 mV between dr and dref, which lowers I_CG
+by about 3 %.
+
+At typ process I_CG is 1.805 mA at 1.08 V and 1.880 mA at 1.32 V, +4.1 % (scratch op at typ with
+the supply overridden), against +10.6 % with the diode replica.
 
 Cascode bias source at 1.08 V
 -----------------------------
 
-The PMOS source of the vcas branch leaves saturation at 1.08 V (slow and slow_cold), 47 to 60 mV
-short, and delivers about 12 % less current. The lower vcas holds x near 0.25 V there, which suits
-M_C, and M_A keeps more than 60 mV. It is kept as it is, and noted.
+The PMOS source of the vcas branch (Mpcas) is still out of saturation at 1.08 V, 66 mV short at
+slow and 52 mV at slow_cold (scratch op, V_SD against the model's vdss). vcas must sit at
+x + V_GS(M_C), about 0.95 V at slow, which leaves 0.13 V for the source, while the kit's model
+gives a PMOS vdss of at least 0.13 V at any density at 85 C. Three attempts were recorded:
 
-Settling before the tone
+1. M_B in 48 fingers with x 10 mV lower: Mpcas 54 mV short at slow, but the worst NF at slow rose
+   to 5.23 dB.
+2. The same with a 175 um cascode: still 54 mV short, NF at slow 5.17 dB.
+3. Its own low-density PMOS master (two 400 um devices at 0.1 uA/um): 20 mV short at slow and
+   1 mV at slow_cold, with x unchanged. Not adopted yet, because it has not been run through
+   every bench.
+
+The current of the branch falls by about 12 % there, and the lower vcas holds x a little lower,
+which suits M_C.
+
+M_A's current and the DAC span
+------------------------------
+
+M_A's code-8 current was swept from half to twice the first cut's value (4.35 mA at typ, 31 DAC
+mirror fingers) by scaling the DAC mirror, with the bleed scaled along so that I_C stays near
+3.7 mA (scratch, NF at code 8, power at code 15):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror fingers
+     - I_A code 15 at typ (mA)
+     - NF 5 GHz typ (dB)
+     - NF worst typ (dB)
+     - NF 5 GHz slow (dB)
+     - NF worst slow (dB)
+     - Power typ, code 15 (mW)
+   * - 16
+     - 2.65
+     - 4.25
+     - 5.07
+     - 4.97
+     - 5.81
+     - 14.6
+   * - 23
+     - 3.92
+     - 4.10
+     - 4.80
+     - 4.78
+     - 5.50
+     - 16.2
+   * - 31
+     - 5.42
+     - 4.00
+     - 4.59
+     - 4.64
+     - 5.29
+     - 18.1
+   * - 35
+     - 6.19
+     - 3.97
+     - 4.55
+     - 4.60
+     - 5.26
+     - 19.0
+   * - 39
+     - 6.97
+     - 3.95
+     - 4.54
+     - 4.56
+     - 5.23
+     - 20.0
+   * - 47
+     - 8.57
+     - 3.93
+     - 4.56
+     - 4.50
+     - 5.18
+     - 21.9
+   * - 54
+     - 10.05
+     - 3.93
+     - 4.58
+     - 4.46
+     - 5.15
+     - 23.7
+   * - 62
+     - 11.82
+     - 3.91
+     - 4.58
+     - 4.42
+     - 5.11
+     - 25.9
+
+With the bleed the optimum flattens. At typ the worst in-band NF is least near 39 fingers, and NF
+at 5 GHz gains only 0.06 dB from 35 to 62 fingers (25.9 mW). At slow NF still falls at 62 fingers,
+0.15 dB below 35 fingers. The bleed that must grow with M_A adds back most of what the extra gm
+gains.
+
+The span is placed at 35 fingers (DAC sum mirrored 17:35), 19.0 mW at typ and code 15. 38 fingers
+would reach 19.7 mW, but gained only 0.004 dB of worst NF at slow at code 15 (4.964 against
+4.968 dB), while S11 at fast rose from -7.35 to -7.19 dB and IIP3 at slow_cold fell by 0.17 dB
+(scratch). The follower was cut from 5.9 to 5.4 mA at typ to pay for the replicas, the bleed
+replica and the OTA.
+
+Margins on the schematic
 ------------------------
 
+With the gate resistance estimates in place, at code 15 unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - typ
+     - slow
+     - slow_cold
+     - fast
+     - Run
+   * - S21 worst, codes 8 and 15 (dB)
+     - 11
+     - 12.64
+     - 11.18
+     - 12.84
+     - 13.14
+     - ``sp``
+   * - S11 worst, codes 8 and 15 (dB)
+     - -8
+     - -7.96
+     - -8.53
+     - -7.96
+     - -7.35
+     - ``sp``
+   * - NF worst in band after trim (dB)
+     - 4.5
+     - 4.29
+     - 4.97
+     - 3.72
+     - 3.77
+     - ``trim``
+   * - NF at 5 GHz after trim (dB)
+     - 
+     - 3.72
+     - 4.38
+     - 3.21
+     - 3.27
+     - ``trim``
+   * - IIP3, transistor two-tone (dBm)
+     - -9
+     - -7.86
+     - -8.73
+     - -9.95
+     - 
+     - scratch two-tone
+   * - mu
+     - 1
+     - 1.020
+     - 1.027
+     - 1.025
+     - 1.015
+     - ``sp``
+   * - least V_DS - V_dsat (mV)
+     - 50
+     - 99
+     - 55
+     - 68
+     - 104
+     - ``op``
+   * - M_C margin, the downswing (mV)
+     - 300 at slow_cold
+     - 414
+     - 266
+     - 307
+     - 601
+     - ``op``
+   * - Power (mW)
+     - 20 at typ
+     - 19.01
+     - 
+     - 
+     - 
+     - ``power``
+
+The transient gain at code 15 is 15.6, 14.2 and 15.9 dB at typ, slow and slow_cold (``tran``).
+``trim_mc`` at slow passes 30 of 30 mismatch samples, with NF at 5 GHz from 4.29 to 4.44 dB. The
+DAC steps are 2.76 to 2.93 % with spans of -22.2 to -23.4 % and +19.7 to +20.3 % over the corners.
+
+The two-tone deck powers the LNA up, applies 5.000 and 5.010 GHz from 50 ohm at -30 dBm each at
+code 15, and takes a DFT of rfout over exactly one 100 ns beat from 1 us, when the gate feeds
+have settled. IIP3 is P_in + (P_fund - P_im3)/2 on the worse IM3 side. The same deck with 10 ps
+steps gave -11.4 dBm at slow_cold for the first cut.
+
+Margins not reached
+-------------------
+
+Three schematic targets stay short. The locked rows they protect are met at every corner.
+
+NF at slow, 4.97 dB against 4.5 dB (limit 5 dB). The worst frequency moved from 3.1 to 7 GHz once
+the cascode was narrowed. Attempts, scratch ``trim``-equivalent runs at slow:
+
+1. R_CG of 240 ohm with its replica resistors scaled: 4.966 dB.
+2. L_in of 2.1 nH: 4.971 dB (4.82 dB at 3.1 GHz, 4.97 dB at 7 GHz).
+3. M_A's current 9 % higher with the bleed grown to hold the swing: 4.964 dB. At 1.8 times
+   (62 mirror fingers, 25.9 mW) the worst NF at code 8 was 5.11 dB against 5.26 dB.
+
+S11 at fast, -7.35 dB against -8 dB (limit -7 dB). The input is loaded by M_A's Miller
+capacitance, which grows as the bleed lowers M_C's gm. Attempts, scratch sp at fast and the worst
+NF at slow:
+
+1. C_A of 65 um: -7.49 dB, NF at slow 5.006 dB.
+2. L_in of 1.9 nH: -7.48 dB, NF at slow 5.088 dB.
+3. C_A of 60 um: -7.61 dB, NF at slow 5.039 dB.
+
+IIP3 at slow_cold, -9.95 dBm against -9 dBm (the locked row at -10 dBm is judged on the model). The
+third-order product is set at the output: a 2.5 nH coil, with 2 dB less gain at 5 GHz, gave
+-8.15 dBm, so the output intercept stays near +5.8 dBm. Attempts, scratch two-tone from a settled
+operating point (it agrees with the full deck within 0.01 dB):
+
+1. M_SN in 120 fingers (116 mV of margin instead of 78 mV): -10.00 dBm, so M_SN is not the source.
+2. Follower current 13 % higher: -9.81 dBm.
+3. L_pk of 3.0 nH: -9.14 dBm, but the worst NF at slow reached 5.007 dB. M_A's current cut to 31
+   fingers with the follower 13 % higher: -9.51 dBm, NF at slow 5.05 dB.
+
+Extraction margin
+-----------------
+
+The extracted core will have one single-finger device per finger with pre_layout=0, which carries
+more gate and overlap capacitance than one multi-finger instance. A scratch copy of lna_core with
+every MOS split into single-finger instances with pre_layout=0 gives S21 at slow of 10.10 dB at
+code 8 and 10.89 dB at code 15 (against 11.18 and 11.89 dB), before any wiring. S21 at 7 GHz at slow
+is therefore likely to fall under 10 dB once the core is extracted unless the layout keeps x and
+out short.
+
+Planted fault
+-------------
+
+``tests/faults/swapped_coupling_caps.patch`` swaps C_A and C_B. M_A then sees 57 to 62 % of the
+input at 5 GHz instead of 91 to 93 %. With the higher gain of this design, S21 stays at 10.29 dB
+or more at every corner (``sp`` on a patched copy), so the fault is aimed at ``nf_max``: the worst
+NF after trim reaches 5.91 dB at slow and 5.25 dB at typ (``trim`` on a patched copy).
+
+Earlier entries
+---------------
+
+Gain of the first cut
+~~~~~~~~~~~~~~~~~~~~~
+
+With ideal gate biases the first cut gave 9.2 dB of S21 at 5 GHz (typ). Three losses added up:
+the follower passed only 0.56 of the cascode output to the 50 ohm port, a 5 pF C_A lost 13 % of
+the input to M_A's gate, and the resistive load rolled off above 4 GHz. The load is now
+shunt-peaked, C_A is 8 pF and C_F is 2 pF.
+
+Input capacitance of M_A
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+M_A at 14 S/A (560 um) put about 0.9 pF on the input. About half of it is the gate-drain overlap
+(0.43 fF/um) multiplied by the gain of about 2 from the gate to the summing node x. The match could
+not then cover 3.1 and 7 GHz together. M_A was cut to 360 um.
+
+Wire loads and the input coil
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimated wire loads moved S11 at 7 GHz to -7.96 dB with L_in at 2.1 nH. At 1.7 nH the match
+held at every corner, but NF at 3.1 GHz reached 5.2 dB at slow, where the coil Q is 6.2 and the CG
+noise is only partly cancelled. L_in is 2.0 nH.
+
+Settling before the tone
+~~~~~~~~~~~~~~~~~~~~~~~~
+
 M_A's gate settles through 6 kohm and the 8 pF C_A, so I_A reaches 99 % only 0.5 to 0.6 us after
-power-up. The transient bench switches its 5 GHz tone on at 1 us.
+power-up. The transient bench switches its 5 GHz tone on at 1 us, and the two-tone DFT starts at
+1 us.
 
 Single-point noise runs
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 An ngspice ``.noise`` run of one frequency returns scalars and no integrated plot, so indexing the
 spectrum and switching plots failed. The benches sweep two points and read the first.
