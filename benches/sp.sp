@@ -19,6 +19,8 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 .include circuits/lna.spice
+.include circuits/lna_bias.spice
+.include circuits/lna_follower.spice
 
 .control
 set noaskquit
