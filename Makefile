@@ -1,11 +1,15 @@
 # UWB noise-cancelling LNA
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
+VENV := build/venv
+GDS := build/gds/lna_core.gds
+FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp trim tran power op dac resnoise trim_mc
 
-.PHONY: all deps build tables test check pending typical clean
+.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical clean
 
 all: build
 
@@ -24,13 +28,32 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Full sign-off: every configuration, every corner
-check: build test
-	@for config in $(CONFIGS); do \
+# Layout of the core: gdstk in a venv that also sees KLayout's Python module
+$(VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet gdstk
+
+layout: $(VENV)/bin/python
+	$(VENV)/bin/python layout/lna_core.py --gds $(GDS) --fingers $(FINGERS)
+
+# Own measurements of the drawn core: LU.b distance, wide-metal spacing, gate contacts and estimates
+rulecheck: layout
+	$(PYTHON) layout/check_rules.py $(GDS) --top lna_core
+
+gatecheck: layout
+	$(PYTHON) layout/gatecheck.py --gds $(GDS) --fingers $(FINGERS) --netlist circuits/lna.spice
+
+# Full sign-off: the own layout checks, then every configuration at every corner
+check: build test layout
+	@status=0; \
+	$(MAKE) --no-print-directory rulecheck || status=1; \
+	$(MAKE) --no-print-directory gatecheck || status=1; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@$(MAKE) --no-print-directory pending
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # The open items: every row not met and every part not built yet
 pending:
