@@ -133,10 +133,16 @@ def spacing(layout, top, values):
         if wide.is_empty():
             continue
         run = to_dbu(layout, values[run_key]) + 1
+
+        # Shielding off: with it, a pair of two wide lines hides behind the lines' own edges
         pairs = shapes.separation_check(wide, to_dbu(layout, value), False, db.Metrics.Euclidian,
-                                        None, run, None)
+                                        None, run, None, False)
+        seen = set()
         for pair in pairs.each():
             box = pair.bbox()
+            if (box.left, box.bottom, box.right, box.top) in seen:
+                continue
+            seen.add((box.left, box.bottom, box.right, box.top))
             findings.append((name, box, f"{metal} {pair.distance() * layout.dbu:.3f} um from a "
                              f"line wider than {values[width_key]:g} um over a run above "
                              f"{values[run_key]:g} um, needs {value:g} um"))

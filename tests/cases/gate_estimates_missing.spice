@@ -1,0 +1,3 @@
+* M_U has no estimate
+XRg_mt a a_gate Rparasitic r=5.67
+Xcore a b core
