@@ -71,6 +71,7 @@ SPINE_WIDTH = 2.0
 JOIN_WIDTH = 0.80
 JOIN_SPACE = 0.60
 STRAP_PITCH = 8.0
+STRAP_SPACE = 1.0
 SIDE_GAP = 0.80
 
 
@@ -165,6 +166,7 @@ class Unit:
         self.finger_width = active[3] - active[1]
         self.polys = [(x + box[0], x + box[2]) for box in boxes(cell, GATPOLY)]
         self.strips = [(x + box[0], x + box[2]) for box in boxes(cell, METAL1)]
+        self.metal_right = None
 
     @property
     def top(self):
@@ -268,7 +270,17 @@ def build(out_gds, out_csv):
         x = x_row
         for name, cell in units:
             probe = Unit(name, cell, 0, 0)
+
+            # Units of one device share their outer strips, as the schematic's areas assume
+            previous = placed[-1] if placed else None
+            shared = previous is not None and previous.device == name != "dummy"
+            if shared:
+                x = snap((previous.strips[-1][0] + previous.strips[-1][1]) / 2
+                         - (probe.strips[0][0] + probe.strips[0][1]) / 2)
             unit = Unit(name, cell, x, snap(base + (height - probe.finger_width) / 2))
+            if shared:
+                previous.metal_right = snap((unit.polys[0][0] + unit.polys[0][1]) / 2
+                                            - CONTACT / 2 - POLY_ENCLOSURE)
             placed.append(unit)
             x = snap(x + unit.width + UNIT_GAP)
         rows.append({"names": row, "gates": gates, "base": base, "height": height,
@@ -398,8 +410,9 @@ def draw_gate_ends(cell, unit, row):
         near = edge + side * GATE_METAL_GAP
         if unit.device == "dummy":
             outer = edge + side * (first_contact + stack + CUT_ENCLOSURE)
-        rect(cell, METAL1, pads[0][0], min(near, outer), pads[-1][1], max(near, outer))
-        unit_gate_metal = (pads[0][0], min(near, outer), pads[-1][1], max(near, outer))
+        right = max(pads[-1][1], unit.metal_right or 0.0)
+        rect(cell, METAL1, pads[0][0], min(near, outer), right, max(near, outer))
+        unit_gate_metal = (pads[0][0], min(near, outer), right, max(near, outer))
         if side == 1:
             unit.gate_top = unit_gate_metal
         else:
@@ -504,14 +517,14 @@ def draw_straps(top, rows, net_rows):
             continue
         x0 = max(rows[index]["x0"] for index in indexes)
         x1 = min(rows[index]["x1"] for index in indexes)
-        width = wire_width(net)
-        count = max(2, math.ceil((x1 - x0) / STRAP_PITCH))
-        share = max(JOIN_WIDTH * 2, snap(width * 2 / count))
+        count = max(1, math.ceil((x1 - x0) / STRAP_PITCH))
+        share = snap(min(max(2 * JOIN_WIDTH, wire_width(net) / count),
+                         (x1 - x0 - (count - 1) * STRAP_SPACE) / count))
         bars = [(y0, y1) for index in indexes for bar_net, y0, y1 in rows[index]["bars"]
                 if bar_net == net]
         low = min(y0 for y0, _ in bars)
         high = max(y1 for _, y1 in bars)
-        step = (x1 - x0 - share) / (count - 1)
+        step = (x1 - x0 - share) / (count - 1) if count > 1 else 0.0
         for number in range(count):
             sx0 = snap(x0 + number * step)
             rect(top, METAL3, sx0, low, sx0 + share, high)
