@@ -61,7 +61,7 @@ POLY_ENCLOSURE = 0.07
 POLY_PAD_GAP = 0.10  # poly pad to the active edge
 GATE_METAL_GAP = 0.20  # gate Metal1 to the end of the S/D strips
 UNIT_GAP = 0.60
-BAR_SPACE = 0.30
+BAR_SPACE = 0.60
 BUS_WIDTH = 0.60
 BUS_SPACE = 0.40
 BUS_CLEARANCE = 0.80  # first gate bus to the S/D bars
@@ -306,7 +306,7 @@ def build(out_gds, out_csv):
             if (mos[name][7], mos[name][5]) != (source, drain):
                 raise SystemExit(f"layout: {name} does not share the S/D nets of its row")
         row["source"], row["drain"] = source, drain
-        count = max(2, 2 * round(row["height"] / 5.0))
+        count = 2  # one bar a net: the fewest edges between them
         bar = (row["height"] - (count - 1) * BAR_SPACE) / count
         row["bars"] = []
         for slot in range(count):
