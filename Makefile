@@ -44,7 +44,7 @@ gatecheck: layout
 	$(PYTHON) layout/gatecheck.py --gds $(GDS) --fingers $(FINGERS) --netlist circuits/lna.spice
 
 # Full sign-off: the own layout checks, then every configuration at every corner
-check: build test layout
+check: build layout test
 	@status=0; \
 	$(MAKE) --no-print-directory rulecheck || status=1; \
 	$(MAKE) --no-print-directory gatecheck || status=1; \

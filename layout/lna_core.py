@@ -354,7 +354,7 @@ def build(out_gds, out_csv):
         draw_bars(top, row, index, net_rows, comb_right, x_comb, comb_width, x_spine_right,
                   labels)
         draw_gate_buses(top, row, x_joins, labels)
-    draw_straps(top, rows, net_rows)
+    draw_straps(top, rows, net_rows, labels)
 
     # Port labels on metal, pin datatype, in the top cell
     labels.setdefault(GROUND, (METAL1, 0.0, 0.0, SPINE_WIDTH, frame_top))
@@ -510,7 +510,7 @@ def draw_bars(top, row, index, net_rows, comb_right, x_comb, comb_width, x_spine
         labels.setdefault(row["drain"], (METAL2, cx0, y0, cx1, y1))
 
 
-def draw_straps(top, rows, net_rows):
+def draw_straps(top, rows, net_rows, labels):
     """Metal3 straps for an S/D net shared by several rows."""
     for net, indexes in net_rows.items():
         if net == GROUND or len(indexes) < 2:
@@ -528,6 +528,7 @@ def draw_straps(top, rows, net_rows):
         for number in range(count):
             sx0 = snap(x0 + number * step)
             rect(top, METAL3, sx0, low, sx0 + share, high)
+            labels.setdefault(net, (METAL3, sx0, low, sx0 + share, high))
             for y0, y1 in bars:
                 via_array(top, VIA2, sx0, y0, sx0 + share, y1)
 

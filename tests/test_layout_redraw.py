@@ -1,0 +1,89 @@
+# Redraw of the core at other sizes
+import os
+import subprocess
+import sys
+import textwrap
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import check_rules  # noqa: E402
+import fingers  # noqa: E402
+
+VENV_PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python")
+
+# Odd finger counts, other widths, and x as a port
+SIZES = """
+lna_core.MOS = [
+    ("M_CG", "nmos", 63.0, 0.13, 9, "cgd", "vcg", "rfin", "vss"),
+    ("M_A", "nmos", 264.0, 0.13, 33, "x", "ga", "vss", "vss"),
+    ("M_B", "nmos", 56.0, 0.13, 8, "x", "gb", "vss", "vss"),
+    ("M_C", "nmos", 150.0, 0.15, 15, "out", "vcas", "x", "vss"),
+]
+lna_core.RES = [("R_CG", "rppd", 3.0, 2.0, "vdd", "cgd")]
+lna_core.PORTS = ["vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "x"]
+"""
+
+
+def draw(tmp_path, sizes):
+    if not os.path.exists(VENV_PYTHON):
+        pytest.fail(f"{VENV_PYTHON} is missing; run make layout first")
+    gds = tmp_path / "core.gds"
+    table = tmp_path / "fingers.csv"
+    script = textwrap.dedent(f"""
+        import sys
+        sys.path.insert(0, {os.path.join(ROOT, 'layout')!r})
+        import lna_core
+        {textwrap.indent(sizes, '        ').strip()}
+        lna_core.build({str(gds)!r}, {str(table)!r})
+    """)
+    result = subprocess.run([VENV_PYTHON, "-c", script], capture_output=True, text=True,
+                            cwd=ROOT)
+    print(result.stdout[-2000:])
+    return result, gds, table
+
+
+def test_redraw_at_other_sizes(tmp_path):
+    print("drawing the core with odd finger counts and an added port")
+    result, gds, table = draw(tmp_path, SIZES)
+    assert result.returncode == 0, result.stderr
+    rows = {row["device"]: row for row in fingers.read_table(str(table))}
+    expected = {"M_CG": (9, 7.0, 0.13), "M_A": (33, 8.0, 0.13), "M_B": (8, 7.0, 0.13),
+                "M_C": (15, 10.0, 0.15)}
+    for device, (count, width, length) in expected.items():
+        row = rows[device]
+        assert (row["fingers"], row["finger_width_um"], row["length_um"]) == (count, width, length)
+        assert row["contacts_end1"] == row["contacts_end2"] == 2
+
+    # Every port labelled on a pin datatype of the top cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("lna_core")
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 2:
+            labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "x"}
+
+    # The own rule measurements hold at these sizes too
+    assert check_rules.run(str(gds), "lna_core", check_rules.default_rules()) == []
+
+
+def test_unknown_port_fails(tmp_path):
+    print("a port that no device carries stops the script")
+    result, gds, _ = draw(tmp_path, 'lna_core.PORTS = lna_core.PORTS + ["bleed"]')
+    assert result.returncode != 0
+    assert "port bleed is on no device" in result.stdout + result.stderr
+    assert not gds.exists()
+
+
+def test_unsupported_device_fails(tmp_path):
+    print("a PMOS row is refused, not drawn as an NMOS")
+    sizes = ('lna_core.MOS = lna_core.MOS + '
+             '[("M_P", "pmos", 10.0, 0.13, 2, "x", "vb", "vdd", "vdd")]\n'
+             'lna_core.ROWS = lna_core.ROWS + [["M_P"]]')
+    result, gds, _ = draw(tmp_path, sizes)
+    assert result.returncode != 0
+    assert "only nmos rows are drawn" in result.stdout + result.stderr
