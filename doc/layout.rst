@@ -165,7 +165,7 @@ of sg13g2_lv_nmos_psp_rf in the kit's sg13g2_moslv_parm.lib, and R_c (15 ohm) is
 Magic's first extract style in ihp-sg13g2-extract.tech. The metal gate line is left out. An estimate
 that differs by more than 10 % fails, and so does a missing one.
 
-On the core at today's sizes, check_rules.py finds nothing (41 N+ areas, 6 contacted ties).
+On the core at today's sizes, check_rules.py finds nothing (15 N+ areas, 6 contacted ties).
 gatecheck.py finds every finger contacted at both ends and fails because circuits/lna.spice has no
 XRg\_ estimate yet. The values it computes are those in the finger table above.
 

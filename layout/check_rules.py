@@ -134,7 +134,7 @@ def spacing(layout, top, values):
             continue
         run = to_dbu(layout, values[run_key]) + 1
 
-        # Shielding off: with it, a pair of two wide lines hides behind the lines' own edges
+        # Turn shielding off, or a pair of two wide lines hides behind their own edges
         pairs = shapes.separation_check(wide, to_dbu(layout, value), False, db.Metrics.Euclidian,
                                         None, run, None, False)
         seen = set()

@@ -55,7 +55,7 @@ def poly_contact_resistance(path):
     if not match:
         raise GateError(f"{path}: no 'contact pc' value")
 
-    # Magic gives contact resistance in milliohms
+    # Convert Magic's milliohms to ohms
     return float(match.group(1)) / 1000.0
 
 

@@ -26,7 +26,7 @@ RES = [
 # Port order of the schematic
 PORTS = ["vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out"]
 
-# Rows from bottom to top; devices in one row are interdigitated
+# Rows from the bottom up, the devices of a row interdigitated
 ROWS = [["M_CG"], ["M_A", "M_B"], ["M_C"]]
 
 # Devices with a dummy unit at each end of their row
@@ -106,11 +106,10 @@ def via_array(cell, layer, x0, y0, x1, y1):
             rect(cell, layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
-def wire_width(net, share=1):
-    return max(BUS_WIDTH, snap(CURRENT_MA.get(net, 1.0) / CURRENT_DENSITY / share))
+def wire_width(net):
+    return max(BUS_WIDTH, snap(CURRENT_MA.get(net, 1.0) / CURRENT_DENSITY))
 
 
-# Kit PCells
 def kit_cells(requests):
     """Create each PCell once through KLayout and return gdstk cells by name."""
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
@@ -205,11 +204,13 @@ def build(out_gds, out_csv):
         unit_plan[name] = [(f"{name.lower()}_ng{count}", count) for count in plan]
         for cell_name, count in unit_plan[name]:
             requests[cell_name] = ("nmos", {"w": count * finger * 1e-6, "l": l * 1e-6, "ng": count})
+    dummy_names = {}
     for row in DUMMY_ROWS:
         tallest = max(row, key=lambda name: mos[name][2] / mos[name][4])
         finger = mos[tallest][2] / mos[tallest][4]
-        requests["dummy_ng2"] = ("nmos", {"w": 2 * finger * 1e-6, "l": mos[tallest][3] * 1e-6,
-                                          "ng": 2})
+        dummy_names[tuple(row)] = f"dummy_{tallest.lower()}_ng2"
+        requests[dummy_names[tuple(row)]] = ("nmos", {"w": 2 * finger * 1e-6,
+                                                      "l": mos[tallest][3] * 1e-6, "ng": 2})
     for name, kind, w, l, *_ in RES:
         requests[name.lower()] = (kind, {"w": w * 1e-6, "l": l * 1e-6})
     kit = kit_cells(requests)
@@ -233,15 +234,15 @@ def build(out_gds, out_csv):
             for index in range(count):
                 slot = int((index + 0.5) * total / count)
                 while order[slot] != major:
-                    slot += 1
+                    slot = (slot + 1) % total
                 order[slot] = name
+        queues = {name: list(cells[name]) for name in row}
         if row in DUMMY_ROWS:
             order = ["dummy"] + order + ["dummy"]
-        queues = {name: list(cells[name]) for name in row}
-        queues["dummy"] = [kit["dummy_ng2"], kit["dummy_ng2"]]
+            queues["dummy"] = [kit[dummy_names[tuple(row)]]] * 2
         row_units.append([(name, queues[name].pop(0)) for name in order])
 
-    # Left margin: spine, gate joins, comb
+    # Reserve the left margin for the spine, the gate joins and a comb
     most_gates = max(len({mos[name][6] for name in row}) for row in ROWS)
     x_joins = SPINE_WIDTH + SIDE_GAP
     x_comb = x_joins + most_gates * (JOIN_WIDTH + JOIN_SPACE) + SIDE_GAP
@@ -271,7 +272,7 @@ def build(out_gds, out_csv):
         for name, cell in units:
             probe = Unit(name, cell, 0, 0)
 
-            # Units of one device share their outer strips, as the schematic's areas assume
+            # Let units of one device share their outer strips, as the schematic's areas assume
             previous = placed[-1] if placed else None
             shared = previous is not None and previous.device == name != "dummy"
             if shared:
@@ -290,14 +291,14 @@ def build(out_gds, out_csv):
         y = snap(y + TIE_WIDTH)
     frame_top = y
 
-    # Units and gate straps into the device cells
+    # Put the units and their gate straps into the device cells
     for row in rows:
         for unit in row["units"]:
             owner = dummy_cell if unit.device == "dummy" else device_cells[unit.device]
             owner.add(gdstk.Reference(unit.cell, (unit.x, unit.y)))
             draw_gate_ends(owner, unit, row)
 
-    # S/D bars over each row, nets alternate from the outer strips
+    # Lay one S/D bar a net over each row, source below, drain above
     net_rows = {}
     for index, row in enumerate(rows):
         first = mos[row["names"][0]]
@@ -306,7 +307,7 @@ def build(out_gds, out_csv):
             if (mos[name][7], mos[name][5]) != (source, drain):
                 raise SystemExit(f"layout: {name} does not share the S/D nets of its row")
         row["source"], row["drain"] = source, drain
-        count = 2  # one bar a net: the fewest edges between them
+        count = 2
         bar = (row["height"] - (count - 1) * BAR_SPACE) / count
         row["bars"] = []
         for slot in range(count):
@@ -316,7 +317,7 @@ def build(out_gds, out_csv):
         for net in (source, drain):
             net_rows.setdefault(net, []).append(index)
 
-    # Right side: drain combs, then resistors
+    # Place drain combs, then resistors, on the right
     comb_right = {}
     x_right = max(row["x1"] for row in rows)
     for index, row in enumerate(rows):
@@ -342,7 +343,7 @@ def build(out_gds, out_csv):
         x_right = max(x_right, box[2])
     x_spine_right = snap(x_right + SIDE_GAP + 1.0)
 
-    # Ties: horizontal strips between rows, vertical spines at both sides
+    # Tie the substrate: strips between the rows, spines at both sides
     strip_length = snap(x_spine_right - SIDE_GAP - (SPINE_WIDTH + SIDE_GAP))
     ties = kit_cells({
         "tie_strip": ("ptap1", {"w": strip_length * 1e-6, "l": TIE_WIDTH * 1e-6}),
@@ -356,7 +357,7 @@ def build(out_gds, out_csv):
         draw_gate_buses(top, row, x_joins, labels)
     draw_straps(top, rows, net_rows, labels)
 
-    # Port labels on metal, pin datatype, in the top cell
+    # Label every port on its metal's pin datatype in the top cell
     labels.setdefault(GROUND, (METAL1, 0.0, 0.0, SPINE_WIDTH, frame_top))
     for port in PORTS:
         if port not in labels:
@@ -377,8 +378,9 @@ def build(out_gds, out_csv):
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: wrote {out_gds}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
-    # Finger table measured back from the written GDS
-    table = fingers.measure(out_gds, "lna_core", list(mos) + ["dummy"])
+    # Measure the finger table back from the written GDS
+    table = fingers.measure(out_gds, "lna_core",
+                            list(mos) + (["dummy"] if dummy_cell.references else []))
     fingers.write_table(table, out_csv)
     for row in table:
         print("layout: fingers " + ", ".join(f"{key}={value}" for key, value in row.items()))
@@ -449,7 +451,7 @@ def draw_gate_buses(top, row, x_joins, labels):
         rect(top, METAL3, join_x0, bottom_y0, join_x1, top_y1)
         labels.setdefault(net, (METAL2, join_x0, top_y0, join_x1 + SIDE_GAP, top_y1))
 
-    # Dummy gates go to the ground spines in Metal1
+    # Tie the dummy gates to the ground spines in Metal1
     for unit in row["units"]:
         if unit.device != "dummy":
             continue
@@ -479,7 +481,7 @@ def draw_bars(top, row, index, net_rows, comb_right, x_comb, comb_width, x_spine
             if x1 > x_spine_right:
                 via_array(top, VIA1, x_spine_right, y0, x_spine_right + SPINE_WIDTH, y1)
 
-        # Vias on every strip of this net that crosses the bar
+        # Drop vias on every strip of this net that crosses the bar
         for unit in row["units"]:
             for position, (sx0, sx1) in enumerate(unit.strips):
                 outer = position % 2 == 0
@@ -498,7 +500,7 @@ def draw_bars(top, row, index, net_rows, comb_right, x_comb, comb_width, x_spine
                 for yc in ys:
                     rect(top, VIA1, centre - CUT / 2, yc - CUT / 2, centre + CUT / 2, yc + CUT / 2)
 
-    # Combs join the bars of a net that leaves at one side
+    # Join the bars of a net that leaves at one side in a comb
     y0 = row["base"]
     y1 = snap(row["base"] + row["height"])
     if row["source"] != GROUND and len(net_rows[row["source"]]) == 1:
@@ -540,7 +542,7 @@ def place_resistor(top, cell, row, comb, name):
         raise SystemExit(f"layout: {name} PCell has {len(pins)} Metal1 pins, not 2")
     (bx0, by0), (bx1, by1) = cell.bounding_box()
 
-    # Turn by 90 degrees: the PCell's y becomes -x
+    # Turn by 90 degrees, so the PCell's y becomes -x
     width = by1 - by0
     x = snap(comb[1] + SIDE_GAP + 1.0 + by1)
     y = snap(row["base"] + row["height"] / 2 - (bx0 + bx1) / 2)
@@ -551,7 +553,7 @@ def place_resistor(top, cell, row, comb, name):
     placed.sort()
     near_pin, far_pin = placed[0], placed[1]
 
-    # Near terminal to the comb in Metal2
+    # Connect the near terminal to the comb in Metal2
     rect(top, METAL2, comb[0], near_pin[1], near_pin[2], near_pin[3])
     via_array(top, VIA1, *near_pin)
     return (snap(x - by1), snap(y + bx0), snap(x - by0), snap(y + bx1)), (METAL1,) + far_pin
@@ -566,7 +568,7 @@ def draw_ties(top, kit, tie_rows, frame_top, x_spine_right):
         top.add(gdstk.Reference(strip, (SPINE_WIDTH + SIDE_GAP - ax0, y - ay0)))
         rect(top, METAL1, 0.0, y + 0.1, frame_right, y + TIE_WIDTH - 0.1)
 
-    # Spines: the strip turned by 90 degrees, y becomes -x
+    # Turn the spine strips by 90 degrees, so y becomes -x
     spine = kit["tie_spine"]
     (sx0, sy0, sx1, sy1) = max(boxes(spine, ACTIV), key=lambda box: box[2] - box[0])
     for x in (0.0, x_spine_right):

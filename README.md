@@ -83,7 +83,7 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`) run 
 | circuits/ | lna_core, lna_bias, lna_follower, the lumped coil and the top cell lna |
 | benches/ | ngspice decks (sp, tran, power, op, dac, resnoise) and the small ngspice runner |
 | trim/ | the production trim procedure and the trim and trim_mc command benches |
-| layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check; see doc/layout.rst |
+| layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
 | tables/ | the gm/ID sweep and its generated CSV files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the procedure and the bench arithmetic, test cases and planted faults |
