@@ -209,12 +209,20 @@ slow. S21 from ``signoff sim signoff/lna_core.toml sp --corner CORNER``, with an
      - 12.33
      - -7.43
 
-Hand runs of the extracted slow deck split the 1.7 dB loss. With every extracted capacitor removed,
-S21 is 9.41 dB, so about 0.7 dB comes from simulating the core one finger at a time, with the same
-junction areas and perimeters as the schematic. The largest wiring capacitances are x to vss
-(68 fF, mostly the Metal1 strips of M_A and M_B side by side) and out to x (30 fF, the strips of
-M_C). With the top's wire-load estimates on ga, gb, cgd and out removed, which the extraction now
-counts, S21 is 9.01 dB at slow and 11.46 dB at typ.
+Hand runs of the extracted slow deck (ngspice on the deck that signoff wrote) split the 1.7 dB
+loss. With every extracted capacitor removed, S21 is still 9.41 dB, although the junction areas and
+perimeters of every net equal the schematic's. The remaining 0.7 dB comes from the devices being
+simulated one finger at a time. Putting M_A and M_C back as single ng instances gives back 0.38 and
+0.25 dB. In a separate run at ss, 85 C and V_GS = V_DS = 0.6 V, 20 single-finger instances with
+pre_layout=0, as extracted, showed 18 % more gate-drain and 12 % more drain capacitance at 7 GHz
+than one ng=20 instance of the same width. The kit's NMOS card divides its outer fringe
+capacitance by the finger count (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib), so one instance per
+finger carries ng times the fringe.
+
+The largest wiring capacitances are x to vss (68 fF, mostly the Metal1 strips of M_A and M_B side
+by side) and out to x (30 fF, the strips of M_C). The top's wire-load estimates on ga, gb, cgd and
+out are now counted twice. With them removed from the extracted deck, S21 is 9.01 dB at slow and
+11.46 dB at typ.
 
 Layout fault
 ------------
