@@ -27,8 +27,9 @@ from the bottom:
      - R_CG lies to the right of the CG drain comb, turned so that its cgd terminal faces the comb
    * - 2
      - M_A, M_B
-     - 18 units of M_A and 5 of M_B, M_B spread evenly (positions 2, 6, 11, 16, 20 of 23) so that
-       the row is symmetric, with a dummy unit (gate, drain and source on vss) at each end
+     - 18 units of M_A and 5 of M_B, in the ratio of their finger counts (36 to 10, close to
+       the 55 to 14 mS of their gm). M_B is spread evenly (positions 2, 6, 11, 16, 20 of 23) so
+       that the row is symmetric, with a dummy unit (gate, drain and source on vss) at each end
    * - 3
      - M_C
      - directly above the summing node x, joined to it by Metal3 straps
