@@ -41,7 +41,8 @@ rulecheck: layout
 	$(PYTHON) layout/check_rules.py $(GDS) --top lna_core
 
 gatecheck: layout
-	$(PYTHON) layout/gatecheck.py --gds $(GDS) --fingers $(FINGERS) --netlist circuits/lna.spice
+	$(PYTHON) layout/gatecheck.py --gds $(GDS) --fingers $(FINGERS) --netlist circuits/lna.spice \
+		--card M_bl=sg13g2_lv_pmos_psp_rf
 
 # Full sign-off: the own layout checks, then every configuration at every corner
 check: build layout test

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fingers  # noqa: E402
 
 TOLERANCE = 0.10
+NMOS_CARD = "sg13g2_lv_nmos_psp_rf"
 DUMMY = "dummy"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -22,22 +23,22 @@ def kit_path(*parts):
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", *parts)
 
 
-def gate_sheet_resistance(path):
-    """rshg of the kit's RF NMOS card, in ohm per square."""
+def gate_sheet_resistance(path, model=NMOS_CARD):
+    """rshg of one of the kit's RF MOS cards, in ohm per square."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise GateError(f"cannot read {path}: {error}")
-    start = re.search(r"^\.model\s+sg13g2_lv_nmos_psp_rf\b", text, re.M | re.I)
+    start = re.search(rf"^\.model\s+{re.escape(model)}\s", text, re.M | re.I)
     if not start:
-        raise GateError(f"{path}: no model sg13g2_lv_nmos_psp_rf")
+        raise GateError(f"{path}: no model {model}")
     following = re.search(r"^\.model\b", text[start.end():], re.M | re.I)
     card = text[start.end():start.end() + following.start()] if following else text[start.end():]
     match = re.search(r"\brshg\s*=\s*'?\s*(?:rfmode\s*\*\s*)?([0-9.]+(?:e[-+]?\d+)?)\s*'?",
                       card, re.I)
     if not match:
-        raise GateError(f"{path}: no rshg in sg13g2_lv_nmos_psp_rf")
+        raise GateError(f"{path}: no rshg in {model}")
     return float(match.group(1))
 
 
@@ -131,7 +132,7 @@ def instance_name(device):
     return "xrg_" + device.replace("_", "").lower()
 
 
-def run(gds, table_path, netlist, top, parameter_file, extract_file):
+def run(gds, table_path, netlist, top, parameter_file, extract_file, cards=None):
     table = fingers.read_table(table_path)
     devices = []
     for row in table:
@@ -140,9 +141,18 @@ def run(gds, table_path, netlist, top, parameter_file, extract_file):
     measured = fingers.measure(gds, top, devices)
     if measured != table:
         raise GateError(f"{table_path} does not match {gds}; rerun make layout")
-    sheet = gate_sheet_resistance(parameter_file)
+    cards = dict(cards or {})
+    unknown = sorted(set(cards) - set(devices))
+    if unknown:
+        raise GateError(f"model cards given for devices not in {table_path}: {unknown}")
+    sheets = {}
+    for device in devices:
+        model = cards.get(device, NMOS_CARD)
+        sheets[device] = gate_sheet_resistance(parameter_file, model)
+        if device != DUMMY:
+            print(f"gatecheck: {device} R_sq {sheets[device]:g} ohm/sq ({model} in "
+                  f"{parameter_file})")
     contact = poly_contact_resistance(extract_file)
-    print(f"gatecheck: R_sq {sheet:g} ohm/sq from {parameter_file}")
     print(f"gatecheck: R_c {contact:g} ohm per poly contact from {extract_file}")
 
     findings = []
@@ -154,7 +164,10 @@ def run(gds, table_path, netlist, top, parameter_file, extract_file):
                                 f"{end.replace('contacts_', '')}")
 
     given = estimates(netlist)
-    computed = gate_resistance(measured, sheet, contact)
+    computed = {}
+    for device in devices:
+        own = [row for row in measured if row["device"] == device]
+        computed.update(gate_resistance(own, sheets[device], contact))
     print(f"gatecheck: {'device':<8} {'computed':>10} {'estimate':>10} {'deviation':>10}")
     for device in devices:
         if device == DUMMY:
@@ -182,9 +195,18 @@ def main():
     parser.add_argument("--top", default="lna_core")
     parser.add_argument("--models", default=kit_path("ngspice", "models", "sg13g2_moslv_parm.lib"))
     parser.add_argument("--extract", default=kit_path("magic", "ihp-sg13g2-extract.tech"))
+    parser.add_argument("--card", action="append", default=[], metavar="DEVICE=MODEL",
+                        help=f"RF model card of a device's rshg (default {NMOS_CARD})")
     args = parser.parse_args()
     try:
-        findings = run(args.gds, args.fingers, args.netlist, args.top, args.models, args.extract)
+        cards = {}
+        for item in args.card:
+            device, separator, model = item.partition("=")
+            if not separator or not device or not model:
+                raise GateError(f"--card {item!r} is not DEVICE=MODEL")
+            cards[device] = model
+        findings = run(args.gds, args.fingers, args.netlist, args.top, args.models, args.extract,
+                       cards)
     except (GateError, fingers.MeasureError) as error:
         print(f"gatecheck: FAIL, {error}")
         return 1

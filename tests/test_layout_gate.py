@@ -19,6 +19,8 @@ EXTRACT = gatecheck.kit_path("magic", "ihp-sg13g2-extract.tech")
 M_T = 3 * 2 / (12 * 0.13) + 15 / 2        # per finger, 2 um, one contact at each end
 M_U = 3 * 4 / (12 * 0.13) + 15 / 4        # per finger, 4 um, two contacts at each end
 M_T_ONE_END = 3 * 2 / (3 * 0.13) + 15 / 1
+M_U_PMOS = 20 * 4 / (12 * 0.13) + 15 / 4  # per finger on the PMOS card, R_sq = 20 ohm/sq
+PMOS_CARD = "sg13g2_lv_pmos_psp_rf"
 
 
 def draw_device(layout, cell, fingers_count, width, contacts, skip=()):
@@ -59,19 +61,45 @@ def write_core(path, skip=()):
     layout.write(str(path))
 
 
-def check(tmp_path, netlist, skip=()):
+def check(tmp_path, netlist, skip=(), cards=None):
     gds = tmp_path / "core.gds"
     table = tmp_path / "fingers.csv"
     write_core(gds, skip)
     fingers.write_table(fingers.measure(str(gds), "core", ["M_T", "M_U", "dummy"]), str(table))
     return gatecheck.run(str(gds), str(table), os.path.join(CASES, netlist), "core", MODELS,
-                         EXTRACT)
+                         EXTRACT, cards)
 
 
 def test_kit_constants():
     print("reading R_sq and R_c from the kit")
     assert gatecheck.gate_sheet_resistance(MODELS) == pytest.approx(3.0)
     assert gatecheck.poly_contact_resistance(EXTRACT) == pytest.approx(15.0)
+
+
+def test_pmos_card_constant():
+    print("reading R_sq of the kit's RF PMOS card")
+    assert gatecheck.gate_sheet_resistance(MODELS, PMOS_CARD) == pytest.approx(20.0)
+    with pytest.raises(gatecheck.GateError, match="no model nokit_pmos_rf"):
+        gatecheck.gate_sheet_resistance(MODELS, "nokit_pmos_rf")
+
+
+def test_pmos_card_estimates(tmp_path):
+    print("M_U on the PMOS card: its estimate holds there and misses on the NMOS card")
+    rows = [{"device": "M_U", "fingers": 3, "finger_width_um": 4.0, "length_um": 0.13,
+             "contacts_end1": 2, "contacts_end2": 2}]
+    assert gatecheck.gate_resistance(rows, 20.0, 15.0)["M_U"] == pytest.approx(M_U_PMOS / 3)
+    cards = {"M_U": PMOS_CARD}
+    assert check(tmp_path, "gate_estimates_pmos.spice", cards=cards) == []
+    findings = check(tmp_path, "gate_estimates_pmos.spice")
+    assert len(findings) == 1 and findings[0].startswith("M_U: estimate")
+    findings = check(tmp_path, "gate_estimates_good.spice", cards=cards)
+    assert len(findings) == 1 and findings[0].startswith("M_U: estimate")
+
+
+def test_card_for_unknown_device(tmp_path):
+    print("a model card for a device that is not drawn")
+    with pytest.raises(gatecheck.GateError, match="not in"):
+        check(tmp_path, "gate_estimates_good.spice", cards={"M_X": PMOS_CARD})
 
 
 def test_measured_fingers(tmp_path):

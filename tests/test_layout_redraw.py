@@ -14,16 +14,19 @@ import fingers  # noqa: E402
 
 VENV_PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python")
 
-# Odd finger counts, other widths, and x as a port
+# Odd finger counts, other widths, an interleaved pair, a pmos with an odd count, and x as a port
 SIZES = """
 lna_core.MOS = [
     ("M_CG", "nmos", 63.0, 0.13, 9, "cgd", "vcg", "rfin", "vss"),
     ("M_A", "nmos", 264.0, 0.13, 33, "x", "ga", "vss", "vss"),
     ("M_B", "nmos", 56.0, 0.13, 8, "x", "gb", "vss", "vss"),
     ("M_C", "nmos", 150.0, 0.15, 15, "out", "vcas", "x", "vss"),
+    ("M_bl", "pmos", 90.0, 0.13, 15, "x", "vbl", "sbl", "vdd"),
 ]
-lna_core.RES = [("R_CG", "rppd", 3.0, 2.0, "vdd", "cgd")]
-lna_core.PORTS = ["vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "x"]
+lna_core.RES = [("R_CG", "rppd", 3.0, 2.0, "vdd", "cgd"), ("R_bl", "rppd", 12.0, 2.0, "vdd", "sbl")]
+lna_core.PORTS = ["vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "vbl", "x"]
+lna_core.ROWS = [[["M_CG"]], [["M_A", "M_B"]], [["M_C"], ["M_bl"]]]
+lna_core.DUMMY_ROWS = [["M_A", "M_B"]]
 """
 
 
@@ -51,7 +54,7 @@ def test_redraw_at_other_sizes(tmp_path):
     assert result.returncode == 0, result.stderr
     rows = {row["device"]: row for row in fingers.read_table(str(table))}
     expected = {"M_CG": (9, 7.0, 0.13), "M_A": (33, 8.0, 0.13), "M_B": (8, 7.0, 0.13),
-                "M_C": (15, 10.0, 0.15)}
+                "M_C": (15, 10.0, 0.15), "M_bl": (15, 6.0, 0.13)}
     for device, (count, width, length) in expected.items():
         row = rows[device]
         assert (row["fingers"], row["finger_width_um"], row["length_um"]) == (count, width, length)
@@ -65,7 +68,27 @@ def test_redraw_at_other_sizes(tmp_path):
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype == 2:
             labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == {"vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "x"}
+    assert labels == {"vdd", "vss", "rfin", "ga", "gb", "cgd", "vcg", "vcas", "out", "vbl", "x"}
+
+    # The pmos sits wholly in NWell, with an N+ tie of its own and no P+ tie inside
+    nwell = db.Region(top.begin_shapes_rec(layout.layer(31, 0))).merged()
+    pmos_active = db.Region(layout.cell("M_bl").begin_shapes_rec(layout.layer(1, 0)))
+    assert not pmos_active.is_empty()
+    assert (pmos_active - nwell).is_empty()
+    def placed_active(prefix):
+        found = db.Region()
+        for instance in top.each_inst():
+            if instance.cell.name.startswith(prefix):
+                shapes = db.Region(instance.cell.begin_shapes_rec(layout.layer(1, 0)))
+                found += shapes.transformed(instance.cplx_trans)
+        return found
+
+    well_ties = placed_active("well_tie")
+    assert not well_ties.is_empty()
+    assert (well_ties - nwell).is_empty()
+    substrate_ties = placed_active("tie_strip") + placed_active("tie_spine")
+    assert not substrate_ties.is_empty()
+    assert (substrate_ties & nwell).is_empty()
 
     # The own rule measurements hold at these sizes too
     assert check_rules.run(str(gds), "lna_core", check_rules.default_rules()) == []
@@ -80,10 +103,30 @@ def test_unknown_port_fails(tmp_path):
 
 
 def test_unsupported_device_fails(tmp_path):
-    print("a PMOS row is refused, not drawn as an NMOS")
+    print("a device type other than nmos and pmos is refused")
     sizes = ('lna_core.MOS = lna_core.MOS + '
-             '[("M_P", "pmos", 10.0, 0.13, 2, "x", "vb", "vdd", "vdd")]\n'
-             'lna_core.ROWS = lna_core.ROWS + [["M_P"]]')
+             '[("M_P", "rfnmos", 10.0, 0.13, 2, "x", "vb", "vss", "vss")]\n'
+             'lna_core.ROWS = lna_core.ROWS + [[["M_P"]]]')
     result, gds, _ = draw(tmp_path, sizes)
     assert result.returncode != 0
-    assert "only nmos rows are drawn" in result.stdout + result.stderr
+    assert "only nmos and pmos rows are drawn" in result.stdout + result.stderr
+    assert not gds.exists()
+
+
+def test_pmos_on_substrate_fails(tmp_path):
+    print("a pmos whose bulk is the substrate is refused")
+    sizes = ('lna_core.MOS = [row if row[0] != "M_bl" else row[:8] + ("vss",) '
+             'for row in lna_core.MOS]')
+    result, gds, _ = draw(tmp_path, sizes)
+    assert result.returncode != 0
+    assert "M_bl has bulk vss; a pmos sits on vdd" in result.stdout + result.stderr
+    assert not gds.exists()
+
+
+def test_mixed_group_fails(tmp_path):
+    print("nmos and pmos in one group are refused")
+    sizes = 'lna_core.ROWS = [[["M_CG"]], [["M_B"], ["M_A"]], [["M_C", "M_bl"]]]'
+    result, gds, _ = draw(tmp_path, sizes)
+    assert result.returncode != 0
+    assert "mixes nmos and pmos" in result.stdout + result.stderr
+    assert not gds.exists()
