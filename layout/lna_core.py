@@ -71,6 +71,8 @@ GRID = 0.005
 CUT = 0.19           # Via1 and Via2 size
 CUT_SPACE = 0.29     # V1.b1 and V2.b1 hold for any array size
 CUT_ENCLOSURE = 0.05
+STRIP_ENCLOSURE = 0.01  # V1.c, V2.c on the two sides across a strip
+PAD_WIDTH = 0.20        # M2.a
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
 POLY_ENCLOSURE = 0.07
@@ -632,17 +634,23 @@ def draw_bars(top, row, x_spine_right, labels):
                 if high - low < CUT + 2 * CUT_ENCLOSURE:
                     continue
                 centre = (sx0 + sx1) / 2
-                half = CUT / 2 + CUT_ENCLOSURE
+                # Keep the Metal1 round a via as narrow as V1.c allows, since every widening
+                # of a strip adds to its coupling with the next strip
                 ys = cut_positions(low + CUT_ENCLOSURE, high - CUT_ENCLOSURE)
-                rect(top, METAL1, centre - half, ys[0] - half, centre + half, ys[-1] + half)
+                side = CUT / 2 + STRIP_ENCLOSURE
+                end = CUT / 2 + CUT_ENCLOSURE
+                rect(top, METAL1, centre - side, ys[0] - end, centre + side, ys[-1] + end)
                 for yc in ys:
                     rect(top, VIA1, centre - CUT / 2, yc - CUT / 2, centre + CUT / 2, yc + CUT / 2)
 
                 # Land a drain on its Metal3 bar through a Metal2 pad as tall as the bar,
                 # which meets the Metal2 area rule where only one Via1 fits
                 if metal == METAL3:
-                    rect(top, METAL2, centre - half, y0, centre + half, y1)
-                    via_array(top, VIA2, centre - half, y0, centre + half, y1)
+                    pad = max(side, PAD_WIDTH / 2)
+                    rect(top, METAL2, centre - pad, y0, centre + pad, y1)
+                    for yc in cut_positions(y0 + CUT_ENCLOSURE, y1 - CUT_ENCLOSURE):
+                        rect(top, VIA2, centre - CUT / 2, yc - CUT / 2, centre + CUT / 2,
+                             yc + CUT / 2)
 
     # Join the bars of a net that leaves at one side in a comb
     y0 = row["base"]
