@@ -1,70 +1,81 @@
 Layout of the LNA core
 ======================
 
-The core cell lna_core (M_CG, M_A, M_B, M_C and R_CG) is the only drawn block. It is drawn by
-layout/lna_core.py from the kit's PCells (nmos, rppd, ptap1), which are created through KLayout,
-made static and then placed and wired with gdstk. You build it with ``make layout``, which writes
-build/gds/lna_core.gds and the finger table build/gds/lna_core_fingers.csv. No GDS is committed.
+The core cell lna_core (M_CG, M_A, M_B, M_C, the PMOS bleed M_bl, R_CG and R_bl) is the only
+drawn block. It is drawn by layout/lna_core.py from the kit's PCells (nmos, pmos, rppd, ptap1,
+ntap1), which are created through KLayout, made static and then placed and wired with gdstk. You
+build it with ``make layout``, which writes build/gds/lna_core.gds and the finger table
+build/gds/lna_core_fingers.csv. No GDS is committed.
+
+The sizes drawn are those of the resized schematic, which adds the port vbl and the bleed
+(M_CG 72u/36, M_A 360u/72, M_B 72u/36, M_C 150u/75, M_bl 176u/88, R_CG 4u by 3.1u, R_bl 22u by
+3.46u).
 
 .. image:: lna_core_layout.png
-   :alt: lna_core as drawn at today's sizes, 49.6 by 43.3 um
+   :alt: lna_core as drawn, 141.7 by 26.5 um
 
 Floorplan
 ---------
 
-The devices are placed in three rows of vertical fingers, separated by substrate-tie strips. Two
-tie spines run down both sides, so every row has ties on all four sides, joined in Metal1. Seen
-from the bottom:
+The devices are placed in three bands of vertical fingers, separated by substrate-tie strips. Two
+tie spines run down both sides and join the strips in Metal1. A band holds one or more groups side
+by side, and the devices of one group are interdigitated. Seen from the bottom:
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - devices
+   * - band
+     - groups, from the left
      - notes
    * - 1
-     - M_CG, R_CG
-     - R_CG lies to the right of the CG drain comb, turned so that its cgd terminal faces the comb
+     - M_CG, then R_CG
+     - R_CG is turned so that its cgd terminal faces the drain comb of M_CG
    * - 2
-     - M_A, M_B
-     - 18 units of M_A and 5 of M_B, in the ratio of their finger counts (36 to 10, close to
-       the 55 to 14 mS of their gm). M_B is spread evenly (positions 2, 6, 11, 16, 20 of 23) so
-       that the row is symmetric, with a dummy unit (gate, drain and source on vss) at each end
+     - M_B, M_A
+     - each group has a dummy unit (gate, drain and source on vss) at both ends. M_B has its
+       own group, so its gate metal stays short and the ga and gb buses never run side by side
    * - 3
-     - M_C
-     - directly above the summing node x, joined to it by Metal3 straps
+     - M_C, M_bl, then R_bl
+     - both devices sit directly above the x bars of band 2. M_bl is in its own NWell with an
+       N+ tie strip above its gate buses, and R_bl stands upright beside its sbl comb
 
 Every device is built from units of two fingers (one finger for an odd count) in the order source,
 drain, source, so the drains (x, out, cgd) are the inner strips. Units of one device share their
 outer strips, which gives the source and drain areas that the schematic assumes. Units of
 different devices, and the dummies, are kept 0.6 um apart.
 
-Each row has one Metal2 bar per S/D net over the active area (source below, drain above, 0.6 um
-apart) with Via1 on every strip of that net. A bar leaves its row in one of three ways:
+Each group has one bar per S/D net over its active area, at most 1 um wide and reaching every unit
+of the group. Drain bars are drawn in Metal3 and source bars in Metal2, so the two nets of a group
+never run side by side on one metal. A drain lands on its bar through a Metal2 pad as tall as the
+bar, and the Metal1 round every Via1 is only as wide as V1.c allows. A net shared with another band
+faces that band. A bar leaves its group in one of three ways:
 
-- vss runs to both tie spines,
-- a net that appears in two rows (x) is joined by Metal3 straps with Via2 on its bars,
-- any other net ends in a Metal2 comb, on the left for a source (rfin) and on the right for a drain
-  (cgd, out).
+- vss runs to the spine on the open side of its group (left for M_B, right for M_A),
+- x is joined between bands by Metal4 straps over the common span of two groups, with via stacks
+  down to the bars,
+- any other net ends in a comb, on the left for the source of a group with two combs (rfin) and
+  on the right otherwise (cgd, out, sbl).
 
 Comb and strap widths follow the largest DC current of their net in the script's CURRENT_MA table
-(vss 10 mA, x and out 8 mA, cgd and rfin 2 mA) at 1 mA per um. That density is the script's own
-design value, not a figure read from the kit.
+(vss 10 mA, vdd 8 mA, x 7 mA, sbl 6 mA, out 4 mA, cgd and rfin 2 mA) at 1 mA per um. That density
+is the script's own design value, not a figure read from the kit. The vdd terminals of R_CG and
+R_bl and the N+ tie strip of M_bl are joined by Metal1 stubs to an 8 um Metal3 line on the right,
+where vdd is labelled.
 
 Gate contacts
 -------------
 
-The kit's nmos PCell draws bare GatPoly fingers with no gate contact. The script gives every finger
+The kit's MOS PCells draw bare GatPoly fingers with no gate contact. The script gives every finger
 its own poly pad beyond each end of the active area with two contacts (GATE_CONTACTS), joins the
 pads of a unit in Metal1 and brings each end up to a Metal2 gate bus through Via1. The upper and
-lower buses of one gate net are joined by a Metal3 line on the left of the row, where the gate port
-is labelled. Each finger keeps its own poly island, so the contacts of every finger end can be
-counted from the GDS.
+lower buses of one gate net are joined by a Metal3 line on the left of its group, where the gate
+port is labelled. Each finger keeps its own poly island, so the contacts of every finger end can
+be counted from the GDS. A dummy gate is tied in Metal1 to the dummy's own outer strip.
 
 The finger table is measured back from the written GDS (layout/fingers.py), not taken from the
 script's intent. A finger is a GatPoly bar over Activ in a device's cell. Its ends are the parts
 of its poly island beyond Activ, and the contacts of an end are the Cont shapes that touch it. At
-today's sizes it reads:
+the drawn sizes it reads:
 
 .. list-table::
    :header-rows: 1
@@ -74,37 +85,54 @@ today's sizes it reads:
      - finger width (um)
      - L (um)
      - contacts at each end
+     - R_sq (ohm/sq)
      - R_g from the table (ohm)
    * - M_CG
-     - 12
-     - 6
-     - 0.13
-     - 2
-     - 1.274
-   * - M_A
      - 36
-     - 10
+     - 2
      - 0.13
      - 2
-     - 0.638
+     - 3
+     - 0.211
+   * - M_A
+     - 72
+     - 5
+     - 0.13
+     - 2
+     - 3
+     - 0.186
    * - M_B
-     - 10
-     - 6
+     - 36
+     - 2
      - 0.13
      - 2
-     - 1.529
+     - 3
+     - 0.211
    * - M_C
-     - 20
-     - 10
+     - 75
+     - 2
      - 0.13
      - 2
-     - 1.149
+     - 3
+     - 0.101
+   * - M_bl
+     - 88
+     - 2
+     - 0.13
+     - 2
+     - 20
+     - 0.334
    * - dummy
-     - 4
-     - 10
+     - 4 and 4
+     - 2 and 5
      - 0.13
      - 2
      -
+     -
+
+With one contact at each end (GATE_CONTACTS = 1) the same fingers give 0.315, 0.238, 0.315,
+0.151 and 0.377 ohm. One contact shortens every poly pad, which at slow lifted the extracted S21
+by only 0.015 dB, so two are drawn.
 
 Ports
 -----
@@ -119,19 +147,19 @@ come from PORTS in the sizes table, and the script stops if a port is on no devi
      - metal
      - place
    * - vdd
-     - Metal1 (8/2)
-     - far terminal of R_CG
+     - Metal3 (30/2)
+     - supply line on the right
    * - vss
      - Metal1 (8/2)
      - left tie spine
    * - rfin
      - Metal2 (10/2)
      - source comb of M_CG
-   * - ga, gb, vcg, vcas
+   * - ga, gb, vcg, vcas, vbl
      - Metal2 (10/2)
-     - upper gate bus, next to its Metal3 join
+     - upper gate bus of the group, next to its Metal3 join
    * - cgd, out
-     - Metal2 (10/2)
+     - Metal3 (30/2)
      - drain combs of M_CG and M_C
 
 Own checks
@@ -154,21 +182,26 @@ key is missing. It measures:
 layout/gatecheck.py measures the GDS again, fails if the finger table no longer matches it, and
 fails where a finger lacks a contact at either end. It then computes each device's gate resistance
 and compares it with the Rparasitic estimate in circuits/lna.spice. The estimate of device M_A is
-the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.638`` (outer net, core-side
-net, ohms); M_CG, M_B and M_C use ``XRg_mcg``, ``XRg_mb`` and ``XRg_mc``. Per finger, with k1 and
-k2 contacts at its two ends,
+the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.238`` (outer net, core-side
+net, ohms). M_CG, M_B, M_C and M_bl use ``XRg_mcg``, ``XRg_mb``, ``XRg_mc`` and ``XRg_mbl``. Per
+finger, with k1 and k2 contacts at its two ends,
 
 - R_f = R_sq·W_f/(12·L) + R_c/(k1 + k2) when both ends are contacted,
 - R_f = R_sq·W_f/(3·L) + R_c/k when only one end is,
 
-and the device's R_g is its fingers in parallel (R_f/n for equal fingers). R_sq (3 ohm/sq) is rshg
-of sg13g2_lv_nmos_psp_rf in the kit's sg13g2_moslv_parm.lib, and R_c (15 ohm) is ``contact pc`` of
-Magic's first extract style in ihp-sg13g2-extract.tech. The metal gate line is left out. An estimate
-that differs by more than 10 % fails, and so does a missing one.
+and the device's R_g is its fingers in parallel (R_f/n for equal fingers). R_sq is rshg of the
+device's RF card in the kit's sg13g2_moslv_parm.lib: 3 ohm/sq in sg13g2_lv_nmos_psp_rf, and
+20 ohm/sq in sg13g2_lv_pmos_psp_rf, which ``make gatecheck`` selects for M_bl with
+``--card M_bl=sg13g2_lv_pmos_psp_rf``. R_c (15 ohm) is ``contact pc`` of Magic's first extract
+style in ihp-sg13g2-extract.tech. The metal gate line and the poly between the active edge and the
+first contact (about 0.8 squares at each end) are left out. An estimate that differs by more than
+10 % fails, and so does a missing one.
 
-On the core at today's sizes, check_rules.py finds nothing (15 N+ areas, 6 contacted ties).
-gatecheck.py finds every finger contacted at both ends and fails because circuits/lna.spice has no
-XRg\_ estimate yet. The values it computes are those in the finger table above.
+On the drawn core, check_rules.py finds nothing (8 N+ areas, 6 contacted ties). gatecheck.py finds
+every finger contacted at both ends and computes the values of the finger table above. The
+schematic's present estimates assume one contact per end (0.315 ohm for M_CG, 0.238 ohm for M_A),
+hold 0.378 ohm for M_B and 0.113 ohm for M_C, and give no XRg_mbl, so the check fails until they
+are set to the values above.
 
 Sign-off of the drawn core
 --------------------------
@@ -183,85 +216,181 @@ deck and a matched LVS. ``signoff extract signoff/lna_core.toml lna_core`` write
 build/extracted/lna_core.spice (capacitance only) in about two seconds.
 
 The s21_extracted row (at least 10 dB from 3.1 to 7 GHz, worst of codes 8 and 15) is missed at
-slow. S21 from ``signoff sim signoff/lna_core.toml sp --corner CORNER``, with and without
-``--schematic``:
+slow, and the worst point is at 7 GHz and code 8. The table gives s21_min_db from
+``signoff sim signoff/lna_core.toml sp --corner CORNER``, with ``--schematic`` for the first
+column. The last column is the same extracted run on a copy of circuits/lna.spice without the top's
+wire loads on ga, gb, cgd and out (Xwga, Xwgb, Xwcgd, Xwout), which the extraction now holds. The
+loads on rfin and rfout stay, because they stand for wiring outside the core.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - s21_min_db, schematic
-     - s21_min_db, extracted core
-     - s11_max_db, extracted core
+     - schematic (dB)
+     - extracted core (dB)
+     - extracted, core's wire loads removed (dB)
+     - s11_max_db, extracted (dB)
    * - typ
      - 12.64
-     - 10.81
-     - -7.86
+     - 9.89
+     - 10.74
+     - -7.56
    * - slow
-     - 10.11
-     - 8.40
-     - -8.37
+     - 11.18
+     - 8.46
+     - 9.36
+     - -7.97
    * - slow_cold
-     - 12.34
-     - 10.58
-     - -7.89
+     - 12.84
+     - 10.19
+     - 11.12
+     - -7.53
    * - fast
      - 13.14
-     - 12.33
-     - -7.43
+     - 10.80
+     - 11.60
+     - -7.09
 
-Hand runs of the extracted slow deck (ngspice on the deck that signoff wrote) split the 1.7 dB
-loss. With every extracted capacitor removed, S21 is still 9.41 dB, although the junction areas and
-perimeters of every net equal the schematic's. The remaining 0.7 dB comes from the devices being
-simulated one finger at a time. Putting M_A and M_C back as single ng instances gives back 0.38 and
-0.25 dB. In a separate run at ss, 85 C and V_GS = V_DS = 0.6 V, 20 single-finger instances with
-pre_layout=0, as extracted, showed 18 % more gate-drain and 12 % more drain capacitance at 7 GHz
-than one ng=20 instance of the same width. The kit's NMOS card divides its outer fringe
-capacitance by the finger count (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib), so one instance per
-finger carries ng times the fringe.
+Wiring capacitance
+------------------
 
-The largest wiring capacitances are x to vss (68 fF, mostly the Metal1 strips of M_A and M_B side
-by side) and out to x (30 fF, the strips of M_C). The top's wire-load estimates on ga, gb, cgd and
-out are now counted twice. With them removed from the extracted deck, S21 is 9.01 dB at slow and
-11.46 dB at typ.
+The table compares the capacitances that Magic extracts between net pairs, summed over the Cw
+elements of build/extracted/lna_core.spice, for the first drawing (old sizes: M_CG 72u/12,
+M_A 360u/36, M_B 60u/10, M_C 200u/20, no bleed) and for the one drawn now. The last column is the
+gain in slow S21 when that pair alone is taken out of the extracted deck that signoff wrote for the
+slow run with the core's wire loads removed (ngspice on a copy of the deck). Taking out every Cw
+element gives 11.01 dB, 0.17 dB under the schematic, which is the share of the devices simulated
+one finger at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - first drawing (fF)
+     - now (fF)
+     - S21 gained at slow without it (dB)
+   * - x, vss
+     - 67.9
+     - 57.0
+     - 0.25
+   * - out, x
+     - 29.7
+     - 20.0
+     - 0.36
+   * - sbl, x
+     -
+     - 22.2
+     - 0.03
+   * - vbl, x
+     -
+     - 7.5
+     - 0.04
+   * - vcas, x
+     - 4.3
+     - 9.5
+     - 0.05
+   * - ga, x
+     - 7.8
+     - 7.9
+     - 0.14
+   * - gb, x
+     - 2.9
+     - 3.3
+     - 0.10
+   * - out, vcas
+     - 3.4
+     - 5.8
+     - 0.28
+   * - out, vss
+     - 2.7
+     - 1.9
+     - 0.09
+   * - ga, vss
+     - 23.9
+     - 29.8
+     - 0.07
+   * - gb, vss
+     - 12.0
+     - 13.8
+     - 0.17
+   * - ga, gb
+     - 13.3
+     - 0.0
+     -
+   * - cgd, rfin
+     - 11.0
+     - 9.2
+     - -0.01
+   * - cgd, vss
+     - 1.4
+     - 1.9
+     - 0.02
+   * - cgd, vcg
+     - 1.7
+     - 2.9
+     - 0.04
+   * - rfin, vss
+     - 1.1
+     - 0.4
+     -
+   * - vcas, vss
+     - 9.4
+     - 19.4
+     - 0.00
+
+Most of what is left on x and out is in the PCells' own Metal1 strips, where every drain strip
+faces a source strip 0.35 um away along the whole finger. Magic's sidewall coefficient for Metal1
+(28.7 aF/um, offset -0.057 um) gives about 0.1 fF per um of facing strip, which is 42 fF of x to
+vss in M_A and M_B, 15 fF of out to x in M_C and 17 fF of sbl to x in M_bl. Those follow the total
+width of each device, not the wiring. ga and gb, and cgd and rfin, move in phase (the CG stage does
+not invert), so their coupling costs nothing. Interleaving M_B with M_A, with a grounded shield
+between the ga and gb buses, gave gb 57 fF to vss at 0.58 dB, against 14 fF and 0.17 dB with M_B
+in its own group. Moving the gate metal 0.2 um further from the strip ends gained 0.16 dB but adds
+poly resistance that the gate check does not count, so it is not drawn.
 
 Layout fault
 ------------
 
-tests/faults/narrow_mb_fingers.patch draws M_B with 5 um fingers (50 um in all) instead of 6 um.
-It is listed as a [[fault]] in signoff/lna_core.toml with ``build = "make layout"`` and is caught by
-LVS, which reports XMb as W=60 in the schematic and W=50 in the layout. A changed finger count at
-the same total width, or a contact left off one end, passes LVS and is left to the gate check.
+tests/faults/narrow_mb_fingers.patch draws M_B with 1.5 um fingers (54 um in all) instead of
+2 um. It is listed as a [[fault]] in signoff/lna_core.toml with ``build = "make layout"`` and is
+caught by LVS, which reports XMb as W=72 in the schematic and W=54 in the layout. A changed finger
+count at the same total width, or a contact left off one end, passes LVS and is left to the gate
+check.
 
 Redrawing at new sizes
 ----------------------
 
 Edit the tables at the top of layout/lna_core.py and run ``make layout``:
 
-- MOS: one row per device with its type, total w, l, ng and the drain, gate, source and bulk nets.
-  The unit plan, the row length, the bars, combs and straps follow from it.
-- RES: the rppd's w and l and its two nets. It is placed beside the drain comb of its net.
+- MOS: one row per device with its type (nmos or pmos), total w, l, ng and the drain, gate,
+  source and bulk nets. The unit plan, the group length, the bars, combs and straps follow from it.
+  An nmos must sit on vss and a pmos on vdd.
+- RES: the rppd's w and l and its two nets. It is placed right of the comb of one of its nets,
+  turned when it fits the group's height and upright otherwise. A terminal on vdd joins the supply
+  line.
 - PORTS: the port order of circuits/lna_core.spice. A net such as x becomes a port by adding it
-  here. It is then labelled on its Metal3 strap.
-- ROWS and DUMMY_ROWS: which devices share a row (they must share their source and drain nets) and
-  which rows get dummies.
-- CURRENT_MA: the largest DC current of each S/D net.
+  here. It is then labelled on its Metal4 strap.
+- ROWS and DUMMY_ROWS: the bands from the bottom up, each a list of groups from the left, and the
+  groups that get dummies. The devices of a group must share their source and drain nets and
+  their type, and a group with vss bars must be first or last in its band.
+- CURRENT_MA: the largest DC current of each S/D and supply net.
 
 Then update the XRg\_ estimates in circuits/lna.spice from the new finger table, and run
 ``make gatecheck`` and ``signoff run signoff/lna_core.toml``. tests/test_layout_redraw.py draws the
-core with odd finger counts, other widths, L = 0.15 um on M_C and x as a port. The same sizes were
-also run once through the kit's DRC and LVS, against a schematic edited to match, and passed both.
+core with odd finger counts (a pmos among them), other widths, L = 0.15 um on M_C, an interleaved
+M_A and M_B group and x as a port, and checks the own rules, the labels and the NWell. That redraw
+was not run through the kit's DRC and LVS.
 
 Limits of the script
 --------------------
 
-- Only NMOS rows are drawn. A PMOS device (a bleed from vdd, for example) stops the script, because
-  it would need an NWell, an N+ tie and its own row.
-- A row holds devices with one pair of S/D nets. A device whose drain is vss is refused.
-- R_CG has no dummies. Its value counts as an absolute resistance at each corner, not as a ratio
-  to another resistor, so etch-loading dummies would not change what is simulated.
+- A group holds devices with one pair of S/D nets. A device whose drain is vss is refused.
+- A pmos group gets one N+ tie strip, above its gate buses. Its NWell is its own and is not shared
+  with another group.
+- R_CG and R_bl have no dummies. Their values count as absolute resistances at each corner, not as
+  ratios to another resistor, so etch-loading dummies would not change what is simulated.
 - The extraction is capacitance only, so gate resistance reaches the simulation only through the
   XRg\_ estimates.
 
 The picture doc/lna_core_layout.png is made with
-``python3 layout/render.py build/gds/lna_core.gds doc/lna_core_layout.png``.
+``build/venv/bin/python layout/render.py build/gds/lna_core.gds doc/lna_core_layout.png --width 1400 --height 330``.
