@@ -378,8 +378,9 @@ Edit the tables at the top of layout/lna_core.py and run ``make layout``:
 Then update the XRg\_ estimates in circuits/lna.spice from the new finger table, and run
 ``make gatecheck`` and ``signoff run signoff/lna_core.toml``. tests/test_layout_redraw.py draws the
 core with odd finger counts (a pmos among them), other widths, L = 0.15 um on M_C, an interleaved
-M_A and M_B group and x as a port, and checks the own rules, the labels and the NWell. That redraw
-was not run through the kit's DRC and LVS.
+M_A and M_B group and x as a port, and checks the own rules, the labels and the NWell. The same
+sizes were also run once through the kit's DRC and LVS, against a schematic edited to match, and
+passed both.
 
 Limits of the script
 --------------------
