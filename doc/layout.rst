@@ -238,7 +238,7 @@ loads on rfin and rfout stay, because they stand for wiring outside the core.
    * - slow
      - 11.18
      - 8.46
-     - 9.36
+     - 9.35
      - -7.97
    * - slow_cold
      - 12.84
@@ -247,7 +247,7 @@ loads on rfin and rfout stay, because they stand for wiring outside the core.
      - -7.53
    * - fast
      - 13.14
-     - 10.80
+     - 10.79
      - 11.60
      - -7.09
 
@@ -283,11 +283,11 @@ one finger at a time.
      - 0.03
    * - vbl, x
      -
-     - 7.5
+     - 7.6
      - 0.04
    * - vcas, x
      - 4.3
-     - 9.5
+     - 9.4
      - 0.05
    * - ga, x
      - 7.8
@@ -316,7 +316,7 @@ one finger at a time.
    * - ga, gb
      - 13.3
      - 0.0
-     -
+     - 0.00
    * - cgd, rfin
      - 11.0
      - 9.2
@@ -332,7 +332,7 @@ one finger at a time.
    * - rfin, vss
      - 1.1
      - 0.4
-     -
+     - 0.00
    * - vcas, vss
      - 9.4
      - 19.4
@@ -390,6 +390,12 @@ Limits of the script
   with another group.
 - R_CG and R_bl have no dummies. Their values count as absolute resistances at each corner, not as
   ratios to another resistor, so etch-loading dummies would not change what is simulated.
+- A bar is no wider than the finger height allows (0.7 um on 2 um fingers, 1 um on M_A), and the
+  CURRENT_MA widths apply only to combs, straps and the supply line. A bar that ends in a comb
+  carries its net's whole current there (out 3.8 mA, sbl 5.2 mA, cgd and rfin 1.9 mA), each vss
+  bar carries its group's current to one spine (5.1 mA for M_A, 1.75 mA for M_B), and the x bar of
+  M_bl carries about 3.2 mA from the part of M_bl that lies beyond M_A. These bars run at 2.5 to
+  7.4 mA per um, against the script's 1 mA per um.
 - The extraction is capacitance only, so gate resistance reaches the simulation only through the
   XRg\_ estimates.
 

@@ -73,6 +73,7 @@ CUT_SPACE = 0.29     # V1.b1 and V2.b1 hold for any array size
 CUT_ENCLOSURE = 0.05
 STRIP_ENCLOSURE = 0.01  # V1.c, V2.c on the two sides across a strip
 PAD_WIDTH = 0.20        # M2.a
+PAD_AREA = 0.144        # M2.d
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
 POLY_ENCLOSURE = 0.07
@@ -646,7 +647,7 @@ def draw_bars(top, row, x_spine_right, labels):
                 # Land a drain on its Metal3 bar through a Metal2 pad as tall as the bar,
                 # which meets the Metal2 area rule where only one Via1 fits
                 if metal == METAL3:
-                    pad = max(side, PAD_WIDTH / 2)
+                    pad = snap(max(side, PAD_WIDTH / 2, PAD_AREA / (2 * (y1 - y0))) + GRID / 2)
                     rect(top, METAL2, centre - pad, y0, centre + pad, y1)
                     for yc in cut_positions(y0 + CUT_ENCLOSURE, y1 - CUT_ENCLOSURE):
                         rect(top, VIA2, centre - CUT / 2, yc - CUT / 2, centre + CUT / 2,
