@@ -261,12 +261,11 @@ def interleave(names, cells):
 def bus_tracks(row):
     """Gate bus boxes (y0, y1) above and below the row, per gate net."""
     tracks = {}
-    for index, net in enumerate(row["track_nets"]):
+    for index, net in enumerate(row["gates"]):
         offset = BUS_CLEARANCE + index * (BUS_WIDTH + BUS_SPACE)
         above = row["base"] + row["height"] + offset
         below = row["base"] - offset
-        tracks.setdefault(net, []).append(((snap(above), snap(above + BUS_WIDTH)),
-                                           (snap(below - BUS_WIDTH), snap(below))))
+        tracks[net] = ((snap(above), snap(above + BUS_WIDTH)), (snap(below - BUS_WIDTH), snap(below)))
     return tracks
 
 
@@ -328,7 +327,6 @@ def build(out_gds, out_csv):
             for name in group:
                 if mos[name][6] not in gates:
                     gates.append(mos[name][6])
-            track_nets = list(gates)
             units = [(name, queues[name].pop(0)) for name in order]
             height = max(Unit(name, cell, 0, 0).finger_width for name, cell in units)
 
@@ -348,11 +346,11 @@ def build(out_gds, out_csv):
             right_comb = drain if len(single) == 2 else (single[0] if single else None)
             rows.append({"names": group, "band": band_index, "kind": first[1], "units": units,
                          "first": group is band[0], "last": group is band[-1],
-                         "gates": gates, "track_nets": track_nets, "height": height,
+                         "gates": gates, "height": height,
                          "source": source, "drain": drain, "lower": lower, "upper": upper,
                          "left_comb": left_comb, "right_comb": right_comb,
-                         "bus_span": BUS_CLEARANCE + len(track_nets) * BUS_WIDTH
-                         + (len(track_nets) - 1) * BUS_SPACE})
+                         "bus_span": BUS_CLEARANCE + len(gates) * BUS_WIDTH
+                         + (len(gates) - 1) * BUS_SPACE})
 
     # Stack the bands from the bottom up, each group on the band's floor
     tie_rows = [0.0]
@@ -526,7 +524,7 @@ def draw_gate_ends(cell, unit, row):
                                                     if entry[0] == unit.device)
     reach = row["bus_span"]
     if net is not None:
-        track = row["track_nets"].index(net)
+        track = row["gates"].index(net)
         reach = BUS_CLEARANCE + track * (BUS_WIDTH + BUS_SPACE) + BUS_WIDTH
     for side in (1, -1):
         edge = unit.top if side == 1 else unit.y
@@ -561,7 +559,7 @@ def draw_gate_buses(top, row, labels, x_spine_right):
         units = [unit for unit in row["units"]
                  if unit.device != "dummy" and mos[unit.device][6] == net]
         right = max(unit.gate_top[2] for unit in units)
-        (upper, lower), = tracks[net]
+        upper, lower = tracks[net]
         for y0, y1 in (upper, lower):
             rect(top, METAL2, join_x0, y0, right, y1)
             via_array(top, VIA2, join_x0, y0, join_x1, y1)
