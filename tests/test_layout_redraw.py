@@ -130,3 +130,12 @@ def test_mixed_group_fails(tmp_path):
     assert result.returncode != 0
     assert "mixes nmos and pmos" in result.stdout + result.stderr
     assert not gds.exists()
+
+
+def test_ground_bars_in_middle_group_fail(tmp_path):
+    print("a group with vss bars between two others has no spine to reach")
+    sizes = 'lna_core.ROWS = [[["M_CG"]], [["M_C"], ["M_B"], ["M_A"]], [["M_bl"]]]'
+    result, gds, _ = draw(tmp_path, sizes)
+    assert result.returncode != 0
+    assert "group ['M_B'] has ground bars but no spine" in result.stdout + result.stderr
+    assert not gds.exists()
