@@ -345,7 +345,8 @@ vss in M_A and M_B, 15 fF of out to x in M_C and 17 fF of sbl to x in M_bl. Thos
 width of each device, not the wiring. ga and gb, and cgd and rfin, move in phase (the CG stage does
 not invert), so their coupling costs nothing. Interleaving M_B with M_A, with a grounded shield
 between the ga and gb buses, gave gb 57 fF to vss at 0.58 dB, against 14 fF and 0.17 dB with M_B
-in its own group. Moving the gate metal 0.2 um further from the strip ends gained 0.16 dB but adds
+in its own group. The price is matching: the centres of M_A and M_B are now 35 um apart, so a
+gradient across band 2 reaches their gm ratio, which sets the noise cancellation. Moving the gate metal 0.2 um further from the strip ends gained 0.16 dB but adds
 poly resistance that the gate check does not count, so it is not drawn.
 
 Layout fault
