@@ -396,7 +396,10 @@ Limits of the script
   carries its net's whole current there (out 3.8 mA, sbl 5.2 mA, cgd and rfin 1.9 mA), each vss
   bar carries its group's current to one spine (5.1 mA for M_A, 1.75 mA for M_B), and the x bar of
   M_bl carries about 3.2 mA from the part of M_bl that lies beyond M_A. These bars run at 2.5 to
-  7.4 mA per um, against the script's 1 mA per um.
+  7.4 mA per um, against the script's 1 mA per um. In a trial, a Metal5 plate on out over the whole
+  M_C group (5.6 um across, joined to the out bar every 4 um), which meets 1 mA per um, raised out
+  to vss from 1.9 to 4.9 fF and out to x from 20.0 to 25.0 fF and cost 0.32 dB of S21 at slow, so
+  it is not drawn.
 - The extraction is capacitance only, so gate resistance reaches the simulation only through the
   XRg\_ estimates.
 
