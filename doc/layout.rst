@@ -199,9 +199,9 @@ first contact (about 0.8 squares at each end) are left out. An estimate that dif
 
 On the drawn core, check_rules.py finds nothing (8 N+ areas, 6 contacted ties). gatecheck.py finds
 every finger contacted at both ends and computes the values of the finger table above. The
-schematic's present estimates assume one contact per end (0.315 ohm for M_CG, 0.238 ohm for M_A),
-hold 0.378 ohm for M_B and 0.113 ohm for M_C, and give no XRg_mbl, so the check fails until they
-are set to the values above.
+schematic's present estimates assume one contact per end (0.315, 0.238, 0.315 and 0.151 ohm for
+M_CG, M_A, M_B and M_C) and give no XRg_mbl, so the check fails until they are set to the values
+above.
 
 Sign-off of the drawn core
 --------------------------
