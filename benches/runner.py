@@ -65,7 +65,8 @@ def signoff_sources():
 
 def leaf_netlist():
     """Include lines for the schematic leaf cells, for runs outside signoff."""
-    return "".join(f".include {ROOT}/circuits/{cell}.spice\n" for cell in LEAF_CELLS)
+    lines = [f".include {ROOT}/circuits/{cell}.spice\n" for cell in LEAF_CELLS]
+    return "".join(lines) + f".include {ROOT}/circuits/wiring_schematic.spice\n"
 
 
 def preamble(corner=None):

@@ -3,6 +3,7 @@
 * The leaf cells (lna_core, lna_bias, lna_follower) come from their own files or
 * from signoff's netlist, so only the off-core coil model is included here.
 .include coil.spice
+.include lna_core_wiring.spice
 
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
 
@@ -32,12 +33,15 @@ Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl lna_core
 Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
-* wire loads, estimated from the floorplan
-Xwrfin rfin vss cparasitic c=30f
-Xwga ga vss cparasitic c=10f
-Xwcgd cgd vss cparasitic c=5f
-Xwgb gb vss cparasitic c=5f
-Xwout out vss cparasitic c=15f
+* wire loads outside the core, estimated from the floorplan
+Xwrfin rfin vss cparasitic c=20f
+Xwga ga vss cparasitic c=4f
+Xwcgd cgd vss cparasitic c=3f
+Xwgb gb vss cparasitic c=3f
+Xwout out vss cparasitic c=8f
 Xwrfout rfout vss cparasitic c=20f
+
+* the core's own wiring, where the core is a schematic (core_wiring comes from the configuration)
+Xwcore rfin ga_gate gb_gate cgd out vss lna_core_wiring scale={core_wiring}
 
 .ends lna
