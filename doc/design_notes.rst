@@ -163,6 +163,11 @@ on vcas, like M_A's. M_SN's replica stays a diode: its drain would have to follo
 source, which lies above its gate at fast, so I_SN still moves 13.6 % from 1.08 to 1.32 V at typ
 (scratch op at typ).
 
+Ten mismatch samples (scratch, the kit's mismatch sections, seeds 1 to 10) give I_CG of 1.83 to
+2.04 mA and I_B of 1.60 to 2.08 mA at fast, where the first cut's sub-finger replicas gave 1.83 to
+2.27 mA and 1.27 to 2.24 mA over 20 samples. At slow the same ten samples keep S21 at 10.84 to
+11.47 dB at code 8 and S11 at -8.44 to -8.72 dB at code 15.
+
 CG bias loop
 ------------
 
@@ -308,10 +313,11 @@ mirror fingers) by scaling the DAC mirror, with the bleed scaled along so that I
      - 5.11
      - 25.9
 
-With the bleed the optimum flattens. At typ the worst in-band NF is least near 39 fingers, and NF
-at 5 GHz gains only 0.06 dB from 35 to 62 fingers (25.9 mW). At slow NF still falls at 62 fingers,
-0.15 dB below 35 fingers. The bleed that must grow with M_A adds back most of what the extra gm
-gains.
+With the bleed the optimum flattens. At typ the worst in-band NF is least near 39 fingers, which
+needs 20.0 mW and gains 0.01 dB over 35 fingers. NF at 5 GHz keeps falling to 62 fingers
+(25.9 mW), but gains only 0.06 dB there. At slow NF still falls at 62 fingers, 0.15 dB below 35
+fingers, so the optimum lies above the sweep. The bleed that must grow with M_A adds back most of
+what the extra gm gains.
 
 The span is placed at 35 fingers (DAC sum mirrored 17:35), 19.0 mW at typ and code 15. 38 fingers
 would reach 19.7 mW, but gained only 0.004 dB of worst NF at slow at code 15 (4.964 against
@@ -365,9 +371,9 @@ With the gate resistance estimates in place, at code 15 unless noted:
    * - IIP3, transistor two-tone (dBm)
      - -9
      - -7.86
-     - -8.73
+     - -8.74
      - -9.95
-     - 
+     - -7.46
      - scratch two-tone
    * - mu
      - 1
@@ -398,7 +404,8 @@ With the gate resistance estimates in place, at code 15 unless noted:
      - 
      - ``power``
 
-The transient gain at code 15 is 15.6, 14.2 and 15.9 dB at typ, slow and slow_cold (``tran``).
+The transient gain at code 15 is 15.6, 14.2, 15.9 and 16.6 dB at typ, slow, slow_cold and fast
+(``tran``).
 ``trim_mc`` at slow passes 30 of 30 mismatch samples, with NF at 5 GHz from 4.29 to 4.44 dB. The
 DAC steps are 2.76 to 2.93 % with spans of -22.2 to -23.4 % and +19.7 to +20.3 % over the corners.
 
@@ -437,6 +444,47 @@ operating point (it agrees with the full deck within 0.01 dB):
 2. Follower current 13 % higher: -9.81 dBm.
 3. L_pk of 3.0 nH: -9.14 dBm, but the worst NF at slow reached 5.007 dB. M_A's current cut to 31
    fingers with the follower 13 % higher: -9.51 dBm, NF at slow 5.05 dB.
+
+Crossings run once
+------------------
+
+The crossings of the specification's ranges were run once on the final schematic with scratch
+sp and .noise decks (code 15 for NF, codes 8 and 15 for S21 and S11). They are not CI corners and
+``make crossings`` is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, temperature, passives
+     - S21 worst (dB)
+     - S11 worst (dB)
+     - NF worst (dB)
+     - NF 5 GHz (dB)
+   * - ff, 1.08 V, 85 C, bcs
+     - 11.34
+     - -8.12
+     - 5.08
+     - 4.47
+   * - ss, 1.08 V, 85 C, bcs
+     - 11.14
+     - -8.65
+     - 5.21
+     - 4.54
+   * - ff, 1.32 V, -20 C, wcs
+     - 12.95
+     - -7.30
+     - 3.62
+     - 3.15
+   * - ss, 1.08 V, -20 C, bcs
+     - 12.81
+     - -8.08
+     - 3.90
+     - 3.34
+
+Both hot crossings at 1.08 V miss the 5 dB NF limit, where the first cut gave 4.91 and 5.00 dB.
+The bleed's own noise (0.21 dB at slow) is most of the difference. The swing that needs the bleed
+is judged cold, so a bleed current that falls with temperature would give some of it back; that
+is not built.
 
 Extraction margin
 -----------------
