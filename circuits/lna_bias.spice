@@ -24,8 +24,8 @@ XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.
 * 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1). The bleed sink has only 8 mV over
 * V_dsat at slow, where vbl sits at 0.16 V.
 XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-* The reference sink is cascoded from the DAC's vk, so that its V_DS stays near the diode's
-* and the reference drop does not follow the supply.
+* The reference sink is cascoded from the DAC's vk, 4 uA/um like Mk (nmos_typ, L 0.5), so that
+* its V_DS stays near the diode's and the reference drop does not follow the supply.
 XMkref dref vk dk vss sg13_lv_nmos w=13u l=0.5u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u
 XMsref dk nn vss vss sg13_lv_nmos w=52.5u l=1u ng=21 as=10.35p ad=10.35p ps=63.28u pd=63.28u
 XMsbl vbl nn vss vss sg13_lv_nmos w=50u l=1u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u
