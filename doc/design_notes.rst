@@ -483,8 +483,9 @@ sp and .noise decks (code 15 for NF, codes 8 and 15 for S21 and S11). They are n
 
 Both hot crossings at 1.08 V miss the 5 dB NF limit, where the first cut gave 4.91 and 5.00 dB.
 The bleed's own noise (0.21 dB at slow) is most of the difference. The swing that needs the bleed
-is judged cold, so a bleed current that falls with temperature would give some of it back; that
-is not built.
+is judged cold, but a bleed that falls with temperature gives little back: 30 % less bleed at
+slow gave 4.93 dB at slow and 5.18 dB at the ss, bcs, 85 C crossing, and the larger I_C pulled x
+down until M_B kept only 29 mV (scratch).
 
 Extraction margin
 -----------------
