@@ -80,6 +80,23 @@ def preamble(corner=None):
     return corner_header(corner) + leaf_netlist()
 
 
+def core_schematic(corner=None):
+    """Preamble for a run that keeps the core's schematic and its own wiring estimate.
+
+    Where signoff's netlist leaves lna_core out (its layout stands in the configuration), the
+    core's schematic and the estimate are included here. The estimate's switch is set after the
+    header, because the last value of a parameter is the one ngspice keeps."""
+    text = preamble(corner)
+    sources = signoff_sources()
+    if not sources:
+        return text
+    netlist = Path(sources[1]).read_text()
+    if re.search(r"^\.subckt\s+lna_core\s", netlist, re.MULTILINE | re.IGNORECASE):
+        return text
+    return (text + f".include {ROOT}/circuits/lna_core.spice\n"
+            f".include {ROOT}/circuits/wiring_schematic.spice\n")
+
+
 def spice_options(config=ROOT / "signoff" / "lna.toml"):
     """The [spice] options that signoff adds to every simulation."""
     with open(config, "rb") as handle:

@@ -80,8 +80,8 @@ def corner_conditions():
     return environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD")
 
 
-def deck(ports, control):
-    return (f"trim bench\n{runner.preamble(corner_name())}"
+def deck(ports, control, preamble=runner.preamble):
+    return (f"trim bench\n{preamble(corner_name())}"
             f".include {runner.ROOT}/circuits/lna.spice\n{STIMULUS}{ports}\n"
             f".options sparse\n.control\nset noaskquit\n{control}.endc\n.end\n")
 

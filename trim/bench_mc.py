@@ -65,7 +65,8 @@ def main():
     control += set_conditions(TESTER_TEMP, TESTER_VDD) + code8_current("ia_last_ua")
     print("sweeping 16 codes at tester conditions and at the corner by alter, no reset",
           flush=True)
-    log = runner.run(deck(NOISE_PORTS, control), folder, name="codes")
+    # Mismatch is specified on the schematic, so the core stays a schematic here
+    log = runner.run(deck(NOISE_PORTS, control, runner.core_schematic), folder, name="codes")
     values = runner.figures(log)
     for name in ("ia_first_ua", "ia_corner_ua", "ia_last_ua"):
         if name not in values:
