@@ -301,3 +301,33 @@ def test_current_checks_refuse_a_corner_that_did_not_take_effect():
 def test_current_checks_refuse_a_move_at_tester_conditions():
     problems = bench_mc.current_checks(4200.0, 4100.0, 4200.0, at_tester=True)
     assert len(problems) == 1 and "tester conditions" in problems[0]
+
+
+def signoff_files(tmp_path, monkeypatch, netlist_text):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_core_schematic_added_where_the_netlist_leaves_the_core_out(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch, ".subckt lna_bias a b\n.ends\n")
+    text = runner.core_schematic()
+    assert text.index("cells.spice") < text.index("circuits/lna_core.spice")
+    assert text.index("circuits/lna_core.spice") < text.index("wiring_schematic.spice")
+
+
+def test_core_schematic_not_doubled_where_the_netlist_has_the_core(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch, ".SUBCKT lna_core vdd vss\n.ends\n")
+    text = runner.core_schematic()
+    assert "circuits/lna_core.spice" not in text
+    assert "wiring_schematic.spice" not in text
+
+
+def test_core_schematic_fails_without_the_netlist(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch, "")
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(runner.SimulationError):
+        runner.core_schematic()
