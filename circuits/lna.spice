@@ -29,6 +29,8 @@ XRg_mc vcas vcas_gate Rparasitic r=0.151
 * M_SF is not drawn: 24 fingers of 5 um, contacted at both ends like the core
 XRg_msf gsf gsf_gate Rparasitic r=0.713
 
+XCvcas vcas_gate vss cap_cmim w=80u l=80u
+XCvbl vbl vdd cap_cmim w=50u l=50u
 Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl lna_core
 Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower

@@ -27,7 +27,7 @@ XMc out vcas x vss sg13_lv_nmos w=150u l=0.13u ng=75 as=28.8p ad=28.8p ps=180.8u
 * Bleed into the summing node: 3.5 to 5.2 mA of M_A and M_B bypass R_L and L_pk, so that the
 * cascode output keeps 0.3 V of downswing at 1.08 V. 25 uA/um, gm/ID 7.2 (pmos_typ, L 0.13);
 * the 44 ohm degeneration halves its drain noise, which adds at x like M_A's and is not cancelled.
-XMbl x vbl sbl vdd sg13_lv_pmos w=176u l=0.13u ng=88 as=34.04p ad=33.44p ps=214.04u pd=209.44u
-XRbl vdd sbl vss rppd w=22u l=3.46u
+XMbl x vbl sbl vdd sg13_lv_pmos w=88u l=0.13u ng=44 as=17.32p ad=16.72p ps=109.3u pd=104.7u
+XRbl vdd sbl vss rppd w=22u l=1.6u
 
 .ends lna_core

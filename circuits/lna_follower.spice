@@ -11,10 +11,10 @@ XRsf vsf gsf vss rppd w=0.5u l=19u
 
 * follower: 40 mS at 5 mA, 42 uA/um, gm/ID 8; wider adds Cgd at out faster than gain
 * The gate leaves the cell as gsf_gate, so that the top can put its resistance estimate in series.
-XMsf vdd gsf_gate sfo vss sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+XMsf vdd gsf_gate sfo vss sg13_lv_nmos w=84u l=0.13u ng=24 as=17.01p ad=15.96p ps=100.7u pd=93.12u
 
 * current sink: 5 mA at 62 uA/um, V_dsat 0.25 V; 1 um fingers make a one-finger replica cheap
-XMsn sfo vsn vss vss sg13_lv_nmos w=80u l=0.13u ng=80 as=15.5p ad=15.2p ps=113u pd=110.4u
+XMsn sfo vsn vss vss sg13_lv_nmos w=120u l=0.13u ng=120 as=23.1p ad=22.8p ps=168.2u pd=165.6u
 
 * output coupling into the 50 ohm mixer port: 5 pF is 6 ohm at 5 GHz
 XCo sfo rfout cap_cmim w=57.7u l=57.7u
