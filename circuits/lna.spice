@@ -15,9 +15,9 @@ XCa rfin ga cap_cmim w=73u l=73u
 XCb cgd gb cap_cmim w=25.8u l=25.8u
 
 * load: 72 ohm sets gm_A*R_L = 4.5, 14 um wide
-XRl vdd pk vss rppd w=14u l=3.6u
+XRl vdd pk vss rppd w=14u l=0.9u
 * shunt peaking: 3.4 nH holds S21 at 7 GHz with the bleed's and cascode's capacitance on x
-Xlpk pk out coil l=3.4n
+Xlpk pk out coil l=5.6n
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/2 a finger contacted once at
 * both ends, divided by the finger count (R_sq = 3 ohm, R_c = 15 ohm, L = 0.13 um)

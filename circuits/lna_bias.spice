@@ -14,9 +14,9 @@ XRp sp vss vss rppd w=1u l=48.38u
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMpb nb pm vdd vdd sg13_lv_pmos w=95u l=2u ng=19 as=18.8p ad=18.8p ps=107.52u pd=107.52u
+XMpb nb pm vdd vdd sg13_lv_pmos w=85u l=2u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-XMpcas vcas pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMpcas vcas pm vdd vdd sg13_lv_pmos w=195u l=2u ng=39 as=37.8p ad=37.8p ps=215.12u pd=215.12u
 XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
@@ -28,7 +28,7 @@ XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23
 * and the reference drop does not follow the supply.
 XMkref dref vk dk vss sg13_lv_nmos w=13u l=0.5u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u
 XMsref dk nn vss vss sg13_lv_nmos w=52.5u l=1u ng=21 as=10.35p ad=10.35p ps=63.28u pd=63.28u
-XMsbl vbl nn vss vss sg13_lv_nmos w=100u l=1u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u
+XMsbl vbl nn vss vss sg13_lv_nmos w=55u l=1u ng=22 as=11.2p ad=10.45p ps=68.96u pd=63.36u
 
 * CG gate loop
 * The replica is one 2 um finger of M_CG with 36 times R_CG in its drain and 36 times L_in's DC
@@ -69,7 +69,7 @@ XCsn vsn vss cap_cmim w=36.5u l=36.5u
 * One 2 um finger of M_C at 40 uA, below M_C's density at code 15. The source resistor sets x
 * near 0.27 V at slow, where M_B keeps 55 mV and M_C the rest.
 XMrc vcas vcas sx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRx sx vss vss rppd w=0.5u l=15.8u
+XRx sx vss vss rppd w=0.5u l=8.6u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u
 
 * bleed gate

@@ -18,7 +18,7 @@ XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=397.96u 
 
 * combining device: gm_B = 17 mS at 1.7 mA, 24 uA/um, gm/ID 9.7; 36 fingers give 12 mV more
 * V_DS margin at slow than 30 at the same current
-XMb x gb vss vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
+XMb x gb vss vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
 * Cascode: 3.2 to 3.8 mA once the bleed is taken off, 24 uA/um, gm/ID 9.5. 150 um lifts S21 at
 * 7 GHz by 1 dB over 200 um at slow, because less of its capacitance loads x and out.
@@ -27,7 +27,7 @@ XMc out vcas x vss sg13_lv_nmos w=150u l=0.13u ng=75 as=28.8p ad=28.8p ps=180.8u
 * Bleed into the summing node: 3.5 to 5.2 mA of M_A and M_B bypass R_L and L_pk, so that the
 * cascode output keeps 0.3 V of downswing at 1.08 V. 25 uA/um, gm/ID 7.2 (pmos_typ, L 0.13);
 * the 44 ohm degeneration halves its drain noise, which adds at x like M_A's and is not cancelled.
-XMbl x vbl sbl vdd sg13_lv_pmos w=88u l=0.13u ng=44 as=17.32p ad=16.72p ps=109.3u pd=104.7u
-XRbl vdd sbl vss rppd w=22u l=1.6u
+XMbl x vbl sbl vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XRbl vdd sbl vss rppd w=4u l=1.6u
 
 .ends lna_core

@@ -14,15 +14,15 @@ import fingers  # noqa: E402
 MOS = [
     ("M_CG", "nmos", 72.0, 0.13, 36, "cgd", "vcg", "rfin", "vss"),
     ("M_A", "nmos", 360.0, 0.13, 72, "x", "ga", "vss", "vss"),
-    ("M_B", "nmos", 72.0, 0.13, 36, "x", "gb", "vss", "vss"),
+    ("M_B", "nmos", 80.0, 0.13, 40, "x", "gb", "vss", "vss"),
     ("M_C", "nmos", 150.0, 0.13, 75, "out", "vcas", "x", "vss"),
-    ("M_bl", "pmos", 88.0, 0.13, 44, "x", "vbl", "sbl", "vdd"),
+    ("M_bl", "pmos", 16.0, 0.13, 8, "x", "vbl", "sbl", "vdd"),
 ]
 
 # Resistors (um): device, type, w, l, first net, second net
 RES = [
     ("R_CG", "rppd", 4.0, 3.1, "vdd", "cgd"),
-    ("R_bl", "rppd", 22.0, 1.6, "vdd", "sbl"),
+    ("R_bl", "rppd", 4.0, 1.6, "vdd", "sbl"),
 ]
 
 # Port order of the schematic
