@@ -14,24 +14,32 @@ Xlin rfin vss coil l=2.0n
 XCa rfin ga cap_cmim w=73u l=73u
 XCb cgd gb cap_cmim w=25.8u l=25.8u
 
-* load: 72 ohm sets gm_A*R_L = 4.5, 14 um wide
+* Load: 21 ohm in series with L_pk's 13.8 ohm, 14 um wide for 8 mA. The output node's
+* capacitance sets S21 and NF at 7 GHz, so the load stays low and the coil large, and the low DC
+* drop lets the cascode carry nearly all of I_A + I_B.
 XRl vdd pk vss rppd w=14u l=0.9u
-* shunt peaking: 3.4 nH holds S21 at 7 GHz with the bleed's and cascode's capacitance on x
-Xlpk pk out coil l=5.6n
+* Peaking: 4.4 nH against about 0.2 pF at out, resonant near 5 GHz. The gain at 5 GHz is 6 to 8 dB
+* above the band edges, which costs IIP3 (see the design notes).
+Xlpk pk out coil l=4.4n
 
-* Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/2 a finger contacted once at
-* both ends, divided by the finger count (R_sq = 3 ohm, R_c = 15 ohm, L = 0.13 um)
-XRg_mcg vcg vcg_gate Rparasitic r=0.315
-XRg_ma ga ga_gate Rparasitic r=0.238
-XRg_mb gb gb_gate Rparasitic r=0.315
-XRg_mc vcas vcas_gate Rparasitic r=0.151
+* Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
+* contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,
+* R_c = 15 ohm, L = 0.13 um)
+XRg_mcg vcg vcg_gate Rparasitic r=0.211
+XRg_ma ga ga_gate Rparasitic r=0.186
+XRg_mb gb gb_gate Rparasitic r=0.190
+XRg_mc vcas vcas_gate Rparasitic r=0.101
+XRg_mbl vbl vbl_gate Rparasitic r=3.674
 
-* M_SF is not drawn: 24 fingers of 5 um, contacted at both ends like the core
-XRg_msf gsf gsf_gate Rparasitic r=0.713
+* M_SF is not drawn: 24 fingers of 3.5 um, contacted like the core
+XRg_msf gsf gsf_gate Rparasitic r=0.437
 
+* local bypass of the cascode and bleed gates beside the core, so that their bias lines
+* are AC ground at the core and not only at the bias cell
 XCvcas vcas_gate vss cap_cmim w=80u l=80u
-XCvbl vbl vdd cap_cmim w=50u l=50u
-Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl lna_core
+XCvbl vbl_gate vdd cap_cmim w=50u l=50u
+
+Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl_gate lna_core
 Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 

@@ -21,8 +21,7 @@ XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u 
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * NMOS sinks
-* 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1). The bleed sink has only 8 mV over
-* V_dsat at slow, where vbl sits at 0.16 V.
+* 20 uA into a 1 uA/um diode, gm/ID 16 (nmos_typ, L 1)
 XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 * The reference sink is cascoded from the DAC's vk, so that its V_DS stays near the diode's
 * and the reference drop does not follow the supply.
@@ -54,26 +53,26 @@ XMo4 vcg o1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 XCcg vcg vss cap_cmim w=51.6u l=51.6u
 
 * M_B gate
-* One 2 um finger of M_B at 47.5 uA, under a cascode finger on vcas so that its V_DS follows x
+* One 2 um finger of M_B at 42.5 uA, under a cascode finger on vcas so that its V_DS follows x
 XMrcb nb vcas xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrb xb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCb nb vss cap_cmim w=36.5u l=36.5u
 XRb nb vb vss rppd w=0.5u l=19.42u
 
 * sink gate
-* One 1 um finger of M_SN at 75 uA, 68 uA/um, gm/ID 6.4 (nmos_typ, L 0.13)
+* One 1 um finger of M_SN at 50 uA, 50 uA/um, gm/ID 7.3 (nmos_typ, L 0.13)
 XMrsn vsn vsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCsn vsn vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate
-* One 2 um finger of M_C at 40 uA, below M_C's density at code 15. The source resistor sets x
-* near 0.27 V at slow, where M_B keeps 55 mV and M_C the rest.
+* One 2 um finger of M_C at 97.5 uA, M_C's density at code 15. The source resistor sets x.
+* At slow the vcas source runs out of V_DS and holds x near 0.26 V, where M_B keeps 50 mV.
 XMrc vcas vcas sx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRx sx vss vss rppd w=0.5u l=8.6u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u
 
 * bleed gate
-* One 2 um finger of M_BL at 50 uA over 88 times its degeneration
+* One 2 um finger of M_BL at 55 uA over 8 times its degeneration
 XMrbl vbl vbl srbl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRrbl vdd srbl vss rppd w=0.5u l=1.6u
 XCbl vbl vdd cap_cmim w=36.5u l=36.5u

@@ -2,8 +2,8 @@
 
 * Sizes come from tables/nmos_typ.csv and pmos_typ.csv (L = 0.13 um, |VDS| = 0.6 V).
 * CG noise cancels when gm_A*R_s = gm_B*R_CG; code 15 sits above the balance on purpose.
-* Every gate is split into narrow fingers, contacted at both ends, so that the gate resistance
-* estimates in lna.spice stay under 0.4 ohm and each bias replica is one whole finger.
+* Every gate is split into narrow fingers, contacted at both ends, so that the NMOS gate
+* resistance estimates in lna.spice stay under 0.4 ohm and each bias replica is one whole finger.
 .subckt lna_core vdd vss rfin ga gb cgd vcg vcas out vbl
 
 * common-gate match: gm+gmb = 20 mS at 1.9 mA, 26 uA/um, gm/ID 9.6
@@ -16,17 +16,19 @@ XRcg vdd cgd vss rppd w=4u l=3.1u
 * canceling device: gm_A = 63 mS at 5.1 mA (code 8), 14 uA/um, gm/ID 12.4
 XMa x ga vss vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=397.96u pd=387.36u
 
-* combining device: gm_B = 17 mS at 1.7 mA, 24 uA/um, gm/ID 9.7; 36 fingers give 12 mV more
-* V_DS margin at slow than 30 at the same current
+* combining device: gm_B = 17 mS at 1.7 mA, 21 uA/um, gm/ID 9.7. 40 fingers rather than 36 keep
+* 50 mV of V_DS margin at slow, where vcas and so x cannot rise further.
 XMb x gb vss vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
-* Cascode: 3.2 to 3.8 mA once the bleed is taken off, 24 uA/um, gm/ID 9.5. 150 um lifts S21 at
-* 7 GHz by 1 dB over 200 um at slow, because less of its capacitance loads x and out.
+* Cascode: 6.5 to 8 mA at code 15, 51 uA/um, gm/ID 7.1. Carrying nearly all of I_A + I_B keeps
+* gm_C high, so that the x pole and M_C's own noise stay out of the band.
+* 200 um lowered V_GS by too little to be worth its capacitance.
 XMc out vcas x vss sg13_lv_nmos w=150u l=0.13u ng=75 as=28.8p ad=28.8p ps=180.8u pd=180.8u
 
-* Bleed into the summing node: 3.5 to 5.2 mA of M_A and M_B bypass R_L and L_pk, so that the
-* cascode output keeps 0.3 V of downswing at 1.08 V. 25 uA/um, gm/ID 7.2 (pmos_typ, L 0.13);
-* the 44 ohm degeneration halves its drain noise, which adds at x like M_A's and is not cancelled.
+* Bleed into the summing node: 0.4 to 0.6 mA of M_A and M_B bypass R_L and L_pk, which leaves the
+* cascode output 30 mV more downswing at slow_cold. 31 uA/um, gm/ID 6.2 (pmos_typ, L 0.13).
+* Its drain noise adds at x like M_A's and is not cancelled, so it is kept small (120 ohm
+* degeneration, 8 fingers).
 XMbl x vbl sbl vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XRbl vdd sbl vss rppd w=4u l=1.6u
 
