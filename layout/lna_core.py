@@ -36,7 +36,7 @@ ROWS = [[["M_CG"]], [["M_B"], ["M_A"]], [["M_C"], ["M_bl"]]]
 DUMMY_ROWS = [["M_B"], ["M_A"]]
 
 # Largest DC current of each S/D and supply net (mA), for wire widths
-CURRENT_MA = {"vss": 10.0, "x": 7.0, "out": 4.0, "cgd": 2.0, "rfin": 2.0, "sbl": 6.0,
+CURRENT_MA = {"vss": 10.0, "x": 8.0, "out": 8.0, "cgd": 2.0, "rfin": 2.0, "sbl": 1.0,
               "vdd": 8.0}
 
 GROUND = "vss"
