@@ -493,3 +493,290 @@ Single-point noise runs
 
 An ngspice ``.noise`` run of one frequency returns scalars and no integrated plot, so indexing the
 spectrum and switching plots failed. The benches sweep two points and read the first.
+
+Closing the design with the core extracted
+------------------------------------------
+
+Once the core was drawn and its wiring was counted honestly, the sizes above no longer met their
+rows. With the core's port-net capacitances in the schematic, ``signoff sim signoff/lna.toml sp
+--corner slow`` gave 9.92 dB of S21 at code 8, and ``trim`` at slow picked code 11 and gave a worst
+in-band NF of 5.41 dB (5.26 dB at code 15). The extracted core gave 8.89 dB of S21 at slow
+(``signoff sim signoff/lna_core.toml sp --corner slow``) and 5.53 dB of NF at code 15 (scratch
+noise deck). Both limits are at 7 GHz and, for NF, also at 3.1 GHz.
+
+Core wiring estimate
+~~~~~~~~~~~~~~~~~~~~
+
+circuits/lna_core_wiring.spice now holds, for each port net of the core, its extracted capacitance
+to the AC-ground nets (vss, vdd, vcg, vcas, vbl), read from the Cw elements of
+build/extracted/lna_core.spice. The 9.2 fF between cgd and rfin (the drain and source strips of
+M_CG) is kept as a coupling element between those two ports. Couplings to x have no counterpart in
+the schematic, because x is inside the core. The earlier values (out 25 fF, cgd 10 fF) had counted
+out to x and cgd to rfin as capacitance to ground. Out to x spans the cascode, whose source returns
+most of that current to out, so it does not load out like a capacitance to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - rfin
+     - ga
+     - gb
+     - cgd
+     - out
+     - cgd to rfin
+   * - Capacitance (fF)
+     - 4.6
+     - 30.8
+     - 16.0
+     - 4.9
+     - 8.1
+     - 9.2
+
+Noise and the output node
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise shares at 7 GHz at slow (scratch .noise at code 15, before the changes) put M_C at 18 %
+of the output noise and the bleed (M_BL with R_BL) at 10 %. With 3.7 mA of the 7.4 mA of M_A and
+M_B bypassed by the bleed, M_C had only 33 mS, so the summing node x was no longer held by the
+cascode, and both its noise and the x pole grew with the capacitance on x. Removing the 25 fF
+estimate on out alone raised S21 at 7 GHz by 1.2 dB (scratch sp at slow), so the output node set
+the band edge as well.
+
+The load was therefore lowered and the bleed cut back, in steps measured on the extracted core at
+slow and code 15 (scratch noise deck and ``signoff sim signoff/lna_core.toml sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - R_L (ohm)
+     - L_pk (nH)
+     - Bleed at slow (mA)
+     - S21 code 8 (dB)
+     - NF worst (dB)
+     - S11 at fast (dB)
+   * - start
+     - 72
+     - 3.4
+     - 3.7
+     - 8.89
+     - 5.53
+     - 
+   * - bleed 88 um, follower 84 um, vcas and vbl bypassed
+     - 72
+     - 3.4
+     - 3.7
+     - 9.78
+     - 5.50
+     - -6.89
+   * - lower load
+     - 49
+     - 4.2
+     - 3.7
+     - 10.87
+     - 5.38
+     - -7.11
+   * - less bleed
+     - 27
+     - 5.0
+     - 0.6
+     - 12.01
+     - 4.95
+     - -8.06
+   * - bleed 8 fingers, M_C replica at M_C's density, M_B 40 fingers
+     - 21
+     - 5.6
+     - 0.4
+     - 11.66
+     - 4.85
+     - -8.09
+   * - present
+     - 21
+     - 4.4
+     - 0.4
+     - 13.01
+     - 4.83
+     - -7.94
+
+At 7 GHz the load impedance is set by the capacitance at out (about 0.2 pF) more than by R_L, so a
+lower R_L with a larger coil keeps S21 at the band edges while it halves the DC drop. That drop
+then no longer needs the bleed, and M_C carries nearly all of I_A + I_B (6.5 to 8 mA, gm_C near
+50 mS), which shrinks M_C's noise and lifts the x pole. The bleed stays as 8 fingers at 0.4 to
+0.6 mA. Its replica sink moved from 8 mV to 127 mV over V_dsat at slow.
+
+Other changes found on the way:
+
+- The bleed was first halved to 44 fingers at twice the density, with R_BL cut from 44 to 22 ohm so
+  that vbl stays above its sink's V_dsat. S21 at slow rose by 0.4 dB (schematic) and NF did not
+  move, because the narrower device at less degeneration is as noisy as before.
+- The follower M_SF went from 120 um to 84 um in 3.5 um fingers: 0.43 dB more S21 at 7 GHz with the
+  core extracted. 72 um gave the same, 60 um less. M_SN went to 120 fingers and its source to
+  100 um, so that it keeps 65 mV over V_dsat under the follower's larger V_GS.
+- A 9.6 pF cap_cmim from vcas_gate to vss and a 3.8 pF one from vbl_gate to vdd beside the core gave
+  0.25 dB of S21 with the core extracted.
+- M_C in fewer, wider fingers (60 of 2.5 um) gave 0.06 dB less S21 than 75 of 2 um. With 50 or 38
+  fingers the group no longer spans both groups of band 2, so the Metal4 straps left x in two
+  pieces (LVS failed).
+- With M_C at 7.3 mA, vcas at slow would have to rise above what the PMOS source Mpcas can reach
+  at 1.08 V, so x and M_B's margin stop at about 35 mV whatever the replica's source resistor.
+  M_B in 40 fingers at 42.5 uA each and M_A's span back at 35 mirror fingers give 54 mV. 39 mirror
+  fingers gave 0.1 dB less NF at slow but 38 mV of margin.
+
+Resistor bleed
+~~~~~~~~~~~~~~
+
+A plain rppd from VDD to x in place of M_BL and R_BL lowered the worst NF at slow by 0.15 dB at
+3.1 GHz and 0.25 dB at 7 GHz on the schematic (scratch, 212 ohm), at 0.5 dB less S21, because its
+noise current is 4kT/R with no gm and it hardly loads x with capacitance. It was not kept, because
+the layout script gives x no comb for a resistor to land on, and the redraw tests use the bleed
+PMOS rows of the sizes table.
+
+Linearity
+~~~~~~~~~
+
+The load now resonates near 5 GHz. S21 at 5 GHz is 6 to 8 dB above the band edges (21.1 dB at
+slow against 13.5 dB at 3.1 GHz, schematic), and the transistor two-tone follows the gain: the
+output intercept stays near +4 dBm, as before, so IIP3 fell from about -8.7 dBm to -16.1 dBm at
+slow. Three attempts to flatten the response, with the core extracted (scratch noise deck and
+sp at slow, code 15 unless noted):
+
+1. A damping network from out to ground (a 0.4 kohm rppd in series with 1 pF): S21 at 5 GHz fell
+   from 20.8 to 14.6 dB, but at 7 GHz from 12.2 to 10.0 dB and at code 8 to 9.41 dB, and NF rose to
+   5.12 dB.
+2. A smaller coil with a larger R_L (34 ohm, 3.8 nH): 17.4 dB at 5 GHz, 12.2 dB at the band edge,
+   11.69 dB at code 8, NF 4.94 dB. The output branch drop then leaves only about 300 mV of swing at
+   slow_cold.
+3. 27 ohm and 4.0 nH: 18.9 dB at 5 GHz, 12.56 dB at the band edge, NF 4.90 dB, and on the
+   schematic the worst NF after trim at slow rose from 4.86 to 4.92 dB. A 2 dB lower peak would
+   gain about 2 dB of IIP3 and leave it near -15 dBm.
+
+An IIP3 of -10 dBm at a +4 dBm output intercept allows about 14 dB of gain at 5 GHz at the fast
+corner, which a load of about 0.2 pF cannot combine with 10 dB at 3.1 and 7 GHz. Meeting it needs
+a higher output intercept (the follower and the cascode output swing), which is not attempted
+here.
+
+Margins with the present sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic figures come from ``signoff sim signoff/lna.toml BENCH --corner C`` with the core's wiring
+estimate, extracted ones from the same benches on a scratch copy of signoff/lna.toml that lists
+lna_core with its layout, includes circuits/wiring_extracted.spice and leaves trim_mc out. NF is
+taken at the code that the procedure picks (code 11 at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - typ
+     - slow
+     - slow_cold
+     - fast
+     - Bench
+   * - S21 worst, codes 8 and 15, schematic (dB)
+     - 11
+     - 14.46
+     - 12.98
+     - 14.58
+     - 15.25
+     - ``sp``
+   * - S21 worst, extracted (dB)
+     - 10
+     - 14.50
+     - 13.01
+     - 14.62
+     - 15.31
+     - ``sp``
+   * - S11 worst, schematic (dB)
+     - -8
+     - -8.78
+     - -8.99
+     - -8.46
+     - -8.25
+     - ``sp``
+   * - S11 worst, extracted (dB)
+     - -7
+     - -8.37
+     - -8.62
+     - -8.13
+     - -7.94
+     - ``sp``
+   * - NF worst after trim, schematic (dB)
+     - 4.5
+     - 4.16
+     - 4.86
+     - 3.66
+     - 3.61
+     - ``trim``
+   * - NF worst after trim, extracted (dB)
+     - 5
+     - 4.21
+     - 4.92
+     - 3.71
+     - 3.66
+     - ``trim``
+   * - NF at 5 GHz after trim, schematic / extracted (dB)
+     - 
+     - 3.43 / 3.57
+     - 4.08 / 4.25
+     - 3.02 / 3.14
+     - 2.95 / 3.07
+     - ``trim``
+   * - Trim penalty, schematic (dB)
+     - 0.3
+     - 0.10
+     - 0.09
+     - 0.07
+     - 0.08
+     - ``trim``
+   * - mu, schematic and extracted
+     - 1
+     - 1.022
+     - 1.031
+     - 1.028
+     - 1.016
+     - ``sp``
+   * - least V_DS - V_dsat, schematic (mV)
+     - 50
+     - 166
+     - 54
+     - 63
+     - 206
+     - ``op``
+   * - M_C margin, the downswing, schematic (mV)
+     - 300 at slow_cold
+     - 355
+     - 333
+     - 377
+     - 451
+     - ``op``
+   * - Transient gain, code 15, schematic / extracted (dB)
+     - 10
+     - 22.8 / 22.2
+     - 20.8 / 20.0
+     - 22.6 / 22.0
+     - 24.2 / 23.8
+     - ``tran``
+   * - IIP3, transistor two-tone, schematic (dBm)
+     - -9
+     - -17.1
+     - -16.1
+     - -17.8
+     - -17.0
+     - ``twotone``
+   * - Power at code 15 (mW)
+     - 20 at typ
+     - 18.41
+     - 
+     - 
+     - 
+     - ``power``
+
+The op bench reads the operating point through the schematic's instance names (xcore.xmcg and
+the like), which the extracted core (one device per finger) does not have, so cg_current,
+headroom and swing_out cannot be judged with the extracted core. The DAC steps are 2.94 to 3.08 %
+with spans of -23.8 to -24.5 % and +20.6 to +21.2 %, and the CG loop shows no overshoot at any
+corner (``dac`` and ``cgloop``, schematic, run before L_pk and the gate estimates took their
+present values, which do not reach the bias). The two-tone bench was not run with the extracted core,
+and trim_mc was not run.

@@ -7,12 +7,11 @@ ntap1), which are created through KLayout, made static and then placed and wired
 build it with ``make layout``, which writes build/gds/lna_core.gds and the finger table
 build/gds/lna_core_fingers.csv. No GDS is committed.
 
-The sizes drawn are those of the resized schematic, which adds the port vbl and the bleed
-(M_CG 72u/36, M_A 360u/72, M_B 72u/36, M_C 150u/75, M_bl 176u/88, R_CG 4u by 3.1u, R_bl 22u by
-3.46u).
+The sizes drawn are those of circuits/lna_core.spice (M_CG 72u/36, M_A 360u/72, M_B 80u/40,
+M_C 150u/75, M_bl 16u/8, R_CG 4u by 3.1u, R_bl 4u by 1.6u).
 
 .. image:: lna_core_layout.png
-   :alt: lna_core as drawn, 141.7 by 26.5 um
+   :alt: lna_core as drawn, 86.4 by 26.5 um
 
 Floorplan
 ---------
@@ -57,7 +56,7 @@ faces that band. A bar leaves its group in one of three ways:
   on the right otherwise (cgd, out, sbl).
 
 Comb and strap widths follow the largest DC current of their net in the script's CURRENT_MA table
-(vss 10 mA, vdd 8 mA, x 7 mA, sbl 6 mA, out 4 mA, cgd and rfin 2 mA) at 1 mA per um. That density
+(vss 10 mA, vdd 8 mA, x 8 mA, out 8 mA, cgd and rfin 2 mA, sbl 1 mA) at 1 mA per um. That density
 is the script's own design value, not a figure read from the kit. The vdd terminals of R_CG and
 R_bl and the N+ tie strip of M_bl are joined by Metal1 stubs to an 8 um Metal3 line on the right,
 where vdd is labelled.
@@ -102,12 +101,12 @@ the drawn sizes it reads:
      - 3
      - 0.186
    * - M_B
-     - 36
+     - 40
      - 2
      - 0.13
      - 2
      - 3
-     - 0.211
+     - 0.190
    * - M_C
      - 75
      - 2
@@ -116,12 +115,12 @@ the drawn sizes it reads:
      - 3
      - 0.101
    * - M_bl
-     - 88
+     - 8
      - 2
      - 0.13
      - 2
      - 20
-     - 0.334
+     - 3.674
    * - dummy
      - 4 and 4
      - 2 and 5
@@ -130,9 +129,8 @@ the drawn sizes it reads:
      -
      -
 
-With one contact at each end (GATE_CONTACTS = 1) the same fingers give 0.315, 0.238, 0.315,
-0.151 and 0.377 ohm. One contact shortens every poly pad, which at slow lifted the extracted S21
-by only 0.015 dB, so two are drawn.
+One contact shortens every poly pad, which at slow lifted the extracted S21 by only 0.015 dB in
+an earlier drawing, so two are drawn.
 
 Ports
 -----
@@ -182,7 +180,7 @@ key is missing. It measures:
 layout/gatecheck.py measures the GDS again, fails if the finger table no longer matches it, and
 fails where a finger lacks a contact at either end. It then computes each device's gate resistance
 and compares it with the Rparasitic estimate in circuits/lna.spice. The estimate of device M_A is
-the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.238`` (outer net, core-side
+the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.186`` (outer net, core-side
 net, ohms). M_CG, M_B, M_C and M_bl use ``XRg_mcg``, ``XRg_mb``, ``XRg_mc`` and ``XRg_mbl``. Per
 finger, with k1 and k2 contacts at its two ends,
 
@@ -197,11 +195,9 @@ style in ihp-sg13g2-extract.tech. The metal gate line and the poly between the a
 first contact (about 0.8 squares at each end) are left out. An estimate that differs by more than
 10 % fails, and so does a missing one.
 
-On the drawn core, check_rules.py finds nothing (8 N+ areas, 6 contacted ties). gatecheck.py finds
-every finger contacted at both ends and computes the values of the finger table above. The
-schematic's present estimates assume one contact per end (0.315, 0.238, 0.315 and 0.151 ohm for
-M_CG, M_A, M_B and M_C) and give no XRg_mbl, so the check fails until they are set to the values
-above.
+On the drawn core, check_rules.py finds nothing (8 N+ areas, 6 contacted ties, ``make rulecheck``).
+``make gatecheck`` finds every finger contacted at both ends, computes the values of the finger
+table above and passes, because circuits/lna.spice carries exactly those estimates.
 
 Sign-off of the drawn core
 --------------------------
@@ -215,12 +211,10 @@ signoff drops the copies of the listed cells.
 deck and a matched LVS. ``signoff extract signoff/lna_core.toml lna_core`` writes
 build/extracted/lna_core.spice (capacitance only) in about two seconds.
 
-The s21_extracted row (at least 10 dB from 3.1 to 7 GHz, worst of codes 8 and 15) is missed at
-slow, and the worst point is at 7 GHz and code 8. The table gives s21_min_db from
-``signoff sim signoff/lna_core.toml sp --corner CORNER``, with ``--schematic`` for the first
-column. The last column is the same extracted run on a copy of circuits/lna.spice without the top's
-wire loads on ga, gb, cgd and out (Xwga, Xwgb, Xwcgd, Xwout), which the extraction now holds. The
-loads on rfin and rfout stay, because they stand for wiring outside the core.
+The s21_extracted row (at least 10 dB from 3.1 to 7 GHz, worst of codes 8 and 15) is met at every
+corner, with the worst point at slow and code 8. The table gives s21_min_db and s11_max_db from
+``signoff sim signoff/lna_core.toml sp`` (extracted core) and ``signoff sim signoff/lna.toml sp``
+(schematic with the core's wiring estimate).
 
 .. list-table::
    :header-rows: 1
@@ -228,35 +222,41 @@ loads on rfin and rfout stay, because they stand for wiring outside the core.
    * - corner
      - schematic (dB)
      - extracted core (dB)
-     - extracted, core's wire loads removed (dB)
+     - s11_max_db, schematic (dB)
      - s11_max_db, extracted (dB)
    * - typ
-     - 12.64
-     - 9.89
-     - 10.74
-     - -7.56
+     - 14.46
+     - 14.50
+     - -8.78
+     - -8.37
    * - slow
-     - 11.18
-     - 8.46
-     - 9.35
-     - -7.97
+     - 12.98
+     - 13.01
+     - -8.99
+     - -8.62
    * - slow_cold
-     - 12.84
-     - 10.19
-     - 11.12
-     - -7.53
+     - 14.58
+     - 14.62
+     - -8.46
+     - -8.13
    * - fast
-     - 13.14
-     - 10.79
-     - 11.60
-     - -7.09
+     - 15.25
+     - 15.31
+     - -8.25
+     - -7.94
+
+The previous sizes (bleed 176u/88, R_L 72 ohm, L_pk 3.4 nH) gave 8.89 dB at slow when drawn. What changed is in doc/design_notes.rst (Closing the design with the core
+extracted).
 
 Wiring capacitance
 ------------------
 
-The table compares the capacitances that Magic extracts between net pairs, summed over the Cw
-elements of build/extracted/lna_core.spice, for the first drawing (old sizes: M_CG 72u/12,
-M_A 360u/36, M_B 60u/10, M_C 200u/20, no bleed) and for the one drawn now. The last column is the
+This table is kept from the drawing with the 176u/88 bleed. It compares the capacitances that Magic
+extracts between net pairs, summed over the Cw elements of build/extracted/lna_core.spice, for the
+first drawing (old sizes: M_CG 72u/12,
+M_A 360u/36, M_B 60u/10, M_C 200u/20, no bleed) and for the 176u/88 bleed. In the present drawing
+x carries 101.6 fF in all (x to vss 56 fF, out to x 20 fF, sbl to x 1 fF), out 28.3 fF and gb
+19.8 fF. The last column is the
 gain in slow S21 when that pair alone is taken out of the extracted deck that signoff wrote for the
 slow run with the core's wire loads removed (ngspice on a copy of the deck). Taking out every Cw
 element gives 11.01 dB, 0.17 dB under the schematic, which is the share of the devices simulated
@@ -352,9 +352,10 @@ poly resistance that the gate check does not count, so it is not drawn.
 Layout fault
 ------------
 
-tests/faults/narrow_mb_fingers.patch draws M_B with 1.5 um fingers (54 um in all) instead of
+tests/faults/narrow_mb_fingers.patch draws M_B with 1.5 um fingers (60 um in all) instead of
 2 um. It is listed as a [[fault]] in signoff/lna_core.toml with ``build = "make layout"`` and is
-caught by LVS, which reports XMb as W=72 in the schematic and W=54 in the layout. A changed finger
+caught by LVS, which reports XMb as W=80 in the schematic and W=60 in the layout (checked on a scratch copy with
+the patch applied). A changed finger
 count at the same total width, or a contact left off one end, passes LVS and is left to the gate
 check.
 
@@ -393,10 +394,9 @@ Limits of the script
   ratios to another resistor, so etch-loading dummies would not change what is simulated.
 - A bar is no wider than the finger height allows (0.7 um on 2 um fingers, 1 um on M_A), and the
   CURRENT_MA widths apply only to combs, straps and the supply line. A bar that ends in a comb
-  carries its net's whole current there (out 3.8 mA, sbl 5.2 mA, cgd and rfin 1.9 mA), each vss
-  bar carries its group's current to one spine (5.1 mA for M_A, 1.75 mA for M_B), and the x bar of
-  M_bl carries about 3.2 mA from the part of M_bl that lies beyond M_A. These bars run at 2.5 to
-  7.4 mA per um, against the script's 1 mA per um. In a trial, a Metal5 plate on out over the whole
+  carries its net's whole current there (out up to 8 mA, sbl 0.6 mA, cgd and rfin 1.9 mA), each vss
+  bar carries its group's current to one spine (up to 6.1 mA for M_A, 1.9 mA for M_B). On 0.7 um
+  bars the out bar runs at up to 11 mA per um, against the script's 1 mA per um. In a trial, a Metal5 plate on out over the whole
   M_C group (5.6 um across, joined to the out bar every 4 um), which meets 1 mA per um, raised out
   to vss from 1.9 to 4.9 fF and out to x from 20.0 to 25.0 fF and cost 0.32 dB of S21 at slow, so
   it is not drawn.
