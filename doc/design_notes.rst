@@ -778,5 +778,6 @@ the like), which the extracted core (one device per finger) does not have, so cg
 headroom and swing_out cannot be judged with the extracted core. The DAC steps are 2.94 to 3.08 %
 with spans of -23.8 to -24.5 % and +20.6 to +21.2 %, and the CG loop shows no overshoot at any
 corner (``dac`` and ``cgloop``, schematic, run before L_pk and the gate estimates took their
-present values, which do not reach the bias). The two-tone bench was not run with the extracted core,
-and trim_mc was not run.
+present values, which do not reach the bias). ``trim_mc`` at slow with 3 of the 30 samples
+(``--samples 3``) passed all three, with S21 of 13.22 to 13.55 dB and S11 of -8.92 dB or less at
+the picked code. The two-tone bench was not run with the extracted core.
