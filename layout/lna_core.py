@@ -14,15 +14,15 @@ import fingers  # noqa: E402
 MOS = [
     ("M_CG", "nmos", 72.0, 0.13, 36, "cgd", "vcg", "rfin", "vss"),
     ("M_A", "nmos", 360.0, 0.13, 72, "x", "ga", "vss", "vss"),
-    ("M_B", "nmos", 72.0, 0.13, 36, "x", "gb", "vss", "vss"),
+    ("M_B", "nmos", 80.0, 0.13, 40, "x", "gb", "vss", "vss"),
     ("M_C", "nmos", 150.0, 0.13, 75, "out", "vcas", "x", "vss"),
-    ("M_bl", "pmos", 176.0, 0.13, 88, "x", "vbl", "sbl", "vdd"),
+    ("M_bl", "pmos", 16.0, 0.13, 8, "x", "vbl", "sbl", "vdd"),
 ]
 
 # Resistors (um): device, type, w, l, first net, second net
 RES = [
     ("R_CG", "rppd", 4.0, 3.1, "vdd", "cgd"),
-    ("R_bl", "rppd", 22.0, 3.46, "vdd", "sbl"),
+    ("R_bl", "rppd", 4.0, 1.6, "vdd", "sbl"),
 ]
 
 # Port order of the schematic
@@ -36,7 +36,7 @@ ROWS = [[["M_CG"]], [["M_B"], ["M_A"]], [["M_C"], ["M_bl"]]]
 DUMMY_ROWS = [["M_B"], ["M_A"]]
 
 # Largest DC current of each S/D and supply net (mA), for wire widths
-CURRENT_MA = {"vss": 10.0, "x": 7.0, "out": 4.0, "cgd": 2.0, "rfin": 2.0, "sbl": 6.0,
+CURRENT_MA = {"vss": 10.0, "x": 8.0, "out": 8.0, "cgd": 2.0, "rfin": 2.0, "sbl": 1.0,
               "vdd": 8.0}
 
 GROUND = "vss"
