@@ -3,11 +3,12 @@ Design notes
 
 These notes explain how the LNA reached its present sizes and what each change cost. Each entry is
 a failure met on the way, with its cause and the fix, and names the run that gave its figures.
-Every figure comes from ngspice on the schematic (no layout is extracted yet). Runs named
+Figures come from ngspice on the schematic unless they say that the core is extracted. Runs named
 ``signoff sim`` are the project's benches (``signoff sim signoff/lna.toml BENCH --corner C``).
 Runs named scratch are hand-run decks under ``build/`` (not committed) that use the same circuits,
 the corner header of ``benches/runner.py`` and the same stimulus as the bench they stand in for.
-NF is referred to 290 K and taken at trim code 15, which the procedure picks at every corner.
+NF is referred to 290 K. The first entries take it at code 15. Since the trim bench reads its tester
+data at 27 C and 1.2 V, the procedure picks code 11 at every corner, and the later entries use it.
 
 Output branch at 1.08 V
 -----------------------
@@ -684,149 +685,239 @@ PMOS rows of the sizes table.
 Linearity
 ~~~~~~~~~
 
-The load now resonates near 5 GHz. S21 at 5 GHz is 6 to 8 dB above the band edges (21.1 dB at
-slow against 13.5 dB at 3.1 GHz, schematic), and the transistor two-tone follows the gain: the
-output intercept stays near +4 dBm, as before, so IIP3 fell from about -8.7 dBm to -16.1 dBm at
-slow. Three attempts to flatten the response, with the core extracted (scratch noise deck and
-sp at slow, code 15 unless noted):
+With 21 ohm and 4.4 nH the load resonated near 5 GHz, and S21 at 5 GHz stood 6 to 8 dB above the
+band edges (21.1 dB at slow against 13.5 dB at 3.1 GHz). The output intercept stayed near +4 dBm, so
+the transistor two-tone gave -17.1, -16.1, -17.8 and -17.0 dBm at typ, slow, slow_cold and fast
+(``signoff sim signoff/lna.toml twotone``), against -8.7 dBm at slow before. Three attempts to
+flatten the response first (the core extracted, scratch noise deck and sp at slow):
 
-1. A damping network from out to ground (a 0.4 kohm rppd in series with 1 pF): S21 at 5 GHz fell
-   from 20.8 to 14.6 dB, but at 7 GHz from 12.2 to 10.0 dB and at code 8 to 9.41 dB, and NF rose to
-   5.12 dB.
-2. A smaller coil with a larger R_L (34 ohm, 3.8 nH): 17.4 dB at 5 GHz, 12.2 dB at the band edge,
-   11.69 dB at code 8, NF 4.94 dB. The output branch drop then leaves only about 300 mV of swing at
+1. A 0.4 kohm rppd in series with 1 pF from out to ground: 14.6 dB at 5 GHz, but 10.0 dB at 7 GHz,
+   9.41 dB at code 8 and a worst NF of 5.12 dB.
+2. 34 ohm with 3.8 nH: 17.4 dB at 5 GHz and 11.69 dB at code 8, but only about 300 mV of swing at
    slow_cold.
-3. 27 ohm and 4.0 nH: 18.9 dB at 5 GHz, 12.56 dB at the band edge, NF 4.90 dB, and on the
-   schematic the worst NF after trim at slow rose from 4.86 to 4.92 dB. A 2 dB lower peak would
-   gain about 2 dB of IIP3 and leave it near -15 dBm.
+3. 27 ohm with 4.0 nH: 18.9 dB at 5 GHz, and the worst NF after trim at slow rose to 4.92 dB.
 
-An IIP3 of -10 dBm at a +4 dBm output intercept allows about 14 dB of gain at 5 GHz at the fast
-corner, which a load of about 0.2 pF cannot combine with 10 dB at 3.1 and 7 GHz. Meeting it needs
-a higher output intercept (the follower and the cascode output swing), which is not attempted
-here.
+The fix is a damping resistor across the whole load instead. R_D (rppd, 260 ohm) from out to VDD
+lowers the Q of the tank that L_pk forms with the 0.2 pF at out, while the series resistor drops to
+12 ohm so that the band edges keep their impedance. A lumped estimate with 0.2 pF at out gave, for
+about 7 to 13 ohm in series with 6 nH, 250 ohm of damping: 139 ohm at the band edges and a peak of
+205 ohm, where the undamped load peaked at 650 ohm. R_D also carries 1 mA of the DC current past the
+coil, and its own noise is about 0.02 of F - 1. Since the damped load puts the band minimum at 7 GHz,
+where the extracted core loses about 1.3 dB more than the schematic, the coil and the damping were
+then set on the extracted core's S21 at slow against the 5 GHz gain at slow_cold, which sets IIP3
+there (IIP3 is about +6.0 dBm less that gain). ``signoff sim signoff/lna_core.toml sp`` at slow and
+fast, ``trim`` at slow and ``sp`` at slow_cold on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_pk (nH)
+     - R_D (um long)
+     - L_in (nH)
+     - NF worst at slow (dB)
+     - S21 extracted, slow (dB)
+     - S11 extracted, fast (dB)
+     - S21 at 5 GHz, slow_cold (dB)
+   * - 5.0
+     - 1.5
+     - 2.0
+     - 4.98
+     - 9.46
+     - -7.21
+     - 15.52
+   * - 4.4
+     - 1.5
+     - 2.0
+     - 
+     - 9.82
+     - -7.13
+     - 15.11
+   * - 4.4
+     - 1.7
+     - 2.0
+     - 5.01
+     - 10.23
+     - -7.15
+     - 15.71
+   * - 4.4
+     - 1.8
+     - 2.0
+     - 5.00
+     - 10.41
+     - -7.16
+     - 15.97
+   * - 4.6
+     - 1.7
+     - 2.0
+     - 4.99
+     - 10.09
+     - -7.18
+     - 15.89
+   * - 4.4
+     - 1.7
+     - 2.1
+     - 4.90
+     - 10.21
+     - -7.01
+     - 15.69
+   * - 4.4 (kept)
+     - 1.7
+     - 2.05
+     - 4.95
+     - 10.22
+     - -7.08
+     - 15.70
+
+A follower with 15 % more current (Mpsn 115 um) moved IIP3 at slow_cold only from -9.86 to -9.77 dBm
+and left M_SN 37 mV over V_dsat at slow, so the output intercept is set at the cascode output, not in
+the follower. It was not kept. The damped load costs NF at 5 GHz at typ: 3.58 dB against 3.43 dB
+undamped, so the stretch row (3.5 dB) is no longer met.
 
 Margins with the present sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Schematic figures come from ``signoff sim signoff/lna.toml BENCH --corner C`` with the core's wiring
-estimate, extracted ones from the same benches on a scratch copy of signoff/lna.toml that lists
-lna_core with its layout, includes circuits/wiring_extracted.spice and leaves trim_mc out. NF is
-taken at the code that the procedure picks (code 11 at every corner).
+Schematic figures come from ``signoff sim signoff/lna.toml BENCH`` at each corner with the core's
+wiring estimate. Extracted ones come from ``signoff sim signoff/lna_core.toml sp`` and, for NF, from
+the same trim bench on a scratch copy of signoff/lna.toml that lists lna_core with its layout and
+includes circuits/wiring_extracted.spice. NF is taken at the code that the procedure picks (code 11
+at every corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Target
+     - Target (limit)
      - typ
      - slow
      - slow_cold
      - fast
      - Bench
    * - S21 worst, codes 8 and 15, schematic (dB)
-     - 11
-     - 14.46
-     - 12.98
-     - 14.58
-     - 15.25
+     - 11 (10)
+     - 11.90
+     - 10.61
+     - 12.18
+     - 12.52
      - ``sp``
    * - S21 worst, extracted (dB)
-     - 10
-     - 14.50
-     - 13.01
-     - 14.62
-     - 15.31
+     - (10)
+     - 11.60
+     - 10.22
+     - 11.89
+     - 12.43
+     - ``sp``
+   * - S21 at 5 GHz, code 8, schematic (dB)
+     - 
+     - 15.32
+     - 14.18
+     - 15.70
+     - 15.84
      - ``sp``
    * - S11 worst, schematic (dB)
-     - -8
-     - -8.78
-     - -8.99
-     - -8.46
-     - -8.25
+     - -8 (-7)
+     - -7.69
+     - -7.94
+     - -7.55
+     - -7.34
      - ``sp``
    * - S11 worst, extracted (dB)
-     - -7
-     - -8.37
-     - -8.62
-     - -8.13
-     - -7.94
+     - (-7)
+     - -7.41
+     - -7.70
+     - -7.32
+     - -7.08
      - ``sp``
-   * - NF worst after trim, schematic (dB)
-     - 4.5
-     - 4.16
-     - 4.86
-     - 3.66
-     - 3.61
-     - ``trim``
-   * - NF worst after trim, extracted (dB)
-     - 5
-     - 4.21
-     - 4.92
-     - 3.71
-     - 3.66
-     - ``trim``
-   * - NF at 5 GHz after trim, schematic / extracted (dB)
-     - 
-     - 3.43 / 3.57
-     - 4.08 / 4.25
-     - 3.02 / 3.14
-     - 2.95 / 3.07
-     - ``trim``
-   * - Trim penalty, schematic (dB)
-     - 0.3
-     - 0.10
-     - 0.09
-     - 0.07
-     - 0.08
-     - ``trim``
    * - mu, schematic and extracted
-     - 1
+     - (1)
      - 1.022
      - 1.031
      - 1.028
      - 1.016
      - ``sp``
+   * - NF worst after trim, schematic (dB)
+     - 4.5 (5)
+     - 4.23
+     - 4.95
+     - 3.71
+     - 3.68
+     - ``trim``
+   * - NF worst after trim, extracted (dB)
+     - (5)
+     - 4.32
+     - 5.21
+     - 3.83
+     - 3.73
+     - ``trim``
+   * - NF at 5 GHz after trim, schematic / extracted (dB)
+     - 
+     - 3.58 / 3.74
+     - 4.26 / 4.46
+     - 3.14 / 3.27
+     - 3.09 / 3.22
+     - ``trim``
+   * - Trim penalty, schematic (dB)
+     - (0.3)
+     - 0.10
+     - 0.10
+     - 0.07
+     - 0.09
+     - ``trim``
    * - least V_DS - V_dsat, schematic (mV)
-     - 50
-     - 166
-     - 54
+     - (50)
+     - 170
+     - 58
      - 63
-     - 206
+     - 209
      - ``op``
    * - M_C margin, the downswing, schematic (mV)
-     - 300 at slow_cold
-     - 355
-     - 333
-     - 377
-     - 451
+     - (300 at slow_cold)
+     - 434
+     - 415
+     - 457
+     - 528
      - ``op``
-   * - Transient gain, code 15, schematic / extracted (dB)
-     - 10
-     - 22.8 / 22.2
-     - 20.8 / 20.0
-     - 22.6 / 22.0
-     - 24.2 / 23.8
+   * - I_CG, schematic (mA)
+     - (1.52 to 2.28)
+     - 1.85
+     - 1.79
+     - 1.76
+     - 1.90
+     - ``op``
+   * - Transient gain, code 15, schematic (dB)
+     - (10)
+     - 15.7
+     - 14.4
+     - 16.0
+     - 16.3
      - ``tran``
    * - IIP3, transistor two-tone, schematic (dBm)
-     - -9
-     - -17.1
-     - -16.1
-     - -17.8
-     - -17.0
+     - -9 (-10, own row)
+     - -7.49
+     - -8.50
+     - -9.85
+     - -6.58
      - ``twotone``
    * - Power at code 15 (mW)
-     - 20 at typ
-     - 18.41
+     - (20 at typ)
+     - 18.44
      - 
      - 
      - 
      - ``power``
 
-The op bench reads the operating point through the schematic's instance names (xcore.xmcg and
-the like), which the extracted core (one device per finger) does not have, so cg_current,
-headroom and swing_out cannot be judged with the extracted core. The DAC steps are 2.94 to 3.08 %
-with spans of -23.8 to -24.5 % and +20.6 to +21.2 %, and the CG loop shows no overshoot at any
-corner (``dac`` and ``cgloop``, schematic, run before L_pk and the gate estimates took their
-present values, which do not reach the bias). ``trim_mc`` at slow with 3 of the 30 samples
-(``--samples 3``) passed all three, with S21 of 13.22 to 13.55 dB and S11 of -8.92 dB or less at
-the picked code. The two-tone bench was not run with the extracted core.
+``trim_mc`` at slow with 30 samples (``signoff sim signoff/lna.toml trim_mc --corner slow``) passes
+30 of 30 with NF at 5 GHz after trim at most 5 dB, S21 of 10.32 dB or more and S11 of -7.69 dB or
+less at the picked code. The DAC steps are 2.95 to 3.09 % with spans of -23.8 to -24.6 % and +20.7
+to +21.3 %, and the CG loop shows no overshoot at any corner (``dac``, ``cgloop``).
+
+Margins not reached on the final sizes, each with the attempts above: NF at slow (4.95 dB against
+4.5 dB; the attempts of the first pass, the resistor bleed and the damping table), S11 at fast
+(-7.34 dB against -8 dB; every attempt that lowered L_in's Q penalty or M_A's Miller load pushed NF
+at slow over 5 dB, and L_in of 2.1 nH gives -7.01 dB extracted), S21 at slow (10.61 dB against
+11 dB; the damping table) and IIP3 at slow_cold (-9.85 dBm against -9 dBm; the damping table and the
+follower current).
+
+The extracted core stays out of signoff/lna.toml: its worst NF after trim at slow is 5.21 dB, over
+the 5 dB limit, and the op bench reads the operating point through the schematic's instance names
+(xcore.xmcg and the like), which the extracted core (one device per finger) does not have, so
+cg_current, headroom and swing_out cannot be judged with it.

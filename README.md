@@ -5,24 +5,31 @@ built from sg13_lv MOS only and runs from 1.08 to 1.32 V over -20 to 85 C. A com
 matches the 50 ohm source. Its channel noise is cancelled by two common-source devices whose
 currents meet in one NMOS cascode with a shunt-peaked load: M_A is gated at the input and M_B at
 the CG drain, and the CG noise cancels when gm_A·R_s = gm_B·R_CG while the signal of both paths
-adds. A source follower drives the 50 ohm mixer port through a MIM capacitor. A 4-bit current DAC
-trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac` bench at typ, on
-the schematic), and a production procedure in Python picks the code from tester data.
+adds. The load (12 ohm and a 4.4 nH coil) is damped by 260 ohm so that the gain peak at 5 GHz does
+not set the linearity, and a small PMOS bleed into the summing node x keeps the cascode output clear
+of its headroom at 1.08 V. A source follower drives the 50 ohm mixer port through a MIM capacitor.
+A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac`
+bench, schematic), and a production procedure in Python picks the code from tester data taken at
+27 C and 1.2 V.
 
 ```
-             VDD                       VDD                 VDD
-              |                         |                   |
-            R_CG                   R_L + L_pk               |
-              |                         |                   |
-      +----- cgd ---C_B---> M_B gate   out ---C_F---> M_SF gate
-      |       |                         |                   |
-      |     M_CG (gate vcg)            M_C (gate vcas)      +---C_O---> rfout
-      |       |                         |                   |
-rfin -+----- rfin ---C_A---> M_A gate   x = M_A and M_B drains
-              |                                           M_SN (gate vsn)
-            L_in to VSS
-iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vsf, vsn
+             VDD                    VDD      VDD              VDD
+              |                      |        |                |
+            R_CG              R_L + L_pk     R_D               |
+              |                      |        |                |
+      +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
+      |       |                      |                         |
+      |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
+      |       |                      |                         |
+rfin -+----- rfin ---C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
+              |                      |
+            L_in to VSS             M_BL bleed from VDD (gate vbl)
+iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
 ```
+
+Only the core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is drawn, by
+`layout/lna_core.py` from the kit's PCells (doc/layout.rst). The coils are lumped models with a Q
+of 10 at 5 GHz and stay outside the drawn core.
 
 ## Ports
 
@@ -36,33 +43,46 @@ iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vsf, vsn
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on the schematic (no layout is
-extracted yet), at the corners of `signoff/lna.limits.toml`: typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C). NF is referred to
-290 K. The trim procedure picks code 15 at every corner.
+The figures below come from `signoff sim signoff/lna.toml BENCH` at each corner of
+`signoff/lna.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V,
+-20 C; fast: ff, 1.32 V, -20 C), the same benches that `signoff run` judges. They are schematic
+figures with the core's wiring estimate, except the rows marked extracted, which come from
+`signoff sim signoff/lna_core.toml sp` (the drawn core extracted, the other blocks as schematics)
+and, for NF, from the trim bench on a copy of signoff/lna.toml that lists the drawn core. NF is
+referred to 290 K. The trim procedure picks code 11 at every corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 12.6 | 10.1 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -8.2 | -7.6 | fast |
-| stability mu, 0.1 to 30 GHz | at least 1 | 1.019 | 1.014 | fast |
-| NF worst in band after trim (dB) | at most 5 | 4.09 | 4.78 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.37 | | |
-| trim penalty (dB) | at most 0.3 | 0 | 0 | every corner |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.9 | 10.6 | slow |
+| S21, extracted core (dB) | at least 10 | 11.6 | 10.2 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.7 | -7.3 | fast |
+| S11, extracted core (dB) | at most -7 | -7.4 | -7.1 | fast |
+| stability mu, 0.1 to 30 GHz | at least 1 | 1.022 | 1.016 | fast |
+| NF worst in band after trim (dB) | at most 5 | 4.23 | 4.95 | slow |
+| NF worst in band after trim, extracted core (dB) | at most 5 | 4.32 | 5.21 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.58 | | |
+| trim penalty (dB) | at most 0.3 | 0.10 | 0.10 | slow |
 | NF yield at 5 GHz, 30 mismatch samples | at least 27 of 30 | | 30 of 30 | slow |
-| power at code 15 (mW) | at most 20 | 18.3 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.5 | 12.0 | slow |
+| S21 and S11 at the picked code, 30 mismatch samples (dB) | own, 10 and -7 | | 10.32, -7.69 | slow |
+| power at code 15 (mW) | at most 20 | 18.4 | | typ only |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.7 | 14.4 | slow |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.5 | -9.85 | slow_cold |
 | IIP3 at 5 GHz on the model (dBm) | at least -10 | not built | | |
-| least V_DS - V_dsat, code 15 (mV) | at least 50 | 67 | 16 | slow |
-| downswing at the cascode output (mV) | at least 300 | | 61 | slow_cold |
+| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 170 | 58 | slow |
+| downswing at the cascode output (mV) | own, at least 300 | | 457 | slow_cold |
 
-The last two rows are the project's own and are not met yet. Everything that is not met or not
-built is listed in `signoff/pending`, which every run prints.
+The drawn core has zero DRC errors and matches LVS (`signoff run signoff/lna_core.toml`). With the
+extracted core the worst NF after trim is 5.21 dB at slow, over the 5 dB limit, so signoff/lna.toml
+still simulates the core's schematic; that and every other part not built yet (the Verilog-A model
+and its IIP3 row, the model fault, the NF-against-code curves, the datasheet) is listed in
+`signoff/pending`, which every run prints. The stretch row is missed by 0.08 dB. The crossings of
+the corners (`make crossings`) are recorded in doc/crossings.rst.
 
 ## Running it
 
 You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Python 3.11, GNU make and `signoff`, the project's sign-off command. Only a run that ends in
+Python 3.11 with the KLayout module (`$PYTHON_EXE`), GNU make and `signoff`, the project's sign-off
+command. `make layout` installs gdstk from PyPI into build/venv. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -74,17 +94,19 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`) run 
 
     make deps check
 
-`make tables` regenerates the gm/ID tables in `tables/` from which every device was sized.
+`make layout` draws the core into build/gds/, `make crossings` runs the short benches at the
+crossings of the corners and rewrites doc/crossings.rst (outside CI), and `make tables`
+regenerates the gm/ID tables in `tables/` from which every device was sized.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuits/ | lna_core, lna_bias, lna_follower, the lumped coil and the top cell lna |
-| benches/ | ngspice decks (sp, tran, power, op, dac, resnoise) and the small ngspice runner |
+| benches/ | ngspice decks (sp, tran, twotone, power, op, dac, cgloop, resnoise, kick), the small ngspice runner, the typical-corner and crossings drivers |
 | trim/ | the production trim procedure and the trim and trim_mc command benches |
 | layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
 | tables/ | the gm/ID sweep and its generated CSV files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the procedure and the bench arithmetic, test cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the layout notes and the crossings table |
