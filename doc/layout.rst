@@ -212,9 +212,9 @@ deck and a matched LVS. ``signoff extract signoff/lna_core.toml lna_core`` write
 build/extracted/lna_core.spice (capacitance only) in about two seconds.
 
 The s21_extracted row (at least 10 dB from 3.1 to 7 GHz, worst of codes 8 and 15) is met at every
-corner, with the worst point at slow and code 8. The table gives s21_min_db and s11_max_db from
-``signoff sim signoff/lna_core.toml sp`` (extracted core) and ``signoff sim signoff/lna.toml sp``
-(schematic with the core's wiring estimate).
+corner, with the worst point at slow and code 8, at 7 GHz. The table gives s21_min_db and s11_max_db
+from ``signoff sim signoff/lna_core.toml sp`` (extracted core) and ``signoff sim signoff/lna.toml
+sp`` (schematic with the core's wiring estimate), with the damped load of the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -225,26 +225,30 @@ corner, with the worst point at slow and code 8. The table gives s21_min_db and 
      - s11_max_db, schematic (dB)
      - s11_max_db, extracted (dB)
    * - typ
-     - 14.46
-     - 14.50
-     - -8.78
-     - -8.37
+     - 11.90
+     - 11.60
+     - -7.69
+     - -7.41
    * - slow
-     - 12.98
-     - 13.01
-     - -8.99
-     - -8.62
-   * - slow_cold
-     - 14.58
-     - 14.62
-     - -8.46
-     - -8.13
-   * - fast
-     - 15.25
-     - 15.31
-     - -8.25
+     - 10.61
+     - 10.22
      - -7.94
+     - -7.70
+   * - slow_cold
+     - 12.18
+     - 11.89
+     - -7.55
+     - -7.32
+   * - fast
+     - 12.52
+     - 12.43
+     - -7.34
+     - -7.08
 
+Before the load was damped (R_L 21 ohm, L_pk 4.4 nH, no damping resistor) the band minimum sat at
+3.1 GHz and the extracted core gave 13.01 dB at slow, against 12.98 dB on the schematic. With the
+damping the minimum moves to 7 GHz, where the wiring inside the core (x above all, which the
+schematic's estimate cannot reach) costs about 0.4 dB more than the estimate.
 The previous sizes (bleed 176u/88, R_L 72 ohm, L_pk 3.4 nH) gave 8.89 dB at slow when drawn. What changed is in doc/design_notes.rst (Closing the design with the core
 extracted).
 
