@@ -6,20 +6,12 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5,  # noqa: E402
+                    NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, TOPMETAL2)
+
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4,
+          "Metal5": METAL5, "TopMetal2": TOPMETAL2}
 
 # Rule name, layer, value key, width key, run key
 SPACING_RULES = [

@@ -3,9 +3,7 @@ import csv
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
+from layers import ACTIV, CONT, GATPOLY
 
 COLUMNS = ["device", "fingers", "finger_width_um", "length_um", "contacts_end1", "contacts_end2"]
 
