@@ -9,6 +9,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fingers  # noqa: E402
+from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4,  # noqa: E402
+                    NWELL, PIN, VIA1, VIA2, VIA3)
 
 # Sizes (um): device, type, w, l, ng, drain, gate, source, bulk
 MOS = [
@@ -44,19 +46,6 @@ SUPPLY = "vdd"
 GATE_CONTACTS = 2      # poly contacts at each end of every finger
 CURRENT_DENSITY = 1.0  # mA per um of Metal1 to Metal3 width
 
-# Layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 
 # Drain bars run in Metal3 and source bars in Metal2, so the two nets of a group never sit
 # side by side on one metal
