@@ -94,48 +94,32 @@ def test_redraw_at_other_sizes(tmp_path):
     assert check_rules.run(str(gds), "lna_core", check_rules.default_rules()) == []
 
 
-def test_unknown_port_fails(tmp_path):
-    print("a port that no device carries stops the script")
-    result, gds, _ = draw(tmp_path, 'lna_core.PORTS = lna_core.PORTS + ["bleed"]')
-    assert result.returncode != 0
-    assert "port bleed is on no device" in result.stdout + result.stderr
-    assert not gds.exists()
+REFUSED = [
+    ("a port that no device carries stops the script",
+     'lna_core.PORTS = lna_core.PORTS + ["bleed"]',
+     "port bleed is on no device"),
+    ("a device type other than nmos and pmos is refused",
+     'lna_core.MOS = lna_core.MOS + '
+     '[("M_P", "rfnmos", 10.0, 0.13, 2, "x", "vb", "vss", "vss")]\n'
+     'lna_core.ROWS = lna_core.ROWS + [[["M_P"]]]',
+     "only nmos and pmos rows are drawn"),
+    ("a pmos whose bulk is the substrate is refused",
+     'lna_core.MOS = [row if row[0] != "M_bl" else row[:8] + ("vss",) '
+     'for row in lna_core.MOS]',
+     "M_bl has bulk vss; a pmos sits on vdd"),
+    ("nmos and pmos in one group are refused",
+     'lna_core.ROWS = [[["M_CG"]], [["M_B"], ["M_A"]], [["M_C", "M_bl"]]]',
+     "mixes nmos and pmos"),
+    ("a group with vss bars between two others has no spine to reach",
+     'lna_core.ROWS = [[["M_CG"]], [["M_C"], ["M_B"], ["M_A"]], [["M_bl"]]]',
+     "group ['M_B'] has ground bars but no spine"),
+]
 
 
-def test_unsupported_device_fails(tmp_path):
-    print("a device type other than nmos and pmos is refused")
-    sizes = ('lna_core.MOS = lna_core.MOS + '
-             '[("M_P", "rfnmos", 10.0, 0.13, 2, "x", "vb", "vss", "vss")]\n'
-             'lna_core.ROWS = lna_core.ROWS + [[["M_P"]]]')
+@pytest.mark.parametrize("case, sizes, message", REFUSED, ids=[case for case, _, _ in REFUSED])
+def test_refused_sizes_fail(tmp_path, case, sizes, message):
+    print(case)
     result, gds, _ = draw(tmp_path, sizes)
     assert result.returncode != 0
-    assert "only nmos and pmos rows are drawn" in result.stdout + result.stderr
-    assert not gds.exists()
-
-
-def test_pmos_on_substrate_fails(tmp_path):
-    print("a pmos whose bulk is the substrate is refused")
-    sizes = ('lna_core.MOS = [row if row[0] != "M_bl" else row[:8] + ("vss",) '
-             'for row in lna_core.MOS]')
-    result, gds, _ = draw(tmp_path, sizes)
-    assert result.returncode != 0
-    assert "M_bl has bulk vss; a pmos sits on vdd" in result.stdout + result.stderr
-    assert not gds.exists()
-
-
-def test_mixed_group_fails(tmp_path):
-    print("nmos and pmos in one group are refused")
-    sizes = 'lna_core.ROWS = [[["M_CG"]], [["M_B"], ["M_A"]], [["M_C", "M_bl"]]]'
-    result, gds, _ = draw(tmp_path, sizes)
-    assert result.returncode != 0
-    assert "mixes nmos and pmos" in result.stdout + result.stderr
-    assert not gds.exists()
-
-
-def test_ground_bars_in_middle_group_fail(tmp_path):
-    print("a group with vss bars between two others has no spine to reach")
-    sizes = 'lna_core.ROWS = [[["M_CG"]], [["M_C"], ["M_B"], ["M_A"]], [["M_bl"]]]'
-    result, gds, _ = draw(tmp_path, sizes)
-    assert result.returncode != 0
-    assert "group ['M_B'] has ground bars but no spine" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
     assert not gds.exists()
