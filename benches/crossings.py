@@ -57,7 +57,7 @@ def run_deck(bench, corner, folder):
 
 def run_trim(corner, folder):
     environment = runner.command_environment(corner, folder)
-    result = subprocess.run([sys.executable, "-m", "trim.bench"], cwd=runner.ROOT,
+    result = subprocess.run([sys.executable, "-m", "benches.trim"], cwd=runner.ROOT,
                             env=environment, capture_output=True, text=True, check=False)
     (Path(folder) / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

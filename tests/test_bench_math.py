@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import runner  # noqa: E402
-from trim import bench, bench_mc  # noqa: E402
+from benches import trim as bench, trim_mc as bench_mc  # noqa: E402
 
 KT0_DBM_HZ = 10 * math.log10(1.380649e-23 * 290 / 1e-3)
 

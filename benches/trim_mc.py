@@ -5,7 +5,7 @@ import tomllib
 
 from benches import runner
 from trim import procedure
-from trim.bench import (BAND_GRID, CODES, NOISE_PORTS, PICK_FREQ, TESTER_GRID, TESTER_TEMP,
+from benches.trim import (BAND_GRID, CODES, NOISE_PORTS, PICK_FREQ, TESTER_GRID, TESTER_TEMP,
                         TESTER_VDD, at_frequency, code_sweep, corner_conditions, corner_name,
                         deck, match_and_gain, noise_figures, read_sweep, run_command,
                         sample_seed, set_code, set_conditions, work_folder, write_tester_file)
