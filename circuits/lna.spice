@@ -11,7 +11,7 @@
 Xlin rfin vss coil l=2.05n
 
 * gate couplings, 13 to 18 times the gate capacitance they drive
-XCa rfin ga cap_cmim w=73u l=73u
+XCa rfin ga cap_cmim w=70u l=70u
 XCb cgd gb cap_cmim w=25.8u l=25.8u
 
 * Load: 12 ohm in series with L_pk's 13.8 ohm, 14 um wide for 8 mA. The output node's
@@ -20,18 +20,19 @@ XCb cgd gb cap_cmim w=25.8u l=25.8u
 XRl vdd pk vss rppd w=14u l=0.4u
 * Peaking: 4.4 nH against about 0.2 pF at out, resonant near 5.5 GHz
 Xlpk pk out coil l=4.4n
-* Damping: 260 ohm across the load. Undamped, the gain at 5 GHz stood 6 to 8 dB above the
+* Damping: 217 ohm across the load. Undamped, the gain at 5 GHz stood 6 to 8 dB above the
 * band edges and the output intercept set IIP3 near -17 dBm; this holds the peak about 3 dB above
-* the band edges. It also carries 1 mA of the DC current past the coil.
-XRd vdd out vss rppd w=2u l=1.7u
+* the band edges. The output intercept stays near +6 dBm at rfout, so the damping is set by the
+* 5 GHz gain at slow_cold. It also carries 0.8 mA of the DC current past the coil.
+XRd vdd out vss rppd w=2u l=1.4u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
 * contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,
 * R_c = 15 ohm, L = 0.13 um)
 XRg_mcg vcg vcg_gate Rparasitic r=0.211
-XRg_ma ga ga_gate Rparasitic r=0.186
-XRg_mb gb gb_gate Rparasitic r=0.190
-XRg_mc vcas vcas_gate Rparasitic r=0.101
+XRg_ma ga ga_gate Rparasitic r=0.255
+XRg_mb gb gb_gate Rparasitic r=1.913
+XRg_mc vcas vcas_gate Rparasitic r=0.134
 XRg_mbl vbl vbl_gate Rparasitic r=3.674
 
 * M_SF is not drawn: 24 fingers of 3.5 um, contacted like the core

@@ -14,9 +14,9 @@ XRp sp vss vss rppd w=1u l=48.38u
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMpb nb pm vdd vdd sg13_lv_pmos w=85u l=2u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
+XMpb nb pm vdd vdd sg13_lv_pmos w=410u l=2u ng=82 as=79.4p ad=77.9p ps=451.76u pd=441.16u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-XMpcas vcas pm vdd vdd sg13_lv_pmos w=195u l=2u ng=39 as=37.8p ad=37.8p ps=215.12u pd=215.12u
+XMpcas vcas pm vdd vdd sg13_lv_pmos w=245u l=2u ng=49 as=47.3p ad=47.3p ps=268.92u pd=268.92u
 XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
@@ -27,7 +27,7 @@ XMnn nn nn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23
 * its V_DS stays near the diode's and the reference drop does not follow the supply.
 XMkref dref vk dk vss sg13_lv_nmos w=13u l=0.5u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u
 XMsref dk nn vss vss sg13_lv_nmos w=52.5u l=1u ng=21 as=10.35p ad=10.35p ps=63.28u pd=63.28u
-XMsbl vbl nn vss vss sg13_lv_nmos w=55u l=1u ng=22 as=11.2p ad=10.45p ps=68.96u pd=63.36u
+XMsbl vbl nn vss vss sg13_lv_nmos w=80u l=1u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u
 
 * CG gate loop
 * The replica is one 2 um finger of M_CG with 36 times R_CG in its drain and 36 times L_in's DC
@@ -53,9 +53,9 @@ XMo4 vcg o1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 XCcg vcg vss cap_cmim w=51.6u l=51.6u
 
 * M_B gate
-* One 2 um finger of M_B at 42.5 uA, under a cascode finger on vcas so that its V_DS follows x
-XMrcb nb vcas xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrb xb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* One 8 um finger of M_B at 205 uA, under four cascode fingers on vcas so that its V_DS follows x
+XMrcb nb vcas xb vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+XMrb xb nb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCb nb vss cap_cmim w=36.5u l=36.5u
 XRb nb vb vss rppd w=0.5u l=19.42u
 
@@ -65,14 +65,14 @@ XMrsn vsn vsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCsn vsn vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate
-* One 2 um finger of M_C at 97.5 uA, M_C's density at code 15. The source resistor sets x.
+* One 2.5 um finger of M_C at 122.5 uA, M_C's density at code 15. The source resistor sets x.
 * At slow the vcas source runs out of V_DS and holds x near 0.26 V, where M_B keeps 50 mV.
-XMrc vcas vcas sx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRx sx vss vss rppd w=0.5u l=8.6u
+XMrc vcas vcas sx vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XRx sx vss vss rppd w=0.5u l=6.85u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u
 
 * bleed gate
-* One 2 um finger of M_BL at 55 uA over 8 times its degeneration
+* One 2 um finger of M_BL at 80 uA over 8 times its degeneration
 XMrbl vbl vbl srbl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRrbl vdd srbl vss rppd w=0.5u l=1.6u
 XCbl vbl vdd cap_cmim w=36.5u l=36.5u
@@ -184,14 +184,14 @@ XMu_code3_7 d_code3_7 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p 
 XMs_code3_7 s code3 d_code3_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * A gate
-* DAC sum mirrored 17:35, 64 uA to 132 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
+* DAC sum mirrored 17:45, 64 uA to 169 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
 * L 1 keeps nsum high enough for Mk at slow_cold.
 XMpd nsum nsum vdd vdd sg13_lv_pmos w=85u l=1u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
-XMpa na nsum vdd vdd sg13_lv_pmos w=175u l=1u ng=35 as=34p ad=34p ps=193.6u pd=193.6u
+XMpa na nsum vdd vdd sg13_lv_pmos w=225u l=1u ng=45 as=43.5p ad=43.5p ps=247.4u pd=247.4u
 * two M_C fingers near M_C's density hold the drain of Mra 20 to 40 mV under x, near M_A's V_DS
-XMrca na vcas xa vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* two 5 um fingers of M_A: 13 uA/um, gm/ID 11.6 (nmos_typ, L 0.13)
-XMra xa na vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMrca na vcas xa vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* two 6 um fingers of M_A: 14 uA/um, gm/ID 11.2 (nmos_typ, L 0.13)
+XMra xa na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u

@@ -7,9 +7,9 @@
 * which is inside the core, have no counterpart here.
 .subckt lna_core_wiring rfin ga gb cgd out vss scale=1
 Xwrfin rfin vss cparasitic c={scale*4.6f}
-Xwga ga vss cparasitic c={scale*30.8f}
-Xwgb gb vss cparasitic c={scale*16.0f}
-Xwcgd cgd vss cparasitic c={scale*4.9f}
-Xwout out vss cparasitic c={scale*8.1f}
+Xwga ga vss cparasitic c={scale*26.2f}
+Xwgb gb vss cparasitic c={scale*6.7f}
+Xwcgd cgd vss cparasitic c={scale*5.1f}
+Xwout out vss cparasitic c={scale*7.4f}
 Xwcgdrfin cgd rfin cparasitic c={scale*9.2f}
 .ends lna_core_wiring

@@ -15,9 +15,9 @@ from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4,  # noq
 # Sizes (um): device, type, w, l, ng, drain, gate, source, bulk
 MOS = [
     ("M_CG", "nmos", 72.0, 0.13, 36, "cgd", "vcg", "rfin", "vss"),
-    ("M_A", "nmos", 360.0, 0.13, 72, "x", "ga", "vss", "vss"),
-    ("M_B", "nmos", 80.0, 0.13, 40, "x", "gb", "vss", "vss"),
-    ("M_C", "nmos", 150.0, 0.13, 75, "out", "vcas", "x", "vss"),
+    ("M_A", "nmos", 360.0, 0.13, 60, "x", "ga", "vss", "vss"),
+    ("M_B", "nmos", 80.0, 0.13, 10, "x", "gb", "vss", "vss"),
+    ("M_C", "nmos", 160.0, 0.13, 64, "out", "vcas", "x", "vss"),
     ("M_bl", "pmos", 16.0, 0.13, 8, "x", "vbl", "sbl", "vdd"),
 ]
 
