@@ -55,13 +55,16 @@ def run_deck(bench, corner, folder):
     return runner.figures(runner.run(deck, folder, name=bench))
 
 
-def run_trim(corner, folder):
+COMMAND_BENCHES = ("op", "trim")
+
+
+def run_command(bench, corner, folder):
     environment = runner.command_environment(corner, folder)
-    result = subprocess.run([sys.executable, "-m", "benches.trim"], cwd=runner.ROOT,
+    result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=runner.ROOT,
                             env=environment, capture_output=True, text=True, check=False)
     (Path(folder) / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise runner.SimulationError(f"trim at {corner['name']} exited with "
+        raise runner.SimulationError(f"{bench} at {corner['name']} exited with "
                                      f"{result.returncode}: {result.stderr.strip()[-300:]}")
     return runner.figures(result.stdout)
 
@@ -72,8 +75,8 @@ def run_job(job):
     folder = WORK / corner["name"] / bench
     print(f"running {bench} at {corner['name']}", flush=True)
     try:
-        if bench == "trim":
-            values = run_trim(corner, folder)
+        if bench in COMMAND_BENCHES:
+            values = run_command(bench, corner, folder)
         else:
             values = run_deck(bench, corner, folder)
     except runner.SimulationError as error:

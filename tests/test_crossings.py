@@ -109,9 +109,9 @@ def test_command_environment_sets_the_corner(tmp_path):
 
 
 def test_plain_deck_gets_the_corner_and_the_circuit_path():
-    deck = runner.plain_deck(ROOT / "benches" / "op.sp", crossings.CROSSINGS[4])
+    deck = runner.plain_deck(ROOT / "benches" / "sp.sp", crossings.CROSSINGS[4])
     lines = deck.splitlines()
-    assert lines[0] == (ROOT / "benches" / "op.sp").read_text().splitlines()[0]
+    assert lines[0] == (ROOT / "benches" / "sp.sp").read_text().splitlines()[0]
     assert lines[1] == "* tt_low"
     assert f".include {ROOT}/circuits/lna.spice" in lines
     assert ".include circuits/lna.spice" not in lines
