@@ -25,7 +25,7 @@ Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
 .control
 set noaskquit
 
-* band and stability sweeps at code 8
+* band and stability sweeps at code 8, band curves into sp_band_code8.dat
 sp lin 40 3.1e9 7e9 0
 let s21_min = vecmin(db(s_2_1))
 let s11_max = vecmax(db(s_1_1))
@@ -38,6 +38,9 @@ end
 echo "s21_min_db_code8 = $&s21_min"
 echo "s11_max_db_code8 = $&s11_max"
 echo "s21_5g_db_code8 = $&s21_5g"
+let s22_5g = db(s_2_2)[19]
+echo "s22_5g_db_code8 = $&s22_5g"
+wrdata sp_band_code8.dat db(s_2_1) db(s_1_1) db(s_2_2)
 sp dec 20 1e8 3e10 0
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let qr = real(delta)*real(s_1_1) + imag(delta)*imag(s_1_1)
@@ -58,6 +61,9 @@ let s21_5g = db(s_2_1)[19]
 echo "s21_min_db_code15 = $&s21_min"
 echo "s11_max_db_code15 = $&s11_max"
 echo "s21_5g_db_code15 = $&s21_5g"
+let s22_5g = db(s_2_2)[19]
+echo "s22_5g_db_code15 = $&s22_5g"
+wrdata sp_band_code15.dat db(s_2_1) db(s_1_1) db(s_2_2)
 sp dec 20 1e8 3e10 0
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let qr = real(delta)*real(s_1_1) + imag(delta)*imag(s_1_1)

@@ -96,6 +96,8 @@ def main():
     print(f"ia_corner_ua = {values['ia_corner_ua']:.6f}")
     print(f"s21_min_db = {s21_min:.4f}")
     print(f"s11_max_db = {s11_max:.4f}")
+    print(f"nf_code8_5g_db = {nf_5g[8]:.4f}")
+    print(f"nf_picked_5g_db = {nf_5g[pick.code]:.4f}")
 
     # Refuse a run with a new draw or a corner that did not take effect
     at_tester = temp == TESTER_TEMP and vdd == TESTER_VDD

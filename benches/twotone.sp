@@ -38,9 +38,10 @@ save v(rfout) v(tone_level)
 * lowers IM3 by 18.6 dB, so IM3 lies well above the simulator's numerical floor.
 tran 5p 0.8u 0.7u 5p
 
-* DFT over one 100 ns beat
+* DFT over one 100 ns beat, the window also into twotone_rfout.dat
 * The last sample repeats the first one period later, so it is left out of the sums.
 linearize v(rfout) v(tone_level)
+wrdata twotone_rfout.dat v(rfout)
 let phase_time = time - time[0]
 let samples = length(phase_time) - 1
 let window = phase_time[samples]
