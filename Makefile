@@ -8,7 +8,8 @@ GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical crossings clean
+.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical crossings \
+	datasheet trimcurve clean
 
 all: build
 
@@ -31,6 +32,10 @@ test:
 $(VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet gdstk
+
+$(VENV)/matplotlib.stamp: $(VENV)/bin/python
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	touch $@
 
 layout: $(VENV)/bin/python
 	$(VENV)/bin/python layout/lna_core.py --gds $(GDS) --fingers $(FINGERS)
@@ -68,6 +73,16 @@ typical:
 # Crossings of the corners, outside CI: writes doc/crossings.rst
 crossings:
 	$(PYTHON) -m benches.crossings
+
+# Datasheet plots and tables from signoff sim runs of every bench (outside CI)
+datasheet: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python -m benches.datasheet run
+	$(VENV)/bin/python -m benches.datasheet datasheet
+
+# NF against trim code at every corner, from the trim bench alone
+trimcurve: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python -m benches.datasheet run trim
+	$(VENV)/bin/python -m benches.datasheet trimcurve
 
 clean:
 	rm -rf build

@@ -1,0 +1,648 @@
+"""Datasheet figures from the sign-off runs"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from benches import runner, typical
+from benches import trim as trim_bench
+
+ROOT = runner.ROOT
+CONFIG = "signoff/lna.toml"
+RUNS = ROOT / "build" / "signoff"
+RUN_RECORD = ROOT / "build" / "datasheet" / "runs.json"
+DOC = ROOT / "doc"
+FIGURES = DOC / "figures"
+# Two simulators at a time, as the machine is shared
+CORES = 2
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+BAND_POINTS = 40
+BAND_START = 3.1e9
+BAND_STOP = 7.0e9
+PICK_FREQ = 5.0e9
+SP_CODES = (8, 15)
+# Printed figures carry four decimals, the data files ten digits
+PRINTED_TOLERANCE = 2e-3
+# A window of one 10 MHz beat, in 10 MHz bins around the two tones
+BEAT = 100e-9
+SPECTRUM_BINS = [4.95e9 + 10e6 * step for step in range(12)]
+DECK_BINS = {"im3_low_dbm": 4.990e9, "fund_low_dbm": 5.000e9, "fund_high_dbm": 5.010e9,
+             "im3_high_dbm": 5.020e9}
+LOAD = 50.0
+
+
+class DataError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    sample: int | None
+    statistic: str | None
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def where(self):
+        if self.sample is not None:
+            return f"{self.corner}, sample {self.sample}"
+        if self.statistic:
+            return f"{self.corner}, {self.statistic}"
+        return self.corner
+
+
+@dataclass(frozen=True)
+class Summary:
+    least: Value
+    greatest: Value
+    typical: Value | None
+    netlists: tuple
+    count: int
+
+
+def corner_names():
+    return list(runner.corners())
+
+
+def spec_folder(bench, runs=RUNS):
+    return Path(runs) / f"lna.sim.{bench}" / "spec"
+
+
+def bench_command(bench):
+    return ["signoff", "sim", CONFIG, bench, "-j", str(CORES)]
+
+
+# Values written by signoff
+
+def parse_where(text, corners):
+    """Corner, sample and statistic of a values.csv 'where' field."""
+    patterns = (
+        (r"(\w+)", lambda match: (match[1], None, None)),
+        (r"(\w+) sample (\d+)", lambda match: (match[1], int(match[2]), None)),
+        (r"(\w+), (mean of \d+ samples)", lambda match: (match[1], None, match[2])),
+    )
+    for pattern, build in patterns:
+        match = re.fullmatch(pattern, text.strip())
+        if match:
+            corner, sample, statistic = build(match)
+            if corner not in corners:
+                raise DataError(f"unknown corner {corner!r} in {text!r}")
+            return corner, sample, statistic
+    raise DataError(f"cannot read where {text!r}")
+
+
+def read_values(path, corners=None):
+    """Every line of a values.csv; a missing, empty or garbled file raises."""
+    corners = corners or corner_names()
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DataError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DataError(f"{path} line {number}: {len(fields)} fields")
+        row, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise DataError(f"{path} line {number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path} line {number}: value is {text}")
+        if not row or not netlist:
+            raise DataError(f"{path} line {number}: empty row or netlist")
+        try:
+            corner, sample, statistic = parse_where(where, corners)
+        except DataError as error:
+            raise DataError(f"{path} line {number}: {error}") from None
+        values.append(Value(row, corner, sample, statistic, value, unit, netlist))
+    if not values:
+        raise DataError(f"{path}: no values")
+    return values
+
+
+def summarize(values, corners=None):
+    """Least, greatest and typical value of one row; ties go to the earlier corner."""
+    corners = corners or corner_names()
+    if not values:
+        raise DataError("no values to summarize")
+    ordered = sorted(values, key=lambda item: (corners.index(item.corner), item.sample or 0))
+    least = min(ordered, key=lambda item: item.value)
+    greatest = max(ordered, key=lambda item: item.value)
+    typical_values = [item for item in ordered if item.corner == "typ" and item.sample is None]
+    netlists = tuple(sorted({item.netlist for item in ordered}))
+    return Summary(least, greatest, typical_values[0] if typical_values else None, netlists,
+                   len(ordered))
+
+
+def expected_places(row, corners):
+    """Corners (and sample count) at which signoff runs a row by default."""
+    return list(row.get("corners", corners)), row.get("samples")
+
+
+def check_complete(name, row, values, corners):
+    """Refuse a row that lacks a corner or a sample of its default run."""
+    places, samples = expected_places(row, corners)
+    for corner in places:
+        here = [item for item in values if item.corner == corner]
+        if not here:
+            raise DataError(f"row {name} has no value at {corner}")
+        if not samples:
+            continue
+        if row.get("statistic"):
+            if [item.statistic for item in here] != [f"{row['statistic']} of {samples} samples"]:
+                raise DataError(f"row {name} at {corner} is not the {row['statistic']} of "
+                                f"{samples} samples")
+            continue
+        found = sorted(item.sample for item in here if item.sample is not None)
+        if found != list(range(1, samples + 1)):
+            raise DataError(f"row {name} at {corner} has samples {found}, "
+                            f"expected 1 to {samples}")
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) or "none"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+# Run record
+
+def record_run(bench, started, finished, returncode, record=RUN_RECORD):
+    record = Path(record)
+    record.parent.mkdir(parents=True, exist_ok=True)
+    runs = json.loads(record.read_text()) if record.is_file() else {}
+    runs[bench] = {"command": " ".join(bench_command(bench)), "started": started,
+                   "finished": finished, "returncode": returncode}
+    record.write_text(json.dumps(runs, indent=1) + "\n")
+
+
+def run_of(bench, runs=RUNS, record=RUN_RECORD):
+    """The recorded command of a bench whose values.csv that very run wrote."""
+    record = Path(record)
+    entry = json.loads(record.read_text()).get(bench) if record.is_file() else None
+    if entry is None:
+        raise DataError(f"{bench} has no recorded run in {record}")
+    written = (spec_folder(bench, runs) / "values.csv").stat().st_mtime
+    if not entry["started"] <= written <= entry["finished"] + 1:
+        raise DataError(f"{bench}: values.csv was not written by the recorded run "
+                        f"({entry['command']})")
+    return entry
+
+
+def run_benches(benches):
+    """Run each bench through signoff; a missed row is kept, a run that fails is not."""
+    failed = []
+    for bench in benches:
+        command = bench_command(bench)
+        print(f"running {' '.join(command)}", flush=True)
+        started = time.time()
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+        finished = time.time()
+        output = result.stdout + result.stderr
+        RUN_RECORD.parent.mkdir(parents=True, exist_ok=True)
+        (RUN_RECORD.parent / f"{bench}.log").write_text(output)
+        for line in output.splitlines():
+            if line.startswith(("row ", f"{bench} ")):
+                print(f"  {line}", flush=True)
+        print(f"  exit {result.returncode} after {finished - started:.0f} s", flush=True)
+        # signoff sim exits 1 for a missed row as well, so values.csv is checked later
+        if result.returncode not in (0, 1):
+            failed.append(bench)
+            continue
+        record_run(bench, started, finished, result.returncode)
+    return failed
+
+
+# Characteristics table
+
+def own_rows():
+    """Rows that the configuration adds beside the locked ones."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    return {row["name"] for row in config.get("spec", [])}
+
+
+def characteristics(runs=RUNS, record=RUN_RECORD):
+    """One entry a row: the row, its summary or None where its bench was not run, the command."""
+    benches, rows = typical.load_config(CONFIG)
+    corners = corner_names()
+    entries = []
+    for name, row in rows.items():
+        bench = row["figure"].split(".")[0]
+        path = spec_folder(bench, runs) / "values.csv"
+        if bench not in benches and not path.is_file():
+            entries.append((name, row, None, None))
+            continue
+        values = [item for item in read_values(path, corners) if item.row == name]
+        if not values:
+            raise DataError(f"{path} has no value of row {name}")
+        check_complete(name, row, values, corners)
+        entry = run_of(bench, runs, record)
+        entries.append((name, row, summarize(values, corners), entry["command"]))
+    return entries
+
+
+def characteristics_rst(entries, generator, own=()):
+    lines = [f".. Generated by {generator} from build/signoff/*/spec/values.csv; edit the "
+             "script, not this file.", "",
+             ".. list-table:: Rows of the specification and own rows, over the corners",
+             "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max",
+             "     - Unit", "     - Netlist", "     - Command"]
+    for name, row, summary, command in entries:
+        unit = row.get("unit", "")
+        lines.append(f"   * - ``{name}``: {row.get('about') or row.get('reason', '')}")
+        lines.append(f"     - {limit_text(row)}" + (" (own row)" if name in own else ""))
+        if summary is None:
+            lines += ["     - not run", "     - not run", "     - not run", f"     - {unit}",
+                      "     - none, its bench is not in the configuration", "     - none"]
+            continue
+        typical_text = number(summary.typical.value) if summary.typical else "not run at typ"
+        lines.append(f"     - {number(summary.least.value)} ({summary.least.where})")
+        lines.append(f"     - {typical_text}")
+        lines.append(f"     - {number(summary.greatest.value)} ({summary.greatest.where})")
+        lines.append(f"     - {unit}")
+        lines.append(f"     - {', '.join(summary.netlists)}")
+        lines.append(f"     - ``{command}``")
+    return "\n".join(lines) + "\n"
+
+
+def netlist_of(bench, runs=RUNS):
+    """The netlist words of a bench's values.csv, for titles."""
+    values = read_values(spec_folder(bench, runs) / "values.csv")
+    return ", ".join(sorted({item.netlist for item in values}))
+
+
+# Data files of the benches
+
+def read_columns(path, columns):
+    """Rows of floats from a wrdata file, each of exactly columns fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise DataError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path} line {number}: not a number") from None
+        if not all(map(math.isfinite, row)):
+            raise DataError(f"{path} line {number}: not finite")
+        rows.append(row)
+    if not rows:
+        raise DataError(f"{path} is empty")
+    return rows
+
+
+def printed_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    return runner.figures(path.read_text())
+
+
+def agree(name, printed, computed, where, tolerance=PRINTED_TOLERANCE):
+    if name not in printed:
+        raise DataError(f"{where}: {name} was not printed")
+    if abs(printed[name] - computed) > tolerance:
+        raise DataError(f"{where}: {name} printed {printed[name]:.4f}, data give {computed:.4f}")
+
+
+def read_band(path):
+    """S21, S11 and S22 in dB over the band from sp's wrdata file: (freq, s21, s11, s22) rows."""
+    rows = read_columns(path, 6)
+    if len(rows) != BAND_POINTS:
+        raise DataError(f"{path}: {len(rows)} points, expected {BAND_POINTS}")
+    band = []
+    for row in rows:
+        if not row[0] == row[2] == row[4]:
+            raise DataError(f"{path}: frequency columns disagree at {row[0]:g} Hz")
+        band.append((row[0], row[1], row[3], row[5]))
+    if abs(band[0][0] - BAND_START) > 1 or abs(band[-1][0] - BAND_STOP) > 1:
+        raise DataError(f"{path}: sweep is not {BAND_START:g} to {BAND_STOP:g} Hz")
+    return band
+
+
+def at_freq(rows, freq):
+    for row in rows:
+        if abs(row[0] - freq) <= 1:
+            return row
+    raise DataError(f"no point at {freq:g} Hz")
+
+
+def sp_curves(corner, runs=RUNS):
+    """Band curves of both codes at a corner, checked against the figures the deck printed."""
+    folder = spec_folder("sp", runs) / "sp" / corner
+    printed = printed_figures(folder / "run.log")
+    curves = {}
+    for code in SP_CODES:
+        band = read_band(folder / f"sp_band_code{code}.dat")
+        agree(f"s21_min_db_code{code}", printed, min(row[1] for row in band), folder)
+        agree(f"s11_max_db_code{code}", printed, max(row[2] for row in band), folder)
+        agree(f"s22_5g_db_code{code}", printed, at_freq(band, PICK_FREQ)[3], folder)
+        curves[code] = band
+    return curves
+
+
+@dataclass(frozen=True)
+class TrimCurve:
+    corner: str
+    picked: int
+    nf_by_code: dict
+    worst: dict
+    at_5g: dict
+    best: int
+
+    def optimum_text(self):
+        """Where the least worst-in-band NF lies against the span of the DAC."""
+        codes = sorted(self.worst)
+        top, bottom = codes[-1], codes[0]
+        if self.best == top and self.worst[top] < self.worst[top - 1]:
+            return f"beyond code {top}"
+        if self.best == bottom and self.worst[bottom] < self.worst[bottom + 1]:
+            return f"below code {bottom}"
+        return f"at code {self.best}"
+
+
+def trim_curve(folder, corner):
+    """NF of every code at a corner from the trim bench's corner sweep and its picked code."""
+    folder = Path(folder)
+    printed = printed_figures(folder / "command.log")
+    if "trim_code" not in printed:
+        raise DataError(f"{folder}: trim_code was not printed")
+    picked = int(printed["trim_code"])
+    try:
+        sweep = trim_bench.read_sweep(folder, "corner_", BAND_POINTS, BAND_POINTS)
+    except (runner.SimulationError, ValueError, OSError) as error:
+        raise DataError(f"{folder}: {error}") from None
+    nf_by_code = {code: trim_bench.noise_figures(*sweep[code]) for code in trim_bench.CODES}
+    worst, best = trim_bench.worst_in_band(
+        {code: [value for _, value in rows] for code, rows in nf_by_code.items()})
+    at_5g = {code: at_freq(rows, PICK_FREQ)[1] for code, rows in nf_by_code.items()}
+    agree("nf_max_db", printed, worst[picked], folder)
+    agree("nf_5g_db", printed, at_5g[picked], folder)
+    agree("nf_best_max_db", printed, worst[best], folder)
+    return TrimCurve(corner, picked, nf_by_code, worst, at_5g, best)
+
+
+def trim_curves(corners, runs=RUNS):
+    return {corner: trim_curve(spec_folder("trim", runs) / "trim" / corner, corner)
+            for corner in corners}
+
+
+def mismatch_samples(corner, samples, runs=RUNS):
+    """NF at 5 GHz at code 8 and at the picked code, and the pick, for every sample."""
+    folder = spec_folder("trim_mc", runs) / "trim_mc"
+    found = sorted(folder.glob(f"{corner}_sample_*")) if folder.is_dir() else []
+    if len(found) != samples:
+        raise DataError(f"{folder}: {len(found)} samples at {corner}, expected {samples}")
+    table = []
+    for index in range(1, samples + 1):
+        sample = folder / f"{corner}_sample_{index}"
+        printed = printed_figures(sample / "command.log")
+        for name in ("nf_code8_5g_db", "nf_picked_5g_db", "trim_code", "nf_5g_db"):
+            if name not in printed:
+                raise DataError(f"{sample}: {name} was not printed")
+        agree("nf_5g_db", printed, printed["nf_picked_5g_db"], sample)
+        table.append((index, printed["nf_code8_5g_db"], printed["nf_picked_5g_db"],
+                      int(printed["trim_code"])))
+    return table
+
+
+def tone_amplitudes(times, wave, freqs, window=BEAT):
+    """Amplitudes at freqs over one window of uniform samples whose last repeats the first."""
+    if len(times) != len(wave) or len(times) < 3:
+        raise DataError("waveform is too short or its columns differ")
+    step = times[1] - times[0]
+    if step <= 0:
+        raise DataError("waveform time does not rise")
+    for index in range(1, len(times)):
+        if abs(times[index] - times[index - 1] - step) > 1e-3 * step:
+            raise DataError(f"waveform step changes at {times[index]:g} s")
+    span = times[-1] - times[0]
+    if abs(span - window) > 1e-12:
+        raise DataError(f"window is {span:g} s, not {window:g} s")
+    count = len(times) - 1
+    amplitudes = []
+    for freq in freqs:
+        in_phase = quadrature = 0.0
+        for index in range(count):
+            phase = 2 * math.pi * freq * (times[index] - times[0])
+            in_phase += wave[index] * math.cos(phase)
+            quadrature += wave[index] * math.sin(phase)
+        amplitudes.append(2 * math.hypot(in_phase, quadrature) / count)
+    return amplitudes
+
+
+def dbm(amplitude, load=LOAD):
+    if amplitude <= 0:
+        return -math.inf
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def twotone_spectrum(corner, runs=RUNS):
+    """Output power in the 10 MHz bins around the tones, checked against the deck's four bins."""
+    folder = spec_folder("twotone", runs) / "twotone" / corner
+    printed = printed_figures(folder / "run.log")
+    rows = read_columns(folder / "twotone_rfout.dat", 2)
+    times = [row[0] for row in rows]
+    wave = [row[1] for row in rows]
+    levels = [dbm(amplitude) for amplitude in tone_amplitudes(times, wave, SPECTRUM_BINS)]
+    spectrum = list(zip(SPECTRUM_BINS, levels))
+    for name, freq in DECK_BINS.items():
+        agree(name, printed, at_freq(spectrum, freq)[1], folder, tolerance=0.01)
+    return spectrum, printed
+
+
+def twotone_results(corners, runs=RUNS):
+    """The deck's printed two-tone figures at each corner."""
+    results = {}
+    for corner in corners:
+        folder = spec_folder("twotone", runs) / "twotone" / corner
+        printed = printed_figures(folder / "run.log")
+        for name in ("pin_dbm", "iip3_dbm", *DECK_BINS):
+            if name not in printed:
+                raise DataError(f"{folder}: {name} was not printed")
+        results[corner] = printed
+    return results
+
+
+# Generated text of the trim section
+
+def optimum_sentence(curves):
+    """Where the noise optimum lies, said once for the corners that agree."""
+    places = {}
+    for corner, curve in curves.items():
+        places.setdefault(curve.optimum_text(), []).append(corner)
+    parts = []
+    for place, corners in places.items():
+        which = "every corner" if len(corners) == len(curves) else ", ".join(corners)
+        parts.append(f"At {which} the least worst-in-band NF lies {place}")
+    sentence = ". ".join(parts) + "."
+    if list(places) == [f"beyond code {max(trim_bench.CODES)}"]:
+        sentence += (" NF still falls from code 14 to code 15, so the noise optimum lies above"
+                     " the span of the DAC.")
+    return sentence
+
+
+def trim_rst(curves, samples, limit_db, generator, netlists):
+    lines = [f".. Generated by {generator} from the trim and trim_mc runs; edit the script, "
+             "not this file.", "", optimum_sentence(curves), "",
+             ".. list-table:: NF against code at each corner (trim bench, "
+             f"{netlists['trim']})", "   :header-rows: 1", "",
+             "   * - Corner", "     - Picked code", "     - NF worst in band at the pick (dB)",
+             "     - NF at 5 GHz at the pick (dB)", "     - Least worst-in-band NF (dB)",
+             "     - Noise optimum"]
+    for corner, curve in curves.items():
+        lines += [f"   * - {corner}", f"     - {curve.picked}",
+                  f"     - {curve.worst[curve.picked]:.2f}",
+                  f"     - {curve.at_5g[curve.picked]:.2f}",
+                  f"     - {curve.worst[curve.best]:.2f} (code {curve.best})",
+                  f"     - {curve.optimum_text()}"]
+    code8 = [item[1] for item in samples]
+    picked = [item[2] for item in samples]
+    codes = sorted({item[3] for item in samples})
+    lines += ["", ".. list-table:: NF at 5 GHz over the mismatch samples at slow (trim_mc bench, "
+              f"{netlists['trim_mc']})", "   :header-rows: 1", "",
+              "   * - Code", "     - Least (dB)", "     - Median (dB)", "     - Greatest (dB)",
+              f"     - Samples at or below {limit_db:g} dB"]
+    for label, column in (("8", code8), ("picked", picked)):
+        lines += [f"   * - {label}", f"     - {min(column):.2f}",
+                  f"     - {statistics.median(column):.2f}", f"     - {max(column):.2f}",
+                  f"     - {sum(value <= limit_db for value in column)} of {len(column)}"]
+    lines += ["", f"The procedure picked codes {', '.join(map(str, codes))} in the "
+              f"{len(samples)} samples."]
+    return "\n".join(lines) + "\n"
+
+
+def s22_rst(curves_by_corner, generator, netlist):
+    lines = [f".. Generated by {generator} from the sp runs; edit the script, not this file.",
+             "", f".. list-table:: S22 of the sp bench ({netlist})", "   :header-rows: 1", "",
+             "   * - Corner", "     - Code", "     - S22 at 5 GHz (dB)",
+             "     - Largest S22, 3.1 to 7 GHz (dB)"]
+    for corner, curves in curves_by_corner.items():
+        for code, band in curves.items():
+            lines += [f"   * - {corner}", f"     - {code}",
+                      f"     - {at_freq(band, PICK_FREQ)[3]:.2f}",
+                      f"     - {max(row[3] for row in band):.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+# Command line
+
+def limits_value(name, key):
+    rows = typical.load_config(CONFIG)[1]
+    if name not in rows or key not in rows[name]:
+        raise DataError(f"row {name} has no {key}")
+    return float(rows[name][key])
+
+
+def make_trimcurve(corners, generator):
+    from benches import plots
+    curves = trim_curves(corners)
+    netlist = netlist_of("trim")
+    path = plots.trim_curve(curves, limits_value("nf_max", "max"), netlist, FIGURES)
+    for corner, curve in curves.items():
+        print(f"{corner}: picked code {curve.picked}, worst in band "
+              f"{curve.worst[curve.picked]:.3f} dB, least {curve.worst[curve.best]:.3f} dB at "
+              f"code {curve.best}, optimum {curve.optimum_text()}", flush=True)
+    return curves, [path]
+
+
+def make_datasheet(corners, generator):
+    from benches import plots
+    curves, paths = make_trimcurve(corners, generator)
+    netlists = {bench: netlist_of(bench) for bench in ("sp", "trim", "trim_mc", "twotone")}
+    limit_nf = limits_value("nf_max", "max")
+
+    # S-parameters
+    sp = {corner: sp_curves(corner) for corner in corners}
+    paths += plots.s_parameters(sp, limits_value("s21_min", "min"),
+                                limits_value("s11_max", "max"), netlists["sp"], FIGURES)
+
+    # NF at the picked code
+    paths.append(plots.nf_band(curves, limit_nf, netlists["trim"], FIGURES))
+
+    # Mismatch spread
+    rows = typical.load_config(CONFIG)[1]
+    corner = rows["nf_yield"]["corners"][0]
+    samples = mismatch_samples(corner, rows["nf_yield"]["samples"])
+    paths.append(plots.mismatch_spread(samples, corner, limit_nf, netlists["trim_mc"], FIGURES))
+
+    # Two-tone
+    spectrum, printed = twotone_spectrum("typ")
+    paths.append(plots.twotone_spectrum(spectrum, printed, "typ", netlists["twotone"], FIGURES))
+    paths.append(plots.iip3(twotone_results(corners), limits_value("iip3_transistor", "min"),
+                            netlists["twotone"], FIGURES))
+
+    # Tables
+    (DOC / "characteristics.rst").write_text(characteristics_rst(characteristics(), generator,
+                                                                           own_rows()))
+    (DOC / "trim_results.rst").write_text(trim_rst(curves, samples, limit_nf, generator,
+                                                   netlists))
+    (DOC / "sp_results.rst").write_text(s22_rst(sp, generator, netlists["sp"]))
+    for name in ("characteristics.rst", "trim_results.rst", "sp_results.rst"):
+        print(f"wrote doc/{name}", flush=True)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.datasheet",
+                                     description="Run the benches and draw the datasheet.")
+    parser.add_argument("action", choices=["run", "trimcurve", "datasheet"])
+    parser.add_argument("benches", nargs="*", help="benches to run (default: every bench)")
+    args = parser.parse_args(argv)
+    corners = corner_names()
+    generator = f"make {args.action} (python3 -m benches.datasheet {args.action})"
+
+    try:
+        if args.action == "run":
+            benches = args.benches or typical.load_config(CONFIG)[0]
+            failed = run_benches(benches)
+            if failed:
+                print(f"error: could not run {', '.join(failed)}", file=sys.stderr)
+                return 1
+            return 0
+        if args.action == "trimcurve":
+            paths = make_trimcurve(corners, generator)[1]
+        else:
+            paths = make_datasheet(corners, generator)
+    except (DataError, runner.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,522 @@
+"""Datasheet readers and summaries"""
+
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import datasheet, runner  # noqa: E402
+from benches.datasheet import DataError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VALUES = CASES / "datasheet_values.csv"
+SAMPLES = CASES / "datasheet_values_samples.csv"
+CORNERS = ["typ", "slow", "slow_cold", "fast"]
+KT0R = 4 * 1.380649e-23 * 290 * 50
+
+
+def write_lines(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def case_lines(path=VALUES):
+    return path.read_text().splitlines()
+
+
+def reordered(tmp_path, reverse):
+    lines = case_lines()
+    body = lines[1:][::-1] if reverse else lines[1:]
+    return write_lines(tmp_path / "values.csv", [lines[0]] + body)
+
+
+# Values of a run
+
+def test_corners_are_the_locked_ones():
+    assert datasheet.corner_names() == CORNERS
+
+
+def test_read_values_known():
+    values = datasheet.read_values(VALUES)
+    print(f"read {len(values)} values")
+    assert len(values) == 8
+    assert values[1].row == "s21_min"
+    assert values[1].corner == "slow"
+    assert values[1].value == pytest.approx(10.6052)
+    assert values[1].netlist == "schematic"
+    assert values[1].sample is None
+
+
+def test_read_values_with_samples():
+    values = datasheet.read_values(SAMPLES)
+    assert values[0].statistic == "mean of 3 samples"
+    assert values[0].where == "slow, mean of 3 samples"
+    assert [item.sample for item in values[1:]] == [1, 2, 3]
+    assert values[2].where == "slow, sample 2"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_picks_least_and_greatest_corner_in_both_orders(tmp_path, reverse):
+    values = [item for item in datasheet.read_values(reordered(tmp_path, reverse))
+              if item.row == "s21_min"]
+    summary = datasheet.summarize(values)
+    print(f"reversed {reverse}: least {summary.least.where}, greatest {summary.greatest.where}")
+    assert (summary.least.corner, summary.least.value) == ("slow", 10.6052)
+    assert (summary.greatest.corner, summary.greatest.value) == ("fast", 12.412)
+    assert summary.typical.value == pytest.approx(11.9014)
+    assert summary.count == 4
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_of_negative_figures_in_both_orders(tmp_path, reverse):
+    values = [item for item in datasheet.read_values(reordered(tmp_path, reverse))
+              if item.row == "s11_max"]
+    summary = datasheet.summarize(values)
+    assert summary.least.corner == "slow"
+    assert summary.greatest.corner == "fast"
+    assert summary.greatest.value == pytest.approx(-7.331)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_of_samples_in_both_orders(reverse):
+    values = [item for item in datasheet.read_values(SAMPLES) if item.row == "s21_trimmed_mc"]
+    if reverse:
+        values.reverse()
+    summary = datasheet.summarize(values)
+    assert summary.least.sample == 2
+    assert summary.greatest.sample == 3
+    assert summary.typical is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_tie_goes_to_the_earlier_corner(reverse):
+    values = [datasheet.Value("row", corner, None, None, 1.0, "", "schematic")
+              for corner in CORNERS]
+    if reverse:
+        values.reverse()
+    summary = datasheet.summarize(values)
+    assert summary.least.corner == "typ"
+    assert summary.greatest.corner == "typ"
+
+
+def test_summary_keeps_every_netlist():
+    values = [datasheet.Value("row", "typ", None, None, 1.0, "", "extracted"),
+              datasheet.Value("row", "slow", None, None, 2.0, "", "schematic")]
+    assert datasheet.summarize(values).netlists == ("extracted", "schematic")
+
+
+def garbled(lines):
+    return lambda: lines
+
+
+BAD_VALUES = {
+    "empty file": ([], "header"),
+    "header only": (["row,where,value,unit,netlist"], "no values"),
+    "wrong header": (["row,corner,value,unit,netlist"] + case_lines()[1:], "header"),
+    "short line": (case_lines() + ["s21_min,typ,11.9,dB"], "4 fields"),
+    "not a number": (case_lines() + ["s21_min,typ,11.9x,dB,schematic"], "not a number"),
+    "empty value": (case_lines() + ["s21_min,typ,,dB,schematic"], "not a number"),
+    "nan value": (case_lines() + ["s21_min,typ,nan,dB,schematic"], "nan"),
+    "unknown corner": (case_lines() + ["s21_min,hot,11.9,dB,schematic"], "unknown corner"),
+    "unknown where": (case_lines() + ["s21_min,typ at vdd=1.0,11.9,dB,schematic"],
+                      "cannot read where"),
+    "empty netlist": (case_lines() + ["s21_min,typ,11.9,dB,"], "empty row or netlist"),
+}
+
+
+@pytest.mark.parametrize("name", list(BAD_VALUES))
+def test_garbled_values_refused(tmp_path, name):
+    lines, message = BAD_VALUES[name]
+    path = write_lines(tmp_path / "values.csv", lines)
+    with pytest.raises(DataError, match=message) as caught:
+        datasheet.read_values(path)
+    print(f"{name}: {caught.value}")
+
+
+def test_missing_values_refused(tmp_path):
+    with pytest.raises(DataError, match="missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# Completeness against the rows' corners and samples
+
+def test_complete_row_passes():
+    values = [item for item in datasheet.read_values(VALUES) if item.row == "s21_min"]
+    datasheet.check_complete("s21_min", {}, values, CORNERS)
+
+
+def test_missing_corner_refused():
+    values = [item for item in datasheet.read_values(VALUES)
+              if item.row == "s21_min" and item.corner != "slow_cold"]
+    with pytest.raises(DataError, match="no value at slow_cold"):
+        datasheet.check_complete("s21_min", {}, values, CORNERS)
+
+
+def test_row_corners_are_honoured():
+    values = [datasheet.Value("power", "typ", None, None, 18.4, "mW", "schematic")]
+    datasheet.check_complete("power", {"corners": ["typ"]}, values, CORNERS)
+    with pytest.raises(DataError, match="no value at slow"):
+        datasheet.check_complete("power", {}, values, CORNERS)
+
+
+def test_samples_must_all_be_there():
+    values = [item for item in datasheet.read_values(SAMPLES) if item.row == "s21_trimmed_mc"]
+    row = {"corners": ["slow"], "samples": 3}
+    datasheet.check_complete("s21_trimmed_mc", row, values, CORNERS)
+    with pytest.raises(DataError, match="samples"):
+        datasheet.check_complete("s21_trimmed_mc", row, values[:2], CORNERS)
+    with pytest.raises(DataError, match="samples"):
+        datasheet.check_complete("s21_trimmed_mc", dict(row, samples=30), values, CORNERS)
+
+
+def test_statistic_must_cover_every_sample():
+    values = [item for item in datasheet.read_values(SAMPLES) if item.row == "nf_yield"]
+    row = {"corners": ["slow"], "samples": 3, "statistic": "mean"}
+    datasheet.check_complete("nf_yield", row, values, CORNERS)
+    with pytest.raises(DataError, match="mean of 30 samples"):
+        datasheet.check_complete("nf_yield", dict(row, samples=30), values, CORNERS)
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 10}) == "at least 10"
+    assert datasheet.limit_text({"max": -7}) == "at most -7"
+    assert datasheet.limit_text({"min": -28, "max": -22}) == "at least -28 and at most -22"
+    assert datasheet.limit_text({"max": 3.5, "stretch": True}) == "at most 3.5 (stretch)"
+
+
+# Characteristics table
+
+def fake_runs(tmp_path, benches):
+    """A runs folder with the case values under sp and a run record around them."""
+    runs = tmp_path / "runs"
+    record = tmp_path / "runs.json"
+    started = time.time() - 5
+    for bench, source in benches.items():
+        folder = datasheet.spec_folder(bench, runs)
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text(source.read_text())
+        datasheet.record_run(bench, started, time.time(), 0, record)
+    return runs, record
+
+
+ROWS = {
+    "s21_min": {"name": "s21_min", "figure": "sp.s21_min_db", "min": 10, "unit": "dB",
+                "about": "least S21"},
+    "iip3": {"name": "iip3", "figure": "model.iip3_dbm", "min": -10, "unit": "dBm",
+             "about": "IIP3 on the model"},
+}
+
+
+def test_model_row_not_run_when_its_bench_is_absent(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.typical, "load_config", lambda path: (["sp"], ROWS))
+    runs, record = fake_runs(tmp_path, {"sp": VALUES})
+    entries = datasheet.characteristics(runs, record)
+    model = [entry for entry in entries if entry[0] == "iip3"][0]
+    assert model[2] is None
+    text = datasheet.characteristics_rst(entries, "test")
+    print(text)
+    block = text.split("``iip3``")[1]
+    assert block.count("not run") == 3
+    assert " 0" not in block
+    assert "signoff sim signoff/lna.toml sp -j 2" in text
+    assert "10.61 (slow)" in text and "12.41 (fast)" in text and "11.9" in text
+
+
+def test_model_row_taken_when_its_values_exist(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.typical, "load_config", lambda path: (["sp"], ROWS))
+    model = write_lines(tmp_path / "model.csv", [
+        "row,where,value,unit,netlist", "iip3,typ,-7.5,dBm,model", "iip3,slow,-9.1,dBm,model",
+        "iip3,slow_cold,-9.8,dBm,model", "iip3,fast,-6.2,dBm,model"])
+    runs, record = fake_runs(tmp_path, {"sp": VALUES, "model": model})
+    entries = datasheet.characteristics(runs, record)
+    summary = [entry for entry in entries if entry[0] == "iip3"][0][2]
+    assert summary.least.corner == "slow_cold"
+    assert summary.netlists == ("model",)
+
+
+def test_bench_in_the_configuration_must_have_values(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.typical, "load_config", lambda path: (["sp", "model"], ROWS))
+    runs, record = fake_runs(tmp_path, {"sp": VALUES})
+    with pytest.raises(DataError, match="missing"):
+        datasheet.characteristics(runs, record)
+
+
+def test_values_from_another_run_refused(tmp_path):
+    runs, record = fake_runs(tmp_path, {"sp": VALUES})
+    path = datasheet.spec_folder("sp", runs) / "values.csv"
+    later = time.time() + 100
+    os.utime(path, (later, later))
+    with pytest.raises(DataError, match="not written by the recorded run"):
+        datasheet.run_of("sp", runs, record)
+    with pytest.raises(DataError, match="no recorded run"):
+        datasheet.run_of("trim", runs, record)
+    assert json.loads(record.read_text())["sp"]["returncode"] == 0
+
+
+# S-parameter band files
+
+def band_lines(points=40, s21=lambda index: 12.0 + 0.01 * index, shift=0.0):
+    lines = []
+    for index in range(points):
+        freq = 3.1e9 + index * (7e9 - 3.1e9) / (points - 1)
+        lines.append(f"{freq:.10e} {s21(index):.6f} {freq + shift:.10e} -8.0 {freq:.10e} -6.5")
+    return lines
+
+
+def sp_folder(tmp_path, printed_s21=12.0, lines=None):
+    runs = tmp_path / "runs"
+    folder = datasheet.spec_folder("sp", runs) / "sp" / "typ"
+    for code in (8, 15):
+        write_lines(folder / f"sp_band_code{code}.dat", lines or band_lines())
+    log = []
+    for code in (8, 15):
+        log += [f"s21_min_db_code{code} = {printed_s21}", f"s11_max_db_code{code} = -8.0",
+                f"s22_5g_db_code{code} = -6.5"]
+    write_lines(folder / "run.log", log)
+    return runs
+
+
+def test_band_known_answer(tmp_path):
+    curves = datasheet.sp_curves("typ", sp_folder(tmp_path))
+    band = curves[8]
+    assert len(band) == 40
+    assert band[19][0] == pytest.approx(5e9)
+    assert band[39][1] == pytest.approx(12.39)
+    assert band[0][2] == -8.0 and band[0][3] == -6.5
+
+
+def test_band_disagreeing_with_the_printed_figure_refused(tmp_path):
+    with pytest.raises(DataError, match="s21_min_db_code8 printed"):
+        datasheet.sp_curves("typ", sp_folder(tmp_path, printed_s21=11.0))
+
+
+@pytest.mark.parametrize("name, lines, message", [
+    ("short sweep", band_lines(points=39), "39 points"),
+    ("frequency columns", band_lines(shift=1e6), "frequency columns disagree"),
+    ("missing column", [line.rsplit(" ", 1)[0] for line in band_lines()], "5 fields"),
+    ("text", band_lines()[:-1] + ["7e9 nan 7e9 -8 7e9 -6.5"], "not finite"),
+])
+def test_garbled_band_refused(tmp_path, name, lines, message):
+    with pytest.raises(DataError, match=message):
+        datasheet.sp_curves("typ", sp_folder(tmp_path, lines=lines))
+
+
+def test_missing_band_refused(tmp_path):
+    runs = sp_folder(tmp_path)
+    (datasheet.spec_folder("sp", runs) / "sp" / "typ" / "sp_band_code15.dat").unlink()
+    with pytest.raises(DataError, match="missing"):
+        datasheet.sp_curves("typ", runs)
+
+
+# Trim sweep
+
+def nf_db(excess):
+    return 10 * math.log10(1 + excess)
+
+
+def trim_folder(tmp_path, excess, printed=None, drop=None):
+    """Corner sweep files with F - 1 = excess(code, index); S21 is 6 dB (gain 1 from the EMF)."""
+    folder = tmp_path / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    worst = {}
+    for code in range(16):
+        ac, noise = [], []
+        for index in range(40):
+            freq = 3.1e9 + index * 1e8
+            ac.append(f"{freq:.6e} 0.5 {freq:.6e} 0.0 {freq:.6e} 1.0 {freq:.6e} 0.0")
+            noise.append(f"{freq:.6e} {math.sqrt(excess(code, index) * KT0R):.10e}")
+        worst[code] = max(nf_db(excess(code, index)) for index in range(40))
+        if code != drop:
+            write_lines(folder / f"corner_ac_{code}.dat", ac)
+            write_lines(folder / f"corner_noise_{code}.dat", noise)
+    best = min(range(16), key=lambda code: (worst[code], code))
+    figures = {"trim_code": 11, "nf_max_db": worst[11], "nf_5g_db": nf_db(excess(11, 19)),
+               "nf_best_max_db": worst[best]}
+    figures.update(printed or {})
+    write_lines(folder / "command.log", ["procedure picks code 11 at 5 GHz"]
+                + [f"{name} = {value:.4f}" for name, value in figures.items()])
+    return folder
+
+
+def falling(code, index):
+    # F - 1 of 1 at 5 GHz for code 15, falling with code; worst at the band's low end
+    return (1.0 + 0.02 * (15 - code)) * (1 + 0.5 * (19 - index) / 19 if index < 19 else 1.0)
+
+
+def test_trim_known_answer(tmp_path):
+    curve = datasheet.trim_curve(trim_folder(tmp_path, falling), "typ")
+    print(f"picked {curve.picked}, best {curve.best}, optimum {curve.optimum_text()}")
+    assert curve.at_5g[15] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert curve.at_5g[11] == pytest.approx(nf_db(1.08), abs=1e-6)
+    assert curve.worst[15] == pytest.approx(nf_db(1.5), abs=1e-6)
+    assert curve.picked == 11
+    assert curve.best == 15
+    assert curve.optimum_text() == "beyond code 15"
+
+
+def test_trim_optimum_inside_the_span(tmp_path):
+    curve = datasheet.trim_curve(
+        trim_folder(tmp_path, lambda code, index: 1.0 + 0.01 * (code - 6) ** 2), "typ")
+    assert curve.best == 6
+    assert curve.optimum_text() == "at code 6"
+
+
+def test_trim_optimum_below_the_span(tmp_path):
+    curve = datasheet.trim_curve(trim_folder(tmp_path, lambda code, index: 1.0 + 0.02 * code),
+                                 "typ")
+    assert curve.best == 0
+    assert curve.optimum_text() == "below code 0"
+
+
+def test_trim_disagreeing_with_the_printed_figure_refused(tmp_path):
+    with pytest.raises(DataError, match="nf_max_db printed"):
+        datasheet.trim_curve(trim_folder(tmp_path, falling, {"nf_max_db": 3.0}), "typ")
+
+
+def test_trim_without_the_pick_refused(tmp_path):
+    folder = trim_folder(tmp_path, falling)
+    lines = [line for line in (folder / "command.log").read_text().splitlines()
+             if not line.startswith("trim_code")]
+    write_lines(folder / "command.log", lines)
+    with pytest.raises(DataError, match="trim_code was not printed"):
+        datasheet.trim_curve(folder, "typ")
+
+
+def test_trim_missing_code_refused(tmp_path):
+    with pytest.raises(DataError, match="corner_ac_4"):
+        datasheet.trim_curve(trim_folder(tmp_path, falling, drop=4), "typ")
+
+
+# Mismatch samples
+
+def mc_runs(tmp_path, count, skip=None, override=None):
+    runs = tmp_path / "runs"
+    folder = datasheet.spec_folder("trim_mc", runs) / "trim_mc"
+    for index in range(1, count + 1):
+        figures = {"trim_code": 14 + index % 2, "nf_5g_db": 4.1 + 0.01 * index,
+                   "nf_code8_5g_db": 4.3 + 0.01 * index, "nf_picked_5g_db": 4.1 + 0.01 * index}
+        if index == override:
+            figures["nf_picked_5g_db"] += 0.1
+        lines = [f"{name} = {value:.4f}" for name, value in figures.items() if name != skip]
+        write_lines(folder / f"slow_sample_{index}" / "command.log", lines)
+    return runs
+
+
+def test_mismatch_samples_known(tmp_path):
+    table = datasheet.mismatch_samples("slow", 3, mc_runs(tmp_path, 3))
+    assert table[0] == (1, pytest.approx(4.31), pytest.approx(4.11), 15)
+    assert table[1][3] == 14
+    assert len(table) == 3
+
+
+def test_mismatch_sample_count_must_match(tmp_path):
+    with pytest.raises(DataError, match="2 samples at slow, expected 3"):
+        datasheet.mismatch_samples("slow", 3, mc_runs(tmp_path, 2))
+
+
+def test_mismatch_sample_without_code8_refused(tmp_path):
+    with pytest.raises(DataError, match="nf_code8_5g_db was not printed"):
+        datasheet.mismatch_samples("slow", 3, mc_runs(tmp_path, 3, skip="nf_code8_5g_db"))
+
+
+def test_mismatch_sample_disagreeing_refused(tmp_path):
+    with pytest.raises(DataError, match="nf_5g_db printed"):
+        datasheet.mismatch_samples("slow", 3, mc_runs(tmp_path, 3, override=2))
+
+
+# Two-tone spectrum
+
+def beat(tones, step=5e-12, window=100e-9, phase_offset=0.0):
+    count = round(window / step)
+    times = [0.7e-6 + index * step for index in range(count + 1)]
+    wave = [sum(amplitude * math.sin(2 * math.pi * freq * (time - times[0]) + phase
+                                     + phase_offset)
+                for amplitude, freq, phase in tones) for time in times]
+    return times, wave
+
+
+TONES = [(0.001, 4.990e9, 0.5), (0.100, 5.000e9, 1.2), (0.090, 5.010e9, -1.9),
+         (0.002, 5.020e9, 3.5)]
+
+
+@pytest.mark.parametrize("phase_offset", [0.0, 1.3])
+def test_tone_amplitudes_known_answer(phase_offset):
+    times, wave = beat(TONES, step=50e-12, phase_offset=phase_offset)
+    amplitudes = datasheet.tone_amplitudes(times, wave, [4.99e9, 5.0e9, 5.01e9, 5.02e9,
+                                                         5.03e9])
+    print(f"amplitudes {amplitudes}")
+    for found, (amplitude, _, _) in zip(amplitudes, TONES):
+        assert found == pytest.approx(amplitude, rel=1e-6)
+    assert amplitudes[4] < 1e-12
+
+
+def test_dbm_of_a_known_amplitude():
+    # 0.1 V peak into 50 ohm is 0.1 mW
+    assert datasheet.dbm(0.1) == pytest.approx(-10.0, abs=1e-9)
+    assert datasheet.dbm(0.0) == -math.inf
+
+
+def test_tone_amplitudes_refuse_a_short_window():
+    times, wave = beat(TONES, step=50e-12, window=90e-9)
+    with pytest.raises(DataError, match="not 1e-07"):
+        datasheet.tone_amplitudes(times, wave, [5e9])
+
+
+def test_tone_amplitudes_refuse_an_uneven_step():
+    times, wave = beat(TONES, step=50e-12)
+    times[100] += 10e-12
+    with pytest.raises(DataError, match="step changes"):
+        datasheet.tone_amplitudes(times, wave, [5e9])
+
+
+def test_twotone_spectrum_agrees_with_the_deck(tmp_path):
+    # Run the two-tone deck with a known signal in place of the LNA
+    sys.path.insert(0, str(ROOT / "tests"))
+    import test_deck_math as decks
+    signal = decks.sine_chain([(0.001, 4.990e9, 30), (0.100, 5.000e9, 70),
+                               (0.090, 5.010e9, -110), (0.002, 5.020e9, 200)])
+    folder = datasheet.spec_folder("twotone", tmp_path) / "twotone" / "typ"
+    runner.run(decks.synthetic_deck(decks.TWOTONE, signal), folder, name="run")
+    spectrum, printed = datasheet.twotone_spectrum("typ", tmp_path)
+    levels = dict(spectrum)
+    print(f"spectrum {spectrum}")
+    assert levels[5.0e9] == pytest.approx(datasheet.dbm(0.100), abs=0.05)
+    assert levels[5.02e9] == pytest.approx(datasheet.dbm(0.002), abs=0.05)
+    assert levels[5.03e9] < levels[5.02e9] - 40
+    assert printed["iip3_dbm"] == pytest.approx(-30 + (datasheet.dbm(0.09)
+                                                       - datasheet.dbm(0.002)) / 2, abs=0.02)
+
+
+def test_twotone_spectrum_without_data_refused(tmp_path):
+    folder = datasheet.spec_folder("twotone", tmp_path) / "twotone" / "typ"
+    write_lines(folder / "run.log", ["iip3_dbm = -7.5"])
+    with pytest.raises(DataError, match="twotone_rfout.dat is missing"):
+        datasheet.twotone_spectrum("typ", tmp_path)
+
+
+def test_twotone_results_need_every_figure(tmp_path):
+    folder = datasheet.spec_folder("twotone", tmp_path) / "twotone" / "typ"
+    write_lines(folder / "run.log", ["pin_dbm = -30", "iip3_dbm = -7.5"])
+    with pytest.raises(DataError, match="im3_low_dbm was not printed"):
+        datasheet.twotone_results(["typ"], tmp_path)
+
+
+# Generated text
+
+def test_trim_text_counts_samples_against_the_limit(tmp_path):
+    curve = datasheet.trim_curve(trim_folder(tmp_path, falling), "typ")
+    samples = [(1, 5.2, 4.8, 15), (2, 4.9, 4.6, 14), (3, 5.1, 4.95, 15)]
+    text = datasheet.trim_rst({"typ": curve}, samples, 5.0, "test",
+                              {"trim": "schematic", "trim_mc": "schematic"})
+    print(text)
+    assert text.startswith(".. Generated by test")
+    assert "beyond code 15" in text
+    assert "1 of 3" in text and "3 of 3" in text
+    assert "codes 14, 15" in text
