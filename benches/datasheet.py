@@ -187,7 +187,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:#.4g}".rstrip(".")
 
 
 # Run record
@@ -199,6 +199,11 @@ def record_run(bench, started, finished, returncode, record=RUN_RECORD):
     runs[bench] = {"command": " ".join(bench_command(bench)), "started": started,
                    "finished": finished, "returncode": returncode}
     record.write_text(json.dumps(runs, indent=1) + "\n")
+
+
+def recorded(bench, record=RUN_RECORD):
+    record = Path(record)
+    return record.is_file() and bench in json.loads(record.read_text())
 
 
 def run_of(bench, runs=RUNS, record=RUN_RECORD):
@@ -254,7 +259,8 @@ def characteristics(runs=RUNS, record=RUN_RECORD):
     for name, row in rows.items():
         bench = row["figure"].split(".")[0]
         path = spec_folder(bench, runs) / "values.csv"
-        if bench not in benches and not path.is_file():
+        # A bench that the configuration does not hold yet counts only when this script ran it
+        if bench not in benches and not (path.is_file() and recorded(bench, record)):
             entries.append((name, row, None, None))
             continue
         values = [item for item in read_values(path, corners) if item.row == name]
@@ -274,7 +280,8 @@ def characteristics_rst(entries, generator, own=()):
              "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max",
              "     - Unit", "     - Netlist", "     - Command"]
     for name, row, summary, command in entries:
-        unit = row.get("unit", "")
+        # Escape a bare % so that docutils does not take the cell for a section line
+        unit = row.get("unit", "").replace("%", "\\%")
         lines.append(f"   * - ``{name}``: {row.get('about') or row.get('reason', '')}")
         lines.append(f"     - {limit_text(row)}" + (" (own row)" if name in own else ""))
         if summary is None:

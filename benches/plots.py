@@ -157,6 +157,8 @@ def iip3(results, limit, netlist, folder):
         axes.annotate(f"{value:.2f}", (index, value), textcoords="offset points",
                       xytext=(8, -3))
     limit_line(axes, limit, f"own row {limit:g} dBm")
+    values = [results[corner]["iip3_dbm"] for corner in corners] + [limit]
+    axes.set_ylim(min(values) - 1, max(values) + 1)
     axes.set_xticks(range(len(corners)), corners)
     axes.set_xlim(-0.5, len(corners) - 0.5)
     axes.set_ylabel("IIP3 at 5 GHz (dBm)")

@@ -241,6 +241,16 @@ def test_model_row_taken_when_its_values_exist(tmp_path, monkeypatch):
     assert summary.netlists == ("model",)
 
 
+def test_model_values_without_a_recorded_run_not_taken(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.typical, "load_config", lambda path: (["sp"], ROWS))
+    runs, record = fake_runs(tmp_path, {"sp": VALUES})
+    folder = datasheet.spec_folder("model", runs)
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\niip3,typ,-7.5,dBm,model\n")
+    entries = datasheet.characteristics(runs, record)
+    assert [entry for entry in entries if entry[0] == "iip3"][0][2] is None
+
+
 def test_bench_in_the_configuration_must_have_values(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet.typical, "load_config", lambda path: (["sp", "model"], ROWS))
     runs, record = fake_runs(tmp_path, {"sp": VALUES})
@@ -520,3 +530,26 @@ def test_trim_text_counts_samples_against_the_limit(tmp_path):
     assert "beyond code 15" in text
     assert "1 of 3" in text and "3 of 3" in text
     assert "codes 14, 15" in text
+
+
+def test_optimum_sentence_names_the_corners_that_differ(tmp_path):
+    beyond = datasheet.trim_curve(trim_folder(tmp_path / "a", falling), "typ")
+    inside = datasheet.trim_curve(
+        trim_folder(tmp_path / "b", lambda code, index: 1.0 + 0.01 * (code - 6) ** 2), "slow")
+    both = datasheet.optimum_sentence({"typ": beyond, "slow": inside})
+    print(both)
+    assert "At typ the least worst-in-band NF lies beyond code 15" in both
+    assert "At slow the least worst-in-band NF lies at code 6" in both
+    assert "above the span" not in both
+    alone = datasheet.optimum_sentence({"typ": beyond, "fast": beyond})
+    assert alone.startswith("At every corner the least worst-in-band NF lies beyond code 15")
+    assert "above the span" in alone
+
+
+def test_s22_text_gives_5ghz_and_the_band_maximum(tmp_path):
+    lines = band_lines()
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " -4.25"
+    curves = datasheet.sp_curves("typ", sp_folder(tmp_path, lines=lines))
+    text = datasheet.s22_rst({"typ": curves}, "test", "schematic")
+    print(text)
+    assert "     - -6.50\n     - -4.25" in text
