@@ -1,0 +1,395 @@
+UWB noise-cancelling LNA: datasheet
+===================================
+
+The macro is the wideband low-noise amplifier of a UWB receiver. It covers 3.1 to 7 GHz between
+50 ohm ports on IHP SG13G2, built from sg13_lv MOS only, and runs from 1.08 to 1.32 V over -20 to
+85 C. A common-gate (CG) stage matches the source. Its channel noise is cancelled by two
+common-source devices whose currents are summed in one NMOS cascode: M_A is gated at the input and
+M_B at the CG drain. The CG noise cancels when gm_A·R_s = gm_B·R_CG, while the signal of both
+paths adds. A source follower drives the 50 ohm mixer port through a MIM capacitor.
+
+A 4-bit current DAC sets M_A's bias in steps of about 3 %. You trim each part once on the tester
+with the production procedure (trim/procedure.py), which picks the code of least input-referred
+noise at 5 GHz.
+
+Every figure in this document comes from a run named beside it. The plots and the generated tables
+are made by ``make datasheet`` (``make trimcurve`` for the NF against code alone) from
+``signoff sim signoff/lna.toml BENCH`` runs of the project's own benches. Each plot's title says
+whether it was simulated on the schematic or with the extracted core, and each table row gives the
+netlist column of signoff's ``values.csv``. NF is referred to T0 = 290 K at every corner.
+
+Block diagram
+-------------
+
+::
+
+               VDD                    VDD      VDD              VDD
+                |                      |        |                |
+              R_CG              R_L + L_pk     R_D               |
+                |                      |        |                |
+        +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
+        |       |                      |                         |
+        |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
+        |       |                      |                         |
+  rfin -+----- rfin ---C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
+                |                      |
+              L_in to VSS             M_BL bleed from VDD (gate vbl)
+  iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
+
+The core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is the drawn part. The
+bias cell, the follower and the coils are always simulated from their schematics, and each plot
+and table row says whether the core was a schematic or an extraction in its run. The coils (L_in,
+L_pk) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn core.
+
+.. figure:: lna_core_layout.png
+   :width: 600px
+   :alt: lna_core as drawn
+
+   The drawn core, from ``make layout`` (layout/lna_core.py) rendered by layout/render.py. Its DRC,
+   LVS and extraction are judged by ``signoff run signoff/lna_core.toml``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rfin
+     - in
+     - RF input, 50 ohm, DC at VSS through L_in
+   * - rfout
+     - out
+     - RF output, AC-coupled, drives the 50 ohm mixer port
+   * - iref
+     - in
+     - bias reference, 100 uA sourced into the pin
+   * - code3, code2, code1, code0
+     - in
+     - trim code, static CMOS levels (0 or VDD), code3 is the MSB
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+
+Every bias current is mirrored from iref, so the macro has no start-up circuit and no clock. Drive
+the code pins with static levels before you measure.
+
+Electrical characteristics
+--------------------------
+
+The corners are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - typ
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - fast
+     - ff
+     - 1.32
+     - -20
+     - bcs
+
+The table below gives the least, typical and greatest value of every row over the corners at
+which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
+"own row" is the project's own check beside the specification's rows.
+
+.. include:: characteristics.rst
+
+Gain and match
+~~~~~~~~~~~~~~
+
+S21 and S11 are taken by the ``sp`` bench between 50 ohm ports at codes 8 and 15, the two codes
+at which the rows are judged.
+
+.. figure:: figures/sp_s21.png
+   :width: 600px
+
+   S21 from 3.1 to 7 GHz (``signoff sim signoff/lna.toml sp``, every corner, codes 8 and 15).
+
+The input match comes from the CG device alone, with no matching network beyond L_in, and it is
+judged over the whole band.
+
+.. figure:: figures/sp_s11.png
+   :width: 600px
+
+   S11 from 3.1 to 7 GHz (``signoff sim signoff/lna.toml sp``, every corner, codes 8 and 15).
+
+Noise figure
+~~~~~~~~~~~~
+
+NF is taken by the ``trim`` bench from ``.noise`` at each corner's picked code, with noiseless
+port resistors, so the curve is the LNA's own noise against a source at T0.
+
+.. figure:: figures/trim_nf_band.png
+   :width: 600px
+
+   NF from 3.1 to 7 GHz at the code that the procedure picks
+   (``signoff sim signoff/lna.toml trim``, every corner).
+
+Linearity
+~~~~~~~~~
+
+The ``twotone`` bench drives two tones of -30 dBm each at 5.000 and 5.010 GHz at code 15 after the
+power-up and reads the output over one 100 ns beat. The spectrum shows the two fundamentals, the
+IM3 products at 4.990 and 5.020 GHz and the weaker higher-order products beside them.
+
+.. figure:: figures/twotone_spectrum.png
+   :width: 600px
+
+   Output spectrum in 10 MHz bins (``signoff sim signoff/lna.toml twotone``, typ, code 15).
+
+IIP3 is taken from the weaker fundamental and the stronger IM3 side. The specification judges
+IIP3 on the Verilog-A model, which the table lists as not run until its bench is in the
+configuration. The transistor figure below is the project's own row.
+
+.. figure:: figures/twotone_iip3.png
+   :width: 600px
+
+   IIP3 at 5 GHz on transistors (``signoff sim signoff/lna.toml twotone``, every corner).
+
+Trim
+----
+
+The DAC moves M_A's current and with it the balance of the cancellation. Above the balance the
+extra gain divides every noise source behind the summing node, while the uncancelled CG noise
+grows only with the square of the imbalance, so the least input-referred noise lies above the
+balance. The optimum needs more M_A current than the 20 mW power limit allows, so the span is
+placed at the most current that the limit leaves. The design notes give the optimum and its power
+in the section "M_A's current and the DAC span". The generated text below the plot says where the
+optimum lies at each corner in the present run.
+
+Tester data are taken once, at 27 C and 1.2 V, and the ``trim`` bench models them with a fixed-seed
+measurement error of 0.05 dB rms on gain and 0.1 dB rms on noise. The picked code is then judged at
+each corner. Near the top of the span NF changes by a few hundredths of a dB from one code to the
+next, less than the tester's error, so the pick can land several codes below code 15. The
+``trim_penalty`` row in the table gives what that costs against the best code at each corner.
+
+.. figure:: figures/trim_nf_code.png
+   :width: 600px
+
+   NF against code, worst in band (solid) and at 5 GHz (dashed), with the picked code circled
+   (``make trimcurve``, which runs ``signoff sim signoff/lna.toml trim`` at every corner).
+
+.. include:: trim_results.rst
+
+What the trim buys
+~~~~~~~~~~~~~~~~~~
+
+The ``trim_mc`` bench draws a mismatch sample, takes the tester data at 27 C and 1.2 V, lets the
+procedure pick, and judges the pick at the corner, all in one ngspice run. Over the 30 samples at
+the slow corner the plot compares NF at 5 GHz at code 8 with NF at the picked code. Each grey line
+joins the two values of one sample.
+
+.. figure:: figures/trim_mc_spread.png
+   :width: 600px
+
+   NF at 5 GHz over 30 mismatch samples, at code 8 and after trim
+   (``signoff sim signoff/lna.toml trim_mc``, slow).
+
+Production trim procedure
+-------------------------
+
+Tester file
+~~~~~~~~~~~
+
+The procedure reads a CSV file with one header line and one row for each code at each frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Contents
+     - Accepted range
+   * - code
+     - trim code, written as an integer
+     - 0 to 15
+   * - freq_hz
+     - measurement frequency in Hz
+     - above 0
+   * - gain_db
+     - transducer gain between 50 ohm ports, in dB
+     - -40 to 60
+   * - noise_dbm_hz
+     - output noise density into 50 ohm with the source at T0, in dBm/Hz
+     - -200 to -100
+
+An example of the first lines::
+
+   code,freq_hz,gain_db,noise_dbm_hz
+   0,5e9,10.0,-159.0
+   1,5e9,11.2,-158.4
+
+A file may hold several frequencies, in any row order. Frequencies match when they agree within
+one part in 10^6, so a tester that writes fewer digits is read correctly. The whole file is checked
+before a code is picked, so a bad row at another frequency refuses the file as well.
+
+Command line
+~~~~~~~~~~~~
+
+Run the procedure from the project's root with the file and the trim frequency::
+
+   python3 -m trim.procedure tester.csv --freq 5e9
+
+It prints the input-referred noise (noise_dbm_hz less gain_db) of every code, then
+``trim_code = N`` and ``input_noise_dbm_hz = X``, and exits with 0. Program the printed code into
+the part's code pins. Where two codes tie, the lower code is picked.
+
+Errors
+~~~~~~
+
+A file that the procedure refuses gives one line ``error: ...`` on standard error, no
+``trim_code`` line, and exit status 2. A missing ``--freq`` is refused by the argument parser, also
+with status 2. FILE and N below stand for the file's path and line number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Message
+     - Cause
+   * - ``FILE: cannot read (...)``
+     - the file is missing, unreadable, not UTF-8 or not valid CSV
+   * - ``FILE: empty file``
+     - the file has no lines
+   * - ``FILE: header is '...', expected 'code,freq_hz,gain_db,noise_dbm_hz'``
+     - the header is missing, misspelt or in another order (spaces around the names are allowed)
+   * - ``FILE: no data rows``
+     - the file has the header only
+   * - ``FILE line N: 3 columns, expected 4``
+     - a row is short or long. A blank line reads as 0 columns
+   * - ``FILE line N: code '5.5' is not an integer``
+     - the code is not an integer (``5.0`` is refused as well)
+   * - ``FILE line N: gain_db '15.O' is not a number``
+     - a field is empty or not a number
+   * - ``FILE line N: noise_dbm_hz is nan``
+     - a field is nan, inf or -inf
+   * - ``FILE line N: code 16 outside 0..15``
+     - the code is out of range
+   * - ``FILE line N: freq_hz 0 is not positive``
+     - the frequency is zero or negative
+   * - ``FILE line N: gain_db 61 outside -40..60 dB``
+     - the gain is out of range, which points to a broken fixture or swapped columns
+   * - ``FILE line N: noise_dbm_hz -99 outside -200..-100 dBm/Hz``
+     - the noise is out of range, which points to wrong units or a wrong column
+   * - ``FILE line N: code 7 at 5e+09 Hz given twice``
+     - one code appears twice at one frequency
+   * - ``asked frequency 0 Hz is not positive and finite``
+     - ``--freq`` is zero, negative, nan or inf
+   * - ``no rows at 5e+09 Hz``
+     - no row lies within one part in 10^6 of the trim frequency
+   * - ``codes missing at 5e+09 Hz: 4, 7``
+     - not every code from 0 to 15 was measured at the trim frequency
+
+The same checks run when you call ``read_tester_data`` and ``pick_code`` from Python, which raise
+``TesterDataError`` with these messages. tests/test_procedure.py holds the refused files.
+
+Simulating the macro
+--------------------
+
+Transistor netlists
+~~~~~~~~~~~~~~~~~~~
+
+The netlists are hand-written SPICE in circuits/:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - lna.spice
+     - top cell ``lna rfin rfout iref code3 code2 code1 code0 vdd vss``, with the coils, the
+       coupling capacitors, the load, the gate-resistance estimates and the wire loads outside
+       the core
+   * - lna_core.spice
+     - the drawn core
+   * - lna_bias.spice
+     - reference mirror, replicas, the 4-bit DAC and the bias loop of the CG device
+   * - lna_follower.spice
+     - the output follower and its coupling capacitors
+   * - coil.spice, lna_core_wiring.spice
+     - the lumped coil and the core's own wiring estimate, included by lna.spice
+   * - wiring_schematic.spice, wiring_extracted.spice
+     - set ``core_wiring`` to 1 where the core is a schematic and to 0 where the extracted core
+       brings its own wiring
+
+A testbench includes lna.spice and the three leaf cells, one of the two wiring files, and the
+kit's corner libraries (cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib). benches/sp.sp is a
+short example. Feed iref with 100 uA into the pin and drive each code pin to 0 or to VDD through
+a resistor. Copy the kit's .spiceinit beside your deck and set PDK_ROOT and PDK=ihp-sg13g2, so
+that it loads the kit's OSDI models (PSP and r3_cmc). Run ``.noise`` with ``.options sparse`` because the KLU solver of this ngspice breaks the
+noise analysis.
+
+Verilog-A model
+~~~~~~~~~~~~~~~
+
+For long runs such as a receiver simulation, ``make model`` compiles the two-port Verilog-A model
+with OpenVAF into build/model/lna.osdi. Its parameters come from block simulations at the same
+corner. Load it in the deck's control section before the netlist is parsed::
+
+   .control
+   pre_osdi build/model/lna.osdi
+   .endc
+
+A relative path is taken from the deck's folder. An OSDI instance name starts with N. The model's
+own document, doc/model.rst, gives its ports, its parameters and how closely it follows the
+transistors.
+
+Limits
+------
+
+Open items
+~~~~~~~~~~
+
+Every row and part below is still open in signoff/pending. A release is not cut while one is.
+
+.. include:: ../signoff/pending
+   :literal:
+
+Input pad and ESD
+~~~~~~~~~~~~~~~~~
+
+The macro has no bond pad and no ESD protection at rfin or rfout. Every figure above is taken with
+the 50 ohm port directly at rfin. The capacitance of a pad and its ESD diodes loads the input
+match and adds to the input-referred noise, so you must add them in your own top level and check
+S11 and NF again there.
+
+Output match
+~~~~~~~~~~~~
+
+S22 has no row in the specification. The ``sp`` bench records it at both codes:
+
+.. include:: sp_results.rst
+
+Regenerating this document
+--------------------------
+
+``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
+BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
+draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst and
+sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and redraws the NF against code.
+Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
+whose data disagree with the figures the bench printed, stops the script with an error, so a plot
+is never drawn from a partial run.
