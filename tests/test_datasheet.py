@@ -553,3 +553,31 @@ def test_s22_text_gives_5ghz_and_the_band_maximum(tmp_path):
     text = datasheet.s22_rst({"typ": curves}, "test", "schematic")
     print(text)
     assert "     - -6.50\n     - -4.25" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_sentence_counts_samples_that_the_trim_made_noisier(reverse):
+    samples = [(1, 4.30, 4.20, 15), (2, 4.30, 4.45, 4), (3, 4.40, 4.42, 7), (4, 4.3, 4.3, 8)]
+    if reverse:
+        samples.reverse()
+    sentence = datasheet.worse_sentence(samples)
+    print(sentence)
+    assert sentence.startswith("In 2 of 4 samples")
+    assert "by up to 0.15 dB" in sentence
+    assert "codes 4, 7" in sentence
+    assert datasheet.worse_sentence(samples[:1]).startswith("NF after trim is at most")
+
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode = returncode
+        self.stdout = "row s21_min, met\n"
+        self.stderr = ""
+
+
+@pytest.mark.parametrize("returncode, failed", [(0, []), (1, []), (2, ["sp"])])
+def test_run_keeps_missed_rows_and_refuses_a_broken_run(tmp_path, monkeypatch, returncode, failed):
+    monkeypatch.setattr(datasheet, "RUN_RECORD", tmp_path / "runs.json")
+    monkeypatch.setattr(datasheet.subprocess, "run", lambda *args, **kwargs: Finished(returncode))
+    assert datasheet.run_benches(["sp"]) == failed
+    assert datasheet.recorded("sp", tmp_path / "runs.json") == (not failed)
