@@ -210,6 +210,8 @@ joins the two values of one sample.
    NF at 5 GHz over 30 mismatch samples, at code 8 and after trim
    (``signoff sim signoff/lna.toml trim_mc``, slow).
 
+.. include:: mismatch_results.rst
+
 Production trim procedure
 -------------------------
 
@@ -388,8 +390,9 @@ Regenerating this document
 
 ``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
 BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
-draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst and
-sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and redraws the NF against code.
+draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst,
+mismatch_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
+redraws the NF against code with trim_results.rst.
 Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
 whose data disagree with the figures the bench printed, stops the script with an error, so a plot
 is never drawn from a partial run.
