@@ -602,42 +602,43 @@ def make_trimcurve(corners, generator):
         print(f"{corner}: picked code {curve.picked}, worst in band "
               f"{curve.worst[curve.picked]:.3f} dB, least {curve.worst[curve.best]:.3f} dB at "
               f"code {curve.best}, optimum {curve.optimum_text()}", flush=True)
-    return curves, [path]
+    return [path]
 
 
 def make_datasheet(corners, generator):
     from benches import plots
-    curves, paths = make_trimcurve(corners, generator)
+
+    # Read and check every run before anything is drawn
     netlists = {bench: netlist_of(bench) for bench in ("sp", "trim", "trim_mc", "twotone")}
     limit_nf = limits_value("nf_max", "max")
-
-    # S-parameters
+    entries = characteristics()
+    curves = trim_curves(corners)
     sp = {corner: sp_curves(corner) for corner in corners}
-    paths += plots.s_parameters(sp, limits_value("s21_min", "min"),
-                                limits_value("s11_max", "max"), netlists["sp"], FIGURES)
-
-    # NF at the picked code
-    paths.append(plots.nf_band(curves, limit_nf, netlists["trim"], FIGURES))
-
-    # Mismatch spread
     rows = typical.load_config(CONFIG)[1]
     corner = rows["nf_yield"]["corners"][0]
     samples = mismatch_samples(corner, rows["nf_yield"]["samples"])
-    paths.append(plots.mismatch_spread(samples, corner, limit_nf, netlists["trim_mc"], FIGURES))
-
-    # Two-tone
     spectrum, printed = twotone_spectrum("typ")
-    paths.append(plots.twotone_spectrum(spectrum, printed, "typ", netlists["twotone"], FIGURES))
-    paths.append(plots.iip3(twotone_results(corners), limits_value("iip3_transistor", "min"),
-                            netlists["twotone"], FIGURES))
+    twotone = twotone_results(corners)
 
-    # Tables
-    (DOC / "characteristics.rst").write_text(characteristics_rst(characteristics(), generator,
-                                                                           own_rows()))
-    (DOC / "mismatch_results.rst").write_text(
-        mismatch_rst(samples, corner, limit_nf, generator, netlists["trim_mc"]))
-    (DOC / "sp_results.rst").write_text(s22_rst(sp, generator, netlists["sp"]))
-    for name in ("characteristics.rst", "mismatch_results.rst", "sp_results.rst"):
+    # Draw the plots
+    paths = make_trimcurve(corners, generator)
+    paths += plots.s_parameters(sp, limits_value("s21_min", "min"),
+                                limits_value("s11_max", "max"), netlists["sp"], FIGURES)
+    paths.append(plots.nf_band(curves, limit_nf, netlists["trim"], FIGURES))
+    paths.append(plots.mismatch_spread(samples, corner, limit_nf, netlists["trim_mc"], FIGURES))
+    paths.append(plots.twotone_spectrum(spectrum, printed, "typ", netlists["twotone"], FIGURES))
+    paths.append(plots.iip3(twotone, limits_value("iip3_transistor", "min"), netlists["twotone"],
+                            FIGURES))
+
+    # Write the tables
+    tables = {
+        "characteristics.rst": characteristics_rst(entries, generator, own_rows()),
+        "mismatch_results.rst": mismatch_rst(samples, corner, limit_nf, generator,
+                                             netlists["trim_mc"]),
+        "sp_results.rst": s22_rst(sp, generator, netlists["sp"]),
+    }
+    for name, content in tables.items():
+        (DOC / name).write_text(content)
         print(f"wrote doc/{name}", flush=True)
     return paths
 
@@ -660,7 +661,7 @@ def main(argv=None):
                 return 1
             return 0
         if args.action == "trimcurve":
-            paths = make_trimcurve(corners, generator)[1]
+            paths = make_trimcurve(corners, generator)
         else:
             paths = make_datasheet(corners, generator)
     except (DataError, runner.SimulationError) as error:

@@ -62,8 +62,9 @@ def s_parameters(curves, s21_min, s11_max, netlist, folder):
         axes.set_xlabel("frequency (GHz)")
         axes.set_ylabel(f"{name.upper()} (dB)")
         axes.set_title(f"{name.upper()}, sp bench at every corner, {netlist}")
-        legend_below(axes, key(curves, [{"label": "code 8"}, {"linestyle": "--", "label": "code 15"},
-                                        {"color": "black", "linestyle": ":", "label": label}]))
+        styles = [{"label": "code 8"}, {"linestyle": "--", "label": "code 15"},
+                  {"color": "black", "linestyle": ":", "label": label}]
+        legend_below(axes, key(curves, styles))
         paths.append(save(figure, folder, f"sp_{name}.png"))
     return paths
 

@@ -115,7 +115,9 @@ The corners are those of the specification:
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
-"own row" is the project's own check beside the specification's rows.
+"own row" is the project's own check beside the specification's rows. A stretch row is printed
+and gates nothing. The netlist column reads "configured" for the resistor noise check, whose bench
+holds the kit's resistors alone and no cell of the macro.
 
 .. include:: characteristics.rst
 
