@@ -152,6 +152,12 @@ port resistors, so the curve is the LNA's own noise against a source at T0.
    NF from 3.1 to 7 GHz at the code that the procedure picks
    (``signoff sim signoff/lna.toml trim``, every corner).
 
+The same runs give each noise source's share of F - 1 at 5 GHz at the picked code. The sources
+are named by their instance below the top cell (``xcore.xma`` is M_A, ``xcore.xrcg`` is R_CG,
+``xlin`` is the input coil's loss).
+
+.. include:: noise_results.rst
+
 Linearity
 ~~~~~~~~~
 
@@ -393,7 +399,7 @@ Regenerating this document
 ``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
 BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
 draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst,
-mismatch_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
+mismatch_results.rst, noise_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
 redraws the NF against code with trim_results.rst.
 Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
 whose data disagree with the figures the bench printed, stops the script with an error, so a plot

@@ -589,3 +589,67 @@ def test_run_keeps_missed_rows_and_refuses_a_broken_run(tmp_path, monkeypatch, r
     monkeypatch.setattr(datasheet.subprocess, "run", lambda *args, **kwargs: Finished(returncode))
     assert datasheet.run_benches(["sp"]) == failed
     assert datasheet.recorded("sp", tmp_path / "runs.json") == (not failed)
+
+
+# Noise contributions
+
+def contributions_folder(tmp_path, nf_printed=None):
+    """A raw file with M_A at F - 1 = 0.6 and R_CG at 0.4 (gain 2 from the EMF), NF 3.01 dB."""
+    folder = tmp_path / "trim"
+    reference = 2.0 ** 2 * KT0R
+    vectors = {"frequency": 5e9,
+               "onoise_spectrum": math.sqrt(1.0 * reference),
+               "onoise_n.xlna.xcore.xma.nsg13_lv_nmos": math.sqrt(0.6 * reference),
+               "onoise_n.xlna.xcore.xma.nsg13_lv_nmos_flicker": math.sqrt(0.01 * reference),
+               "onoise_n.xlna.xcore.xrcg.nr1": math.sqrt(0.4 * reference)}
+    lines = ["Title: trim bench", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors)]
+    lines += ["Values:", " 0\t" + "\n\t".join(f"{value:.10e}" for value in vectors.values())]
+    write_lines(folder / "contributions.raw", lines)
+    write_lines(folder / "gain_picked.dat", [" 5.0e+09  2.0"])
+    nf = 10 * math.log10(2) if nf_printed is None else nf_printed
+    write_lines(folder / "command.log", [f"nf_5g_db = {nf:.4f}"])
+    return folder
+
+
+def test_short_names():
+    assert datasheet.short_name("n.xlna.xcore.xma.nsg13_lv_nmos") == "xcore.xma"
+    assert datasheet.short_name("n.xlna.xcore.xmbl.nsg13_lv_pmos") == "xcore.xmbl"
+    assert datasheet.short_name("n.xlna.xcore.xrcg.nr1") == "xcore.xrcg"
+    assert datasheet.short_name("r.xlna.xlin.r1") == "xlin"
+
+
+def test_noise_shares_known_answer(tmp_path):
+    shares, total = datasheet.noise_shares(contributions_folder(tmp_path))
+    print(shares, total)
+    assert total == pytest.approx(1.0, rel=1e-6)
+    assert shares["xcore.xma"] == pytest.approx(0.6, rel=1e-6)
+    assert shares["xcore.xrcg"] == pytest.approx(0.4, rel=1e-6)
+    assert len(shares) == 2
+
+
+def test_noise_shares_disagreeing_with_the_nf_refused(tmp_path):
+    with pytest.raises(DataError, match="nf_5g_db printed"):
+        datasheet.noise_shares(contributions_folder(tmp_path, nf_printed=3.5))
+
+
+def test_noise_shares_without_the_raw_file_refused(tmp_path):
+    folder = contributions_folder(tmp_path)
+    (folder / "contributions.raw").unlink()
+    with pytest.raises(DataError, match="unreadable"):
+        datasheet.noise_shares(folder)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_noise_table_orders_by_the_first_corner(reverse):
+    shares = {"typ": ({"xcore.xma": 0.5, "xcore.xrcg": 0.2, "xlin": 0.005}, 0.8),
+              "slow": ({"xcore.xma": 0.6, "xcore.xrcg": 0.7, "xlin": 0.02}, 1.4)}
+    if reverse:
+        shares = {corner: (dict(reversed(list(parts.items()))), total)
+                  for corner, (parts, total) in shares.items()}
+    text = datasheet.noise_rst(shares, "test", "schematic")
+    print(text)
+    assert text.index("xcore.xma") < text.index("xcore.xrcg") < text.index("``xlin``")
+    assert "     - 0.095\n     - 0.080" in text
+    assert "     - 2.55\n     - 3.80" in text
