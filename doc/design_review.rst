@@ -20,11 +20,11 @@ that shows whether the change holds. Where a run is still to come, the line says
        every part. Benches judged only at code 8 would miss that operating point.
      - high
      - S-parameters are judged at codes 8 and 15, the transient and the power at code 15. The
-       datasheet will plot NF against code at every corner. The procedure's tests include data
+       datasheet plots NF against code at every corner. The procedure's tests include data
        whose least output noise and least input noise sit at opposite ends of the code range.
      - ``sp`` (both codes), ``tran``, ``power``, ``trim`` (``trim_code``),
-       ``tests/test_procedure.py``; the NF-against-code plot (``make trimcurve``) is not built
-       yet
+       ``tests/test_procedure.py``; ``make trimcurve`` (NF against code at every corner, in
+       doc/datasheet.rst)
    * - DR2
      - A mismatch bench that resets between codes could draw a new sample for each code, so the
        pick would be the best of 16 chips and the yield would read 30 of 30 whatever the design.
@@ -63,7 +63,8 @@ that shows whether the change holds. Where a run is still to come, the line says
        0.12 of F - 1), so NF at 5 GHz comes to about 3.6 dB and the stretch row fails.
      - medium
      - Every device's share of F - 1 is carried from simulation, not from the budget.
-     - ``trim`` log (per-device noise at 5 GHz); the datasheet noise table is not built yet
+     - ``trim`` log (per-device noise at 5 GHz); the noise table of doc/datasheet.rst
+       (doc/noise_results.rst, made by ``make datasheet``)
    * - DR7
      - At slow_cold, 1.08 V and code 15 the output branch drops about 0.56 V over R_L and L_pk,
        so the cascode output has little downswing. A transient at code 8 would not see it.
@@ -76,7 +77,7 @@ that shows whether the change holds. Where a run is still to come, the line says
      - At ss with bcs resistors and 85 C, S21 at 7 GHz uses the plan's whole allowance.
      - medium
      - The crossing is run once outside CI and kept as a row if it fails.
-     - ``make crossings``, not built yet
+     - ``make crossings`` (doc/crossings.rst)
    * - R2.1
      - S21, S11, NF and the trim penalty are binding on the extracted core, but their only rows
        sit in a configuration of kind models, which judges schematics. If layout adds 30 fF at the
