@@ -103,7 +103,7 @@ regenerates the gm/ID tables in `tables/` from which every device was sized.
 | folder | contents |
 |---|---|
 | circuits/ | lna_core, lna_bias, lna_follower, the lumped coil and the top cell lna |
-| benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick), the op, trim and trim_mc command benches, the small ngspice runner, the typical-corner and crossings drivers |
+| benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick), the op, trim and trim_mc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner and crossings drivers |
 | trim/ | the production trim procedure that a tester runs |
 | layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
 | tables/ | the gm/ID sweep and its generated CSV files |
