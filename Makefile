@@ -8,7 +8,7 @@ GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical crossings clean
+.PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings clean
 
 all: build
 
@@ -27,6 +27,15 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Verilog-A model of the LNA, compiled for ngspice
+MODEL := build/model/lna.osdi
+
+$(MODEL): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
+
 # Layout of the core: gdstk in a venv that also sees KLayout's Python module
 $(VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -44,7 +53,7 @@ gatecheck: layout
 		--card M_bl=sg13g2_lv_pmos_psp_rf
 
 # Full sign-off: the own layout checks, then every configuration at every corner
-check: build layout test
+check: build layout model test
 	@status=0; \
 	$(MAKE) --no-print-directory rulecheck || status=1; \
 	$(MAKE) --no-print-directory gatecheck || status=1; \
