@@ -20,11 +20,6 @@ def available_dbm(amplitude, r_source=R_PORT):
     return 10 * math.log10(amplitude ** 2 / (8 * r_source) / 1e-3)
 
 
-def output_dbm(amplitude, r_load=R_PORT):
-    """Power of a sine of amplitude into r_load, in dBm."""
-    return 10 * math.log10(amplitude ** 2 / (2 * r_load) / 1e-3)
-
-
 def phasors(times, values, freqs, window):
     """Complex amplitudes at freqs over one window of uniform samples.
 

@@ -1,0 +1,214 @@
+"""Model fit and the model bench's readers"""
+
+import cmath
+import math
+from pathlib import Path
+
+import pytest
+
+from benches import runner
+from model import bench, fit
+
+CASES = Path(__file__).parent / "cases"
+F1, F2 = 5.000e9, 5.010e9
+BINS = (4.990e9, F1, F2, 5.020e9)
+WINDOW = 100e-9
+SAMPLES = 4000
+
+
+def two_tone_samples(g1, g3, amplitude=0.01, delay1=0.0, delay3=0.0, phase2=0.7):
+    """Input and output of y = g1*x(t - delay1) + g3*x(t - delay3)^3 over one beat."""
+    def tones(time):
+        return amplitude * (math.cos(2 * math.pi * F1 * time)
+                            + math.cos(2 * math.pi * F2 * time + phase2))
+
+    times = [WINDOW * i / SAMPLES for i in range(SAMPLES + 1)]
+    inputs = [tones(t) for t in times]
+    outputs = [g1 * tones(t - delay1) + g3 * tones(t - delay3) ** 3 for t in times]
+    return times, inputs, outputs
+
+
+def fitted(g1, g3, **options):
+    times, inputs, outputs = two_tone_samples(g1, g3, **options)
+    tones = fit.phasors(times, inputs, BINS, WINDOW)
+    response = fit.phasors(times, outputs, BINS, WINDOW)
+    return fit.two_tone_cubic(tones[1:3], response)
+
+
+def close(value, expected, tolerance=0.01):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+# Phasors of known tones
+def test_phasors_known_tones():
+    print("DFT of two tones of known amplitude and phase")
+    times = [WINDOW * i / SAMPLES for i in range(SAMPLES + 1)]
+    values = [0.3 * math.cos(2 * math.pi * F1 * t + 0.4) - 0.02 * math.sin(2 * math.pi * BINS[3] * t)
+              for t in times]
+    result = fit.phasors(times, values, BINS, WINDOW)
+    assert abs(result[0]) < 1e-9
+    assert abs(result[1] - cmath.rect(0.3, 0.4)) < 1e-9
+    assert abs(result[2]) < 1e-9
+    assert abs(result[3] - 0.02j) < 1e-9
+
+
+def test_phasors_refuse_a_wrong_window():
+    times = [0.5 * WINDOW * i / 100 for i in range(101)]
+    with pytest.raises(fit.FitError, match="window"):
+        fit.phasors(times, [0.0] * 101, BINS, WINDOW)
+
+
+def test_phasors_refuse_nan():
+    times = [WINDOW * i / 100 for i in range(101)]
+    values = [0.0] * 101
+    values[7] = float("nan")
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.phasors(times, values, BINS, WINDOW)
+
+
+# Cubic fit from two tones
+@pytest.mark.parametrize("g1, g3", [(0.085, -3.0), (0.085, 3.0), (2.0, -0.5)])
+def test_known_cubic_recovered(g1, g3):
+    print(f"two tones through y = {g1} x + {g3} x^3")
+    gain, cubic, low, high = fitted(g1, g3)
+    assert close(gain, g1) and abs(gain.imag) < 0.01 * abs(g1)
+    assert close(cubic, g3) and abs(cubic.imag) < 0.01 * abs(g3)
+    assert close(low, g3) and close(high, g3)
+
+
+def test_factor_two_and_sign_are_caught():
+    _, cubic, _, _ = fitted(0.085, -3.0)
+    assert not close(cubic, -6.0, 0.1)
+    assert not close(cubic, 3.0, 0.1)
+    gain, _, _, _ = fitted(0.085, -3.0)
+    assert not close(gain, 0.17, 0.1)
+
+
+def test_cubic_phase_from_a_delay():
+    print("a delayed cubic term: its phase at the lower IM3 frequency")
+    delay = 20e-12
+    _, cubic, low, _ = fitted(0.085, -3.0, delay3=delay)
+    expected = -3.0 * cmath.exp(-2j * math.pi * BINS[0] * delay)
+    assert abs(low - expected) <= 0.01 * 3.0
+    gain, _, _, _ = fitted(0.085, -3.0, delay1=delay)
+    expected_gain = 0.085 * cmath.exp(-2j * math.pi * 5.005e9 * delay)
+    assert abs(gain - expected_gain) <= 0.01 * 0.085
+
+
+@pytest.mark.parametrize("stronger", ["low", "high"])
+def test_cubic_takes_the_stronger_side(stronger):
+    tones = (0.01, 0.01)
+    unit = 0.75 * 0.01 ** 3
+    low, high = (2 * unit, unit) if stronger == "low" else (unit, 2 * unit)
+    _, cubic, _, _ = fit.two_tone_cubic(tones, (low, 0.01, 0.01, high))
+    assert close(cubic, 2.0)
+
+
+def test_cubic_refuses_a_missing_tone():
+    with pytest.raises(fit.FitError):
+        fit.two_tone_cubic((0.01, 0.0), (1e-6, 0.01, 0.0, 1e-6))
+
+
+# Intercept from tones
+def test_iip3_known_answer():
+    print("IIP3 of y = x + x^3 at 0.01 V a tone")
+    amplitude = 0.01
+    im3 = 0.75 * amplitude ** 3
+    result = fit.iip3_dbm(-30.0, [im3, amplitude, amplitude, im3])
+    assert result == pytest.approx(-30 + 10 * math.log10(4 / 3 / amplitude ** 2), abs=1e-9)
+    assert result == pytest.approx(11.249, abs=0.001)
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_iip3_takes_weaker_fundamental_and_stronger_im3(order):
+    tones = [1e-4, 0.1, 0.05, 4e-4]
+    if order == "high first":
+        tones = [4e-4, 0.05, 0.1, 1e-4]
+    assert fit.iip3_dbm(-30.0, tones) == pytest.approx(-30 + 20 * math.log10(0.05 / 4e-4) / 2)
+
+
+def test_iip3_refuses_an_empty_tone():
+    with pytest.raises(fit.FitError):
+        fit.iip3_dbm(-30.0, [1e-4, 0.1, 0.0, 1e-4])
+    with pytest.raises(fit.FitError):
+        fit.iip3_dbm(-30.0, [1e-4, 0.1, 0.1])
+
+
+def test_tone_amplitude_round_trip():
+    assert fit.tone_amplitude(-30) == pytest.approx(0.0200, abs=1e-6)
+    assert fit.available_dbm(fit.tone_amplitude(-30)) == pytest.approx(-30)
+
+
+# Gains and the load
+def test_complex_gain_and_polar():
+    assert fit.complex_gain(-2j, 1j) == pytest.approx(-2)
+    assert fit.polar(-2) == pytest.approx((2, 180))
+    assert fit.polar(1j) == pytest.approx((1, 90))
+    with pytest.raises(fit.FitError):
+        fit.complex_gain(1, 0)
+
+
+def test_thevenin_gain():
+    assert fit.thevenin(0.5, complex(50, 8)) == pytest.approx(1.0)
+    assert fit.thevenin(0.5, complex(25, 0)) == pytest.approx(0.75)
+
+
+def test_load_fit_recovers_known_load():
+    print("load fit on R_L = 24 ohm, L_pk = 4.7 nH, R_D = 200 ohm, C_out = 185 fF")
+    known = (24.0, 4.7e-9, 200.0, 185e-15)
+    freqs = [3.5e9 + 0.5e9 * i for i in range(7)]
+    admittances = [fit.load_admittance(known, f) for f in freqs]
+    params, rms = fit.fit_load(freqs, admittances, (25.0, 4.4e-9, 260.0, 0.2e-12))
+    assert rms < 1e-6
+    for value, expected in zip(params, known):
+        assert close(value, expected)
+
+
+def test_load_fit_needs_data():
+    with pytest.raises(fit.FitError):
+        fit.fit_load([5e9], [0.01], (25.0, 4.4e-9, 260.0, 0.2e-12))
+
+
+# Simulation output
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(runner.SimulationError, match="missing"):
+        bench.read_columns(tmp_path / "core_tones.dat", 2)
+
+
+def test_empty_output_fails(tmp_path):
+    path = tmp_path / "core_tones.dat"
+    path.write_text("\n")
+    with pytest.raises(runner.SimulationError, match="empty"):
+        bench.read_columns(path, 2)
+
+
+@pytest.mark.parametrize("case, message", [("model_tones_garbled.dat", "not numbers"),
+                                           ("model_tones_short.dat", "columns")])
+def test_garbled_output_fails(case, message):
+    with pytest.raises(runner.SimulationError, match=message):
+        bench.read_columns(CASES / case, 2)
+
+
+def test_tones_over_a_short_window_fail():
+    with pytest.raises(runner.SimulationError, match="window"):
+        bench.read_tones(CASES / "model_tones_short_window.dat", 2)
+
+
+def test_phasor_file_with_wrong_point_count_fails():
+    with pytest.raises(runner.SimulationError, match="points"):
+        bench.read_phasors(CASES / "model_tones_short_window.dat", 1, 3)
+
+
+# Probe cell
+def test_probe_cell_brings_out_node_out():
+    cell = bench.probe_cell((CASES / "model_top.spice").read_text())
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt lna_probe rfin rfout iref vdd vss out"
+    assert "+ tc1=0" in lines
+    assert lines[-1] == ".ends lna_probe"
+
+
+@pytest.mark.parametrize("case", ["model_top_without_lna.spice", "model_top_with_out.spice"])
+def test_probe_cell_refuses_other_tops(case):
+    with pytest.raises(runner.SimulationError):
+        bench.probe_cell((CASES / case).read_text())
