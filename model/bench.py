@@ -15,11 +15,16 @@ F0 = 5.0e9
 SPACING = 10e6
 TONE_DBM = -30.0
 STEP = "5p"
-# The blocks start from their operating point, so only the tank and the gate couplings need
-# to settle before the window; the bias feeds are not stepped.
-SETTLE = 20e-9
-WINDOW = 1 / SPACING
-BINS = (F0 - SPACING, F0, F0 + SPACING, F0 + 2 * SPACING)
+# The blocks start from their operating point, not from a supply ramp. The tones shift the
+# gate bias of M_A through its 6 kohm feed (about 50 ns), so the core's window opens 100 ns
+# after the tones; at slow_cold IIP3 read 0.04 dB higher after 20 ns, and the same after
+# 200 ns. The follower's own gate feed settles within 20 ns.
+CORE_SETTLE = 100e-9
+FOLLOWER_SETTLE = 20e-9
+MODEL_SETTLE = 20e-9
+# The follower's two sides agree within 0.2 % at 10 MHz, so it has no memory at the
+# difference frequency to keep, and 100 MHz gives it a beat of 10 ns.
+FOLLOWER_SPACING = 100e6
 LOAD_SWEEP = (3.5e9, 6.5e9, 7)
 R_PORT = fit.R_PORT
 LOAD_START = (25.0, 4.4e-9, 260.0, 0.2e-12)
@@ -54,8 +59,11 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "typ")
 
 
-def probe_cell(text, name="lna_probe"):
-    """The top cell lna as a subcircuit that also brings out its node out."""
+def probe_cell(text, name="lna_probe", without_core=False):
+    """The top cell lna as a subcircuit that also brings out its node out.
+
+    without_core leaves out the instance Xcore, and gives the CG drain net, which then holds
+    only capacitors, a DC path so that the operating point can be solved."""
     match = re.search(r"^\.subckt\s+lna\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*",
                       text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
@@ -63,12 +71,28 @@ def probe_cell(text, name="lna_probe"):
     ports = match.group(1).split()
     if "out" in ports:
         raise runner.SimulationError("lna already has a port out")
-    return f".subckt {name} {' '.join(ports)} out\n{match.group(2)}.ends {name}\n"
+    body = match.group(2)
+    if without_core:
+        lines = body.splitlines(keepends=True)
+        found = [i for i, line in enumerate(lines) if line.split()[:1] == ["Xcore"]]
+        if len(found) != 1:
+            raise runner.SimulationError(f"lna holds {len(found)} instances Xcore, not one")
+        end = found[0] + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        body = "".join(lines[:found[0]] + lines[end:]) + "Rkeep cgd vss 1G\n"
+    return f".subckt {name} {' '.join(ports)} out\n{body}.ends {name}\n"
 
 
-def block_deck(title, circuit, control):
-    return (f"{title}\n{runner.preamble(corner_name())}.include {TOP}\n"
-            f"{probe_cell(TOP.read_text())}{SUPPLY}{circuit}\n"
+def preamble():
+    """Models, cells and the configuration's simulator options, also outside signoff."""
+    options = runner.spice_options()
+    return runner.preamble(corner_name()) + (f".options {options}\n" if options else "")
+
+
+def block_deck(title, circuit, control, without_core=False):
+    return (f"{title}\n{preamble()}.include {TOP}\n"
+            f"{probe_cell(TOP.read_text(), without_core=without_core)}{SUPPLY}{circuit}\n"
             f".control\nset noaskquit\n{control}.endc\n.end\n")
 
 
@@ -110,11 +134,16 @@ def read_phasors(path, count, points):
     return freqs, values
 
 
-def read_tones(path, count):
-    """Phasors of count waveforms at the four bins, over the window."""
+def bins(spacing):
+    """2f1 - f2, f1, f2 and 2f2 - f1 for tones at f0 and f0 + spacing."""
+    return (F0 - spacing, F0, F0 + spacing, F0 + 2 * spacing)
+
+
+def read_tones(path, count, spacing=SPACING):
+    """Phasors of count waveforms at the four bins, over one beat."""
     times, columns = read_columns(path, count)
     try:
-        return [fit.phasors(times, column, BINS, WINDOW) for column in columns]
+        return [fit.phasors(times, column, bins(spacing), 1 / spacing) for column in columns]
     except fit.FitError as error:
         raise runner.SimulationError(f"{Path(path).name}: {error}") from None
 
@@ -123,9 +152,9 @@ def complex_pairs(*names):
     return " ".join(f"real({name}) imag({name})" for name in names)
 
 
-def transient(names, data):
-    stop = SETTLE + WINDOW
-    return (f"save {' '.join(names)}\ntran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}\n"
+def transient(names, data, settle, spacing=SPACING):
+    stop = settle + 1 / spacing
+    return (f"save {' '.join(names)}\ntran {STEP} {stop:.6g} {settle:.6g} {STEP}\n"
             f"linearize {' '.join(names)}\nwrdata {data} {' '.join(names)}\n")
 
 
@@ -137,7 +166,7 @@ def figure(log, name):
 
 
 def tone_sources(amplitude, dbm):
-    return TONES.format(dbm=dbm, amplitude=amplitude, f1=BINS[1], f2=BINS[2])
+    return TONES.format(dbm=dbm, amplitude=amplitude, f1=F0, f2=F0 + SPACING)
 
 
 def core_blocks(folder, amplitude):
@@ -157,7 +186,7 @@ def core_blocks(folder, amplitude):
 
     # A transient after other analyses starts from a slightly other operating point, and the
     # lower IM3 side at out moved by 25 % with it, so the tones get a deck of their own.
-    control = transient(("v(rfin)", "v(out)"), "core_tones.dat")
+    control = transient(("v(rfin)", "v(out)"), "core_tones.dat", CORE_SETTLE)
     runner.run(block_deck("model bench: core in its top cell, two tones", circuit, control),
                folder, name="core_tones")
     out_dc = figure(log, "out_dc")
@@ -171,22 +200,23 @@ def follower_block(folder, out_dc, amplitude):
     """Gain, cubic term and output impedance of the follower, driven at out."""
     circuit = (
         "Rsource rfin 0 50\nRload rfout 0 50\n"
-        f"Vdrive1 drive 0 dc {out_dc:.9g} ac 0 sin({out_dc:.9g} {amplitude:.9g} {BINS[1]:.9g} 0)\n"
-        f"Vdrive2 out drive dc 0 sin(0 {amplitude:.9g} {BINS[2]:.9g} 0)\n"
+        f"Vdrive1 drive 0 dc {out_dc:.9g} ac 0 sin({out_dc:.9g} {amplitude:.9g} {F0:.9g} 0)\n"
+        f"Vdrive2 out drive dc 0 sin(0 {amplitude:.9g} {F0 + FOLLOWER_SPACING:.9g} 0)\n"
         "Iinject 0 rfout dc 0 ac 1\n"
         "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 out lna_probe\n")
     control = (f"ac lin 1 {F0:g} {F0:g}\nwrdata follower_output.dat {complex_pairs('v(rfout)')}\n"
-               + transient(("v(out)", "v(rfout)"), "follower_tones.dat"))
-    runner.run(block_deck("model bench: follower driven at out", circuit, control),
-               folder, name="follower")
+               + transient(("v(out)", "v(rfout)"), "follower_tones.dat", FOLLOWER_SETTLE,
+                           FOLLOWER_SPACING))
+    runner.run(block_deck("model bench: follower driven at out", circuit, control,
+                          without_core=True), folder, name="follower")
     _, (v_rfout,) = read_phasors(folder / "follower_output.dat", 1, 1)
-    tones_in, tones_out = read_tones(folder / "follower_tones.dat", 2)
+    tones_in, tones_out = read_tones(folder / "follower_tones.dat", 2, FOLLOWER_SPACING)
     return v_rfout[0], tones_in, tones_out
 
 
 def transistor_s21(folder):
     """S21 of the whole LNA at 5 GHz, code 15, between 50 ohm ports."""
-    deck = (f"model bench: transistor S21\n{runner.preamble(corner_name())}.include {TOP}\n"
+    deck = (f"model bench: transistor S21\n{preamble()}.include {TOP}\n"
             f"{SUPPLY}Vsource source 0 dc 0 ac 1\nRsource source rfin 50\nRload rfout 0 50\n"
             "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna\n"
             f".control\nset noaskquit\nac lin 1 {F0:g} {F0:g}\n"
@@ -211,7 +241,7 @@ def fit_parameters(core, follower):
         raise runner.SimulationError(f"load fit: {error}") from None
 
     # core current drawn from out, against the model's own load at each bin
-    drawn = [-v * fit.load_admittance(load, f) for v, f in zip(core_out, BINS)]
+    drawn = [-v * fit.load_admittance(load, f) for v, f in zip(core_out, bins(SPACING))]
     gm1, gm3, gm3_low, gm3_high = fit.two_tone_cubic(core_in[1:3], drawn)
 
     # follower, loaded by 50 ohm, then its Thevenin form
@@ -261,7 +291,7 @@ def model_run(folder, params, amplitude):
             + "Rload rfout 0 50\nNlna rfin rfout 0 lna_fit\n"
             f".control\npre_osdi {OSDI}\nset noaskquit\n"
             f"ac lin 1 {F0:g} {F0:g}\nwrdata model_s21.dat {complex_pairs('v(rfout)')}\n"
-            + transient(("v(rfout)",), "model_tones.dat") + ".endc\n.end\n")
+            + transient(("v(rfout)",), "model_tones.dat", MODEL_SETTLE) + ".endc\n.end\n")
     runner.run(deck, folder, name="model")
     _, (v_rfout,) = read_phasors(folder / "model_s21.dat", 1, 1)
     (tones,) = read_tones(folder / "model_tones.dat", 1)

@@ -212,3 +212,16 @@ def test_probe_cell_brings_out_node_out():
 def test_probe_cell_refuses_other_tops(case):
     with pytest.raises(runner.SimulationError):
         bench.probe_cell((CASES / case).read_text())
+
+
+def test_probe_cell_without_core():
+    cell = bench.probe_cell((CASES / "model_top.spice").read_text(), without_core=True)
+    lines = cell.splitlines()
+    assert not any(line.startswith("Xcore") for line in lines)
+    assert "R1 out rfout 10" in lines and "+ tc1=0" in lines
+    assert "Rkeep cgd vss 1G" in lines
+
+
+def test_probe_cell_without_core_needs_one_core():
+    with pytest.raises(runner.SimulationError, match="Xcore"):
+        bench.probe_cell((CASES / "model_top_no_core.spice").read_text(), without_core=True)
