@@ -13,6 +13,8 @@ from model import fit
 
 F0 = 5.0e9
 SPACING = 10e6
+WINDOW = 1 / SPACING
+BINS = (F0 - SPACING, F0, F0 + SPACING, F0 + 2 * SPACING)
 TONE_DBM = -30.0
 STEP = "5p"
 # The blocks start from their operating point, not from a supply ramp. The tones shift the
@@ -22,9 +24,6 @@ STEP = "5p"
 CORE_SETTLE = 100e-9
 FOLLOWER_SETTLE = 20e-9
 MODEL_SETTLE = 20e-9
-# The follower's two sides agree within 0.2 % at 10 MHz, so it has no memory at the
-# difference frequency to keep, and 100 MHz gives it a beat of 10 ns.
-FOLLOWER_SPACING = 100e6
 LOAD_SWEEP = (3.5e9, 6.5e9, 7)
 R_PORT = fit.R_PORT
 LOAD_START = (25.0, 4.4e-9, 260.0, 0.2e-12)
@@ -134,16 +133,11 @@ def read_phasors(path, count, points):
     return freqs, values
 
 
-def bins(spacing):
-    """2f1 - f2, f1, f2 and 2f2 - f1 for tones at f0 and f0 + spacing."""
-    return (F0 - spacing, F0, F0 + spacing, F0 + 2 * spacing)
-
-
-def read_tones(path, count, spacing=SPACING):
-    """Phasors of count waveforms at the four bins, over one beat."""
+def read_tones(path, count):
+    """Phasors of count waveforms at 2f1 - f2, f1, f2 and 2f2 - f1, over one beat."""
     times, columns = read_columns(path, count)
     try:
-        return [fit.phasors(times, column, bins(spacing), 1 / spacing) for column in columns]
+        return [fit.phasors(times, column, BINS, WINDOW) for column in columns]
     except fit.FitError as error:
         raise runner.SimulationError(f"{Path(path).name}: {error}") from None
 
@@ -152,8 +146,8 @@ def complex_pairs(*names):
     return " ".join(f"real({name}) imag({name})" for name in names)
 
 
-def transient(names, data, settle, spacing=SPACING):
-    stop = settle + 1 / spacing
+def transient(names, data, settle):
+    stop = settle + WINDOW
     return (f"save {' '.join(names)}\ntran {STEP} {stop:.6g} {settle:.6g} {STEP}\n"
             f"linearize {' '.join(names)}\nwrdata {data} {' '.join(names)}\n")
 
@@ -166,7 +160,7 @@ def figure(log, name):
 
 
 def tone_sources(amplitude, dbm):
-    return TONES.format(dbm=dbm, amplitude=amplitude, f1=F0, f2=F0 + SPACING)
+    return TONES.format(dbm=dbm, amplitude=amplitude, f1=BINS[1], f2=BINS[2])
 
 
 def core_blocks(folder, amplitude):
@@ -200,17 +194,16 @@ def follower_block(folder, out_dc, amplitude):
     """Gain, cubic term and output impedance of the follower, driven at out."""
     circuit = (
         "Rsource rfin 0 50\nRload rfout 0 50\n"
-        f"Vdrive1 drive 0 dc {out_dc:.9g} ac 0 sin({out_dc:.9g} {amplitude:.9g} {F0:.9g} 0)\n"
-        f"Vdrive2 out drive dc 0 sin(0 {amplitude:.9g} {F0 + FOLLOWER_SPACING:.9g} 0)\n"
+        f"Vdrive1 drive 0 dc {out_dc:.9g} ac 0 sin({out_dc:.9g} {amplitude:.9g} {BINS[1]:.9g} 0)\n"
+        f"Vdrive2 out drive dc 0 sin(0 {amplitude:.9g} {BINS[2]:.9g} 0)\n"
         "Iinject 0 rfout dc 0 ac 1\n"
         "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 out lna_probe\n")
     control = (f"ac lin 1 {F0:g} {F0:g}\nwrdata follower_output.dat {complex_pairs('v(rfout)')}\n"
-               + transient(("v(out)", "v(rfout)"), "follower_tones.dat", FOLLOWER_SETTLE,
-                           FOLLOWER_SPACING))
+               + transient(("v(out)", "v(rfout)"), "follower_tones.dat", FOLLOWER_SETTLE))
     runner.run(block_deck("model bench: follower driven at out", circuit, control,
                           without_core=True), folder, name="follower")
     _, (v_rfout,) = read_phasors(folder / "follower_output.dat", 1, 1)
-    tones_in, tones_out = read_tones(folder / "follower_tones.dat", 2, FOLLOWER_SPACING)
+    tones_in, tones_out = read_tones(folder / "follower_tones.dat", 2)
     return v_rfout[0], tones_in, tones_out
 
 
@@ -241,7 +234,7 @@ def fit_parameters(core, follower):
         raise runner.SimulationError(f"load fit: {error}") from None
 
     # core current drawn from out, against the model's own load at each bin
-    drawn = [-v * fit.load_admittance(load, f) for v, f in zip(core_out, bins(SPACING))]
+    drawn = [-v * fit.load_admittance(load, f) for v, f in zip(core_out, BINS)]
     gm1, gm3, gm3_low, gm3_high = fit.two_tone_cubic(core_in[1:3], drawn)
 
     # follower, loaded by 50 ohm, then its Thevenin form
