@@ -1,0 +1,328 @@
+Verilog-A model of the LNA
+==========================
+
+model/lna.va describes the LNA as a two-port between rfin and rfout, with a ground terminal. It
+carries what the IIP3 row of the specification needs at 5 GHz: the input admittance that sets the
+voltage at rfin, the core's transconductance with its third-order term, the load at the cascode
+output, and the source follower with its own third-order term. Every parameter is fitted at each
+corner from block simulations of the transistors, and the model is then compared with the
+transistors on S21 at 5 GHz. You compile it with ``make model`` (OpenVAF, into
+build/model/lna.osdi) and run the fit and the comparison with
+``signoff sim signoff/lna.toml model --corner C``.
+
+Equations
+---------
+
+The model's equations, with v the voltage at rfin and v_out the voltage at the internal node out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - equation
+   * - input
+     - i_in = G_in·v + C_in·dv/dt, or an inductor L_in = -1/(ω0·B_in) in place of C_in where
+       the susceptance B_in at 5 GHz is negative
+   * - core
+     - i = Gm1·v + Gm3·v³, drawn from out, with Gm1 and Gm3 complex at 5 GHz
+   * - load
+     - (R_L + s·L_pk) in parallel with R_D and C_out, so v_out = -i·Z_L
+   * - follower
+     - v_t = A_F·v_out + A_F3·v_out³, behind R_o into rfout, with A_F and A_F3 complex
+
+Each complex coefficient is a magnitude and a phase at f0 = 5 GHz. The phase comes from a
+first-order all-pass section (1 - sτ)/(1 + sτ) on an internal node, which lags by 0 to 180 degrees
+with unit gain, and from a sign change for the other half of the circle. The cube is taken of the
+all-passed voltage, so the third-order product at 2f1 - f2 carries the fitted phase. No delay
+element is used, because OpenVAF's absdelay and transition compile but do not work. The phase
+varies by less than a degree across the 30 MHz that a 10 MHz two-tone spans. The model carries
+signals only, and every node of it sits at 0 V at DC.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+     - taken from
+   * - g_in, b_in
+     - S
+     - input admittance at 5 GHz
+     - core run, AC, rfin driven from 50 ohm
+   * - gm1, gm1_deg
+     - S, degrees
+     - core transconductance
+     - core run, two tones, fundamentals at out
+   * - gm3, gm3_deg
+     - A/V³, degrees
+     - core third-order term
+     - core run, two tones, the stronger IM3 side at out
+   * - r_l, l_pk, r_d, c_out
+     - ohm, H, ohm, F
+     - load at out
+     - core run, AC, current into out from 3.5 to 6.5 GHz
+   * - a_f, a_f_deg
+     - 1, degrees
+     - follower open-circuit gain
+     - follower run, two tones
+   * - a_f3, a_f3_deg
+     - 1/V², degrees
+     - follower third-order term (open circuit)
+     - follower run, two tones, the stronger IM3 side
+   * - r_o
+     - ohm
+     - follower output resistance
+     - follower run, AC, current into rfout
+
+The bench prints these at each corner (gm1_ms, gm3_ma_v3, l_pk_nh and c_out_ff in the units their
+names give) and writes the model card into its run folder as model_card.spice.
+
+The fit
+-------
+
+Every block run is made at trim code 15 through the corner header and cell netlist that signoff
+gives, so it works the same whether lna_core is the schematic or its extraction.
+
+The core is simulated in its top cell: circuits/lna.spice is read, and the subcircuit lna is copied
+with out brought out as a port, so the core keeps its real load (R_L, L_pk, R_D, the follower's
+gate), its bias from lna_bias, its gate resistance estimates, C_A and C_B, and M_B is driven through
+C_B from the CG drain. An AC run gives the input admittance from the 50 ohm divider at rfin, and
+the impedance at out from a current injected there. A Levenberg-Marquardt fit of the load to that
+impedance from 3.5 to 6.5 GHz gives R_L, L_pk, R_D and C_out. R_L includes the coil's series
+resistance, and R_D takes up every other loss at out as well (the cascode's output conductance,
+for one), so it comes out below the drawn 260 ohm. The fit's rms relative error is below 0.002.
+
+A transient then applies two tones of -30 dBm at 5.000 and 5.010 GHz from 50 ohm. The run starts
+from the operating point instead of a supply ramp, and the window of one 100 ns beat opens 100 ns
+after the tones start, with 5 ps steps. The current drawn from out is the voltage at out divided by
+the model's own load at each of the four frequencies, so the model reproduces the voltage at out
+at 5 GHz even where the load fit is not exact. Gm3 follows from the IM3 product, and Gm1 from the
+fundamentals less their third-order share:
+
+- lower side: Gm3 = I(2f1 - f2) / (3/4·V1²·V2*)
+- upper side: Gm3 = I(2f2 - f1) / (3/4·V2²·V1*)
+- Gm1 = (I(f1) - 3/4·Gm3·V1·(|V1|² + 2|V2|²)) / V1, averaged with the same at f2
+
+The follower is simulated in the same top cell with the core instance left out, its input out
+driven from an ideal source at out's operating-point voltage with two tones of the amplitude that
+the core run gave at out. With the core gone, the CG drain net holds only capacitors, so the bench
+gives it a 1 Gohm path to ground for the operating point. The loaded gain and cubic term into 50
+ohm come from the same two-tone fit, R_o is the real part of the output impedance from a current
+injected at rfout, and A_F and A_F3 are scaled by (50 + R_o)/50 to their open-circuit values.
+
+The model is then run in ngspice (the OSDI file loaded with pre_osdi): an AC run for S21 at 5 GHz
+and the same two-tone transient, read as benches/twotone.sp reads it, from the weaker fundamental
+and the stronger IM3 side over one beat. The transistors' S21 at 5 GHz comes from an AC run of the
+whole LNA between 50 ohm ports at code 15. Any failed simulation, missing or garbled output file,
+wrong DFT window or empty tone stops the bench with a non-zero exit.
+
+Settling and the tone spacing
+-----------------------------
+
+The bench keeps the 10 MHz spacing, so the IM3 it fits is the one that the transistor two-tone
+sees, difference-frequency terms included. It saves time by starting from the operating point.
+The tones still shift M_A's gate bias through its 6 kohm feed (about 50 ns), and the fundamental
+drifts while that settles, which leaks into the IM3 bins next to it. At slow_cold the model's IIP3
+read -9.98 dBm with the window 20 ns after the tones, and -10.017 dBm with it 100 ns and 200 ns
+after them (the follower then fitted in the whole top cell), so the core's window opens after
+100 ns. The follower's gate feed settles in about
+20 ns, and its cubic term moved by less than 0.1 % between 20 and 200 ns, so its window opens
+after 20 ns. These checks were made with the bench's own code and a changed settling time, outside
+signoff, with the corner header of benches/runner.py.
+
+The model against the transistors
+---------------------------------
+
+The model figures come from ``signoff sim signoff/lna.toml model --corner C`` and the transistor
+two-tone from ``signoff sim signoff/lna.toml twotone --corner C`` (benches/twotone.sp: power-up,
+tones from 0.5 us, one beat from 0.7 us). S21 is taken at 5 GHz and code 15 in the model bench. For
+the extracted core, the same commands ran on a scratch copy of signoff/lna.toml in build/ (not
+committed) that lists lna_core with ``layout = "build/gds/lna_core.gds"`` and includes
+circuits/wiring_extracted.spice instead of circuits/wiring_schematic.spice, after ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core
+     - model IIP3 (dBm)
+     - transistor IIP3 (dBm)
+     - model less transistor (dB)
+     - model S21 (dB)
+     - transistor S21 (dB)
+     - S21 error (dB)
+   * - typ
+     - schematic
+     - -7.63
+     - -7.49
+     - -0.14
+     - 16.007
+     - 15.982
+     - 0.025
+   * - slow
+     - schematic
+     - -8.56
+     - -8.50
+     - -0.06
+     - 14.737
+     - 14.719
+     - 0.018
+   * - slow_cold
+     - schematic
+     - -10.007
+     - -9.85
+     - -0.16
+     - 16.270
+     - 16.243
+     - 0.027
+   * - fast
+     - schematic
+     - -6.72
+     - -6.58
+     - -0.14
+     - 16.540
+     - 16.516
+     - 0.023
+   * - slow_cold
+     - extracted
+     - -9.60
+     - -9.53
+     - -0.07
+     - 15.893
+     - 15.883
+     - 0.010
+
+The limits are -10 dBm on the model's IIP3 and 1 dB on the S21 error. The model misses the IIP3
+row at slow_cold with the core's schematic by 0.007 dB, while the transistors meet it there by
+0.15 dB. The extracted core has 0.4 dB less gain at 5 GHz, so both of its figures are higher.
+
+The fitted parameters at each corner (schematic core, same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - g_in (mS)
+     - 24.63
+     - 23.12
+     - 25.31
+     - 25.81
+   * - b_in (mS)
+     - 10.29
+     - 9.56
+     - 10.64
+     - 10.90
+   * - gm1 (mS)
+     - 85.36
+     - 72.98
+     - 85.33
+     - 93.60
+   * - gm1 phase (degrees)
+     - -32.98
+     - -35.29
+     - -35.77
+     - -31.36
+   * - gm3 (A/V³)
+     - 2.922
+     - 2.912
+     - 4.303
+     - 2.673
+   * - gm3 phase (degrees)
+     - -168.76
+     - 170.05
+     - 176.63
+     - -160.92
+   * - R_L (ohm)
+     - 23.18
+     - 24.15
+     - 25.12
+     - 22.66
+   * - L_pk (nH)
+     - 4.715
+     - 4.696
+     - 4.662
+     - 4.694
+   * - R_D (ohm)
+     - 196.0
+     - 209.2
+     - 216.7
+     - 185.6
+   * - C_out (fF)
+     - 185.0
+     - 186.6
+     - 185.5
+     - 182.6
+   * - A_F
+     - 0.7597
+     - 0.7358
+     - 0.7547
+     - 0.7696
+   * - A_F phase (degrees)
+     - 2.86
+     - 1.98
+     - 2.13
+     - 3.82
+   * - A_F3 (1/V²)
+     - 0.2989
+     - 0.3880
+     - 0.4762
+     - 0.2457
+   * - A_F3 phase (degrees)
+     - -176.55
+     - -179.12
+     - -179.02
+     - -174.68
+   * - R_o (ohm)
+     - 22.54
+     - 25.43
+     - 23.21
+     - 20.45
+
+The bench used 118 to 160 s of simulator CPU time a corner with the core's schematic (78 to 101 s
+for the core's runs and 40 to 60 s for the follower's), and 320 s at slow_cold with the extracted
+core, whose fingers are simulated one by one in the core's runs (278 s). Most of the schematic
+run's time goes into the bias cell's DAC devices, which both block runs carry.
+
+Agreement and its limits
+------------------------
+
+The core's IM3 at out is not the same on both sides: at slow_cold the upper product (2f2 - f1)
+is 2.3 dB stronger than the lower one (Gm3 of 4.30 against 3.32 A/V³), and 3.5 dB stronger at typ.
+Such a difference comes from a memory effect, a second-order product that mixes with the tones
+again after passing an impedance that changes across the tones' span, which a memoryless cubic
+cannot carry. The bias feeds, whose impedance changes fastest near the 10 MHz difference
+frequency, are the likely path. The
+model takes the stronger side of each block, so it is never kinder than the circuit, and its IIP3
+lies 0.06 to 0.16 dB below the transistors' at every corner. That is well inside 1 dB, so the
+model keeps its memoryless form. A model with a difference-frequency term (a low-pass of v² that
+modulates Gm1) could reproduce both sides, but its pole would have to be fitted from runs at more
+than one spacing.
+
+At every corner the follower's own IM3 is the larger part of the IM3 at rfout. At slow_cold the
+follower alone, driven with the 0.125 V tones that out carries, gives 4.7e-4 V of IM3 at rfout,
+while the core's IM3 at out, passed through the follower's loaded gain of 0.50, gives 1.7e-4 V.
+The two add nearly in phase to the 6.1e-4 V that the transistor two-tone shows at rfout.
+
+Two cheaper settings were tried and not kept. With the window 20 ns after the tones, the model's
+IIP3 at slow_cold read 0.04 dB higher, because M_A's gate bias was still moving. With the
+follower's tones 100 MHz apart (a 10 ns beat), its cubic term came out 1.2 % smaller and 2.8
+degrees off, and the model's IIP3 moved by +0.09 dB at typ and +0.06 dB at slow_cold. Both runs
+used the bench's own code with the one setting changed.
+
+Circuit fault
+-------------
+
+tests/faults/undamped_load.patch draws R_D 17 um long instead of 1.7 um, a slipped decimal point in
+circuits/lna.spice. The load is then hardly damped, the gain at 5 GHz rises by 7 dB, and the output
+intercept falls by 0.7 to 1.6 dB, so the IIP3 row fails. It is entered in signoff/lna.toml as a
+[[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the
+project, ``signoff sim signoff/lna.toml model`` gave a model IIP3 of -16.63 dBm at typ and -17.86
+dBm at slow_cold with the core's schematic, against -7.63 and -10.007 dBm without the patch. The
+model is refitted from the patched circuit, so no fault can be aimed at the S21 agreement.
