@@ -297,13 +297,13 @@ The core's IM3 at out is not the same on both sides: at slow_cold the upper prod
 is 2.3 dB stronger than the lower one (Gm3 of 4.30 against 3.32 A/V³), and 3.5 dB stronger at typ.
 Such a difference comes from a memory effect, a second-order product that mixes with the tones
 again after passing an impedance that changes across the tones' span, which a memoryless cubic
-cannot carry. The bias feeds, whose impedance changes fastest near the 10 MHz difference
-frequency, are the likely path. The
-model takes the stronger side of each block, so it is never kinder than the circuit, and its IIP3
-lies 0.06 to 0.16 dB below the transistors' at every corner. That is well inside 1 dB, so the
-model keeps its memoryless form. A model with a difference-frequency term (a low-pass of v² that
-modulates Gm1) could reproduce both sides, but its pole would have to be fitted from runs at more
-than one spacing.
+cannot carry. It changes only a little with the spacing: with the tones 20 MHz apart, the core's
+run at slow_cold gave 2.83e-4 and 3.48e-4 V of IM3 at out (1.8 dB apart), against 2.66e-4 and
+3.47e-4 V at 10 MHz (2.3 dB apart). The model takes the stronger side of each block, so it is never kinder than
+the circuit, and its IIP3 lies 0.06 to 0.16 dB below the transistors' at every corner. That is
+well inside 1 dB, so the model keeps its memoryless form. A difference-frequency term (a low-pass
+of v² that modulates Gm1) could reproduce both sides at one spacing, but its pole and shape would
+have to be fitted from runs at several spacings, which the bench's time does not allow.
 
 At every corner the follower's own IM3 is the larger part of the IM3 at rfout. At slow_cold the
 follower alone, driven with the 0.125 V tones that out carries, gives 4.7e-4 V of IM3 at rfout,
