@@ -24,6 +24,7 @@ STEP = "5p"
 CORE_SETTLE = 100e-9
 FOLLOWER_SETTLE = 20e-9
 MODEL_SETTLE = 20e-9
+# load fit: start, stop and points of the AC sweep at out
 LOAD_SWEEP = (3.5e9, 6.5e9, 7)
 R_PORT = fit.R_PORT
 LOAD_START = (25.0, 4.4e-9, 260.0, 0.2e-12)
@@ -178,8 +179,7 @@ def core_blocks(folder, amplitude):
     log = runner.run(block_deck("model bench: core in its top cell", circuit, control),
                      folder, name="core_ac")
 
-    # A transient after other analyses starts from a slightly other operating point, and the
-    # lower IM3 side at out moved by 25 % with it, so the tones get a deck of their own.
+    # two tones, in a deck of their own
     control = transient(("v(rfin)", "v(out)"), "core_tones.dat", CORE_SETTLE)
     runner.run(block_deck("model bench: core in its top cell, two tones", circuit, control),
                folder, name="core_tones")
@@ -253,10 +253,8 @@ def fit_parameters(core, follower):
     if params["r_o"] <= 0:
         raise runner.SimulationError(f"follower output resistance {params['r_o']:g} ohm")
     blocks = {
-        "out_dc": out_dc, "load_rms": load_rms, "z_follower": z_follower,
-        "gm3_low": gm3_low, "gm3_high": gm3_high, "cubic_low": cubic_low,
-        "cubic_high": cubic_high, "out_amplitude": abs(core_out[1]),
-        "follower_gain": gain,
+        "out_dc": out_dc, "load_rms": load_rms, "gm3_low": gm3_low, "gm3_high": gm3_high,
+        "cubic_low": cubic_low, "cubic_high": cubic_high,
     }
     return params, blocks
 
@@ -322,7 +320,7 @@ def main():
     iip3 = fit.iip3_dbm(pin_dbm, tones)
     core_iip3 = fit.iip3_dbm(pin_dbm, [abs(value) for value in core[5]])
 
-    print(f"core IIP3 at out (transistors) {core_iip3:.2f} dBm; gm3 sides "
+    print(f"core alone, read at out: IIP3 {core_iip3:.2f} dBm; gm3 sides "
           f"{abs(blocks['gm3_low']):.4g} and {abs(blocks['gm3_high']):.4g} A/V^3")
     print(f"follower cubic sides {abs(blocks['cubic_low']):.4g} and "
           f"{abs(blocks['cubic_high']):.4g} 1/V^2, load fit rms {blocks['load_rms']:.4f}")
