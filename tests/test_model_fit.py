@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -225,3 +226,17 @@ def test_probe_cell_without_core():
 def test_probe_cell_without_core_needs_one_core():
     with pytest.raises(runner.SimulationError, match="Xcore"):
         bench.probe_cell((CASES / "model_top_no_core.spice").read_text(), without_core=True)
+
+
+def test_missing_or_stale_model_fails(tmp_path, monkeypatch):
+    source = tmp_path / "lna.va"
+    compiled = tmp_path / "lna.osdi"
+    source.write_text("// model\n")
+    monkeypatch.setattr(bench, "SOURCE", source)
+    monkeypatch.setattr(bench, "OSDI", compiled)
+    with pytest.raises(runner.SimulationError, match="missing"):
+        bench.check_osdi()
+    compiled.write_text("")
+    os.utime(compiled, (1000, 1000))
+    with pytest.raises(runner.SimulationError, match="older"):
+        bench.check_osdi()
