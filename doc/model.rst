@@ -123,15 +123,17 @@ Settling and the tone spacing
 -----------------------------
 
 The bench keeps the 10 MHz spacing, so the IM3 it fits is the one that the transistor two-tone
-sees, difference-frequency terms included. It saves time by starting from the operating point.
-The tones still shift M_A's gate bias through its 6 kohm feed (about 50 ns), and the fundamental
-drifts while that settles, which leaks into the IM3 bins next to it. At slow_cold the model's IIP3
-read -9.98 dBm with the window 20 ns after the tones, and -10.017 dBm with it 100 ns and 200 ns
-after them (the follower then fitted in the whole top cell), so the core's window opens after
-100 ns. The follower's gate feed settles in about
-20 ns, and its cubic term moved by less than 0.1 % between 20 and 200 ns, so its window opens
-after 20 ns. These checks were made with the bench's own code and a changed settling time, outside
-signoff, with the corner header of benches/runner.py.
+sees, difference-frequency terms included. It saves time by starting from the operating point. The
+tones still shift M_A's gate bias through its 6 kohm feed (about 50 ns), and the fundamental drifts
+while that settles, which leaks into the IM3 bins next to it. At slow_cold the model's IIP3 read
+-9.98 dBm with the window 20 ns after the tones, and -10.017 dBm with it 100 ns and 200 ns after
+them (the follower then fitted in the whole top cell), so the core's window opens after 100 ns. The
+follower's gate feed settles in about 20 ns, and its cubic term moved by less than 0.1 % between 20
+and 200 ns, so its window opens after 20 ns. A shorter beat for the follower was tried and not
+kept: with its tones 100 MHz apart (a 10 ns beat), its cubic term came out 1.2 % smaller and 2.8
+degrees off, and the model's IIP3 moved by +0.09 dB at typ and +0.06 dB at slow_cold. The settling
+checks were made with the bench's own code and a changed settling time, outside signoff, with the
+corner header of benches/runner.py, and the spacing check through signoff with the bench changed.
 
 The model against the transistors
 ---------------------------------
@@ -293,28 +295,23 @@ run's time goes into the bias cell's DAC devices, which both block runs carry.
 Agreement and its limits
 ------------------------
 
-The core's IM3 at out is not the same on both sides: at slow_cold the upper product (2f2 - f1)
-is 2.3 dB stronger than the lower one (Gm3 of 4.30 against 3.32 A/V³), and 3.5 dB stronger at typ.
+The core's IM3 at out is not the same on both sides: at slow_cold the upper product (2f2 - f1) is
+2.3 dB stronger than the lower one (Gm3 of 4.30 against 3.32 A/V³), and 3.5 dB stronger at typ.
 Such a difference comes from a memory effect, a second-order product that mixes with the tones
 again after passing an impedance that changes across the tones' span, which a memoryless cubic
 cannot carry. It changes only a little with the spacing: with the tones 20 MHz apart, the core's
-run at slow_cold gave 2.83e-4 and 3.48e-4 V of IM3 at out (1.8 dB apart), against 2.66e-4 and
-3.47e-4 V at 10 MHz (2.3 dB apart). The model takes the stronger side of each block, so it is never kinder than
-the circuit, and its IIP3 lies 0.06 to 0.16 dB below the transistors' at every corner. That is
-well inside 1 dB, so the model keeps its memoryless form. A difference-frequency term (a low-pass
-of v² that modulates Gm1) could reproduce both sides at one spacing, but its pole and shape would
-have to be fitted from runs at several spacings, which the bench's time does not allow.
+run at slow_cold (the bench's code, outside signoff) gave 2.83e-4 and 3.48e-4 V of IM3 at out (1.8
+dB apart), against 2.66e-4 and 3.47e-4 V at 10 MHz (2.3 dB apart). The model takes the stronger
+side of each block, so it is never kinder than the circuit, and its IIP3 lies 0.06 to 0.16 dB below
+the transistors' at every corner. That is well inside 1 dB, so the model keeps its memoryless form.
+A difference-frequency term (a low-pass of v² that modulates Gm1) could reproduce both sides at one
+spacing, but its pole and shape would have to be fitted from runs at several spacings, which the
+bench's time does not allow.
 
 At every corner the follower's own IM3 is the larger part of the IM3 at rfout. At slow_cold the
 follower alone, driven with the 0.125 V tones that out carries, gives 4.7e-4 V of IM3 at rfout,
 while the core's IM3 at out, passed through the follower's loaded gain of 0.50, gives 1.7e-4 V.
 The two add nearly in phase to the 6.1e-4 V that the transistor two-tone shows at rfout.
-
-Two cheaper settings were tried and not kept. With the window 20 ns after the tones, the model's
-IIP3 at slow_cold read 0.04 dB higher, because M_A's gate bias was still moving. With the
-follower's tones 100 MHz apart (a 10 ns beat), its cubic term came out 1.2 % smaller and 2.8
-degrees off, and the model's IIP3 moved by +0.09 dB at typ and +0.06 dB at slow_cold. Both runs
-used the bench's own code with the one setting changed.
 
 Circuit fault
 -------------
