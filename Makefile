@@ -8,7 +8,7 @@ GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical crossings \
+.PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings \
 	datasheet trimcurve clean
 
 all: build
@@ -27,6 +27,15 @@ deps:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Verilog-A model of the LNA, compiled for ngspice
+MODEL := build/model/lna.osdi
+
+$(MODEL): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
 
 # Layout of the core: gdstk in a venv that also sees KLayout's Python module
 $(VENV)/bin/python:
@@ -49,7 +58,7 @@ gatecheck: layout
 		--card M_bl=sg13g2_lv_pmos_psp_rf
 
 # Full sign-off: the own layout checks, then every configuration at every corner
-check: build layout test
+check: build layout model test
 	@status=0; \
 	$(MAKE) --no-print-directory rulecheck || status=1; \
 	$(MAKE) --no-print-directory gatecheck || status=1; \
@@ -67,7 +76,7 @@ pending:
 	@sed 's/^/    /' signoff/pending
 
 # Typical-corner characterisation: every bench of signoff/lna.toml, then a summary
-typical:
+typical: layout model
 	$(PYTHON) -m benches.typical
 
 # Crossings of the corners, outside CI: writes doc/crossings.rst
@@ -75,12 +84,12 @@ crossings:
 	$(PYTHON) -m benches.crossings
 
 # Datasheet plots and tables from signoff sim runs of every bench (outside CI)
-datasheet: $(VENV)/matplotlib.stamp
+datasheet: $(VENV)/matplotlib.stamp layout model
 	$(VENV)/bin/python -m benches.datasheet run
 	$(VENV)/bin/python -m benches.datasheet datasheet
 
 # NF against trim code at every corner, from the trim bench alone
-trimcurve: $(VENV)/matplotlib.stamp
+trimcurve: $(VENV)/matplotlib.stamp layout
 	$(VENV)/bin/python -m benches.datasheet run trim
 	$(VENV)/bin/python -m benches.datasheet trimcurve
 
