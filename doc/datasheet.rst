@@ -170,14 +170,21 @@ IM3 products at 4.990 and 5.020 GHz and the weaker higher-order products beside 
 
    Output spectrum in 10 MHz bins (``signoff sim signoff/lna.toml twotone``, typ, code 15).
 
-IIP3 is taken from the weaker fundamental and the stronger IM3 side. The specification judges
-IIP3 on the Verilog-A model, which the table lists as not run until its bench is in the
-configuration. The transistor figure below is the project's own row.
+IIP3 is taken from the weaker fundamental and the stronger IM3 side. The transistor figure below
+is the project's own row.
 
 .. figure:: figures/twotone_iip3.png
    :width: 600px
 
    IIP3 at 5 GHz on transistors (``signoff sim signoff/lna.toml twotone``, every corner).
+
+The specification judges IIP3 on the Verilog-A model, whose parameters the ``model`` bench fits
+from block simulations at each corner (doc/model.rst). The table sets the model's IIP3 from its own
+two-tone beside the transistors' (``signoff sim signoff/lna.toml model`` and ``twotone``, every
+corner). The model takes the stronger IM3 side of each block, so it reads slightly below the
+transistors.
+
+.. include:: linearity_results.rst
 
 Trim
 ----
@@ -399,7 +406,7 @@ Regenerating this document
 ``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
 BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
 draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst,
-mismatch_results.rst, noise_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
+mismatch_results.rst, noise_results.rst, linearity_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
 redraws the NF against code with trim_results.rst.
 Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
 whose data disagree with the figures the bench printed, stops the script with an error, so a plot

@@ -518,6 +518,33 @@ def test_twotone_results_need_every_figure(tmp_path):
         datasheet.twotone_results(["typ"], tmp_path)
 
 
+def test_model_results_need_every_figure(tmp_path):
+    folder = datasheet.spec_folder("model", tmp_path) / "model" / "typ"
+    write_lines(folder / "command.log", ["iip3_dbm = -7.6", "s21_model_db = 16.0",
+                                         "s21_transistor_db = 15.9"])
+    with pytest.raises(DataError, match="s21_error_db was not printed"):
+        datasheet.model_results(["typ"], tmp_path)
+
+
+def test_model_results_without_a_run_refused(tmp_path):
+    with pytest.raises(DataError, match="command.log is missing"):
+        datasheet.model_results(["slow"], tmp_path)
+
+
+def test_linearity_table_puts_the_model_beside_the_transistors():
+    model = {"typ": {"iip3_dbm": -7.63, "s21_model_db": 16.01, "s21_transistor_db": 15.98,
+                     "s21_error_db": 0.025},
+             "slow": {"iip3_dbm": -8.56, "s21_model_db": 14.74, "s21_transistor_db": 14.72,
+                      "s21_error_db": 0.018}}
+    twotone = {"typ": {"iip3_dbm": -7.49}, "slow": {"iip3_dbm": -8.50}}
+    text = datasheet.linearity_rst(model, twotone, "test",
+                                   {"model": "schematic", "twotone": "schematic"})
+    assert "   * - typ\n     - -7.63\n     - -7.49\n     - -0.14\n" in text
+    assert "   * - slow\n     - -8.56\n     - -8.50\n     - -0.06\n" in text
+    with pytest.raises(DataError, match="different corners"):
+        datasheet.linearity_rst(model, {"typ": {"iip3_dbm": -7.49}}, "test", {})
+
+
 # Generated text
 
 def test_trim_text_says_where_the_optimum_lies(tmp_path):
