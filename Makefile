@@ -4,6 +4,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 VENV := build/venv
+# simulators at a time for each bench of make datasheet and make trimcurve
+JOBS ?= 2
 GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -85,12 +87,12 @@ crossings:
 
 # Datasheet plots and tables from signoff sim runs of every bench (outside CI)
 datasheet: $(VENV)/matplotlib.stamp layout model
-	$(VENV)/bin/python -m benches.datasheet run
+	$(VENV)/bin/python -m benches.datasheet run --jobs $(JOBS)
 	$(VENV)/bin/python -m benches.datasheet datasheet
 
 # NF against trim code at every corner, from the trim bench alone
 trimcurve: $(VENV)/matplotlib.stamp layout
-	$(VENV)/bin/python -m benches.datasheet run trim
+	$(VENV)/bin/python -m benches.datasheet run trim --jobs $(JOBS)
 	$(VENV)/bin/python -m benches.datasheet trimcurve
 
 clean:

@@ -22,7 +22,7 @@ RUNS = ROOT / "build" / "signoff"
 RUN_RECORD = ROOT / "build" / "datasheet" / "runs.json"
 DOC = ROOT / "doc"
 FIGURES = DOC / "figures"
-# Two simulators at a time, as the machine is shared
+# Two simulators at a time unless told otherwise, as the machine is shared
 CORES = 2
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -81,8 +81,8 @@ def spec_folder(bench, runs=RUNS):
     return Path(runs) / f"lna.sim.{bench}" / "spec"
 
 
-def bench_command(bench):
-    return ["signoff", "sim", CONFIG, bench, "-j", str(CORES)]
+def bench_command(bench, jobs=CORES):
+    return ["signoff", "sim", CONFIG, bench, "-j", str(jobs)]
 
 
 # Values written by signoff
@@ -219,11 +219,11 @@ def run_of(bench, runs=RUNS, record=None):
     return entry
 
 
-def run_benches(benches):
+def run_benches(benches, jobs=CORES):
     """Run each bench through signoff; a missed row is kept, a run that fails is not."""
     failed = []
     for bench in benches:
-        command = bench_command(bench)
+        command = bench_command(bench, jobs)
         print(f"running {' '.join(command)}", flush=True)
         started = time.time()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
@@ -743,6 +743,8 @@ def main(argv=None):
                                      description="Run the benches and draw the datasheet.")
     parser.add_argument("action", choices=["run", "trimcurve", "datasheet"])
     parser.add_argument("benches", nargs="*", help="benches to run (default: every bench)")
+    parser.add_argument("--jobs", type=int, default=CORES,
+                        help=f"simulators at a time for each bench (default {CORES})")
     args = parser.parse_args(argv)
     corners = corner_names()
     generator = f"make {args.action} (python3 -m benches.datasheet {args.action})"
@@ -750,7 +752,10 @@ def main(argv=None):
     try:
         if args.action == "run":
             benches = args.benches or typical.load_config(CONFIG)[0]
-            failed = run_benches(benches)
+            if args.jobs < 1:
+                print("error: --jobs must be at least 1", file=sys.stderr)
+                return 1
+            failed = run_benches(benches, args.jobs)
             if failed:
                 print(f"error: could not run {', '.join(failed)}", file=sys.stderr)
                 return 1
