@@ -4,11 +4,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 VENV := build/venv
+# simulators at a time for each bench of make datasheet and make trimcurve
+JOBS ?= 2
 GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build tables layout rulecheck gatecheck test check pending typical crossings clean
+.PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings \
+	datasheet trimcurve clean
 
 all: build
 
@@ -27,10 +30,23 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Verilog-A model of the LNA, compiled for ngspice
+MODEL := build/model/lna.osdi
+
+$(MODEL): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
+
 # Layout of the core: gdstk in a venv that also sees KLayout's Python module
 $(VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet gdstk
+
+$(VENV)/matplotlib.stamp: $(VENV)/bin/python
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	touch $@
 
 layout: $(VENV)/bin/python
 	$(VENV)/bin/python layout/lna_core.py --gds $(GDS) --fingers $(FINGERS)
@@ -44,7 +60,7 @@ gatecheck: layout
 		--card M_bl=sg13g2_lv_pmos_psp_rf
 
 # Full sign-off: the own layout checks, then every configuration at every corner
-check: build layout test
+check: build layout model test
 	@status=0; \
 	$(MAKE) --no-print-directory rulecheck || status=1; \
 	$(MAKE) --no-print-directory gatecheck || status=1; \
@@ -62,12 +78,22 @@ pending:
 	@sed 's/^/    /' signoff/pending
 
 # Typical-corner characterisation: every bench of signoff/lna.toml, then a summary
-typical:
+typical: layout model
 	$(PYTHON) -m benches.typical
 
 # Crossings of the corners, outside CI: writes doc/crossings.rst
 crossings:
 	$(PYTHON) -m benches.crossings
+
+# Datasheet plots and tables from signoff sim runs of every bench (outside CI)
+datasheet: $(VENV)/matplotlib.stamp layout model
+	$(VENV)/bin/python -m benches.datasheet run --jobs $(JOBS)
+	$(VENV)/bin/python -m benches.datasheet datasheet
+
+# NF against trim code at every corner, from the trim bench alone
+trimcurve: $(VENV)/matplotlib.stamp layout
+	$(VENV)/bin/python -m benches.datasheet run trim --jobs $(JOBS)
+	$(VENV)/bin/python -m benches.datasheet trimcurve
 
 clean:
 	rm -rf build
