@@ -34,13 +34,9 @@ Cknown_rc rc_c 0 100p
 
 .control
 set noaskquit
-save v(xlna.vcg) v(xlna.xbias.dr) v(xlna.xbias.dref) v(up_c) v(down_c) v(rc_c) v(rfin)
-+ l.xlna.xlin.l1#branch
+save v(xlna.vcg) v(xlna.xbias.dr) v(xlna.xbias.dref) v(up_c) v(down_c) v(rc_c)
++ @n.xlna.xcore.xmcg.nsg13_lv_nmos[ids]
 tran 1n 6u 0 2n
-
-* M_CG's current leaves rfin through the input coil and the 50 ohm termination. Reading it there
-* serves the drawn core as well, whose fingers are separate devices.
-let i_cg = l.xlna.xlin.l1#branch + v(rfin)/50
 
 * Overshoot of each node: the excursion past its final value against the size of the step,
 * read on the side that the step moves to
@@ -123,8 +119,8 @@ if abs(os_rc) > 0.5
 end
 
 * the loop itself
-meas tran i_before avg i_cg from=2.8u to=2.99u
-meas tran i_after avg i_cg from=5.8u to=6u
+meas tran i_before avg @n.xlna.xcore.xmcg.nsg13_lv_nmos[ids] from=2.8u to=2.99u
+meas tran i_after avg @n.xlna.xcore.xmcg.nsg13_lv_nmos[ids] from=5.8u to=6u
 let half = 0.5*(before_loop + after_loop)
 meas tran settle when v(xlna.vcg)=half cross=last
 let i_step_pct = 100*(i_after/i_before - 1)
