@@ -921,3 +921,484 @@ The extracted core stays out of signoff/lna.toml: its worst NF after trim at slo
 the 5 dB limit, and the op bench reads the operating point through the schematic's instance names
 (xcore.xmcg and the like), which the extracted core (one device per finger) does not have, so
 cg_current, headroom and swing_out cannot be judged with it.
+
+Noise at slow with the extracted core
+-------------------------------------
+
+With the core extracted, the trim bench on a scratch copy of signoff/lna.toml that lists lna_core
+with its layout (``signoff sim build/lna_ext.toml trim --corner slow``) picked code 11 and gave a
+worst in-band NF of 5.21 dB at slow, at 7 GHz, against 4.95 dB on the schematic. Every figure in
+this section comes from that scratch copy (extracted) or from signoff/lna.toml with the core's
+schematic and its wiring estimate (schematic, before the core's layout entered it), unless it is
+marked scratch. Scratch runs are a small .noise and .ac deck with the trim bench's corner
+sweep (code 11 and the corner's conditions, 40 points from 3.1 to 7 GHz), which reproduced the
+bench's 5.210 dB exactly.
+
+Where the noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shares of F - 1 at slow and code 11 with the extracted core (scratch .noise, each device's
+fingers summed) show that the band edge at 7 GHz is set inside the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 3.1 GHz
+     - 5 GHz
+     - 7 GHz
+   * - M_A
+     - 0.605
+     - 0.621
+     - 0.825
+   * - M_C
+     - 0.089
+     - 0.213
+     - 0.435
+   * - M_B
+     - 0.169
+     - 0.174
+     - 0.233
+   * - R_CG
+     - 0.355
+     - 0.254
+     - 0.222
+   * - R_D
+     - 0.074
+     - 0.101
+     - 0.165
+   * - M_SN and M_SF
+     - 0.127
+     - 0.068
+     - 0.186
+   * - M_CG
+     - 0.375
+     - 0.158
+     - 0.090
+   * - L_in
+     - 0.243
+     - 0.095
+     - 0.049
+   * - M_bl and R_bl
+     - 0.035
+     - 0.036
+     - 0.049
+   * - F - 1 in all
+     - 2.180
+     - 1.790
+     - 2.319
+
+Taking the extracted wiring of one net at a time out of the extracted netlist (scratch, slow,
+code 11) gave the worst NF below. The wiring as a whole costs 0.41 dB at 7 GHz, and gb alone half
+of it, although it carries only 16 fF: gb sits on the CG drain through C_B, where R_CG's pole sets
+how much of M_B's path is left at 7 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring taken out
+     - NF worst (dB)
+     - S11 at slow (dB)
+   * - none
+     - 5.210
+     - -7.86
+   * - gb (19.8 fF)
+     - 5.013
+     - -7.80
+   * - x (101 fF)
+     - 5.016
+     - -7.95
+   * - ga (38 fF)
+     - 5.140
+     - -8.42
+   * - vcas, out, cgd (each alone)
+     - 5.18 to 5.19
+     - -7.81 to -8.01
+   * - all
+     - 4.918
+     - -8.31
+
+Circuit levers first
+~~~~~~~~~~~~~~~~~~~~
+
+The levers outside the core, each alone on the extracted core at slow and code 11 (scratch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - NF worst (dB)
+     - S21 at 5 GHz, slow_cold, code 11 (dB)
+     - Note
+   * - none
+     - 5.210
+     - 15.58
+     -
+   * - R_D 2.1 um long (less damping)
+     - 5.147
+     - 16.56
+     - IIP3 falls with the 5 GHz gain
+   * - R_D 2.5 um long
+     - 5.104
+     - 17.34
+     -
+   * - L_pk 4.0 nH, R_D 2.5 um
+     - 5.091
+     - 16.84
+     -
+   * - bleed off (sink 0.5 um)
+     - 5.141
+     -
+     - M_bl must stay, see below
+   * - M_A mirror 39 fingers
+     - 5.091
+     -
+     - M_B keeps 47 mV at slow
+   * - M_A mirror 39 fingers, bleed replica 100 um
+     - 5.105
+     -
+     - 51 mV, S11 at fast -6.91 dB
+   * - L_in 1.9 or 2.2 nH
+     - 5.10 to 5.11
+     -
+     - 3.1 GHz or 7 GHz takes the worst
+
+Each of them gains about 0.1 dB at most, and every one that gains raises the 5 GHz gain at
+slow_cold as well, which the transistor IIP3 cannot afford (see below). The bleed cannot simply go:
+``make gatecheck`` names M_bl for its PMOS model card, so a core without M_bl fails the gate check.
+
+Fewer, wider fingers
+~~~~~~~~~~~~~~~~~~~~
+
+The gate wiring of the core devices grows with their finger count (the poly pads, the Metal1 at
+both finger ends and the contacts), not with their width: gb carried 0.38 fF a finger on M_B's
+forty 2 um fingers. M_B is now drawn in ten fingers of 8 um. Its gate estimate rises from 0.19 to
+1.9 ohm, which is small beside R_CG (216 ohm) on the same node. The extracted gb wiring fell from
+16.0 to 6.7 fF and the worst NF at slow from 5.21 to 5.06 dB (extracted, code 11).
+
+M_B's replica is one whole finger, now 8 um at 205 uA (Mpb 410 um). The first try kept the 2 um
+replica finger: at the same current density the 8 um fingers then drew 38 % more current (2.18
+against 1.58 mA at slow, ``op`` on a scratch copy), which left M_B 42 mV of margin. A replica of
+another finger width does not hold its device's current.
+
+M_A went from seventy-two 5 um fingers to sixty of 6 um (gate estimate 0.186 to 0.255 ohm), which
+took ga's wiring from 30.8 to 26.2 fF. A shorter M_A group also shortens band 2, and the bleed in
+band 3 then found no x bar below it, so LVS saw x in two pieces. M_C therefore went to sixty-four
+2.5 um fingers (160 um), which keeps band 3 shorter than band 2. Drawing band 2 with M_A on the
+left, or band 3 with the bleed first, broke LVS as well (x split, and vdd shorted to out and vcas
+by R_bl's placement). At 160 um M_C runs at 46 instead of 49 uA/um, below its replica's density,
+so x sits 12 mV higher at slow and M_B's margin rose from 58 to 75 mV. The worst NF at slow came
+to 5.02 dB (extracted, code 11). M_A's replica is two 6 um fingers, and the DAC mirror is 17:42 to
+keep M_A's current density.
+
+That margin was then spent on current: M_B's replica from 170 to 205 uA (21 % more I_B) and M_A's
+mirror from 42 to 45 fingers (7 % more I_A), with the bleed replica from 55 to 80 uA so that M_C
+carries no more than before. NF fell to 4.88 dB (scratch, with R_D as before), and the 5 GHz gain
+at slow_cold rose by 0.5 dB.
+
+Other drawing trials gave little. Gate metal 0.4 um from the strip ends instead of 0.2 um took
+gb's capacitance to vss from 15.2 to 14.9 fF and ga's from 30.0 to 29.7 fF, and 0.4 um gate buses
+instead of 0.6 um took ga's from 29.2 to 28.6 fF (scratch drawings, extracted), so neither was
+kept. M_B at 96 um in twelve fingers, at the same current, gave 5.09 dB against 4.96 dB at 80 um
+(scratch), because M_B's own gate capacitance loads the CG drain. The resistor bleed of the
+previous pass was not tried again: ``make gatecheck`` names M_bl for its model card, so the PMOS
+bleed stays in the sizes table.
+
+Transistor IIP3
+~~~~~~~~~~~~~~~
+
+Every change that lowers NF at 7 GHz also raises the gain at 5 GHz, and the transistor IIP3 at
+slow_cold followed the gain at the output. Over all the two-tone runs of this pass, the output
+intercept at rfout (IIP3 plus the two-tone gain) stayed between 5.9 and 6.1 dBm, so IIP3 holds
+only while the two-tone gain at slow_cold stays near 16 dB or below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Core
+     - Two-tone gain (dB)
+     - IIP3 (dBm)
+   * - previous sizes
+     - schematic
+     - 15.70
+     - -9.85
+   * - previous sizes
+     - extracted
+     - 15.59
+     - -9.53
+   * - M_B in 8 um fingers
+     - schematic
+     - 16.16
+     - -10.08
+   * - the same, M_A mirror 39 fingers and bleed replica 100 um
+     - schematic
+     - 16.40
+     - -10.38
+   * - M_B in 8 um fingers, follower sink 15 % more current
+     - schematic
+     - 16.27
+     - -10.00
+   * - all core changes, 21 % more I_B
+     - schematic
+     - 16.56
+     - -10.54
+   * - all core changes, 21 % more I_B
+     - extracted
+     - 16.28
+     - -10.34
+   * - present sizes (below)
+     - schematic
+     - 15.82
+     - -9.83
+   * - present sizes (below)
+     - extracted
+     - 15.53
+     - -9.59
+
+A follower with 15 % more sink current raised the output intercept by only 0.2 dB for 1 mW, and
+the power left at typ would not pay for it. The damping was therefore shortened from 1.7 to 1.4 um
+(255 to 217 ohm), and C_A from 73 to 70 um, which brought the 5 GHz gain at slow_cold back to
+where it was and S11 at fast back to -7.08 dB extracted. The bleed replica went back from 105 to
+80 uA, because the larger bleed lowered M_C's gm and with it S11 at fast (-7.02 dB), while M_B
+kept 55 mV at slow with 80 uA. The last steps on the extracted core (scratch, slow, code 11; the
+two-tone gain estimated from the .ac gain at 5 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - NF worst at slow (dB)
+     - S21 at 5 GHz, slow_cold, code 15 (dB)
+     - S11 at fast, code 15 (dB)
+     - M_B margin at slow (mV)
+   * - core changes, I_B 21 % up
+     - 4.932
+     - 16.63
+     - -7.16
+     - 59
+   * - and I_A 7 % up, bleed replica 105 uA, R_D 1.55 um
+     - 4.880
+     - 16.37
+     - -7.06
+     - 57
+   * - R_D 1.45 um
+     - 4.918
+     - 16.02
+     - -7.02
+     - 57
+   * - R_D 1.4 um, C_A 70 um, bleed replica 80 uA (kept)
+     - 4.933
+     - 15.84
+     - -7.08
+     - 55
+   * - the same with the bleed replica at 55 uA
+     - 4.923
+     - 15.85
+     - -7.10
+     - 52
+
+Figures with the present sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic figures come from ``signoff sim signoff/lna.toml BENCH --corner C`` with the core's
+schematic and wiring estimate, as signoff/lna.toml stood before the core's layout entered it.
+Extracted ones come from ``signoff sim signoff/lna_core.toml sp`` and from the
+other benches on build/lna_ext.toml, the scratch copy of signoff/lna.toml that lists lna_core with
+``layout = "build/gds/lna_core.gds"`` and includes circuits/wiring_extracted.spice. The procedure
+picks code 11 at every corner in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - slow_cold
+     - fast
+     - Bench
+   * - S21 worst, codes 8 and 15, schematic (dB)
+     - 10
+     - 12.42
+     - 11.10
+     - 12.75
+     - 13.00
+     - ``sp``
+   * - S21 worst, extracted (dB)
+     - 10
+     - 11.62
+     - 10.23
+     - 11.95
+     - 12.45
+     - ``sp``
+   * - S11 worst, schematic (dB)
+     - -7
+     - -7.73
+     - -7.98
+     - -7.59
+     - -7.37
+     - ``sp``
+   * - S11 worst, extracted (dB)
+     - -7
+     - -7.40
+     - -7.70
+     - -7.32
+     - -7.08
+     - ``sp``
+   * - mu, schematic and extracted
+     - 1
+     - 1.022
+     - 1.031
+     - 1.028
+     - 1.016
+     - ``sp``
+   * - NF worst after trim, schematic (dB)
+     - 5
+     - 4.16
+     - 4.88
+     - 3.65
+     - 3.62
+     - ``trim``
+   * - NF worst after trim, extracted (dB)
+     - 5
+     - 4.20
+     - 4.93
+     - 3.67
+     - 3.65
+     - ``trim``
+   * - NF at 5 GHz after trim, schematic / extracted (dB)
+     - 3.5 at typ (stretch)
+     - 3.45 / 3.56
+     - 4.13 / 4.26
+     - 3.02 / 3.10
+     - 2.97 / 3.06
+     - ``trim``
+   * - Trim penalty, schematic / extracted (dB)
+     - 0.3
+     - 0.10 / 0.10
+     - 0.10 / 0.11
+     - 0.08 / 0.08
+     - 0.09 / 0.09
+     - ``trim``
+   * - S21 and S11 at the picked code, extracted (dB)
+     - 10, -7
+     - 11.92, -7.54
+     - 10.49, -7.85
+     - 12.20, -7.44
+     - 12.75, -7.20
+     - ``trim``
+   * - least V_DS - V_dsat, schematic (mV)
+     - 50
+     - 167
+     - 55
+     - 63
+     - 206
+     - ``op``
+   * - M_C margin, the downswing, schematic (mV)
+     - 300 at slow_cold
+     - 421
+     - 401
+     - 443
+     - 515
+     - ``op``
+   * - I_CG, schematic (mA)
+     - 1.52 to 2.28
+     - 1.85
+     - 1.79
+     - 1.76
+     - 1.89
+     - ``op``
+   * - Transient gain, code 15, schematic (dB)
+     - 10
+     - 15.5
+     - 14.2
+     - 15.8
+     - 16.1
+     - ``tran``
+   * - IIP3, transistor two-tone, schematic (dBm)
+     - -10
+     - -7.43
+     - -8.44
+     - -9.83
+     - -6.49
+     - ``twotone``
+   * - IIP3, transistor two-tone, extracted (dBm)
+     - -10
+     - -7.16
+     - -8.14
+     - -9.59
+     - not run
+     - ``twotone``
+   * - Power at code 15, schematic (mW)
+     - 20 at typ
+     - 19.66
+     -
+     -
+     -
+     - ``power``
+
+The DAC steps are 2.95 to 3.09 % with spans of -23.8 to -24.6 % and +20.7 to +21.3 %, and the CG
+loop shows no overshoot at any corner (``dac``, ``cgloop``, schematic). ``trim_mc`` at slow with
+30 samples (``signoff sim signoff/lna.toml trim_mc --corner slow -j 1``, the core's schematic)
+passes 30 of 30, with NF at 5 GHz after trim from 4.01 to 4.34 dB, S21 of 10.78 dB or more and S11
+of -7.75 dB or less at the picked code. The power at typ is 19.66 mW, so 0.34 mW is left.
+
+With the extracted core the operating point is the schematic's (the extraction holds capacitances
+only). The op, dac and cgloop benches find the core's devices by their nets and sum their fingers
+(benches/op.py, benches/fingers.py), so they run on the extracted core as well: on
+build/lna_ext.toml they give the same margins, currents and DAC steps as on the schematic (the
+least margin 54.6 mV at slow, 443 mV of downswing at slow_cold, no loop overshoot). signoff/lna.toml now lists lna_core with its layout and
+includes circuits/wiring_extracted.spice, so every row there is judged with the extracted core,
+except the mismatch rows: trim_mc lists only lna_bias and lna_follower, so the bench includes the
+core's schematic and its own wiring estimate itself (architecture, R4.6).
+
+Runs with the extracted core (``signoff sim build/lna_ext.toml BENCH --corner C``, the same
+configuration as signoff/lna.toml now is) that are not in the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - slow_cold
+     - fast
+     - Bench
+   * - Transient gain, code 15 (dB)
+     - 10
+     - 15.10
+     - TRANSLOW
+     - 15.46
+     - 15.73
+     - ``tran``
+   * - IIP3 on the model (dBm)
+     - -10
+     - -7.16
+     - -8.04
+     - -9.62
+     - -6.27
+     - ``model``
+   * - Model S21 less transistor S21 at 5 GHz (dB)
+     - 1
+     - 0.0005
+     - 0.01
+     - 0.0015
+     - 0.0001
+     - ``model``
+
+With the extracted core the model's IIP3 is met at every corner (-9.62 dBm at slow_cold, against
+-10.007 dBm for the previous circuit on the core's schematic), so the model's iip3 row no longer
+stands in signoff/pending. The fault tests/faults/undamped_load.patch was rewritten for the 1.4 um
+damping but not run again.
+
+``trim_mc`` at slow with the new cell list (``signoff sim signoff/lna.toml trim_mc --corner slow
+-j 1``) gives TRIMMC.
+
+The faults were checked once on scratch copies of the project. tests/faults/swapped_coupling_caps.patch
+(rewritten for C_A of 70 um) raises the worst NF after trim to 5.80 dB at slow and 5.07 dB at typ
+(``trim`` on the patched copy), so nf_max fails. tests/faults/narrow_mb_fingers.patch (M_B in
+6 um fingers, 60 um in all) applies to the new sizes table, and ``make layout`` with
+``signoff run signoff/lna_core.toml --only lvs`` on the patched copy fails with XMb at W=80 in
+the schematic against W=60 in the layout.

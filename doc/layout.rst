@@ -7,11 +7,11 @@ ntap1), which are created through KLayout, made static and then placed and wired
 build it with ``make layout``, which writes build/gds/lna_core.gds and the finger table
 build/gds/lna_core_fingers.csv. No GDS is committed.
 
-The sizes drawn are those of circuits/lna_core.spice (M_CG 72u/36, M_A 360u/72, M_B 80u/40,
-M_C 150u/75, M_bl 16u/8, R_CG 4u by 3.1u, R_bl 4u by 1.6u).
+The sizes drawn are those of circuits/lna_core.spice (M_CG 72u/36, M_A 360u/60, M_B 80u/10,
+M_C 160u/64, M_bl 16u/8, R_CG 4u by 3.1u, R_bl 4u by 1.6u).
 
 .. image:: lna_core_layout.png
-   :alt: lna_core as drawn, 86.4 by 26.5 um
+   :alt: lna_core as drawn, 74.7 by 29.5 um
 
 Floorplan
 ---------
@@ -36,7 +36,8 @@ by side, and the devices of one group are interdigitated. Seen from the bottom:
    * - 3
      - M_C, M_bl, then R_bl
      - both devices sit directly above the x bars of band 2. M_bl is in its own NWell with an
-       N+ tie strip above its gate buses, and R_bl stands upright beside its sbl comb
+       N+ tie strip above its gate buses, and R_bl stands upright beside its sbl comb. M_C must
+       end before band 2 does, or M_bl finds no x bar below it and x is left in two pieces
 
 Every device is built from units of two fingers (one finger for an odd count) in the order source,
 drain, source, so the drains (x, out, cgd) are the inner strips. Units of one device share their
@@ -94,26 +95,26 @@ the drawn sizes it reads:
      - 3
      - 0.211
    * - M_A
-     - 72
-     - 5
+     - 60
+     - 6
      - 0.13
      - 2
      - 3
-     - 0.186
+     - 0.255
    * - M_B
-     - 40
-     - 2
+     - 10
+     - 8
      - 0.13
      - 2
      - 3
-     - 0.190
+     - 1.913
    * - M_C
-     - 75
-     - 2
+     - 64
+     - 2.5
      - 0.13
      - 2
      - 3
-     - 0.101
+     - 0.134
    * - M_bl
      - 8
      - 2
@@ -123,7 +124,7 @@ the drawn sizes it reads:
      - 3.674
    * - dummy
      - 4 and 4
-     - 2 and 5
+     - 8 and 6
      - 0.13
      - 2
      -
@@ -180,7 +181,7 @@ key is missing. It measures:
 layout/gatecheck.py measures the GDS again, fails if the finger table no longer matches it, and
 fails where a finger lacks a contact at either end. It then computes each device's gate resistance
 and compares it with the Rparasitic estimate in circuits/lna.spice. The estimate of device M_A is
-the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.186`` (outer net, core-side
+the instance ``XRg_ma``, written as ``XRg_ma ga ga_gate Rparasitic r=0.255`` (outer net, core-side
 net, ohms). M_CG, M_B, M_C and M_bl use ``XRg_mcg``, ``XRg_mb``, ``XRg_mc`` and ``XRg_mbl``. Per
 finger, with k1 and k2 contacts at its two ends,
 
@@ -225,25 +226,29 @@ sp`` (schematic with the core's wiring estimate), with the damped load of the fi
      - s11_max_db, schematic (dB)
      - s11_max_db, extracted (dB)
    * - typ
-     - 11.90
-     - 11.60
-     - -7.69
-     - -7.41
+     - 12.42
+     - 11.62
+     - -7.73
+     - -7.40
    * - slow
-     - 10.61
-     - 10.22
-     - -7.94
+     - 11.10
+     - 10.23
+     - -7.98
      - -7.70
    * - slow_cold
-     - 12.18
-     - 11.89
-     - -7.55
+     - 12.75
+     - 11.95
+     - -7.59
      - -7.32
    * - fast
-     - 12.52
-     - 12.43
-     - -7.34
+     - 13.00
+     - 12.45
+     - -7.37
      - -7.08
+
+With the present drawing the gap between the two S21 columns is 0.87 dB at slow, against 0.39 dB
+with the previous one. Its cause was not separated. What changed in the drawing is in
+doc/design_notes.rst (Noise at slow with the extracted core).
 
 Before the load was damped (R_L 21 ohm, L_pk 4.4 nH, no damping resistor) the band minimum sat at
 3.1 GHz and the extracted core gave 13.01 dB at slow, against 12.98 dB on the schematic. With the
@@ -356,8 +361,8 @@ poly resistance that the gate check does not count, so it is not drawn.
 Layout fault
 ------------
 
-tests/faults/narrow_mb_fingers.patch draws M_B with 1.5 um fingers (60 um in all) instead of
-2 um. It is listed as a [[fault]] in signoff/lna_core.toml with ``build = "make layout"`` and is
+tests/faults/narrow_mb_fingers.patch draws M_B with 6 um fingers (60 um in all) instead of
+8 um. It is listed as a [[fault]] in signoff/lna_core.toml with ``build = "make layout"`` and is
 caught by LVS, which reports XMb as W=80 in the schematic and W=60 in the layout (checked on a scratch copy with
 the patch applied). A changed finger
 count at the same total width, or a contact left off one end, passes LVS and is left to the gate
