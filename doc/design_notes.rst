@@ -1369,7 +1369,7 @@ configuration as signoff/lna.toml now is) that are not in the table above:
    * - Transient gain, code 15 (dB)
      - 10
      - 15.10
-     - TRANSLOW
+     - 13.76
      - 15.46
      - 15.73
      - ``tran``
@@ -1394,7 +1394,8 @@ stands in signoff/pending. The fault tests/faults/undamped_load.patch was rewrit
 damping but not run again.
 
 ``trim_mc`` at slow with the new cell list (``signoff sim signoff/lna.toml trim_mc --corner slow
--j 1``) gives TRIMMC.
+-j 1``) gives exactly the figures of the schematic run above (30 of 30, S21 of 10.78 dB or more,
+S11 of -7.75 dB or less), which shows that the bench simulates the core's schematic.
 
 The faults were checked once on scratch copies of the project. tests/faults/swapped_coupling_caps.patch
 (rewritten for C_A of 70 um) raises the worst NF after trim to 5.80 dB at slow and 5.07 dB at typ
