@@ -1328,7 +1328,7 @@ picks code 11 at every corner in both.
      - -7.16
      - -8.14
      - -9.59
-     - not run
+     - -6.27
      - ``twotone``
    * - Power at code 15, schematic (mW)
      - 20 at typ
