@@ -406,7 +406,9 @@ Regenerating this document
 ``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
 BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
 draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst,
-mismatch_results.rst, noise_results.rst, linearity_results.rst and sp_results.rst. ``make trimcurve`` runs the ``trim`` bench alone and
+mismatch_results.rst, noise_results.rst, linearity_results.rst, model_parameters.rst and
+sp_results.rst (doc/model.rst includes the linearity and parameter tables as well). ``make datasheet JOBS=N`` runs N simulators
+at a time for each bench (2 by default). ``make trimcurve`` runs the ``trim`` bench alone and
 redraws the NF against code with trim_results.rst.
 Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
 whose data disagree with the figures the bench printed, stops the script with an error, so a plot

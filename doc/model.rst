@@ -138,154 +138,21 @@ corner header of benches/runner.py, and the spacing check through signoff with t
 The model against the transistors
 ---------------------------------
 
-The model figures come from ``signoff sim signoff/lna.toml model --corner C`` and the transistor
-two-tone from ``signoff sim signoff/lna.toml twotone --corner C`` (benches/twotone.sp: power-up,
-tones from 0.5 us, one beat from 0.7 us). S21 is taken at 5 GHz and code 15 in the model bench. For
-the extracted core, the same commands ran on a scratch copy of signoff/lna.toml in build/ (not
-committed) that lists lna_core with ``layout = "build/gds/lna_core.gds"`` and includes
-circuits/wiring_extracted.spice instead of circuits/wiring_schematic.spice, after ``make layout``.
+The tables below are written by ``make datasheet`` from its runs of ``signoff sim signoff/lna.toml
+model`` and ``signoff sim signoff/lna.toml twotone`` at every corner (benches/twotone.sp: power-up,
+tones from 0.5 us, one beat from 0.7 us), with the core extracted from its layout as
+signoff/lna.toml lists it. S21 is taken at 5 GHz and code 15 in the model bench. The limits are
+-10 dBm on the model's IIP3 and 1 dB on the S21 error.
 
-.. list-table::
-   :header-rows: 1
+.. include:: linearity_results.rst
 
-   * - corner
-     - core
-     - model IIP3 (dBm)
-     - transistor IIP3 (dBm)
-     - model less transistor (dB)
-     - model S21 (dB)
-     - transistor S21 (dB)
-     - S21 error (dB)
-   * - typ
-     - schematic
-     - -7.63
-     - -7.49
-     - -0.14
-     - 16.007
-     - 15.982
-     - 0.025
-   * - slow
-     - schematic
-     - -8.56
-     - -8.50
-     - -0.06
-     - 14.737
-     - 14.719
-     - 0.018
-   * - slow_cold
-     - schematic
-     - -10.007
-     - -9.85
-     - -0.16
-     - 16.270
-     - 16.243
-     - 0.027
-   * - fast
-     - schematic
-     - -6.72
-     - -6.58
-     - -0.14
-     - 16.540
-     - 16.516
-     - 0.023
-   * - slow_cold
-     - extracted
-     - -9.60
-     - -9.53
-     - -0.07
-     - 15.893
-     - 15.883
-     - 0.010
+.. include:: model_parameters.rst
 
-The limits are -10 dBm on the model's IIP3 and 1 dB on the S21 error. The model misses the IIP3
-row at slow_cold with the core's schematic by 0.007 dB, while the transistors meet it there by
-0.15 dB. The extracted core has 0.4 dB less gain at 5 GHz, so both of its figures are higher.
-
-The fitted parameters at each corner (schematic core, same runs):
-
-.. list-table::
-   :header-rows: 1
-
-   * - parameter
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - g_in (mS)
-     - 24.63
-     - 23.12
-     - 25.31
-     - 25.81
-   * - b_in (mS)
-     - 10.29
-     - 9.56
-     - 10.64
-     - 10.90
-   * - gm1 (mS)
-     - 85.36
-     - 72.98
-     - 85.33
-     - 93.60
-   * - gm1 phase (degrees)
-     - -32.98
-     - -35.29
-     - -35.77
-     - -31.36
-   * - gm3 (A/V³)
-     - 2.922
-     - 2.912
-     - 4.303
-     - 2.673
-   * - gm3 phase (degrees)
-     - -168.76
-     - 170.05
-     - 176.63
-     - -160.92
-   * - R_L (ohm)
-     - 23.18
-     - 24.15
-     - 25.12
-     - 22.66
-   * - L_pk (nH)
-     - 4.715
-     - 4.696
-     - 4.662
-     - 4.694
-   * - R_D (ohm)
-     - 196.0
-     - 209.2
-     - 216.7
-     - 185.6
-   * - C_out (fF)
-     - 185.0
-     - 186.6
-     - 185.5
-     - 182.6
-   * - A_F
-     - 0.7597
-     - 0.7358
-     - 0.7547
-     - 0.7696
-   * - A_F phase (degrees)
-     - 2.86
-     - 1.98
-     - 2.13
-     - 3.82
-   * - A_F3 (1/V²)
-     - 0.2989
-     - 0.3880
-     - 0.4762
-     - 0.2457
-   * - A_F3 phase (degrees)
-     - -176.55
-     - -179.12
-     - -179.02
-     - -174.68
-   * - R_o (ohm)
-     - 22.54
-     - 25.43
-     - 23.21
-     - 20.45
+Before the core's layout went into signoff/lna.toml, the same benches on the core's schematic gave
+a model IIP3 of -7.63, -8.56, -10.007 and -6.72 dBm at typ, slow, slow_cold and fast against
+-7.49, -8.50, -9.85 and -6.58 dBm on transistors, with S21 errors of 0.018 to 0.027 dB. The
+present circuit (fewer, wider core fingers and R_D of 217 ohm, doc/design_notes.rst) has 0.4 dB
+less gain at 5 GHz with the core extracted, and its IIP3 is correspondingly higher.
 
 The bench used 118 to 160 s of simulator CPU time a corner with the core's schematic (78 to 101 s
 for the core's runs and 40 to 60 s for the follower's), and 320 s at slow_cold with the extracted
@@ -316,10 +183,12 @@ The two add nearly in phase to the 6.1e-4 V that the transistor two-tone shows a
 Circuit fault
 -------------
 
-tests/faults/undamped_load.patch draws R_D 17 um long instead of 1.7 um, a slipped decimal point in
-circuits/lna.spice. The load is then hardly damped, the gain at 5 GHz rises by 7 dB, and the output
-intercept falls by 0.7 to 1.6 dB, so the IIP3 row fails. It is entered in signoff/lna.toml as a
+tests/faults/undamped_load.patch draws R_D 14 um long instead of 1.4 um, a slipped decimal point in
+circuits/lna.spice. The load is then hardly damped, so the gain at 5 GHz rises and the output
+intercept falls (by 7 dB and 0.7 to 1.6 dB with the earlier 1.7 um R_D), and the IIP3 row fails. It is entered in signoff/lna.toml as a
 [[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the
 project, ``signoff sim signoff/lna.toml model`` gave a model IIP3 of -16.63 dBm at typ and -17.86
-dBm at slow_cold with the core's schematic, against -7.63 and -10.007 dBm without the patch. The
-model is refitted from the patched circuit, so no fault can be aimed at the S21 agreement.
+dBm at slow_cold with the core's schematic and the earlier R_D of 1.7 um, against -7.63 and
+-10.007 dBm without the patch. signoff's faults check plants it in every run of
+signoff/lna.toml. The model is refitted from the patched circuit, so no fault can be aimed at the
+S21 agreement.

@@ -202,8 +202,33 @@ def fake_runs(tmp_path, benches):
         folder = datasheet.spec_folder(bench, runs)
         folder.mkdir(parents=True)
         (folder / "values.csv").write_text(source.read_text())
+        netlists = runs / f"lna.sim.{bench}" / "netlists"
+        netlists.mkdir(parents=True)
+        (netlists / "lna_core.spice").write_text("* lna_core, extracted by Magic\n")
         datasheet.record_run(bench, started, time.time(), 0, record)
     return runs, record
+
+
+def test_core_view_from_the_run_netlists(tmp_path):
+    netlists = tmp_path / "lna.sim.sp" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "lna_core.schematic.spice").write_text("* lna_core\n")
+    assert datasheet.core_view("sp", tmp_path) == "schematic"
+    (netlists / "lna_core.spice").write_text("* lna_core, extracted by Magic\n")
+    assert datasheet.core_view("sp", tmp_path) == "core extracted"
+    (netlists / "lna_core.spice").write_text("* lna_core\n")
+    with pytest.raises(DataError, match="does not say"):
+        datasheet.core_view("sp", tmp_path)
+
+
+def test_core_view_of_a_bench_that_adds_the_core(tmp_path):
+    sample = tmp_path / "lna.sim.trim_mc" / "spec" / "trim_mc" / "slow_sample_1"
+    sample.mkdir(parents=True)
+    (sample / "codes.sp").write_text("trim bench\n.include /x/circuits/lna_core.spice\n")
+    assert datasheet.core_view("trim_mc", tmp_path) == "schematic, core added by the bench"
+    (sample / "picked.sp").write_text("trim bench\n.include /x/circuits/lna.spice\n")
+    with pytest.raises(DataError, match="cannot tell"):
+        datasheet.core_view("trim_mc", tmp_path)
 
 
 ROWS = {
@@ -543,6 +568,17 @@ def test_linearity_table_puts_the_model_beside_the_transistors():
     assert "   * - slow\n     - -8.56\n     - -8.50\n     - -0.06\n" in text
     with pytest.raises(DataError, match="different corners"):
         datasheet.linearity_rst(model, {"typ": {"iip3_dbm": -7.49}}, "test", {})
+
+
+def test_model_parameter_table_needs_every_parameter():
+    figures = {name: 1.0 + index for index, (name, _) in enumerate(datasheet.MODEL_PARAMETERS)}
+    text = datasheet.model_parameters_rst({"typ": figures, "slow": dict(figures, gm1_ms=72.98)},
+                                          "test", "extracted")
+    assert "   * - gm1 (mS)\n     - 3\n     - 72.98\n" in text
+    broken = dict(figures)
+    del broken["r_o_ohm"]
+    with pytest.raises(DataError, match="r_o_ohm was not printed"):
+        datasheet.model_parameters_rst({"typ": figures, "fast": broken}, "test", "extracted")
 
 
 # Generated text
