@@ -38,10 +38,10 @@ that shows whether the change holds. Where a run is still to come, the line says
        weighs A_CG squared against M_A's. With A_CG of 5 the LNA's IIP3 falls near -16 dBm. A
        linear follower in the model would hide the follower's own IM3.
      - high
-     - R_CG is 200 ohm (A_CG of 3.6 at typical) and M_B runs at 7 S/A. The model will take its
+     - R_CG is 200 ohm (A_CG of 3.6 at typical) and M_B runs at 7 S/A. The model takes its
        cubic terms from the core with its real load and from the follower alone, and a
-       transistor two-tone will check it once.
-     - ``model`` bench (``iip3_dbm``) and ``make iip3``, neither built yet
+       transistor two-tone at every corner is an own row.
+     - ``model`` bench (``iip3_dbm``, doc/model.rst); ``twotone`` (``iip3_transistor``)
    * - DR4
      - The low-frequency S21 of the plan loses about 3 dB by 7 GHz (R_CG pole, coupling dividers,
        follower loss, slow corner). L_in's DC resistance lifts the CG source and cuts I_CG.
@@ -89,7 +89,10 @@ that shows whether the change holds. Where a run is still to come, the line says
        penalty and stretch limits. ``trim_mc`` stays on the schematic with mismatch in
        ``signoff/lna.toml``.
      - ``signoff/lna_core.toml`` runs ``sp`` with the extracted core (``s21_extracted``), with
-       DRC and LVS of the drawn core. With the core extracted, the least S21 is 10.22 dB at slow (11.60, 11.89 and 12.43 dB at typ, slow_cold and fast). The core is not put back into ``signoff/lna.toml``: NF after trim with it reaches 5.21 dB at slow, and the ``op`` rows cannot be read on its per-finger devices (``signoff/pending``, ``extracted``).
+       DRC and LVS of the drawn core. ``signoff/lna.toml`` now lists lna_core with its layout,
+       so every row there (``sp``, ``trim``, ``op``, ``tran``, ``twotone``, ``model`` and the
+       rest) is judged with the extracted core. ``op``, ``dac`` and ``cgloop`` find the core's
+       devices by their nets among the extracted fingers. ``trim_mc`` keeps the schematic (R4.6).
 
 Review of the first landed circuit
 ----------------------------------
@@ -214,7 +217,8 @@ Review of the revised plan
      - The layout key goes into ``signoff/lna.toml`` only in a landing where every row met on the
        schematic also holds with the extracted core. Otherwise the extraction stays listed with
        its failing figures.
-     - CI; ``signoff/pending``. ``extracted`` stays in ``signoff/pending`` with its figures.
+     - CI. The layout key went in once the worst NF after trim at slow with the extracted core
+       came to 4.93 dB (doc/design_notes.rst), with every other row held.
    * - R4.5
      - The corners-and-layout work cannot be done in sequence in one session.
      - medium
@@ -232,6 +236,6 @@ Review of the revised plan
      - A CG replica with a scaled R_CG in its drain forms a bias loop, whose stability must be
        shown. A circuit fault aimed at the model's S21 is never caught.
      - low
-     - The loop's gain and phase margin are simulated at every corner with an own row. The
-       model's circuit fault will be aimed at its IIP3.
-     - the bias loop bench; the model fault is not written yet.
+     - The loop's step response is simulated at every corner with an own row. The model's
+       circuit fault is aimed at its IIP3.
+     - ``cgloop`` (``cg_loop_overshoot_pct``); tests/faults/undamped_load.patch (``spec:iip3``).
