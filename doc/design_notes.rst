@@ -917,10 +917,12 @@ at slow over 5 dB, and L_in of 2.1 nH gives -7.01 dB extracted), S21 at slow (10
 11 dB; the damping table) and IIP3 at slow_cold (-9.85 dBm against -9 dBm; the damping table and the
 follower current).
 
-The extracted core stays out of signoff/lna.toml: its worst NF after trim at slow is 5.21 dB, over
-the 5 dB limit, and the op bench reads the operating point through the schematic's instance names
-(xcore.xmcg and the like), which the extracted core (one device per finger) does not have, so
-cg_current, headroom and swing_out cannot be judged with it.
+With these sizes the extracted core stayed out of signoff/lna.toml: its worst NF after trim at slow
+was 5.21 dB, over the 5 dB limit, and the op bench read the operating point through the
+schematic's instance names (xcore.xmcg and the like), which the extracted core (one device per
+finger) does not have. The op bench (benches/op.py) and the runner of the dac and cgloop decks
+(benches/fingers.py) now find each core device's fingers by their nets, and the sections below
+bring the NF under the limit.
 
 Noise at slow with the extracted core
 -------------------------------------
