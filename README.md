@@ -5,7 +5,7 @@ built from sg13_lv MOS only and runs from 1.08 to 1.32 V over -20 to 85 C. A com
 matches the 50 ohm source. Its channel noise is cancelled by two common-source devices whose
 currents meet in one NMOS cascode with a shunt-peaked load: M_A is gated at the input and M_B at
 the CG drain, and the CG noise cancels when gm_A·R_s = gm_B·R_CG while the signal of both paths
-adds. The load (12 ohm and a 4.4 nH coil) is damped by 260 ohm so that the gain peak at 5 GHz does
+adds. The load (12 ohm and a 4.4 nH coil) is damped by 217 ohm so that the gain peak at 5 GHz does
 not set the linearity, and a small PMOS bleed into the summing node x keeps the cascode output clear
 of its headroom at 1.08 V. A source follower drives the 50 ohm mixer port through a MIM capacitor.
 A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac`
@@ -80,9 +80,11 @@ the corners (`make crossings`) are recorded in doc/crossings.rst.
 
 ## Running it
 
-You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Python 3.11 with the KLayout module (`$PYTHON_EXE`), GNU make and `signoff`, the project's sign-off
-command. `make layout` installs gdstk from PyPI into build/venv. Only a run that ends in
+You need ngspice 45 with OSDI, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT` (default
+`/opt/pdk`), Python 3.11 with the KLayout module (`$PYTHON_EXE`), GNU make and `signoff`, the
+project's sign-off command. `make layout` installs gdstk from PyPI into build/venv and draws the
+core, whose extraction signoff/lna.toml simulates, and `make model` compiles the Verilog-A model
+into build/model/lna.osdi. The two targets below make both first. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -95,8 +97,10 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`) run 
     make deps check
 
 `make layout` draws the core into build/gds/, `make crossings` runs the short benches at the
-crossings of the corners and rewrites doc/crossings.rst (outside CI), and `make tables`
-regenerates the gm/ID tables in `tables/` from which every device was sized.
+crossings of the corners and rewrites doc/crossings.rst (outside CI), `make datasheet` runs every
+bench at its corners and redraws the datasheet's plots and tables (`make trimcurve` the NF against
+code alone; `JOBS=N` runs N simulators at a time), and `make tables` regenerates the gm/ID tables
+in `tables/` from which every device was sized.
 
 ## Files
 
@@ -106,7 +110,8 @@ regenerates the gm/ID tables in `tables/` from which every device was sized.
 | benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick), the op, trim and trim_mc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner and crossings drivers |
 | trim/ | the production trim procedure that a tester runs |
 | layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
+| model/ | the Verilog-A model (lna.va), its fit from block simulations and the model bench (doc/model.rst) |
 | tables/ | the gm/ID sweep and its generated CSV files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the procedure and the bench arithmetic, test cases and planted faults |
-| doc/ | design review, design notes, the layout notes and the crossings table |
+| doc/ | the datasheet (datasheet.rst, its plots in figures/ and generated tables), the model, the design review, the design notes, the layout notes and the crossings table |
