@@ -181,8 +181,8 @@ is the project's own row.
 The specification judges IIP3 on the Verilog-A model, whose parameters the ``model`` bench fits
 from block simulations at each corner (doc/model.rst). The table sets the model's IIP3 from its own
 two-tone beside the transistors' (``signoff sim signoff/lna.toml model`` and ``twotone``, every
-corner). The model takes the stronger IM3 side of each block, so it reads slightly below the
-transistors.
+corner). The model takes the stronger IM3 side of each block. Where it differs from the
+transistors, doc/model.rst says by how much and why.
 
 .. include:: linearity_results.rst
 

@@ -169,8 +169,11 @@ again after passing an impedance that changes across the tones' span, which a me
 cannot carry. It changes only a little with the spacing: with the tones 20 MHz apart, the core's
 run at slow_cold (the bench's code, outside signoff) gave 2.83e-4 and 3.48e-4 V of IM3 at out (1.8
 dB apart), against 2.66e-4 and 3.47e-4 V at 10 MHz (2.3 dB apart). The model takes the stronger
-side of each block, so it is never kinder than the circuit, and its IIP3 lies 0.06 to 0.16 dB below
-the transistors' at every corner. That is well inside 1 dB, so the model keeps its memoryless form.
+side of each block. With the core's schematic its IIP3 lay 0.06 to 0.16 dB below the transistors'
+at every corner. With the extracted core (the table above) the two differ by 0.11 dB at most, and
+at slow the model reads above the transistors. The cause of that small excess was not looked
+into. Either is well inside 1 dB, so the model
+keeps its memoryless form.
 A difference-frequency term (a low-pass of v² that modulates Gm1) could reproduce both sides at one
 spacing, but its pole and shape would have to be fitted from runs at several spacings, which the
 bench's time does not allow.
