@@ -182,7 +182,7 @@ The specification judges IIP3 on the Verilog-A model, whose parameters the ``mod
 from block simulations at each corner (doc/model.rst). The table sets the model's IIP3 from its own
 two-tone beside the transistors' (``signoff sim signoff/lna.toml model`` and ``twotone``, every
 corner). The model takes the stronger IM3 side of each block. Where it differs from the
-transistors, doc/model.rst says by how much and why.
+transistors, doc/model.rst discusses the difference.
 
 .. include:: linearity_results.rst
 

@@ -43,40 +43,44 @@ of 10 at 5 GHz and stay outside the drawn core.
 
 ## Results
 
-The figures below come from `signoff sim signoff/lna.toml BENCH` at each corner of
+The figures below come from one `make datasheet JOBS=4` run, which ran every bench of
+`signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH` at each corner of
 `signoff/lna.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V,
--20 C; fast: ff, 1.32 V, -20 C), the same benches that `signoff run` judges. They are schematic
-figures with the core's wiring estimate, except the rows marked extracted, which come from
-`signoff sim signoff/lna_core.toml sp` (the drawn core extracted, the other blocks as schematics)
-and, for NF, from the trim bench on a copy of signoff/lna.toml that lists the drawn core. NF is
-referred to 290 K. The trim procedure picks code 11 at every corner.
+-20 C; fast: ff, 1.32 V, -20 C). signoff/lna.toml lists lna_core with its drawn layout, so every
+figure is simulated with the core extracted from its layout (capacitance only) and the bias cell,
+the follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
+core's schematic, because the kit draws mismatch once per instance and the extraction has one
+instance a finger. NF is referred to 290 K. The trim procedure picks code 11 at every corner. IIP3 on
+the model comes from the Verilog-A model whose parameters the model bench fits at each corner from
+the extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables
+give every row with its corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.9 | 10.6 | slow |
-| S21, extracted core (dB) | at least 10 | 11.6 | 10.2 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.7 | -7.3 | fast |
-| S11, extracted core (dB) | at most -7 | -7.4 | -7.1 | fast |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.62 | 10.23 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.40 | -7.08 | fast |
 | stability mu, 0.1 to 30 GHz | at least 1 | 1.022 | 1.016 | fast |
-| NF worst in band after trim (dB) | at most 5 | 4.23 | 4.95 | slow |
-| NF worst in band after trim, extracted core (dB) | at most 5 | 4.32 | 5.21 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.58 | | |
-| trim penalty (dB) | at most 0.3 | 0.10 | 0.10 | slow |
-| NF yield at 5 GHz, 30 mismatch samples | at least 27 of 30 | | 30 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples (dB) | own, 10 and -7 | | 10.32, -7.69 | slow |
-| power at code 15 (mW) | at most 20 | 18.4 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.7 | 14.4 | slow |
-| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.5 | -9.85 | slow_cold |
-| IIP3 at 5 GHz on the model (dBm) | at least -10 | not built | | |
-| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 170 | 58 | slow |
-| downswing at the cascode output (mV) | own, at least 300 | | 457 | slow_cold |
+| NF worst in band after trim (dB) | at most 5 | 4.20 | 4.93 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.56 | | typ only |
+| trim penalty (dB) | at most 0.3 | 0.10 | 0.11 | slow |
+| NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.78, -7.75 | slow |
+| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -7.16 | -9.62 | slow_cold |
+| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.0005 | 0.010 | slow |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.16 | -9.59 | slow_cold |
+| power at code 15 (mW) | at most 20 | 19.65 | | typ only |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.10 | 13.76 | slow |
+| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 167 | 54.6 | slow |
+| downswing at the cascode output (mV) | own, at least 300 | | 443 | slow_cold |
+| S22, 3.1 to 7 GHz (dB) | none | -7.62 | -6.75 | fast |
 
-The drawn core has zero DRC errors and matches LVS (`signoff run signoff/lna_core.toml`). With the
-extracted core the worst NF after trim is 5.21 dB at slow, over the 5 dB limit, so signoff/lna.toml
-still simulates the core's schematic; that and every other part not built yet (the Verilog-A model
-and its IIP3 row, the model fault, the NF-against-code curves, the datasheet) is listed in
-`signoff/pending`, which every run prints. The stretch row is missed by 0.08 dB. The crossings of
-the corners (`make crossings`) are recorded in doc/crossings.rst.
+`signoff run signoff/lna.toml --release` on this circuit gave SIGNOFF PASS (26 of 26 spec items,
+both planted faults caught), and the drawn core has zero DRC errors and matches LVS
+(`signoff run signoff/lna_core.toml`). Several rows hold by a thin margin: NF at slow (0.07 dB),
+S11 at fast (0.08 dB), the least V_DS margin (4.6 mV), power (0.35 mW) and IIP3 at slow_cold
+(0.38 dB on the model). The stretch row is missed by 0.06 dB. The crossing of ss devices with bcs
+passives at 85 C and 1.08 V misses three rows (`make crossings`, doc/crossings.rst); it is the one
+item left in `signoff/pending`, which every run prints.
 
 ## Running it
 
