@@ -2,10 +2,9 @@
 
 import re
 import sys
-from pathlib import Path
 
 from benches import op, runner
-from benches.trim import corner_name, work_folder
+from benches.trim import corner_name, run_command, work_folder
 
 # A schematic device probe of the core, and the core device that each instance name stands for
 CORE_PROBE = re.compile(r"@n\.xlna\.xcore\.(\w+)\.nsg13_lv_nmos\[ids\]", re.IGNORECASE)
@@ -113,8 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except runner.SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,11 +1,10 @@
 """Operating-point bench"""
 
 import re
-import sys
 from pathlib import Path
 
 from benches import runner
-from benches.trim import corner_name, work_folder
+from benches.trim import corner_name, run_command, work_folder
 
 # Core devices by kind, gate net and drain-source nets. A drawn core is extracted with one device
 # a finger under numbered names, so fingers are found by their nets; the schematic gives one each.
@@ -204,8 +203,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except runner.SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)
