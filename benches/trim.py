@@ -220,6 +220,15 @@ def run_command(main):
         sys.exit(1)
 
 
+def report_pick(pick):
+    """Say which code the fit picks, beside the raw minimum and the fit's residual."""
+    print(f"procedure picks code {pick.code} at 5 GHz (raw minimum at code {pick.raw_code}, fit "
+          f"residual {pick.residual_db:.3f} dB)", flush=True)
+    if pick.residual_too_high(NOISE_ERROR_DB):
+        print(f"warning: the fit residual is above {procedure.RESIDUAL_WARN_RATIO:g} times the "
+              f"tester's {NOISE_ERROR_DB} dB", flush=True)
+
+
 def picked_contributions(folder, code, temp, vdd):
     """Per-device noise at 5 GHz at the picked code, at the corner."""
     control = set_conditions(temp, vdd) + set_code(code)
@@ -271,7 +280,7 @@ def main():
     print(f"wrote {tester_file} (errors {GAIN_ERROR_DB} dB rms on gain, {NOISE_ERROR_DB} dB rms"
           f" on noise, seed {seed})", flush=True)
     pick = procedure.pick_code(procedure.read_tester_data(tester_file), PICK_FREQ)
-    print(f"procedure picks code {pick.code} at 5 GHz", flush=True)
+    report_pick(pick)
 
     # Judge every code at the corner
     nf = {code: noise_figures(*corner[code]) for code in CODES}
@@ -292,6 +301,8 @@ def main():
             print(f"  {device:40s} {share:7.3f}")
 
     print(f"trim_code = {pick.code}")
+    print(f"trim_code_raw = {pick.raw_code}")
+    print(f"fit_residual_db = {pick.residual_db:.4f}")
     print(f"nf_max_db = {worst[pick.code]:.4f}")
     print(f"nf_5g_db = {nf_5g[pick.code]:.4f}")
     print(f"nf_best_max_db = {worst[best_code]:.4f}")

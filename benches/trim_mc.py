@@ -7,8 +7,9 @@ from benches import runner
 from trim import procedure
 from benches.trim import (BAND_GRID, CODES, NOISE_PORTS, PICK_FREQ, TESTER_GRID, TESTER_TEMP,
                         TESTER_VDD, at_frequency, code_sweep, corner_conditions, corner_name,
-                        deck, match_and_gain, noise_figures, read_sweep, run_command,
-                        sample_seed, set_code, set_conditions, work_folder, write_tester_file)
+                        deck, match_and_gain, noise_figures, read_sweep, report_pick,
+                        run_command, sample_seed, set_code, set_conditions, work_folder,
+                        write_tester_file)
 
 LIMITS = runner.ROOT / "signoff" / "lna.limits.toml"
 # Two solves of the same circuit agree to the solver's tolerance, far below a new mismatch draw
@@ -29,6 +30,11 @@ def code8_current(name):
     """Control lines that print M_A's current at code 8 in uA under name."""
     return (set_code(8) + f"op\nlet {name} = 1e6*{PROBE}\n"
             f"echo \"{name} = $&{name}\"\n")
+
+
+def above_code8(nf_5g, code):
+    """1 where NF at 5 GHz at code is above code 8's, else 0 (a tie is not above)."""
+    return 1 if nf_5g[code] > nf_5g[8] else 0
 
 
 def current_checks(first, corner, last, at_tester):
@@ -84,11 +90,13 @@ def main():
         nf_5g[code] = at_frequency(noise_figures(*corner[code]), PICK_FREQ)[1]
         s21_min, s11_max = match_and_gain(corner[code][0])
         print(f"{code:4d}  {nf_5g[code]:8.3f}  {s21_min:7.2f}  {s11_max:7.2f}")
-    print(f"procedure picks code {pick.code}", flush=True)
+    report_pick(pick)
 
     s21_min, s11_max = match_and_gain(corner[pick.code][0])
     first, last = values["ia_first_ua"], values["ia_last_ua"]
     print(f"trim_code = {pick.code}")
+    print(f"trim_code_raw = {pick.raw_code}")
+    print(f"fit_residual_db = {pick.residual_db:.4f}")
     print(f"nf_5g_db = {nf_5g[pick.code]:.4f}")
     print(f"nf_pass = {1 if nf_5g[pick.code] <= limit_db else 0}")
     print(f"ia_first_ua = {first:.6f}")
@@ -98,6 +106,8 @@ def main():
     print(f"s11_max_db = {s11_max:.4f}")
     print(f"nf_code8_5g_db = {nf_5g[8]:.4f}")
     print(f"nf_picked_5g_db = {nf_5g[pick.code]:.4f}")
+    print(f"nf_5g_code8_db = {nf_5g[8]:.4f}")
+    print(f"above_code8 = {above_code8(nf_5g, pick.code)}")
 
     # Refuse a run with a new draw or a corner that did not take effect
     at_tester = temp == TESTER_TEMP and vdd == TESTER_VDD

@@ -8,7 +8,8 @@ Figures come from ngspice on the schematic unless they say that the core is extr
 Runs named scratch are hand-run decks under ``build/`` (not committed) that use the same circuits,
 the corner header of ``benches/runner.py`` and the same stimulus as the bench they stand in for.
 NF is referred to 290 K. The first entries take it at code 15. Since the trim bench reads its tester
-data at 27 C and 1.2 V, the procedure picks code 11 at every corner, and the later entries use it.
+data at 27 C and 1.2 V, the procedure picked code 11 at every corner while it took the raw minimum,
+and the entries before "The trim pick" use that code.
 
 Output branch at 1.08 V
 -----------------------
@@ -1405,3 +1406,164 @@ The faults were checked once on scratch copies of the project. tests/faults/swap
 6 um fingers, 60 um in all) applies to the new sizes table, and ``make layout`` with
 ``signoff run signoff/lna_core.toml --only lvs`` on the patched copy fails with XMb at W=80 in
 the schematic against W=60 in the layout.
+
+The trim pick
+-------------
+
+NF falls with code over the whole span at every corner. At the tester's conditions (27 C, 1.2 V)
+the trim bench at typ gives 0.041 dB a code at code 0 and 0.021 dB a code at code 15, 0.45 dB over
+the span. The tester's errors of 0.1 dB rms on noise and 0.05 dB rms on gain put 0.112 dB rms on
+each code's input-referred noise, so the raw minimum followed the error rather than the part. With
+the bench's nominal draw, code 11 reads 0.265 dB low, and the raw minimum picked code 11 at every
+corner.
+
+The procedure now fits the input-referred noise of the 16 codes with a parabola by least squares
+and picks the code of least fitted value. The raw minimum and the fit's rms residual are printed
+beside the pick (``trim_code_raw``, ``fit_residual_db``).
+
+The fit is made in dB. Input-referred noise in dBm/Hz is NF plus kT0, and the tester's errors are
+stated in dB and equal at every code, so an unweighted fit in dB is the proper least squares, and
+its residual reads directly against the tester's error. In linear power the weights would differ
+by only about 10 % over the span, which hardly moves the pick.
+
+The order follows from the error of the fitted slope. A line's slope over 16 codes has an rms error
+of 0.112/sqrt(340) = 0.006 dB a code, far below the fall, but a line has no minimum inside the span
+and always picks an end. A parabola's slope at code 15 has an rms error of
+0.112·sqrt(1/340 + 225/5712) = 0.023 dB a code, about the true fall there, so on a falling part its
+vertex sometimes lands a few codes inside the span. A cubic spreads the error at the ends further.
+The slope error that matters for the pick is therefore 0.023 dB a code, not 0.006. With a
+parabola, the pick on a falling part still lands more than 0.05 dB from the best in about 6 % of
+the draws, which costs at most 0.12 dB.
+
+The counts below are from the seeded tests in tests/test_procedure.py
+(``test_seeded_pick_lands_near_the_best`` and ``test_order_two_against_one_and_three``, which print
+them under ``pytest -s``). Each counts the seeds of 200 (the bench's own error draw,
+``benches.trim.tester_errors``) in which the pick lies within 0.05 dB of the curve's best. The
+falling curve is NF at 5 GHz at typ from the trim bench's tester pass
+(tests/cases/nf_curve_typ.csv). The inside minimum is 0.005 dB·(code - 6)², and the flat curve is
+constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Curve
+     - Order 1
+     - Order 2
+     - Order 3
+     - Raw minimum
+     - Worst, order 2 (dB)
+     - Worst, raw (dB)
+   * - falling
+     - 200
+     - 188
+     - 179
+     - 129
+     - 0.117
+     - 0.265
+   * - inside minimum
+     - 0
+     - 198
+     - 195
+     - 174
+     - 0.180
+     - 0.180
+   * - flat
+     - 200
+     - 200
+     - 200
+     - 200
+     - 0
+     - 0
+
+The residual is the rms over the 13 degrees of freedom that the parabola leaves, so that it
+estimates the tester's error. Where it is above 3 times the tester's stated error
+(``--tester-error``, 0.1 dB by default, so 0.3 dB), the procedure prints a warning line beside the
+pick and still exits with 0, because the data are well formed. With 0.112 dB rms of tester error the
+residual passes 0.3 dB with a probability of about 3·10^-14 (chi-square of 93.6 on 13 degrees of
+freedom), and none of the 600 seeded tables above gave a warning. A residual that high means that
+the part or the fixture does not follow a low-order curve, and you should check them before the code
+is programmed.
+
+Two test cases show the warning. tests/cases/tester_glitch.csv (typ's curve with codes 4 to 6 read
+1.5 dB noisier) gives 0.58 dB and still picks code 15. The 2 GHz curve of
+tests/cases/tester_two_freqs.csv, with a sharp minimum at code 4, gives 0.42 dB and a fitted pick of
+code 7 against the raw 4.
+
+A dead DAC bit is not caught this way. With code3 stuck low, typ's curve repeats codes 0 to 7 and
+leaves 0.08 dB of residual (``test_dead_msb_is_below_the_threshold``), because the whole span moves
+NF by less than half a dB. The procedure does not test the DAC, whose steps the ``dac`` bench checks
+in simulation.
+
+Results on the present circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lna.toml trim -j 2`` (core extracted, re-paired corners, 47 s of wall time)
+picks code 15 at every corner. The raw minimum is code 11 at every corner, and the residual is
+0.112 dB at every corner, because the tester's draw is the same at every corner and the curves
+differ far less than the draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - Picked code (raw minimum)
+     -
+     - 15 (11)
+     - 15 (11)
+     - 15 (11)
+     - 15 (11)
+   * - Fit residual (dB)
+     -
+     - 0.112
+     - 0.112
+     - 0.112
+     - 0.112
+   * - NF worst in band at the pick (dB)
+     - 5
+     - 4.092
+     - 4.994
+     - 3.597
+     - 3.453
+   * - NF at 5 GHz at the pick (dB)
+     - 3.5 at typ (stretch)
+     - 3.464
+     - 4.326
+     - 3.037
+     - 2.878
+   * - Trim penalty (dB)
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+   * - S21 at the pick, 3.1 to 7 GHz (dB)
+     - 10
+     - 12.28
+     - 10.04
+     - 12.50
+     - 13.81
+   * - S11 at the pick, 3.1 to 7 GHz (dB)
+     - -7
+     - -7.40
+     - -7.76
+     - -7.32
+     - -7.03
+
+With code 15 picked, NF at slow and S21 at slow hold by 0.006 dB and 0.04 dB, and S11 at fast by
+0.03 dB. At code 11, which the raw minimum picked, the same run's code table gives 5.094 dB of
+worst NF at slow. These are the figures of the circuit as it stands after the corners were
+re-paired, and the margins are not the plan's.
+
+``signoff sim signoff/lna.toml trim_mc -j 2`` (slow, 30 mismatch samples, core schematic, 97 s of
+wall time) passes 30 of 30 (``nf_pass``), with NF at 5 GHz after trim from 4.14 to 4.34 dB, S21 of
+10.06 dB or more and S11 of -7.83 dB or less at the picked code. The fit picks code 15 in 22
+samples and codes 9 to 14 in the others. ``above_code8`` is 0 in all 30 samples, so no pick leaves
+NF at 5 GHz above code 8's. From the same samples' code tables, the raw minimum would have left 2
+samples above code 8 (sample 4 at code 4, 0.130 dB above, and sample 21 at code 7, 0.026 dB above).
+Code 15 has the least NF at 5 GHz in every sample, and the fitted pick lies within 0.05 dB of it
+in 26 of 30 samples (worst 0.134 dB), against 23 for the raw minimum (worst 0.292 dB).

@@ -280,6 +280,30 @@ def test_read_sweep_refuses_damaged_files(tmp_path, damage):
         bench.write_tester_file(tmp_path / "tester.csv", sweep, 1)
 
 
+# Pick against code 8 in trim_mc
+
+@pytest.mark.parametrize("picked_db, code8_db, expected", [
+    (4.31, 4.29, 1),
+    (4.29, 4.31, 0),
+    (4.30, 4.30, 0),
+])
+def test_above_code8_in_both_orders(picked_db, code8_db, expected):
+    nf_5g = {code: 9.0 for code in bench.CODES}
+    nf_5g[8] = code8_db
+    nf_5g[11] = picked_db
+    assert bench_mc.above_code8(nf_5g, 11) == expected
+    assert bench_mc.above_code8(nf_5g, 8) == 0
+
+
+def test_above_code8_reads_the_picked_code_not_its_neighbours():
+    nf_5g = {code: 4.0 + 0.01 * code for code in bench.CODES}
+    assert bench_mc.above_code8(nf_5g, 7) == 0
+    assert bench_mc.above_code8(nf_5g, 9) == 1
+    nf_5g = {code: 4.2 - 0.01 * code for code in bench.CODES}
+    assert bench_mc.above_code8(nf_5g, 7) == 1
+    assert bench_mc.above_code8(nf_5g, 9) == 0
+
+
 # Mismatch-draw guard of trim_mc
 
 def test_current_checks_pass_a_sound_run():

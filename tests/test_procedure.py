@@ -9,20 +9,30 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from trim.procedure import CODES, pick_code, read_tester_data  # noqa: E402
+from benches import trim as bench  # noqa: E402
+from trim.procedure import CODES, fit_curve, pick_code, read_tester_data  # noqa: E402
 from trim.procedure import TesterDataError as DataError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KNOWN = CASES / "tester_known.csv"
 GAIN_TRAP = CASES / "tester_gain_trap.csv"
 TWO_FREQS = CASES / "tester_two_freqs.csv"
+GLITCH = CASES / "tester_glitch.csv"
+TYP_CURVE = CASES / "nf_curve_typ.csv"
 HEADER = "code,freq_hz,gain_db,noise_dbm_hz"
 
 
-def run_cli(path, freq):
+def run_cli(path, freq, *options):
     return subprocess.run(
-        [sys.executable, "-m", "trim.procedure", str(path), "--freq", freq],
+        [sys.executable, "-m", "trim.procedure", str(path), "--freq", freq, *options],
         cwd=ROOT, capture_output=True, text=True, check=False)
+
+
+def printed(result, name):
+    for line in result.stdout.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=", 1)[1])
+    raise AssertionError(f"{name} not printed")
 
 
 def data_lines(path):
@@ -62,9 +72,13 @@ def test_known_answer():
     pick = pick_code(rows, 5e9)
     print(f"known: code {pick.code}, {pick.input_noise_dbm_hz:.3f} dBm/Hz")
     assert pick.code == 9
+    assert pick.raw_code == 9
     assert pick.input_noise_dbm_hz == pytest.approx(-172.4, abs=1e-9)
     assert pick.table[10] == pytest.approx(-172.35, abs=1e-9)
     assert sorted(pick.table) == list(CODES)
+    assert sorted(pick.fitted) == list(CODES)
+    assert pick.residual_db == pytest.approx(0.099, abs=1e-3)
+    assert not pick.residual_too_high()
 
 
 def test_known_file_catches_slips():
@@ -92,6 +106,9 @@ def test_known_answer_cli():
     lines = result.stdout.splitlines()
     assert "trim_code = 9" in lines
     assert "input_noise_dbm_hz = -172.400" in lines
+    assert "trim_code_raw = 9" in lines
+    assert "fit_residual_db = 0.099" in lines
+    assert not any(line.startswith("warning:") for line in lines)
 
 
 # Row order and code order
@@ -125,12 +142,15 @@ def test_best_code_at_ends(tmp_path, expected, input_noise, reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_tie_keeps_lower_code(tmp_path, reverse):
+    # Codes 3 and 12 tie in the data, and the fit is symmetric about 7.5, so 7 and 8 tie in it
     lines = flat_table(lambda code: -172.0 if code in (3, 12) else -171.0)
     if reverse:
         lines.reverse()
     pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
-    print(f"tie, reversed {reverse}: code {pick.code}")
-    assert pick.code == 3
+    print(f"tie, reversed {reverse}: code {pick.code}, raw {pick.raw_code}")
+    assert pick.fitted[7] == pytest.approx(pick.fitted[8], abs=1e-9)
+    assert pick.code == 7
+    assert pick.raw_code == 3
 
 
 # Gain trap
@@ -142,35 +162,42 @@ def test_gain_trap():
     pick = pick_code(rows, 5e9)
     print(f"gain trap: output noise picks {quietest_output}, procedure picks {pick.code}")
     assert quietest_output == 0
-    assert pick.code == 14
-    assert pick.input_noise_dbm_hz == pytest.approx(-172.5, abs=1e-9)
+    assert pick.raw_code == 14
+    assert pick.code == 15
+    assert pick.input_noise_dbm_hz == pytest.approx(-172.4, abs=1e-9)
 
 
 def test_gain_trap_cli():
     result = run_cli(GAIN_TRAP, "5e9")
     assert result.returncode == 0, result.stderr
-    assert "trim_code = 14" in result.stdout.splitlines()
+    assert "trim_code = 15" in result.stdout.splitlines()
+    assert "trim_code_raw = 14" in result.stdout.splitlines()
 
 
 # Several frequencies
 
-@pytest.mark.parametrize("freq, expected", [
-    (2e9, 4),
-    (5e9, 11),
-    (2.000001e9, 4),
-    (4.999999e9, 11),
+# The 2 GHz curve drops 2.5 dB to a sharp minimum at code 4 and climbs slowly after it, which a
+# parabola does not follow: the fit lands at 7 and its residual is far above the tester's error.
+@pytest.mark.parametrize("freq, expected, raw, rough", [
+    (2e9, 7, 4, True),
+    (5e9, 11, 11, False),
+    (2.000001e9, 7, 4, True),
+    (4.999999e9, 11, 11, False),
 ])
-def test_two_frequencies(freq, expected):
+def test_two_frequencies(freq, expected, raw, rough):
     pick = pick_code(read_tester_data(TWO_FREQS), freq)
-    print(f"two frequencies at {freq:g} Hz: code {pick.code}")
-    assert pick.code == expected
+    print(f"two frequencies at {freq:g} Hz: code {pick.code}, raw {pick.raw_code}, "
+          f"residual {pick.residual_db:.3f} dB")
+    assert (pick.code, pick.raw_code) == (expected, raw)
+    assert pick.residual_too_high() == rough
 
 
-@pytest.mark.parametrize("freq, expected", [("2e9", 4), ("5e9", 11)])
-def test_two_frequencies_cli(freq, expected):
+@pytest.mark.parametrize("freq, expected, raw", [("2e9", 7, 4), ("5e9", 11, 11)])
+def test_two_frequencies_cli(freq, expected, raw):
     result = run_cli(TWO_FREQS, freq)
     assert result.returncode == 0, result.stderr
     assert f"trim_code = {expected}" in result.stdout.splitlines()
+    assert f"trim_code_raw = {raw}" in result.stdout.splitlines()
 
 
 def test_frequency_outside_tolerance():
@@ -292,15 +319,17 @@ def noisy_table(seed, gain_error_db=0.05, noise_error_db=0.1):
 
 
 def test_noisy_flat_optimum_stays_in_the_flat_region(tmp_path):
-    picks = []
+    picks, raw_picks = [], []
     for seed in range(200):
         pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + noisy_table(seed))), 5e9)
         picks.append(pick.code)
+        raw_picks.append(pick.raw_code)
         assert pick.code in FLAT_CODES, f"seed {seed} picked {pick.code}"
     counts = {code: picks.count(code) for code in sorted(set(picks))}
-    print(f"picks over 200 noisy tables: {counts}")
-    # The errors do move the pick, so the test is not a clean table in disguise
-    assert len(counts) >= 3
+    raw_counts = {code: raw_picks.count(code) for code in sorted(set(raw_picks))}
+    print(f"picks over 200 noisy tables: fitted {counts}, raw {raw_counts}")
+    # The errors do move the raw minimum, so the test is not a clean table in disguise
+    assert len(raw_counts) >= 3
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -316,10 +345,187 @@ def test_noisy_flat_optimum_in_both_row_orders(tmp_path, reverse):
 
 
 def test_noisy_data_with_a_far_optimum_is_still_found(tmp_path):
-    # the same errors on a table whose optimum is sharp at code 3
+    # the same errors on a table whose optimum is at code 3
+    draw = random.Random(23)
+    lines = [f"{code},5e9,15.0,{-157.0 + 0.05 * (code - 3) ** 2 + draw.gauss(0, 0.1):.4f}"
+             for code in CODES]
+    pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
+    print(f"optimum at 3: code {pick.code}, raw {pick.raw_code}, "
+          f"residual {pick.residual_db:.3f} dB")
+    assert pick.code == 3
+    assert not pick.residual_too_high()
+
+
+def test_sharp_far_optimum_is_missed_and_reported(tmp_path):
+    # A V with 0.5 dB a code is no parabola: the fit misses code 3 and says so
     draw = random.Random(23)
     lines = [f"{code},5e9,15.0,{-157.0 + abs(code - 3) * 0.5 + draw.gauss(0, 0.1):.4f}"
              for code in CODES]
+    path = write(tmp_path, [HEADER] + lines)
+    pick = pick_code(read_tester_data(path), 5e9)
+    print(f"sharp optimum at 3: code {pick.code}, raw {pick.raw_code}, "
+          f"residual {pick.residual_db:.3f} dB")
+    assert pick.raw_code == 3
+    assert pick.code != 3
+    assert pick.residual_too_high()
+    result = run_cli(path, "5e9")
+    assert result.returncode == 0, result.stderr
+    assert any(line.startswith("warning: fit residual") for line in result.stdout.splitlines())
+
+
+# Seeded tester error on known curves
+
+SEEDS = range(200)
+NEAR_BEST_DB = 0.05
+
+
+def typ_curve():
+    # NF at 5 GHz against code at 27 C and 1.2 V, from the trim bench's tester pass at typ
+    lines = TYP_CURVE.read_text(encoding="utf-8").splitlines()
+    assert lines[0] == "code,nf_db"
+    values = {int(code): float(nf) for code, nf in (line.split(",") for line in lines[1:])}
+    assert sorted(values) == list(CODES)
+    return values
+
+
+KNOWN_CURVES = {
+    "falling": typ_curve,
+    "inside minimum": lambda: {code: 3.5 + 0.005 * (code - 6) ** 2 for code in CODES},
+    "flat": lambda: {code: 3.5 for code in CODES},
+}
+
+
+def seeded_table(curve, seed):
+    # The bench's own draw: 0.05 dB rms on gain and 0.1 dB rms on noise
+    errors = bench.tester_errors(seed)
+    lines = []
+    for code in CODES:
+        gain_error, noise_error = errors[code]
+        gain_db = 12.0 + 0.3 * code
+        noise_db = curve[code] - 174.0 + gain_db
+        lines.append(f"{code},5e9,{gain_db + gain_error:.4f},{noise_db + noise_error:.4f}")
+    return lines
+
+
+def near_best_counts(tmp_path, curve):
+    best = min(curve.values())
+    fitted = raw = rough = 0
+    worst_db = 0.0
+    for seed in SEEDS:
+        pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + seeded_table(curve, seed))),
+                         5e9)
+        fitted += curve[pick.code] - best <= NEAR_BEST_DB
+        raw += curve[pick.raw_code] - best <= NEAR_BEST_DB
+        rough += pick.residual_too_high()
+        worst_db = max(worst_db, curve[pick.code] - best)
+    return fitted, raw, rough, worst_db
+
+
+@pytest.mark.parametrize("name", list(KNOWN_CURVES))
+def test_seeded_pick_lands_near_the_best(tmp_path, name):
+    curve = KNOWN_CURVES[name]()
+    fitted, raw, rough, worst_db = near_best_counts(tmp_path, curve)
+    print(f"{name}: fitted pick within {NEAR_BEST_DB} dB of the best in {fitted} of "
+          f"{len(SEEDS)} seeds, raw minimum in {raw}, worst {worst_db:.3f} dB, "
+          f"{rough} residual warnings")
+    assert fitted >= 0.8 * len(SEEDS)
+    assert fitted >= raw
+    assert rough <= 0.01 * len(SEEDS)
+
+
+def test_fit_beats_the_raw_minimum_on_the_falling_curve(tmp_path):
+    fitted, raw, _, _ = near_best_counts(tmp_path, typ_curve())
+    print(f"falling: fitted {fitted}, raw {raw} of {len(SEEDS)}")
+    assert fitted - raw >= 0.2 * len(SEEDS)
+
+
+def order_counts(curve):
+    best = min(curve.values())
+    counts = {}
+    for order in (1, 2, 3):
+        counts[order] = 0
+        for seed in SEEDS:
+            errors = bench.tester_errors(seed)
+            table = {code: curve[code] + noise - gain for code, (gain, noise) in errors.items()}
+            fitted, _ = fit_curve(table, order)
+            code = min(CODES, key=lambda code: (fitted[code], code))
+            counts[order] += curve[code] - best <= NEAR_BEST_DB
+    return counts
+
+
+def test_order_two_against_one_and_three():
+    # A line cannot hold an inside minimum, and a cubic spreads the error at the ends of the span
+    falling = order_counts(KNOWN_CURVES["falling"]())
+    inside = order_counts(KNOWN_CURVES["inside minimum"]())
+    print(f"within {NEAR_BEST_DB} dB of the best over {len(SEEDS)} seeds, by order: "
+          f"falling {falling}, inside minimum {inside}")
+    assert inside[2] > inside[1]
+    assert falling[2] >= falling[3]
+
+
+@pytest.mark.parametrize("order, expected, residual_db", [
+    (0, [1.75] * 4, (1.25 / 3) ** 0.5),
+    (1, [1.0, 1.5, 2.0, 2.5], 0.0),
+])
+def test_fit_curve_known_answer(order, expected, residual_db):
+    fitted, residual = fit_curve({0: 1.0, 1: 1.5, 2: 2.0, 3: 2.5}, order)
+    print(f"order {order}: {fitted}, residual {residual:.3f} dB")
+    assert [fitted[code] for code in range(4)] == pytest.approx(expected)
+    assert residual == pytest.approx(residual_db, abs=1e-12)
+
+
+def test_fit_curve_follows_a_parabola_exactly():
+    table = {code: -172.0 + 0.04 * (code - 11) ** 2 for code in CODES}
+    fitted, residual_db = fit_curve(table)
+    assert [fitted[code] for code in CODES] == pytest.approx([table[code] for code in CODES])
+    assert residual_db == pytest.approx(0.0, abs=1e-9)
+
+
+# Residual far above the tester's error
+
+def test_glitch_is_reported_without_refusing():
+    # typ's curve with codes 4 to 6 read 1.5 dB noisier, as a fixture that lost contact would
+    pick = pick_code(read_tester_data(GLITCH), 5e9)
+    print(f"glitch: code {pick.code}, raw {pick.raw_code}, residual {pick.residual_db:.3f} dB")
+    assert pick.residual_db > 0.3
+    assert pick.residual_too_high()
+    assert pick.code == 15
+
+    result = run_cli(GLITCH, "5e9")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "trim_code = 15" in result.stdout.splitlines()
+    assert printed(result, "fit_residual_db") == pytest.approx(pick.residual_db, abs=1e-3)
+    warnings = [line for line in result.stdout.splitlines() if line.startswith("warning:")]
+    assert len(warnings) == 1
+    assert "above 0.300 dB" in warnings[0]
+
+
+def test_tester_error_option_moves_the_threshold():
+    result = run_cli(GLITCH, "5e9", "--tester-error", "0.25")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert not any(line.startswith("warning:") for line in result.stdout.splitlines())
+
+    result = run_cli(KNOWN, "5e9", "--tester-error", "0.02")
+    assert result.returncode == 0, result.stderr
+    assert any("above 0.060 dB" in line for line in result.stdout.splitlines())
+
+
+@pytest.mark.parametrize("text", ["0", "-0.1", "nan", "inf", "tenth"])
+def test_bad_tester_error_refused_cli(text):
+    result = run_cli(KNOWN, "5e9", "--tester-error", text)
+    print(f"--tester-error {text}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert "trim_code" not in result.stdout
+
+
+def test_dead_msb_is_below_the_threshold(tmp_path):
+    # With code3 stuck low, codes 8 to 15 repeat 0 to 7: a step too small for the residual to show
+    typ = typ_curve()
+    dead = {code: typ[code % 8] for code in CODES}
+    lines = [f"{code},5e9,15.0,{dead[code] - 174.0 + 15.0:.4f}" for code in CODES]
     pick = pick_code(read_tester_data(write(tmp_path, [HEADER] + lines)), 5e9)
-    print(f"sharp optimum at 3: code {pick.code}")
-    assert pick.code == 3
+    print(f"dead code3: code {pick.code}, raw {pick.raw_code}, residual {pick.residual_db:.3f} dB")
+    assert pick.residual_db == pytest.approx(0.079, abs=0.002)
+    assert not pick.residual_too_high()

@@ -23,6 +23,14 @@ GAIN_DB_MAX = 60.0
 NOISE_DBM_HZ_MIN = -200.0
 NOISE_DBM_HZ_MAX = -100.0
 
+# Curve through the 16 codes
+FIT_ORDER = 2
+TESTER_ERROR_DB = 0.1
+RESIDUAL_WARN_RATIO = 3.0
+
+# Fitted values closer than this count as a tie, so rounding in the fit cannot decide a pick.
+TIE_DB = 1e-9
+
 
 class TesterDataError(Exception):
     pass
@@ -45,6 +53,13 @@ class Pick:
     code: int
     input_noise_dbm_hz: float
     table: dict
+    fitted: dict
+    raw_code: int
+    residual_db: float
+    fit_noise_dbm_hz: float
+
+    def residual_too_high(self, tester_error_db=TESTER_ERROR_DB):
+        return self.residual_db > RESIDUAL_WARN_RATIO * tester_error_db
 
 
 def same_freq(first, second):
@@ -135,15 +150,61 @@ def pick_code(rows, freq_hz):
         raise TesterDataError(
             f"codes missing at {freq_hz:g} Hz: {', '.join(str(code) for code in missing)}")
 
-    # Pick the least input-referred noise
+    # Fit input-referred noise against code and pick the fitted minimum
     # Output noise alone would favour the lowest-gain code, so gain is taken off first.
-    # A tie keeps the lower code because the codes are scanned upwards with a strict compare.
     table = {code: by_code[code].input_noise_dbm_hz for code in CODES}
-    best = CODES.start
-    for code in CODES:
-        if table[code] < table[best]:
-            best = code
-    return Pick(best, table[best], table)
+    fitted, residual_db = fit_curve(table)
+    best = least_code(fitted)
+    return Pick(best, table[best], table, fitted, least_code(table), residual_db, fitted[best])
+
+
+def least_code(values):
+    """Code of the least value; codes within TIE_DB of it go to the lowest."""
+    least = min(values.values())
+    return min(code for code, value in values.items() if value - least <= TIE_DB)
+
+
+def fit_curve(table, order=FIT_ORDER):
+    """Least-squares polynomial through {code: dB}, its value at each code and its rms residual.
+
+    The residual is taken over the degrees of freedom left by the fit, so that it estimates the
+    tester's rms error directly."""
+    codes = sorted(table)
+    if len(codes) <= order + 1:
+        raise TesterDataError(f"{len(codes)} codes cannot be fitted with order {order}")
+    centre = sum(codes) / len(codes)
+
+    # Orthogonalise the powers of the code over the measured codes, then project
+    basis = []
+    for power in range(order + 1):
+        vector = [(code - centre) ** power for code in codes]
+        for other in basis:
+            scale = dot(vector, other) / dot(other, other)
+            vector = [value - scale * part for value, part in zip(vector, other)]
+        basis.append(vector)
+    measured = [table[code] for code in codes]
+    curve = [0.0] * len(codes)
+    for vector in basis:
+        weight = dot(measured, vector) / dot(vector, vector)
+        curve = [value + weight * part for value, part in zip(curve, vector)]
+
+    squares = sum((value - fit) ** 2 for value, fit in zip(measured, curve))
+    residual_db = math.sqrt(squares / (len(codes) - order - 1))
+    return dict(zip(codes, curve)), residual_db
+
+
+def dot(first, second):
+    return sum(a * b for a, b in zip(first, second))
+
+
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
 
 
 def main(argv=None):
@@ -151,6 +212,9 @@ def main(argv=None):
                                      description="Pick the trim code from tester data.")
     parser.add_argument("file", help="tester data (code,freq_hz,gain_db,noise_dbm_hz)")
     parser.add_argument("--freq", type=float, required=True, help="trim frequency in Hz")
+    parser.add_argument("--tester-error", type=positive_number, default=TESTER_ERROR_DB,
+                        metavar="DB", help="rms error of the tester's noise reading in dB "
+                        f"(default {TESTER_ERROR_DB:g})")
     args = parser.parse_args(argv)
 
     try:
@@ -162,18 +226,30 @@ def main(argv=None):
                 freqs.append(row.freq_hz)
         print(f"read {len(rows)} rows at {', '.join(f'{freq:g}' for freq in freqs)} Hz")
 
-        print(f"picking at {args.freq:g} Hz")
+        print(f"picking at {args.freq:g} Hz from a fit of order {FIT_ORDER}")
         pick = pick_code(rows, args.freq)
     except TesterDataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # Report the table and the pick
-    print("code  input_noise_dbm_hz")
+    # Report the table, the fit and the pick
+    print("code  input_noise_dbm_hz  fitted")
     for code, noise in pick.table.items():
-        print(f"{code:4d}  {noise:.3f}")
+        print(f"{code:4d}  {noise:18.3f}  {pick.fitted[code]:.3f}")
     print(f"trim_code = {pick.code}")
     print(f"input_noise_dbm_hz = {pick.input_noise_dbm_hz:.3f}")
+    print(f"fit_noise_dbm_hz = {pick.fit_noise_dbm_hz:.3f}")
+    print(f"trim_code_raw = {pick.raw_code}")
+    print(f"fit_residual_db = {pick.residual_db:.3f}")
+
+    # Warn where the part does not follow a smooth curve
+    # The data are well formed, so the pick stands and the exit status stays 0.
+    limit_db = RESIDUAL_WARN_RATIO * args.tester_error
+    if pick.residual_too_high(args.tester_error):
+        print(f"warning: fit residual {pick.residual_db:.3f} dB is above {limit_db:.3f} dB "
+              f"({RESIDUAL_WARN_RATIO:g} times the tester error of {args.tester_error:g} dB), so "
+              f"the curve of order {FIT_ORDER} does not describe this part and the pick may miss "
+              "its best code; check the fixture and the DAC before you program the code")
     return 0
 
 
