@@ -4,37 +4,51 @@ import argparse
 import math
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+import tomllib
 from pathlib import Path
 
 from benches import runner
 from benches.typical import load_config
 
 COMMAND = "make crossings"
+CONFIG = "signoff/lna.toml"
 DOC = runner.ROOT / "doc" / "crossings.rst"
 WORK = runner.ROOT / "build" / "crossings"
+GENERATED = "lna_crossings.toml"
 
+
+def crossing(process, passives, temp, vdd, about):
+    """A crossing named by its process, passives, temperature and supply."""
+    heat = {85: "hot_", -20: "cold_"}.get(temp, "")
+    supply = {1.08: "low", 1.32: "high"}[vdd]
+    return {"name": f"{process}_{passives}_{heat}{supply}", "process": process, "res": passives,
+            "cap": passives, "hbt": passives, "temp": temp, "vdd": vdd, "about": about}
+
+
+# Gain and NF are worst with bcs passives (low R), the match with wcs, so both are run
 CROSSINGS = [
-    {"name": "ss_cold_high", "process": "ss", "res": "wcs", "cap": "wcs", "temp": -20,
-     "vdd": 1.32, "about": "slow devices, cold, high supply"},
-    {"name": "ff_hot_low", "process": "ff", "res": "bcs", "cap": "bcs", "temp": 85,
-     "vdd": 1.08, "about": "fast devices, hot, low supply"},
-    {"name": "ss_bcs_hot_low", "process": "ss", "res": "bcs", "cap": "bcs", "temp": 85,
-     "vdd": 1.08, "about": "slow devices against fast passives"},
-    {"name": "ff_wcs_cold_high", "process": "ff", "res": "wcs", "cap": "wcs", "temp": -20,
-     "vdd": 1.32, "about": "fast devices against slow passives"},
-    {"name": "tt_low", "process": "tt", "temp": 27, "vdd": 1.08,
-     "about": "typical process at the low supply end"},
-    {"name": "tt_high", "process": "tt", "temp": 27, "vdd": 1.32,
-     "about": "typical process at the high supply end"},
+    crossing("ss", "wcs", 85, 1.08, "the slow corner of the previous pairing"),
+    crossing("ff", "bcs", -20, 1.32, "the fast corner of the previous pairing"),
+    crossing("ff", "bcs", 85, 1.08, "fast devices, hot, low supply, least gain"),
+    crossing("ff", "wcs", 85, 1.08, "fast devices, hot, low supply, worst match"),
+    crossing("tt", "bcs", 85, 1.08, "typical devices, hot, low supply, least gain"),
+    crossing("tt", "wcs", 85, 1.08, "typical devices, hot, low supply, worst match"),
+    crossing("ff", "bcs", 85, 1.32, "fast devices, hot, high supply, least gain"),
+    crossing("ff", "wcs", 85, 1.32, "fast devices, hot, high supply, worst match"),
+    crossing("tt", "bcs", 27, 1.08, "typical process at the low supply end, least gain"),
+    crossing("tt", "wcs", 27, 1.08, "typical process at the low supply end, worst match"),
+    crossing("tt", "bcs", 27, 1.32, "typical process at the high supply end, least gain"),
+    crossing("tt", "wcs", 27, 1.32, "typical process at the high supply end, worst match"),
 ]
 KICK_CORNERS = ["fast", "slow_cold"]
+BENCHES = ["sp", "op", "trim"]
 
 # Figures shown for each crossing, in table order
-FIGURES = ["sp.s21_min_db", "sp.s11_max_db", "sp.mu_min", "op.i_cg_ma",
-           "op.vds_margin_min_mv", "op.swing_out_mv", "trim.trim_code", "trim.nf_max_db",
-           "trim.nf_5g_db", "trim.nf_penalty_db", "trim.s21_min_db", "trim.s11_max_db",
-           "power.p_mw"]
+FIGURES = ["sp.s21_min_db", "sp.s11_max_db", "sp.mu_min", "sp.s21_5g_db", "sp.gain_spread_db",
+           "op.i_cg_ma", "op.vds_margin_min_mv", "op.swing_out_mv", "trim.trim_code",
+           "trim.nf_max_db", "trim.nf_5g_db", "trim.nf_penalty_db", "trim.s21_min_db",
+           "trim.s11_max_db", "power.p_mw"]
 
 # Kicks: net, node in the deck, time of the kick, and the time the next one starts
 KICKS = [("out", "xlna.out", 0.70e-6, 0.72e-6), ("x", "xlna.xcore.x", 0.72e-6, 0.74e-6)]
@@ -44,65 +58,119 @@ KICK_QUIET = 5e-9
 
 
 def benches_for(crossing):
-    names = ["sp", "op", "trim"]
+    names = list(BENCHES)
     if crossing["process"] == "tt":
         names.append("power")
     return names
 
 
-def run_deck(bench, corner, folder):
-    deck = runner.plain_deck(runner.ROOT / "benches" / f"{bench}.sp", corner)
-    return runner.figures(runner.run(deck, folder, name=bench))
+# Generated configuration
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise ValueError(f"no TOML form for {value!r}")
 
 
-COMMAND_BENCHES = ("op", "trim")
+def toml_table(header, table):
+    lines = [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
 
 
-def run_command(bench, corner, folder):
-    environment = runner.command_environment(corner, folder)
-    result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=runner.ROOT,
-                            env=environment, capture_output=True, text=True, check=False)
-    (Path(folder) / "command.log").write_text(result.stdout + result.stderr)
+def generated_config(crossings, kick_corners, config=CONFIG):
+    """A configuration of the crossings as corners, with the cells, layout and benches of config.
+
+    It holds no rows, so signoff sim prints every figure and judges none. The locked corners of
+    the kick are copied from the limits file."""
+    with open(runner.ROOT / config, "rb") as handle:
+        source = tomllib.load(handle)
+    with open(runner.ROOT / source["include"], "rb") as handle:
+        limits = tomllib.load(handle)
+    locked = runner.corners()
+    benches = {bench["name"]: bench for bench in source.get("bench", [])}
+    missing = [name for name in BENCHES + ["power"] if name not in benches]
+    if missing:
+        raise runner.SimulationError(f"{config} has no bench {', '.join(missing)}")
+
+    parts = [f"# Generated by {COMMAND} (benches/crossings.py) from {config}\n"
+             f"kind = {toml_value(limits['kind'])}\nkit = {toml_value(limits['kit'])}\n",
+             toml_table("[models]", {"no_liberty": limits["models"]["no_liberty"]})]
+    for name in kick_corners:
+        corner = dict(locked[name])
+        parts.append(toml_table("[[corner]]", corner))
+    for item in crossings:
+        parts.append(toml_table("[[corner]]", {key: item[key] for key in
+                                                ("name", "process", "vdd", "temp", "res", "cap",
+                                                 "hbt")}))
+    parts.append(toml_table("[library]", source["library"]))
+    for cell in source.get("cell", []):
+        parts.append(toml_table("[[cell]]", cell))
+    parts.append(toml_table("[spice]", source["spice"]))
+    for name in BENCHES + ["power"]:
+        parts.append(toml_table("[[bench]]", benches[name]))
+    parts.append(toml_table("[[bench]]", {"name": "kick", "deck": "benches/kick.sp"}))
+    return "\n".join(parts)
+
+
+# Runs
+
+def log_of(folder):
+    for name in ("command.log", "run.log"):
+        if (folder / name).is_file():
+            return (folder / name).read_text()
+    raise runner.SimulationError(f"{folder} holds no run log")
+
+
+def run_signoff(config, benches, corners, jobs, out):
+    """One signoff sim run; the figures of each bench at each corner, and what failed."""
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
+               "-j", str(jobs), "--out", str(out)]
+    print(f"running {' '.join(command)}", flush=True)
+    started = time.time()
+    result = subprocess.run(command, cwd=runner.ROOT, capture_output=True, text=True, check=False)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "signoff.log").write_text(result.stdout + result.stderr)
+    print(f"  exit {result.returncode} after {time.time() - started:.0f} s", flush=True)
+    results, failures = {}, []
     if result.returncode != 0:
-        raise runner.SimulationError(f"{bench} at {corner['name']} exited with "
-                                     f"{result.returncode}: {result.stderr.strip()[-300:]}")
-    return runner.figures(result.stdout)
+        detail = (result.stdout + result.stderr).strip().splitlines()[-1:]
+        failures.append(f"signoff sim {' '.join(benches)} exited with {result.returncode}: "
+                        f"{' '.join(detail)}")
+    for bench in benches:
+        for corner in corners:
+            folder = Path(out) / "spec" / bench / corner
+            try:
+                values = runner.figures(log_of(folder))
+            except runner.SimulationError as error:
+                failures.append(f"{bench} at {corner} could not run: {error}")
+                continue
+            if bench != "kick" and not values:
+                failures.append(f"{bench} at {corner} printed no figure")
+                continue
+            results[(corner, bench)] = values
+    return results, failures
 
 
-def run_job(job):
-    """One bench at one crossing; a failure is kept as its message."""
-    corner, bench = job
-    folder = WORK / corner["name"] / bench
-    print(f"running {bench} at {corner['name']}", flush=True)
-    try:
-        if bench in COMMAND_BENCHES:
-            values = run_command(bench, corner, folder)
-        else:
-            values = run_deck(bench, corner, folder)
-    except runner.SimulationError as error:
-        print(f"failed: {bench} at {corner['name']}: {error}", flush=True)
-        return corner["name"], bench, None, str(error)
-    print(f"done: {bench} at {corner['name']}", flush=True)
-    return corner["name"], bench, values, None
-
-
-def run_kick(corner_name):
-    folder = WORK / f"kick_{corner_name}"
-    print(f"running kick at {corner_name}", flush=True)
-    try:
-        runner.run(runner.plain_deck(runner.ROOT / "benches" / "kick.sp", corner_name), folder,
-                   name="kick")
-        rows = runner.read_table(folder / "kick.dat")
-        results = {}
-        for column, (net, _, start, stop) in enumerate(KICKS):
+def kick_results(out, corners):
+    """Decay of each kick at each corner from the kick runs' data files."""
+    kicks, failures = {}, []
+    for corner in corners:
+        path = Path(out) / "spec" / "kick" / corner / "kick.dat"
+        try:
+            rows = runner.read_table(path)
             times = [row[0] for row in rows]
-            values = [row[2 * column + 1] for row in rows]
-            results[net] = kick_decay(times, values, start, stop)
-    except (runner.SimulationError, ValueError, IndexError) as error:
-        print(f"failed: kick at {corner_name}: {error}", flush=True)
-        return corner_name, None, str(error)
-    print(f"done: kick at {corner_name}", flush=True)
-    return corner_name, results, None
+            kicks[corner] = {net: kick_decay(times, [row[2 * column + 1] for row in rows],
+                                             start, stop)
+                             for column, (net, _, start, stop) in enumerate(KICKS)}
+        except (runner.SimulationError, OSError, ValueError, IndexError) as error:
+            failures.append(f"kick at {corner} could not be read: {error}")
+    return kicks, failures
 
 
 def kick_decay(times, values, start, stop):
@@ -181,32 +249,57 @@ def table(headers, body):
     return "\n".join(lines) + "\n"
 
 
-def write_doc(results, failures, kicks, rows):
-    names = [crossing["name"] for crossing in CROSSINGS]
-    definition = [[crossing["name"], crossing["process"],
-                   f"{crossing.get('res', 'typ')}, {crossing.get('cap', 'typ')}",
-                   f"{crossing['temp']:g}", f"{crossing['vdd']:g}", crossing["about"]]
-                  for crossing in CROSSINGS]
+def table(headers, body):
+    """An RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headers] + body:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def figure_table(results, rows):
+    """Table rows of every figure at every crossing, and the figures that miss a limit."""
     figures, missed = [], []
     for figure in FIGURES:
+        bench, key = figure.split(".")
         line = [f"``{figure}``", limits_of(figure, rows) or "none"]
-        for name in names:
-            bench, key = figure.split(".")
-            values = results.get((name, bench))
+        for item in CROSSINGS:
+            values = results.get((item["name"], bench))
             if values is None:
-                line.append("not run" if bench in benches_for(
-                    next(c for c in CROSSINGS if c["name"] == name)) else "")
+                line.append("not run" if bench in benches_for(item) else "")
                 continue
             if key not in values:
                 line.append("not printed")
-                missed.append(f"``{figure}`` was not printed at {name}")
+                missed.append(f"``{figure}`` was not printed at {item['name']}")
                 continue
             verdict = meets(values[key], figure, rows)
             line.append(f"{values[key]:.5g}" + (" (missed)" if verdict is False else ""))
             if verdict is False:
-                missed.append(f"``{figure}`` = {values[key]:.5g} at {name} "
+                missed.append(f"``{figure}`` = {values[key]:.5g} at {item['name']} "
                               f"(limit {limits_of(figure, rows)})")
         figures.append(line)
+    return figures, missed
+
+
+def pending_text(results, rows):
+    """The crossings row of signoff/pending: every miss with its figure, or None."""
+    misses = {}
+    for figure in FIGURES:
+        bench, key = figure.split(".")
+        for item in CROSSINGS:
+            values = results.get((item["name"], bench), {})
+            if key in values and meets(values[key], figure, rows) is False:
+                misses.setdefault(item["name"], []).append(f"{figure} {values[key]:.4g}")
+    if not misses:
+        return None
+    return "; ".join(f"{name} misses {', '.join(items)}" for name, items in misses.items())
+
+
+def write_doc(results, failures, kicks, rows, jobs, seconds):
+    definition = [[item["name"], item["process"], item["res"], f"{item['temp']:g}",
+                   f"{item['vdd']:g}", item["about"]] for item in CROSSINGS]
+    figures, missed = figure_table(results, rows)
 
     kick_rows = []
     for corner_name in KICK_CORNERS:
@@ -225,25 +318,35 @@ def write_doc(results, failures, kicks, rows):
 Corner crossings
 ================
 
-The locked corners pair slow devices with a low supply and fast devices with a high supply.
-The crossings below combine the ends of the specification's ranges the other way round, and set
-slow devices against fast passives and fast devices against slow ones. Each is run once with the
-shortest bench of each figure, outside CI, on the schematic of every block. The figures on this
-page come from ``{COMMAND}``, and you rerun it after any change to the circuit.
+The locked corners pair the passives the way this circuit is worst: slow takes bcs passives,
+because the gain and the NF fall with resistance (R_L, R_D, R_CG), and fast takes wcs, because
+the match worsens with it. The crossings below are the other pairings of the specification's
+ranges. Each is run once, outside CI, with the shortest bench of each figure and with the core
+extracted from its layout, the bias cell, the follower and the coils as schematics, as
+``signoff/lna.toml`` simulates them. ``{COMMAND}`` writes a configuration that holds the
+crossings as corners beside the cells, layout and benches of ``signoff/lna.toml`` (and no rows),
+and runs ``signoff sim`` on it. You rerun it after any change to the circuit.
 
 Crossings
 ---------
 
-{table(["crossing", "MOS", "res, cap", "temp (C)", "VDD (V)", "what it pairs"], definition)}
+The two previous pairings (ss with wcs, ff with bcs) are run as they were. Every other crossing
+is run with both passive corners, bcs for the least gain and the worst NF, wcs for the worst
+match, because the short benches make both cheap. The passives column gives the resistor,
+capacitor and HBT corner together.
+
+{table(["crossing", "MOS", "passives", "temp (C)", "VDD (V)", "what it pairs"], definition)}
 Figures
 -------
 
-``sp`` gives the worst of trim codes 8 and 15, ``op`` and ``power`` run at code 15, and ``trim``
-picks the code from tester data taken at 27 C and 1.2 V on the crossing's own process. The limits are those of the rows in
+``sp`` gives the worst of trim codes 8 and 15 (``s21_5g_db`` and ``gain_spread_db`` are defined
+in benches/sp.sp), ``op`` and ``power`` run at code 15, and ``trim`` picks the code from tester
+data taken at 27 C and 1.2 V on the crossing's own process. The limits are those of the rows in
 ``signoff/lna.toml`` and ``signoff/lna.limits.toml`` on the same figure, and a figure is marked
 missed only against a row that holds at every corner. Power is run at the typical process only.
+This run took {seconds / 60:.1f} min of wall time with {jobs} simulators at a time.
 
-{table(["figure", "limit"] + names, figures)}
+{table(["figure", "limit"] + [item["name"] for item in CROSSINGS], figures)}
 """
     if missed or failures:
         text += "\nFigures missed at a crossing, and runs that failed:\n\n"
@@ -255,38 +358,53 @@ Kick response
 -------------
 
 A bench current source injects 1 mA for 50 ps into ``out`` at {1e6 * KICKS[0][2]:.2f} us and
-into ``x`` at {1e6 * KICKS[1][2]:.2f} us, after power-up at code 15. The table gives the peak of
-the response, the ringing period from its zero crossings down to 1 % of the peak (``no ringing``
-where fewer than three half cycles are seen), and the time from the kick until the response
-stays below 10 % of its peak.
+into ``x`` at {1e6 * KICKS[1][2]:.2f} us, after power-up at code 15, at the locked corners
+{" and ".join(KICK_CORNERS)} with the extracted core. The table gives the peak of the response,
+the ringing period from its zero crossings down to 1 % of the peak (``no ringing`` where fewer
+than three half cycles are seen), and the time from the kick until the response stays below
+10 % of its peak.
 
 {table(["corner", "net", "peak (mV)", "period (ps)", "half cycles", "10 % after (ns)"],
        kick_rows)}"""
     DOC.write_text(text)
-    print(f"wrote {DOC}")
+    print(f"wrote {DOC.relative_to(runner.ROOT)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Run the corner crossings.")
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at once (at most 3)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulators at a time (default 2)")
+    parser.add_argument("--out", type=Path, default=WORK,
+                        help=f"folder of the runs (default {WORK.relative_to(runner.ROOT)})")
     args = parser.parse_args(argv)
-    jobs = max(1, min(args.jobs, 3))
+    if args.jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
+        return 1
+    out = args.out.resolve()
+    started = time.time()
 
-    _, rows = load_config("signoff/lna.toml")
-    work = [(crossing, bench) for crossing in CROSSINGS for bench in benches_for(crossing)]
-    print(f"{len(work)} crossing runs and {len(KICK_CORNERS)} kicks, {jobs} at once", flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        kick_futures = [pool.submit(run_kick, name) for name in KICK_CORNERS]
-        outcomes = list(pool.map(run_job, work))
-        kick_outcomes = [future.result() for future in kick_futures]
+    # Configuration of the crossings
+    _, rows = load_config(CONFIG)
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / GENERATED
+    config.write_text(generated_config(CROSSINGS, KICK_CORNERS))
+    print(f"wrote {config}", flush=True)
 
-    results = {(name, bench): values for name, bench, values, _ in outcomes if values is not None}
-    failures = [f"{bench} at {name} could not run: {error}"
-                for name, bench, values, error in outcomes if values is None]
-    failures += [f"kick at {name} could not run: {error}"
-                 for name, result, error in kick_outcomes if result is None]
-    kicks = {name: result for name, result, _ in kick_outcomes if result is not None}
-    write_doc(results, failures, kicks, rows)
+    # Short benches at every crossing, power at the typical process, kicks at the locked corners
+    names = [item["name"] for item in CROSSINGS]
+    typical_names = [item["name"] for item in CROSSINGS if "power" in benches_for(item)]
+    results, failures = run_signoff(config, BENCHES, names, args.jobs, out / "benches")
+    power, power_failures = run_signoff(config, ["power"], typical_names, args.jobs,
+                                        out / "power")
+    results.update(power)
+    _, kick_failures = run_signoff(config, ["kick"], KICK_CORNERS, args.jobs, out / "kick")
+    kicks, read_failures = kick_results(out / "kick", KICK_CORNERS)
+    failures += power_failures + kick_failures + read_failures
+
+    seconds = time.time() - started
+    write_doc(results, failures, kicks, rows, args.jobs, seconds)
+    row = pending_text(results, rows)
+    print(f"crossings missed: {row}" if row else "every crossing meets every row", flush=True)
+    print(f"wall time {seconds:.0f} s with {args.jobs} simulators at a time", flush=True)
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0

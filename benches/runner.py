@@ -103,33 +103,6 @@ def spice_options(config=ROOT / "signoff" / "lna.toml"):
         return tomllib.load(handle).get("spice", {}).get("options", "")
 
 
-def plain_deck(path, corner):
-    """A plain bench deck made runnable outside signoff at a corner (see corner_header)."""
-    lines = Path(path).read_text().splitlines()
-    body = "\n".join(lines[1:]).replace(".include circuits/", f".include {ROOT}/circuits/")
-    options = spice_options()
-    return (f"{lines[0]}\n{corner_header(corner)}{leaf_netlist()}"
-            + (f".options {options}\n" if options else "") + body + "\n")
-
-
-def command_environment(corner, folder):
-    """Environment in which a command bench runs at a corner outside signoff."""
-    if isinstance(corner, str):
-        corner = dict(corners()[corner], name=corner)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    options = spice_options()
-    header = folder / "header.spice"
-    header.write_text(corner_header(corner) + (f".options {options}\n" if options else ""))
-    netlist = folder / "cells.spice"
-    netlist.write_text(leaf_netlist())
-    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner["name"],
-                SIGNOFF_PROCESS=corner["process"], SIGNOFF_RES=corner.get("res", "typ"),
-                SIGNOFF_CAP=corner.get("cap", "typ"), SIGNOFF_TEMP=str(corner["temp"]),
-                SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_SEED="", OMP_NUM_THREADS="1")
-
-
 def write_spiceinit(folder):
     text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
     for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
