@@ -4,14 +4,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 VENV := build/venv
-# simulators at a time for each bench of make datasheet and make trimcurve
-JOBS ?= 2
+# Simulators at a time; each target has its own default unless JOBS is given
+JOBS ?=
 GDS := build/gds/lna_core.gds
 FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings \
-	datasheet trimcurve clean
+	datasheet trimcurve gainspread clean
 
 all: build
 
@@ -77,23 +77,28 @@ pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
 
-# Typical-corner characterisation: every bench of signoff/lna.toml, then a summary
+# Typical-corner characterisation: every bench of signoff/lna.toml side by side, then a summary
 typical: layout model
-	$(PYTHON) -m benches.typical
+	$(PYTHON) -m benches.typical --jobs $(or $(JOBS),4)
 
-# Crossings of the corners, outside CI: writes doc/crossings.rst
-crossings:
-	$(PYTHON) -m benches.crossings
+# Crossings of the corners on the extracted core, outside CI: writes doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m benches.crossings --jobs $(or $(JOBS),2)
 
 # Datasheet plots and tables from signoff sim runs of every bench (outside CI)
 datasheet: $(VENV)/matplotlib.stamp layout model
-	$(VENV)/bin/python -m benches.datasheet run --jobs $(JOBS)
+	$(VENV)/bin/python -m benches.datasheet run --jobs $(or $(JOBS),2)
 	$(VENV)/bin/python -m benches.datasheet datasheet
 
 # NF against trim code at every corner, from the trim bench alone
 trimcurve: $(VENV)/matplotlib.stamp layout
-	$(VENV)/bin/python -m benches.datasheet run trim --jobs $(JOBS)
+	$(VENV)/bin/python -m benches.datasheet run trim --jobs $(or $(JOBS),2)
 	$(VENV)/bin/python -m benches.datasheet trimcurve
+
+# S21 at 5 GHz against the least in-band S21 at every corner, from the sp bench alone
+gainspread: layout
+	$(PYTHON) -m benches.datasheet run sp --jobs $(or $(JOBS),2)
+	$(PYTHON) -m benches.datasheet gainspread
 
 clean:
 	rm -rf build
