@@ -31,6 +31,9 @@ BAND_START = 3.1e9
 BAND_STOP = 7.0e9
 PICK_FREQ = 5.0e9
 SP_CODES = (8, 15)
+# IIP3 is least where the gain is most, S21 is judged where it is least
+SPREAD_HIGH = "slow_cold"
+SPREAD_LOW = "slow"
 # Printed figures carry four decimals, the data files ten digits
 PRINTED_TOLERANCE = 2e-3
 # A window of one 10 MHz beat, in 10 MHz bins around the two tones
@@ -397,18 +400,48 @@ def at_freq(rows, freq):
     raise DataError(f"no point at {freq:g} Hz")
 
 
-def sp_curves(corner, runs=RUNS):
+RUN_CORNER = re.compile(r"^\* run at (\w+), ([-+0-9.]+) V, ([-+0-9.]+) C(?:, res (\w+))?")
+
+
+def check_run_corner(deck, corner, corners=None):
+    """Refuse a run whose deck was made at other conditions than the locked corner's."""
+    corners = corners or runner.corners()
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DataError(f"{deck} is missing")
+    match = RUN_CORNER.match(deck.read_text().splitlines()[0])
+    if not match:
+        raise DataError(f"{deck}: first line does not give the run's corner")
+    expected = corners[corner]
+    found = (match[1], float(match[2]), float(match[3]), match[4] or "typ")
+    wanted = (expected["process"], float(expected["vdd"]), float(expected["temp"]),
+              expected.get("res", "typ"))
+    if found != wanted:
+        raise DataError(f"{deck}: run at {found}, but {corner} is {wanted}")
+
+
+def sp_curves(corner, runs=RUNS, corners=None):
     """Band curves of both codes at a corner, checked against the figures the deck printed."""
     folder = spec_folder("sp", runs) / "sp" / corner
+    check_run_corner(folder / "run.sp", corner, corners)
     printed = printed_figures(folder / "run.log")
     curves = {}
     for code in SP_CODES:
         band = read_band(folder / f"sp_band_code{code}.dat")
         agree(f"s21_min_db_code{code}", printed, min(row[1] for row in band), folder)
         agree(f"s11_max_db_code{code}", printed, max(row[2] for row in band), folder)
+        agree(f"s21_5g_db_code{code}", printed, at_freq(band, PICK_FREQ)[1], folder)
         agree(f"s22_5g_db_code{code}", printed, at_freq(band, PICK_FREQ)[3], folder)
         curves[code] = band
+    agree("gain_spread_db", printed, spread_figures(curves)[2], folder)
     return curves
+
+
+def spread_figures(curves):
+    """S21 at 5 GHz at code 15, the least in-band S21 of both codes, and their difference."""
+    at_5g = at_freq(curves[max(SP_CODES)], PICK_FREQ)[1]
+    least = min(row[1] for band in curves.values() for row in band)
+    return at_5g, least, at_5g - least
 
 
 @dataclass(frozen=True)
@@ -419,6 +452,8 @@ class TrimCurve:
     worst: dict
     at_5g: dict
     best: int
+    raw: int
+    residual_db: float
 
     def optimum_text(self):
         """Where the least worst-in-band NF lies against the span of the DAC."""
@@ -435,9 +470,13 @@ def trim_curve(folder, corner):
     """NF of every code at a corner from the trim bench's corner sweep and its picked code."""
     folder = Path(folder)
     printed = printed_figures(folder / "command.log")
-    if "trim_code" not in printed:
-        raise DataError(f"{folder}: trim_code was not printed")
-    picked = int(printed["trim_code"])
+    picked = printed_code("trim_code", printed, folder)
+    raw = printed_code("trim_code_raw", printed, folder)
+    if "fit_residual_db" not in printed:
+        raise DataError(f"{folder}: fit_residual_db was not printed")
+    residual = printed["fit_residual_db"]
+    if not residual >= 0:
+        raise DataError(f"{folder}: fit_residual_db is {residual}")
     try:
         sweep = trim_bench.read_sweep(folder, "corner_", BAND_POINTS, BAND_POINTS)
     except (runner.SimulationError, ValueError, OSError) as error:
@@ -449,7 +488,17 @@ def trim_curve(folder, corner):
     agree("nf_max_db", printed, worst[picked], folder)
     agree("nf_5g_db", printed, at_5g[picked], folder)
     agree("nf_best_max_db", printed, worst[best], folder)
-    return TrimCurve(corner, picked, nf_by_code, worst, at_5g, best)
+    return TrimCurve(corner, picked, nf_by_code, worst, at_5g, best, raw, residual)
+
+
+def printed_code(name, printed, where):
+    """A trim code that a bench printed: present, whole and inside the span."""
+    if name not in printed:
+        raise DataError(f"{where}: {name} was not printed")
+    value = printed[name]
+    if value != int(value) or int(value) not in trim_bench.CODES:
+        raise DataError(f"{where}: {name} is {value:g}, not a code")
+    return int(value)
 
 
 def short_name(device):
@@ -492,12 +541,20 @@ def mismatch_samples(corner, samples, runs=RUNS):
     for index in range(1, samples + 1):
         sample = folder / f"{corner}_sample_{index}"
         printed = printed_figures(sample / "command.log")
-        for name in ("nf_code8_5g_db", "nf_picked_5g_db", "trim_code", "nf_5g_db"):
+        for name in ("nf_5g_db", "nf_5g_code8_db", "above_code8"):
             if name not in printed:
                 raise DataError(f"{sample}: {name} was not printed")
-        agree("nf_5g_db", printed, printed["nf_picked_5g_db"], sample)
-        table.append((index, printed["nf_code8_5g_db"], printed["nf_picked_5g_db"],
-                      int(printed["trim_code"])))
+        code = printed_code("trim_code", printed, sample)
+        above = printed["above_code8"]
+        if above not in (0, 1):
+            raise DataError(f"{sample}: above_code8 is {above:g}, not 0 or 1")
+
+        # The flag must follow the two NF figures unless they differ by rounding alone
+        difference = printed["nf_5g_db"] - printed["nf_5g_code8_db"]
+        if abs(difference) > PRINTED_TOLERANCE and (difference > 0) != (above == 1):
+            raise DataError(f"{sample}: above_code8 is {above:g}, but NF at the pick less NF "
+                            f"at code 8 is {difference:+.4f} dB")
+        table.append((index, printed["nf_5g_code8_db"], printed["nf_5g_db"], code, int(above)))
     return table
 
 
@@ -640,13 +697,14 @@ def optimum_sentence(curves):
 
 
 def worse_sentence(samples):
-    """How many samples the trim left noisier than code 8, with their picks."""
-    worse = [item for item in samples if item[2] > item[1]]
+    """How many samples the trim left noisier than code 8 (above_code8), with their picks."""
+    worse = [item for item in samples if item[4] == 1]
     if not worse:
-        return "NF after trim is at most its code-8 value in every sample."
+        return "NF after trim is at most its code-8 value in every sample (above_code8 is 0)."
     largest = max(item[2] - item[1] for item in worse)
     picks = ", ".join(str(code) for code in sorted({item[3] for item in worse}))
-    return (f"In {len(worse)} of {len(samples)} samples NF after trim is higher than at code 8,"
+    return (f"In {len(worse)} of {len(samples)} samples NF after trim is higher than at code 8"
+            f" (above_code8 = 1),"
             f" by up to {largest:.2f} dB. There the pick from the tester data, taken at"
             f" {trim_bench.TESTER_TEMP:g} C and {trim_bench.TESTER_VDD:g} V with the tester's"
             f" error, fell to code{'s' if ',' in picks else ''} {picks}.")
@@ -657,11 +715,13 @@ def trim_rst(curves, generator, netlist):
              "", optimum_sentence(curves), "",
              f".. list-table:: NF against code at each corner (trim bench, {netlist})",
              "   :header-rows: 1", "",
-             "   * - Corner", "     - Picked code", "     - NF worst in band at the pick (dB)",
+             "   * - Corner", "     - Picked code", "     - Raw minimum code",
+             "     - Fit rms residual (dB)", "     - NF worst in band at the pick (dB)",
              "     - NF at 5 GHz at the pick (dB)", "     - Least worst-in-band NF (dB)",
              "     - Noise optimum"]
     for corner, curve in curves.items():
-        lines += [f"   * - {corner}", f"     - {curve.picked}",
+        lines += [f"   * - {corner}", f"     - {curve.picked}", f"     - {curve.raw}",
+                  f"     - {curve.residual_db:.3f}",
                   f"     - {curve.worst[curve.picked]:.2f}",
                   f"     - {curve.at_5g[curve.picked]:.2f}",
                   f"     - {curve.worst[curve.best]:.2f} (code {curve.best})",
@@ -682,8 +742,32 @@ def mismatch_rst(samples, corner, limit_db, generator, netlist):
         lines += [f"   * - {label}", f"     - {min(column):.2f}",
                   f"     - {statistics.median(column):.2f}", f"     - {max(column):.2f}",
                   f"     - {sum(value <= limit_db for value in column)} of {len(column)}"]
+    above = sum(item[4] for item in samples)
+    lines += ["   * - samples with above_code8 = 1", "     - ", "     - ", "     - ",
+              f"     - {above} of {len(samples)}"]
     lines += ["", f"The procedure picked codes {', '.join(map(str, codes))} in the "
               f"{len(samples)} samples. {worse_sentence(samples)}"]
+    return "\n".join(lines) + "\n"
+
+
+def gain_spread_rst(sp, generator, netlist, high=SPREAD_HIGH, low=SPREAD_LOW):
+    """Each corner's gain spread, and the spread between the corners of IIP3 and of S21."""
+    for corner in (high, low):
+        if corner not in sp:
+            raise DataError(f"no sp run at {corner} for the gain spread")
+    figures = {corner: spread_figures(curves) for corner, curves in sp.items()}
+    across = figures[high][0] - figures[low][1]
+    lines = [f".. Generated by {generator} from the sp runs; edit the script, not this file.",
+             "", f".. list-table:: Gain spread of the sp bench ({netlist})", "   :header-rows: 1",
+             "", "   * - Corner", "     - S21 at 5 GHz, code 15 (dB)",
+             "     - Least S21, 3.1 to 7 GHz, codes 8 and 15 (dB)", "     - Spread (dB)"]
+    for corner, (at_5g, least, spread) in figures.items():
+        lines += [f"   * - {corner}", f"     - {at_5g:.2f}", f"     - {least:.2f}",
+                  f"     - {spread:.2f}"]
+    lines += [f"   * - {high} at 5 GHz less {low}'s least", f"     - {figures[high][0]:.2f}",
+              f"     - {figures[low][1]:.2f}", f"     - {across:.2f}"]
+    lines += ["", f"S21 at 5 GHz at {high} and code 15 less the least in-band S21 at {low} is "
+              f"{across:.2f} dB (``{' '.join(bench_command('sp')[:4])}``, {netlist})."]
     return "\n".join(lines) + "\n"
 
 
@@ -750,6 +834,22 @@ def make_trimcurve(corners, generator):
     return [path]
 
 
+def make_gainspread(corners, generator, runs=RUNS):
+    """The gain-spread table from the sp runs alone, with its figures printed."""
+    sp = {corner: sp_curves(corner, runs) for corner in corners}
+    netlist = netlist_of("sp", runs)
+    (DOC / "gain_spread.rst").write_text(gain_spread_rst(sp, generator, netlist))
+    print("wrote doc/gain_spread.rst", flush=True)
+    for corner, curves in sp.items():
+        at_5g, least, spread = spread_figures(curves)
+        print(f"{corner}: S21 at 5 GHz, code 15 {at_5g:.3f} dB, least in band {least:.3f} dB, "
+              f"spread {spread:.3f} dB", flush=True)
+    across = spread_figures(sp[SPREAD_HIGH])[0] - spread_figures(sp[SPREAD_LOW])[1]
+    print(f"{SPREAD_HIGH} at 5 GHz less {SPREAD_LOW}'s least: {across:.3f} dB ({netlist})",
+          flush=True)
+    return []
+
+
 def make_datasheet(corners, generator):
     from benches import plots
 
@@ -784,6 +884,7 @@ def make_datasheet(corners, generator):
         "mismatch_results.rst": mismatch_rst(samples, corner, limit_nf, generator,
                                              netlists["trim_mc"]),
         "sp_results.rst": s22_rst(sp, generator, netlists["sp"]),
+        "gain_spread.rst": gain_spread_rst(sp, generator, netlists["sp"]),
         "noise_results.rst": noise_rst(noise, generator, netlists["trim"]),
         "linearity_results.rst": linearity_rst(model, twotone, generator, netlists),
         "model_parameters.rst": model_parameters_rst(model, generator, netlists["model"]),
@@ -797,10 +898,12 @@ def make_datasheet(corners, generator):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.datasheet",
                                      description="Run the benches and draw the datasheet.")
-    parser.add_argument("action", choices=["run", "trimcurve", "datasheet"])
+    parser.add_argument("action", choices=["run", "trimcurve", "gainspread", "datasheet"])
     parser.add_argument("benches", nargs="*", help="benches to run (default: every bench)")
     parser.add_argument("--jobs", type=int, default=CORES,
                         help=f"simulators at a time for each bench (default {CORES})")
+    parser.add_argument("--runs", type=Path, default=RUNS,
+                        help="folder of the sp runs that gainspread reads")
     args = parser.parse_args(argv)
     corners = corner_names()
     generator = f"make {args.action} (python3 -m benches.datasheet {args.action})"
@@ -818,6 +921,8 @@ def main(argv=None):
             return 0
         if args.action == "trimcurve":
             paths = make_trimcurve(corners, generator)
+        elif args.action == "gainspread":
+            paths = make_gainspread(corners, generator, args.runs)
         else:
             paths = make_datasheet(corners, generator)
     except (DataError, runner.SimulationError) as error:

@@ -96,11 +96,15 @@ def trim_curve(curves, limit, netlist, folder):
                   markersize=8, markerfacecolor="none", linestyle="none")
         axes.plot([curve.picked], [curve.at_5g[curve.picked]], color=colour, marker="o",
                   markersize=8, markerfacecolor="none", linestyle="none")
+        axes.plot([curve.raw], [curve.at_5g[curve.raw]], color=colour, marker="x",
+                  markersize=7, linestyle="none")
     limit_line(axes, limit, f"limit {limit:g} dB")
     legend_below(axes, key(curves, [{"marker": ".", "label": "worst in band"},
                                     {"linestyle": "--", "label": "at 5 GHz"},
                                     {"marker": "o", "markerfacecolor": "none",
                                      "linestyle": "none", "label": "picked code"},
+                                    {"marker": "x", "linestyle": "none",
+                                     "label": "raw minimum code"},
                                     {"color": "black", "linestyle": ":",
                                      "label": f"limit {limit:g} dB"}]))
     axes.set_xticks(range(16))

@@ -81,5 +81,9 @@ echo "s21_min_db = $&s21_worst"
 echo "s11_max_db = $&s11_worst"
 echo "mu_min = $&mu_worst"
 echo "s21_5g_db = $&s21_5g_worst"
+
+* 5 GHz gain at code 15 over the least in-band gain of both codes
+let gain_spread = sp3.s21_5g - s21_worst
+echo "gain_spread_db = $&gain_spread"
 .endc
 .end

@@ -9,14 +9,16 @@ M_B at the CG drain. The CG noise cancels when gm_A·R_s = gm_B·R_CG, while the
 paths adds. A source follower drives the 50 ohm mixer port through a MIM capacitor.
 
 A 4-bit current DAC sets M_A's bias in steps of about 3 %. You trim each part once on the tester
-with the production procedure (trim/procedure.py), which picks the code of least input-referred
-noise at 5 GHz.
+with the production procedure (trim/procedure.py), which fits the input-referred noise at 5 GHz
+against code and picks the code at the fitted minimum.
 
 Every figure in this document comes from a run named beside it. The plots and the generated tables
 are made by ``make datasheet`` (``make trimcurve`` for the NF against code alone) from
 ``signoff sim signoff/lna.toml BENCH`` runs of the project's own benches. Each plot's title says
 whether it was simulated on the schematic or with the extracted core, and each table row gives the
 netlist column of signoff's ``values.csv``. NF is referred to T0 = 290 K at every corner.
+``make datasheet`` refuses an ``sp`` run whose deck was made at other conditions than the
+corner's, so the S-parameter plots and the gain spread never come from a run at an older pairing.
 
 Block diagram
 -------------
@@ -101,7 +103,7 @@ The corners are those of the specification:
      - ss
      - 1.08
      - 85
-     - wcs
+     - bcs
    * - slow_cold
      - ss
      - 1.08
@@ -111,7 +113,13 @@ The corners are those of the specification:
      - ff
      - 1.32
      - -20
-     - bcs
+     - wcs
+
+The passives are paired the way this circuit is worst. Its gain and NF fall with resistance (R_L,
+R_D and R_CG are 10 % low at bcs), so slow takes bcs, and its match is worst with wcs, so fast
+takes wcs. The plots and generated tables of this document, except the gain spread, come from the
+``make datasheet`` run made before this pairing, when slow took wcs passives and fast bcs. The
+next ``make datasheet`` redraws them at the corners above.
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
@@ -139,6 +147,18 @@ judged over the whole band.
    :width: 600px
 
    S11 from 3.1 to 7 GHz (``signoff sim signoff/lna.toml sp``, every corner, codes 8 and 15).
+
+Gain spread
+~~~~~~~~~~~
+
+The output intercept at rfout moves little between the corners, so the IIP3 at slow_cold falls
+as its 5 GHz gain rises, while S21 is judged at its least in band, which falls at slow. The
+``sp`` bench prints each corner's spread (``gain_spread_db``), S21 at 5 GHz at code 15 less the
+least S21 from 3.1 to 7 GHz over codes 8 and 15. The last line of the table takes S21 at 5 GHz at
+slow_cold and code 15 less the least in-band S21 at slow, the spread between the corner of the
+IIP3 row and the corner of the S21 row.
+
+.. include:: gain_spread.rst
 
 Noise figure
 ~~~~~~~~~~~~
@@ -200,14 +220,22 @@ optimum lies at each corner in the present run.
 Tester data are taken once, at 27 C and 1.2 V, and the ``trim`` bench models them with a fixed-seed
 measurement error of 0.05 dB rms on gain and 0.1 dB rms on noise. The picked code is then judged at
 each corner. Near the top of the span NF changes by a few hundredths of a dB from one code to the
-next, less than the tester's error, so the pick can land several codes below code 15. The
-``trim_penalty`` row in the table gives what that costs against the best code at each corner.
+next, less than the tester's error, so a pick of the least measured code follows the error rather
+than the part. The procedure therefore reads the 16 codes as one curve: it fits the input-referred
+noise against code by least squares with a curve of low order and picks the code at the fitted
+minimum inside the span. It prints the raw minimum (the code of least measured noise) and the rms
+residual of the fit beside the pick, and the ``trim`` bench prints them as ``trim_code_raw`` and
+``fit_residual_db`` beside ``trim_code``. The ``trim_penalty`` row in the table gives what the
+pick costs against the best code at each corner.
 
 .. figure:: figures/trim_nf_code.png
    :width: 600px
 
-   NF against code, worst in band (solid) and at 5 GHz (dashed), with the picked code circled
-   (``make trimcurve``, which runs ``signoff sim signoff/lna.toml trim`` at every corner).
+   NF against code, worst in band (solid) and at 5 GHz (dashed), with the picked code circled and
+   the raw minimum crossed (``make trimcurve``, which runs ``signoff sim signoff/lna.toml trim`` at
+   every corner).
+
+The table gives each corner's picked code, raw minimum and fit residual beside the NF.
 
 .. include:: trim_results.rst
 
@@ -216,8 +244,10 @@ What the trim buys
 
 The ``trim_mc`` bench draws a mismatch sample, takes the tester data at 27 C and 1.2 V, lets the
 procedure pick, and judges the pick at the corner, all in one ngspice run. Over the 30 samples at
-the slow corner the plot compares NF at 5 GHz at code 8 with NF at the picked code. Each grey line
-joins the two values of one sample.
+the slow corner the plot compares NF at 5 GHz at code 8 (``nf_5g_code8_db``) with NF at the
+picked code (``nf_5g_db``). Each grey line joins the two values of one sample. Each sample also
+prints ``above_code8``, 1 where the pick left NF at 5 GHz above its code-8 value, and the table
+counts those samples.
 
 .. figure:: figures/trim_mc_spread.png
    :width: 600px
@@ -385,6 +415,16 @@ Every row and part below is still open in signoff/pending. A release is not cut 
 .. include:: ../signoff/pending
    :literal:
 
+Crossings of the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked corners are the worst pairings for this circuit. The other pairings of process,
+passives, temperature and supply (the previous slow and fast pairings, fast and typical devices
+at 1.08 V and 85 C, fast devices at 1.32 V and 85 C, and the typical process at both supply ends)
+are run once outside CI with the core extracted by ``make crossings``. Its table, with every
+figure that misses a row and the kick response at fast and slow_cold, is doc/crossings.rst, and a
+crossing that misses a row stays listed in signoff/pending above.
+
 Input pad and ESD
 ~~~~~~~~~~~~~~~~~
 
@@ -406,10 +446,14 @@ Regenerating this document
 ``make datasheet`` runs every bench of signoff/lna.toml with ``signoff sim signoff/lna.toml
 BENCH -j 2`` (each row's own corners, and 30 mismatch samples at slow for ``trim_mc``), then
 draws the plots into doc/figures/ and writes characteristics.rst, trim_results.rst,
-mismatch_results.rst, noise_results.rst, linearity_results.rst, model_parameters.rst and
-sp_results.rst (doc/model.rst includes the linearity and parameter tables as well). ``make datasheet JOBS=N`` runs N simulators
-at a time for each bench (2 by default). ``make trimcurve`` runs the ``trim`` bench alone and
-redraws the NF against code with trim_results.rst.
+mismatch_results.rst, noise_results.rst, linearity_results.rst, model_parameters.rst,
+sp_results.rst and gain_spread.rst (doc/model.rst includes the linearity and parameter tables as
+well). ``make datasheet JOBS=N`` runs N simulators at a time for each bench (2 by default).
+``make trimcurve`` runs the ``trim`` bench alone and redraws the NF against code with
+trim_results.rst, and ``make gainspread`` runs the ``sp`` bench alone and rewrites
+gain_spread.rst. A trim run without ``trim_code_raw`` or ``fit_residual_db``, or a ``trim_mc``
+sample without ``nf_5g_code8_db`` or ``above_code8``, stops the script, so a missing figure never
+reads as zero.
 Both install matplotlib into build/venv. A run that could not produce a value or a data file, or
 whose data disagree with the figures the bench printed, stops the script with an error, so a plot
 is never drawn from a partial run.
