@@ -239,3 +239,144 @@ Review of the revised plan
      - The loop's step response is simulated at every corner with an own row. The model's
        circuit fault is aimed at its IIP3.
      - ``cgloop`` (``cg_loop_overshoot_pct``); tests/faults/undamped_load.patch (``spec:iip3``).
+
+Review of the extracted core and its corners
+--------------------------------------------
+
+The landed macro was run from a fresh clone through ``.ci/run`` and checked with independent
+decks on the extracted core at the four corners and six crossings, codes 8 and 15. Each case below
+was seen in a simulation, and the figures are the ones measured then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The corners paired slow devices with high-resistance passives and fast devices with low
+       ones, but the gain of this circuit falls with resistance (R_L, R_D, R_CG) and its match
+       worsens with it. With the extracted core, ss devices with bcs passives at 85 C and 1.08 V
+       gave S21 9.48 dB at code 8 and NF 4.99 dB at code 15 (5.19 dB at code 8), ff devices with
+       bcs passives at 85 C and 1.08 V gave S21 9.97 dB at code 8, and ff with wcs at 1.32 V and
+       -20 C gave S11 -7.03 dB at code 15. The crossings run on the core's schematic also missed
+       S21, headroom (43 mV) and NF there. Every locked row was met only at corners that are not
+       the worst.
+     - high
+     - The locked corners pair the passives the way this circuit is worst: slow takes bcs, fast
+       takes wcs. The circuit is brought back inside every row there with the plan's margins.
+       ``make crossings`` runs on the extracted core, with the previous pairings as crossings and
+       both passive corners at the other pairings.
+     - ``signoff run signoff/lna.toml`` at the re-paired slow and fast (``sp``, ``trim``, ``op``
+       and every other bench); ``make crossings`` (doc/crossings.rst), its misses listed in
+       ``signoff/pending``.
+   * - R5.2
+     - The pick followed the tester's error, not the part. NF falls with code over the whole
+       span at every corner (about 0.03 dB a code near the top), while the tester's error is
+       0.1 dB rms on noise and 0.05 dB on gain, drawn once with the same seed at every corner.
+       The procedure picked code 11 at every corner, and in 2 of 30 mismatch samples codes 4
+       and 7, which left NF up to 0.12 dB above code 8.
+     - high
+     - The procedure reads the 16 codes as one curve. It fits input-referred noise against code
+       by least squares with a curve of low order and picks the fitted minimum inside the span.
+       The raw minimum and the fit's rms residual are printed beside the pick.
+     - the procedure's tests (seeded tester error on known monotonic, inside-minimum and flat
+       curves); ``trim`` at every corner (``trim_code``, ``trim_code_raw``,
+       ``fit_residual_db``); ``trim_mc`` at slow, 30 samples (``above_code8``); the trim tables
+       of ``make datasheet``
+   * - R5.3
+     - The RF-path capacitors had no bottom plate. cap_cmim carries only the MIM capacitance,
+       while the kit's cap_rfcmim of C_A's 70 um square puts about 44 fF of oxide in series with
+       89 fF and 475 ohm of substrate on its bottom plate (32 fF on C_O's), whose resistance also
+       makes noise. None of it was simulated.
+     - medium
+     - C_A, C_B, C_F and C_O are simulated as cap_rfcmim, drawn with the guard that makes the
+       extraction read them so, with their substrate tied where it is drawn.
+     - ``sp`` and ``trim`` at every corner in ``signoff run signoff/lna.toml``
+   * - R5.4
+     - Only the core was drawn. The follower, its two MIMs, the 7 pF input coupling, the gate
+       bypasses and the bias generator with its 39 DAC units were schematics with guessed wire
+       loads, so the macro had no GDS or LEF of its own and the DAC units no drawn matching.
+     - medium
+     - Each remaining block is drawn by its own short script with the matching it needs (the DAC
+       units in a common-centroid array with dummies), extracted and put back, with its analog
+       configuration, one row on it alone and its LEF.
+     - ``signoff run`` on each block's configuration (DRC, LVS, LEF, its own row) and on
+       ``signoff/lna.toml`` with the drawn blocks extracted
+   * - R5.5
+     - The model was fitted at 5 GHz alone, so its S21 agreed at 5 GHz almost by construction
+       (0.0005 dB at typ) and said nothing of the band edges, S11 or noise.
+     - medium
+     - The model covers the band: S21 and S11 within 1 dB and NF within 0.5 dB of the
+       transistors from 3.1 to 7 GHz at every corner and at codes 0, 8 and 15, with the code and
+       the gain mode as parameters, and the locked IIP3 and S21 rows as they are.
+     - ``model`` bench (own band figures beside the locked rows) at every corner
+   * - R5.6
+     - Linearity was read from one input level of -30 dBm a tone, with no check that IM3 rises
+       3 dB per dB, and the datasheet had no compression point.
+     - low
+     - A sweep of input power per corner gives the fundamental and IM3 with their slopes and the
+       input 1 dB compression point in the datasheet.
+     - the ``compression`` bench of ``make datasheet`` at every corner
+   * - R5.7
+     - Margins were thin at the locked corners too: NF at slow 0.07 dB, S11 at fast 0.08 dB, the
+       least V_DS margin 4.6 mV over its own 50 mV, power 0.35 mW and model IIP3 at slow_cold
+       0.38 dB.
+     - low
+     - The plan's margins, judged with the core extracted at the re-paired corners.
+     - CI (``signoff run signoff/lna.toml``); the margins in the closing note
+   * - R5.8
+     - ``make typical`` on a fresh clone ran 18 min 25 s of wall time, one bench after another,
+       and exited 2 with 'trim could not run: signoff sim exited with 0 and a row was missed'.
+       The missed row was the stretch row (NF at 5 GHz 3.555 dB against 3.5), which gates
+       nothing.
+     - medium
+     - ``benches/typical.py`` prints a missed stretch row as missed and fails nothing for it. The
+       benches run side by side within ``JOBS`` simulators (4 by default, half of them for the
+       mismatch bench), each in its own run folder, and the summary gives each bench's wall and
+       CPU time and the whole run's wall time. The run exits non-zero only after every bench has
+       run, when a row that gates at typ is missed or a bench could not run.
+     - ``make typical`` on a fresh clone; ``tests/test_typical.py``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the product revision was worked by hand with the kit's equations and the project's
+gm/ID tables, and no simulation was run. The two cases below bear on the rows of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.2
+     - cap_rfcmim hangs its substrate network on its MINUS pin, which is ga, gb, gsf and rfout.
+       At 7 GHz C_A's network adds about 31 fF and 0.2 mS at the input, which moves S11 at fast
+       (wcs) from -7.03 dB to about -6.6 dB. C_B's adds about 9 fF at gb (about 0.1 dB of NF at
+       slow) and C_F's about 13.5 fF at out.
+     - high
+     - The capacitors change first and alone, and L_in, C_A and the rfin wiring are retuned at
+       fast and slow together before any margin is judged. A smaller C_A lowers the network but
+       costs NF, and its attempts (65 and 60 um) are recorded in the design notes.
+     - ``sp`` at fast and ``trim`` at slow in ``signoff run signoff/lna.toml``
+   * - R6.3
+     - S21 at slow and IIP3 at slow_cold pull against each other through one number. The output
+       intercept stays near +6 dBm, so IIP3 at slow_cold is about 5.9 dBm less the 5 GHz gain
+       there (15.5 dB), while S21 is judged at the band minimum at slow (9.48 dB at code 8 with
+       bcs passives). The spread of 6.05 dB exceeds the 5.94 dB that both locked limits allow and
+       the 4.4 dB that both margins allow. Raising the gain evenly by the 0.52 dB that slow needs
+       gives -10.1 dBm at slow_cold. About 1.5 dB of the spread is temperature.
+     - high
+     - The spread is budgeted first and printed on one commit, with a core bias that rises with
+       temperature, peaking moved towards 7 GHz, or both. The margins are then set from what the
+       spread allows, with the analysis in the design notes.
+     - ``sp`` at every corner (``gain_spread_db``); the gain-spread table of ``make datasheet``
+       (S21 at 5 GHz at slow_cold and code 15 less ``s21_min_db`` at slow); ``twotone`` and
+       ``model`` at slow_cold on the same commit
