@@ -418,8 +418,8 @@ Every row and part below is still open in signoff/pending. A release is not cut 
 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The locked corners are the worst pairings for this circuit. The other pairings of process,
-passives, temperature and supply (the previous slow and fast pairings, fast and typical devices
+The locked corners pair the passives the way this circuit is worst. The other pairings of
+process, passives, temperature and supply (the previous slow and fast pairings, fast and typical devices
 at 1.08 V and 85 C, fast devices at 1.32 V and 85 C, and the typical process at both supply ends)
 are run once outside CI with the core extracted by ``make crossings``. Its table, with every
 figure that misses a row and the kick response at fast and slow_cold, is doc/crossings.rst, and a
