@@ -301,9 +301,18 @@ Run the procedure from the project's root with the file and the trim frequency::
 
    python3 -m trim.procedure tester.csv --freq 5e9
 
-It prints the input-referred noise (noise_dbm_hz less gain_db) of every code, then
-``trim_code = N`` and ``input_noise_dbm_hz = X``, and exits with 0. Program the printed code into
-the part's code pins. Where two codes tie, the lower code is picked.
+It prints the input-referred noise (noise_dbm_hz less gain_db) of every code beside the value of a
+parabola fitted through all 16 codes by least squares, then ``trim_code = N`` (the code of the
+least fitted value), ``input_noise_dbm_hz``, ``fit_noise_dbm_hz``, ``trim_code_raw`` (the code of
+the least measured value) and ``fit_residual_db`` (the fit's rms residual), and exits with 0.
+Program ``trim_code`` into the part's code pins. Where two fitted values lie within 1e-9 dB, the
+lower code is picked.
+
+Where the residual is above three times the tester's rms noise error (``--tester-error DB``,
+0.1 dB by default), a ``warning:`` line says that the curve does not describe the part. The pick
+still stands and the exit status stays 0, because the data are well formed. Check the fixture and
+the DAC before you program such a part. A ``--tester-error`` that is not a positive number exits
+with 2.
 
 Errors
 ~~~~~~
