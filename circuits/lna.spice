@@ -6,25 +6,26 @@
 .include lna_core_wiring.spice
 
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
+Xls rfin rfi coil l=0.3n
 
 * input coil to VSS: resonates the input near 4.5 GHz for NF at 3.1 GHz, 6.4 ohm DC
-Xlin rfin vss coil l=2.05n
+Xlin rfi vss coil l=2.5n
 
 * gate couplings, 13 to 18 times the gate capacitance they drive
-XCa rfin ga cap_cmim w=70u l=70u
-XCb cgd gb cap_cmim w=25.8u l=25.8u
+XCa rfi ga vss cap_rfcmim w=70u l=70u wfeed=20u
+XCb cgd gb vss cap_rfcmim w=25.8u l=25.8u
 
 * Load: 12 ohm in series with L_pk's 13.8 ohm, 14 um wide for 8 mA. The output node's
 * capacitance sets S21 at 7 GHz, so the series load stays low and the coil large, and the low DC
 * drop lets the cascode carry nearly all of I_A + I_B.
 XRl vdd pk vss rppd w=14u l=0.4u
 * Peaking: 4.4 nH against about 0.2 pF at out, resonant near 5.5 GHz
-Xlpk pk out coil l=4.4n
+Xlpk pk out coil l=4.0n
 * Damping: 217 ohm across the load. Undamped, the gain at 5 GHz stood 6 to 8 dB above the
 * band edges and the output intercept set IIP3 near -17 dBm; this holds the peak about 3 dB above
 * the band edges. The output intercept stays near +6 dBm at rfout, so the damping is set by the
 * 5 GHz gain at slow_cold. It also carries 0.8 mA of the DC current past the coil.
-XRd vdd out vss rppd w=2u l=1.4u
+XRd vdd out vss rppd w=2u l=1.55u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
 * contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,
@@ -43,12 +44,12 @@ XRg_msf gsf gsf_gate Rparasitic r=0.437
 XCvcas vcas_gate vss cap_cmim w=80u l=80u
 XCvbl vbl_gate vdd cap_cmim w=50u l=50u
 
-Xcore vdd vss rfin ga_gate gb_gate cgd vcg_gate vcas_gate out vbl_gate lna_core
+Xcore vdd vss rfi ga_gate gb_gate cgd vcg_gate vcas_gate out vbl_gate lna_core
 Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
 * wire loads outside the core, estimated from the floorplan
-Xwrfin rfin vss cparasitic c=20f
+Xwrfin rfi vss cparasitic c=20f
 Xwga ga vss cparasitic c=4f
 Xwcgd cgd vss cparasitic c=3f
 Xwgb gb vss cparasitic c=3f
@@ -56,6 +57,6 @@ Xwout out vss cparasitic c=8f
 Xwrfout rfout vss cparasitic c=20f
 
 * the core's own wiring, where the core is a schematic (core_wiring comes from the configuration)
-Xwcore rfin ga_gate gb_gate cgd out vss lna_core_wiring scale={core_wiring}
+Xwcore rfi ga_gate gb_gate cgd out vss lna_core_wiring scale={core_wiring}
 
 .ends lna

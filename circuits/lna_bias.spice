@@ -10,14 +10,17 @@ XMin iref iref sin vss sg13_lv_nmos w=72u l=4u ng=10 as=15.84p ad=13.68p ps=90.8
 XRin sin vss vss rppd w=5u l=47.92u
 XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XRp sp vss vss rppd w=1u l=48.38u
+XMpt pt iref tpt vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
+XRpt tpt vss vss rhigh w=1u l=8.6u
 
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMpb nb pm vdd vdd sg13_lv_pmos w=410u l=2u ng=82 as=79.4p ad=77.9p ps=451.76u pd=441.16u
+XMpmt pt pt vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMpb nb pt vdd vdd sg13_lv_pmos w=410u l=2u ng=82 as=79.4p ad=77.9p ps=451.76u pd=441.16u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-XMpcas vcas pm vdd vdd sg13_lv_pmos w=245u l=2u ng=49 as=47.3p ad=47.3p ps=268.92u pd=268.92u
-XMpdref vk pm vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMpcas vcas pt vdd vdd sg13_lv_pmos w=490u l=2u ng=98 as=94.6p ad=94.6p ps=537.84u pd=537.84u
+XMpdref vk pt vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * NMOS sinks

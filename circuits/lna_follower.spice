@@ -4,7 +4,7 @@
 .subckt lna_follower vdd vss out vsf vsn rfout gsf gsf_gate
 
 * coupling from the cascode output: 2 pF against about 100 fF of gate load
-XCf out gsf cap_cmim w=36.5u l=36.5u
+XCf out gsf vss cap_rfcmim w=36.5u l=36.5u
 
 * gate bias feed, 10 kohm
 XRsf vsf gsf vss rppd w=0.5u l=19u
@@ -19,6 +19,6 @@ XMsf vdd gsf_gate sfo vss sg13_lv_nmos w=84u l=0.13u ng=24 as=17.01p ad=15.96p p
 XMsn sfo vsn vss vss sg13_lv_nmos w=120u l=0.13u ng=120 as=23.1p ad=22.8p ps=168.2u pd=165.6u
 
 * output coupling into the 50 ohm mixer port: 5 pF is 6 ohm at 5 GHz
-XCo sfo rfout cap_cmim w=57.7u l=57.7u
+XCo sfo rfout vss cap_rfcmim w=57.7u l=57.7u
 
 .ends lna_follower
