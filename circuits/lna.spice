@@ -6,7 +6,7 @@
 .include lna_core_wiring.spice
 
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
-Xls rfin rfi coil l=0.3n
+Xls rfin rfi coil l=0.35n
 
 * input coil to VSS: resonates the input near 4.5 GHz for NF at 3.1 GHz, 6.4 ohm DC
 Xlin rfi vss coil l=2.5n
@@ -18,14 +18,14 @@ XCb cgd gb vss cap_rfcmim w=25.8u l=25.8u
 * Load: 12 ohm in series with L_pk's 13.8 ohm, 14 um wide for 8 mA. The output node's
 * capacitance sets S21 at 7 GHz, so the series load stays low and the coil large, and the low DC
 * drop lets the cascode carry nearly all of I_A + I_B.
-XRl vdd pk vss rppd w=14u l=0.4u
+XRl vdd pk vss rppd w=14u l=1.0u
 * Peaking: 4.4 nH against about 0.2 pF at out, resonant near 5.5 GHz
 Xlpk pk out coil l=4.0n
 * Damping: 217 ohm across the load. Undamped, the gain at 5 GHz stood 6 to 8 dB above the
 * band edges and the output intercept set IIP3 near -17 dBm; this holds the peak about 3 dB above
 * the band edges. The output intercept stays near +6 dBm at rfout, so the damping is set by the
 * 5 GHz gain at slow_cold. It also carries 0.8 mA of the DC current past the coil.
-XRd vdd out vss rppd w=2u l=1.55u
+XRd vdd out vss rppd w=2u l=2.0u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
 * contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,

@@ -17,7 +17,7 @@ XRpt tpt vss vss rhigh w=1u l=8.6u
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMpmt pt pt vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMpb nb pt vdd vdd sg13_lv_pmos w=410u l=2u ng=82 as=79.4p ad=77.9p ps=451.76u pd=441.16u
+XMpb nb pt vdd vdd sg13_lv_pmos w=350u l=2u ng=70 as=67.7p ad=66.5p ps=385.5u pd=376.1u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 XMpcas vcas pt vdd vdd sg13_lv_pmos w=490u l=2u ng=98 as=94.6p ad=94.6p ps=537.84u pd=537.84u
 XMpdref vk pt vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u

@@ -84,7 +84,7 @@ def test_crossing_header_names_the_kit_libraries():
 
 def test_locked_corner_header_is_unchanged_by_name():
     header = runner.corner_header("slow")
-    assert "mos_ss" in header and "res_wcs" in header and ".temp 85" in header
+    assert "mos_ss" in header and "res_bcs" in header and ".temp 85" in header
 
 
 def test_crossing_without_a_supply_is_refused():
