@@ -6,25 +6,29 @@
 .include lna_core_wiring.spice
 
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
+* series input coil: with the input capacitance it forms a low-pass section that holds S11 at
+* 7 GHz, where the substrate network of C_A's bottom plate adds about 31 fF, and it lets L_in
+* grow for NF at 3.1 GHz
 Xls rfin rfi coil l=0.35n
 
-* input coil to VSS: resonates the input near 4.5 GHz for NF at 3.1 GHz, 6.4 ohm DC
+* input coil to VSS: the match is best near 3.7 GHz, for NF at 3.1 GHz, 7.9 ohm DC
 Xlin rfi vss coil l=2.5n
 
-* gate couplings, 13 to 18 times the gate capacitance they drive
+* Gate couplings, 13 to 18 times the gate capacitance they drive. The bottom plates face ga and
+* gb, with their substrate network to vss. A 20 um feed on C_A lowers its series resistance,
+* whose noise adds at the input, from 0.76 to 0.33 ohm.
 XCa rfi ga vss cap_rfcmim w=70u l=70u wfeed=20u
 XCb cgd gb vss cap_rfcmim w=25.8u l=25.8u
 
-* Load: 12 ohm in series with L_pk's 13.8 ohm, 14 um wide for 8 mA. The output node's
-* capacitance sets S21 at 7 GHz, so the series load stays low and the coil large, and the low DC
-* drop lets the cascode carry nearly all of I_A + I_B.
+* Load: 23.6 ohm in series with L_pk's 12.6 ohm, 14 um wide for 8 mA. The series resistance
+* sets the gain at 3.1 GHz and lowers the Q of the tank, so that the 5 GHz peak stands less
+* above the band edges.
 XRl vdd pk vss rppd w=14u l=1.0u
-* Peaking: 4.4 nH against about 0.2 pF at out, resonant near 5.5 GHz
+* Peaking: 4.0 nH against about 0.2 pF at out, which puts the band edges level at slow
 Xlpk pk out coil l=4.0n
-* Damping: 217 ohm across the load. Undamped, the gain at 5 GHz stood 6 to 8 dB above the
-* band edges and the output intercept set IIP3 near -17 dBm; this holds the peak about 3 dB above
-* the band edges. The output intercept stays near +6 dBm at rfout, so the damping is set by the
-* 5 GHz gain at slow_cold. It also carries 0.8 mA of the DC current past the coil.
+* Damping: 294 ohm across the load. The output intercept stays near +5.6 dBm at rfout, so IIP3
+* at slow_cold is set by the 5 GHz gain there, and the damping is set with the series resistance
+* so that S21 at slow and IIP3 at slow_cold share what the gain spread leaves.
 XRd vdd out vss rppd w=2u l=2.0u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly

@@ -10,15 +10,29 @@ XMin iref iref sin vss sg13_lv_nmos w=72u l=4u ng=10 as=15.84p ad=13.68p ps=90.8
 XRin sin vss vss rppd w=5u l=47.92u
 XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XRp sp vss vss rppd w=1u l=48.38u
+
+* Core reference, 20 uA at typ and rising with temperature. Mpt copies Min at its density, so its
+* current is Rin's drop over an rhigh resistor (12.9 kohm at typ). rhigh falls 13 % from 27 to
+* 85 C and rises 11 % at -20 C against rppd's 1 %, and it moves 25 % at bcs and wcs against
+* rppd's 10 %, so M_A, M_B and the cascode gate carry 16 % more current at slow and 24 % less at
+* slow_cold than at typ. gm per mA falls about 10 % from -20 to 85 C at M_A's density (gm/ID 10.8
+* at slow against 12.0 at slow_cold, 14 uA/um, nmos tables, L 0.13).
 XMpt pt iref tpt vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XRpt tpt vss vss rhigh w=1u l=8.6u
 
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* master of the core reference, the same device
 XMpmt pt pt vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* M_B at 175 uA a finger at typ, 22 uA/um, gm/ID 9.7 (nmos_typ, L 0.13). At slow the core
+* reference raises it to 25 uA/um, where V_dsat is 0.21 V (nmos_slow), and 350 um keeps M_B
+* 61 mV over it.
 XMpb nb pt vdd vdd sg13_lv_pmos w=350u l=2u ng=70 as=67.7p ad=66.5p ps=385.5u pd=376.1u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+* Cascode gate source, twice the width that its current needs at typ. At 1.08 V it runs in
+* triode, and the width lets vcas rise to within about 0.15 V of VDD, which sets x and the
+* V_DS of M_A and M_B at slow.
 XMpcas vcas pt vdd vdd sg13_lv_pmos w=490u l=2u ng=98 as=94.6p ad=94.6p ps=537.84u pd=537.84u
 XMpdref vk pt vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
@@ -68,8 +82,9 @@ XMrsn vsn vsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCsn vsn vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate
-* One 2.5 um finger of M_C at 122.5 uA, M_C's density at code 15. The source resistor sets x.
-* At slow the vcas source runs out of V_DS and holds x near 0.26 V, where M_B keeps 50 mV.
+* One 2.5 um finger of M_C. It carries 245 uA at typ, twice M_C's density at code 15, and the
+* source resistor sets x near 0.41 V there. At 1.08 V the vcas source runs in triode and holds x
+* near 0.27 V at slow, where M_B keeps 61 mV.
 XMrc vcas vcas sx vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XRx sx vss vss rppd w=0.5u l=6.85u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u

@@ -3,7 +3,8 @@
 * Sizes come from tables/nmos_typ.csv (L = 0.13 um).
 .subckt lna_follower vdd vss out vsf vsn rfout gsf gsf_gate
 
-* coupling from the cascode output: 2 pF against about 100 fF of gate load
+* coupling from the cascode output: 2 pF against about 100 fF of gate load, the bottom plate
+* and its substrate network on the gate side
 XCf out gsf vss cap_rfcmim w=36.5u l=36.5u
 
 * gate bias feed, 10 kohm
@@ -18,7 +19,7 @@ XMsf vdd gsf_gate sfo vss sg13_lv_nmos w=84u l=0.13u ng=24 as=17.01p ad=15.96p p
 * narrower follower's larger V_GS; 1 um fingers make a one-finger replica cheap
 XMsn sfo vsn vss vss sg13_lv_nmos w=120u l=0.13u ng=120 as=23.1p ad=22.8p ps=168.2u pd=165.6u
 
-* output coupling into the 50 ohm mixer port: 5 pF is 6 ohm at 5 GHz
+* output coupling into the 50 ohm mixer port: 5 pF is 6 ohm at 5 GHz, the bottom plate on rfout
 XCo sfo rfout vss cap_rfcmim w=57.7u l=57.7u
 
 .ends lna_follower
