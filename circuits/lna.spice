@@ -20,16 +20,16 @@ Xlin rfi vss coil l=2.5n
 XCa rfi ga vss cap_rfcmim w=70u l=70u wfeed=20u
 XCb cgd gb vss cap_rfcmim w=25.8u l=25.8u
 
-* Load: 23.6 ohm in series with L_pk's 12.6 ohm, 14 um wide for 8 mA. The series resistance
+* Load: 25.4 ohm in series with L_pk's 12.6 ohm, 14 um wide for 8 mA. The series resistance
 * sets the gain at 3.1 GHz and lowers the Q of the tank, so that the 5 GHz peak stands less
 * above the band edges.
-XRl vdd pk vss rppd w=14u l=1.0u
+XRl vdd pk vss rppd w=14u l=1.1u
 * Peaking: 4.0 nH against about 0.2 pF at out, which puts the band edges level at slow
 Xlpk pk out coil l=4.0n
-* Damping: 294 ohm across the load. The output intercept stays near +5.6 dBm at rfout, so IIP3
+* Damping: 306 ohm across the load. The output intercept stays near +5.5 dBm at rfout, so IIP3
 * at slow_cold is set by the 5 GHz gain there, and the damping is set with the series resistance
 * so that S21 at slow and IIP3 at slow_cold share what the gain spread leaves.
-XRd vdd out vss rppd w=2u l=2.0u
+XRd vdd out vss rppd w=2u l=2.1u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
 * contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,
