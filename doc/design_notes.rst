@@ -1405,3 +1405,435 @@ The faults were checked once on scratch copies of the project. tests/faults/swap
 6 um fingers, 60 um in all) applies to the new sizes table, and ``make layout`` with
 ``signoff run signoff/lna_core.toml --only lvs`` on the patched copy fails with XMb at W=80 in
 the schematic against W=60 in the layout.
+
+Re-paired corners
+-----------------
+
+The locked corners now pair the passives the way this circuit is worst: slow takes bcs (R_L, R_D
+and R_CG 10 % low, so the gain is low) and fast and slow_cold take wcs. Every figure in this
+section is judged with the core extracted, from ``signoff sim signoff/lna.toml BENCH --corner C``
+on the circuit as it stood at each step (each step's runs are kept as their own ``--out``
+folder and were not committed). NF after the pick is given at code 11, which the procedure picked
+at every corner in these runs, and at code 15, near which a procedure that fits the 16 codes will
+pick (the trim bench's per-code table gives both). S21 and S11 are the worst of codes 8 and 15
+unless a code is named.
+
+At the start (the commit that copied the re-paired lock), S21 at slow was 9.48 dB at code 8, S11
+at fast -7.03 dB at code 15, the worst NF at slow 5.09 dB at code 11, and the least V_DS margin
+43.0 mV (M_B at slow).
+
+RF-path capacitors
+~~~~~~~~~~~~~~~~~~
+
+C_A, C_B, C_F and C_O are now the kit's cap_rfcmim with their substrate node on vss, the bottom
+plate (MINUS) on ga, gb, gsf and rfout as before. This change alone cost (``sp`` and ``trim`` at
+every corner, before any retuning):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cap_cmim
+     - cap_rfcmim
+   * - S21 at slow, code 8 (dB)
+     - 9.48
+     - 8.80
+   * - S11 at fast, code 15 (dB)
+     - -7.03
+     - -6.57
+   * - S11 at slow_cold, code 15 (dB)
+     - -7.32
+     - -6.81
+   * - NF worst at slow, code 11 / code 15 (dB)
+     - 5.09 / 4.99
+     - 5.23 / 5.11
+   * - S21 at 5 GHz at slow_cold, code 15 (dB)
+     - 15.84
+     - 15.48
+
+S21 at slow loses most of its 0.68 dB at 7 GHz, where the substrate networks of C_F (at gsf) and
+C_O (at rfout) and C_A's at the input load the signal path. The input sees C_A's network through
+the 7 pF coupling, about 31 fF with its 475 ohm of substrate. At 5 GHz and slow the series
+resistance of C_A (0.76 ohm with the kit's default 2 um feed) is 0.026 of F - 1 and its substrate
+resistance 0.011 (the trim bench's contribution table). C_A now has a 20 um feed, which takes its
+series resistance to 0.33 ohm. The other three keep the default feed.
+
+Input match
+~~~~~~~~~~~
+
+With cap_rfcmim, S11 at fast is worst at 7 GHz, where the input admittance at code 15 was
+32.9 + j22.3 mS (from the trim bench's port voltages at fast). The conductance is already near
+the best for that susceptance, so S11 can only improve by lowering the susceptance at 7 GHz.
+Lowering L_in does that slowly and moves NF at 3.1 GHz up quickly:
+
+1. L_in 1.9 nH: S11 at fast -6.95 dB (-6.76 dB at 2.05 nH with the same bias), but the worst NF
+   at slow rose from 4.94 to 5.11 dB at code 11, at 3.1 GHz.
+
+A series coil between the pin and the input node (``Xls``, a lumped coil of Q 10 like L_in) forms
+a low-pass section with the input capacitance and moves S11 at 7 GHz, and L_in can then grow for
+NF at 3.1 GHz (``sp`` and ``trim``, load and bias of the step before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_s (nH)
+     - L_in (nH)
+     - S11 at fast, code 15 (dB)
+     - NF worst at slow, code 11 (dB)
+   * - none
+     - 2.05
+     - -6.76
+     - 4.94
+   * - 0.3
+     - 1.9
+     - -8.09
+     - 5.38
+   * - 0.3
+     - 2.2
+     - -7.72
+     - 5.04
+   * - 0.3
+     - 2.5
+     - -7.44
+     - 4.88
+   * - 0.35 (kept)
+     - 2.5
+     - -7.55
+     - 4.85
+   * - 0.4
+     - 2.5
+     - -7.59
+     - 4.87
+
+C_A was not made smaller: its network at 60 um is only about 7 fF less, while ga's share of the
+input falls with C_A (earlier entries: 0.03 to 0.07 dB of NF at slow for 0.12 to 0.26 dB of S11).
+
+Gain spread
+~~~~~~~~~~~
+
+The output intercept at rfout is about fixed by the cascode output, so IIP3 at slow_cold is a
+constant less S21 at 5 GHz there (code 15), while the S21 row is judged at slow's band minimum
+(code 8). The spread between the two is printed for each step as S21 at 5 GHz at slow_cold, code
+15, less S21 minimum at slow, codes 8 and 15. Each corner's own part of it (S21 at 5 GHz at code
+15 less the band minimum at that corner) can be read from the ``sp`` bench's figures
+``s21_5g_db_code15`` and ``s21_min_db``. With cap_rfcmim the spread was 6.68 dB, made of:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - dB
+     - Cause
+   * - shape at slow, 5 GHz over the band minimum, code 8
+     - 3.30
+     - the load is a tank centred near 4.7 GHz, about 3 dB down at both band edges
+   * - code, 15 over 8 at 5 GHz
+     - 0.53
+     - M_A's trim
+   * - corner, slow_cold over slow at 5 GHz, code 8
+     - 2.85
+     - about 1.5 dB temperature (gm per mA falls about 10 % from -20 to 85 C at M_A's density,
+       gm/ID 12.0 against 10.8 at 14 uA/um in nmos_slow_cold.csv and nmos_slow.csv) and the rest
+       R_L, R_D and R_CG 20 % apart between bcs and wcs
+
+With a two-tone output intercept of +5.5 dBm (S21 at 5 GHz less the two-tone gain is about
+0.27 dB), IIP3 at slow_cold is about 5.7 dBm less S21 at 5 GHz. Both locked limits (S21 10 dB,
+IIP3 -10 dBm) need a spread of at most 5.7 dB, and the margins (10.5 dB and -9 dBm) at most 4.2 dB.
+
+The corner part is taken first, by a core bias that rises with temperature and with falling
+resistance. A second copy of the bench reference (Mpt, at Min's density) puts Rin's 250 mV over
+an rhigh resistor instead of rppd, into its own PMOS master, which feeds M_B's replica, the DAC
+reference (and so M_A) and the cascode gate source. rhigh falls 13 % from 27 to 85 C and rises
+11 % at -20 C against rppd's 1 %, and it moves 25 % at bcs and wcs against rppd's 10 %, so the
+core current follows a ratio of the two resistor types and is unchanged at typ. I_A at code 15
+(``op``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Degeneration of Mpt
+     - I_A typ (mA)
+     - I_A slow (mA)
+     - I_A slow_cold (mA)
+     - Spread (dB)
+     - S21 at slow (dB)
+   * - rppd, as Mp (before)
+     - 6.30
+     - 5.96
+     - 5.74
+     - 6.70
+     - 8.88
+   * - half rhigh
+     - 6.05
+     - 6.34
+     - 4.99
+     - 5.75
+     - 9.18
+   * - three quarters rhigh
+     - 6.09
+     - 6.71
+     - 4.82
+     - 5.32
+     - 9.43
+   * - rhigh alone (kept)
+     - 6.17
+     - 7.14
+     - 4.70
+     - 4.93
+     - 9.70
+
+The CG stage, the follower and the bleed stay on the fixed master, so that I_CG stays inside its
+own row at slow_cold and the follower's output impedance does not move. The lower current at -20 C
+also lowers M_A's Miller capacitance at fast, which moved S11 there by 0.2 dB.
+
+The shape part is taken next, by the load. The peaking coil was shortened so that the band edges
+sit level at slow, and then the series resistance was raised with the damping, which lowers the
+tank's Q at about the same edge gain (``sp`` at slow, slow_cold and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_L (um)
+     - R_D (um)
+     - L_pk (nH)
+     - S21 at slow, code 8 (dB)
+     - Spread (dB)
+   * - 0.4
+     - 1.4
+     - 4.4
+     - 9.70
+     - 4.93
+   * - 0.4
+     - 1.4
+     - 4.0
+     - 9.93
+     - 4.44
+   * - 0.4
+     - 1.4
+     - 3.7
+     - 9.53
+     - 4.53
+   * - 0.4
+     - 1.65
+     - 4.0
+     - 10.38
+     - 4.51
+   * - 0.8
+     - 1.5
+     - 4.0
+     - 9.76
+     - 4.08
+   * - 1.2
+     - 1.5
+     - 4.0
+     - 9.47
+     - 3.84
+   * - 1.2
+     - 1.4
+     - 3.8
+     - 9.24
+     - 3.56
+   * - 1.0
+     - 2.0
+     - 4.0
+     - 10.49
+     - 4.25
+   * - 1.2
+     - 2.4
+     - 4.0
+     - 10.80
+     - 4.32
+   * - 1.4
+     - 2.8
+     - 3.9
+     - 10.90
+     - 4.29
+   * - 1.1 (kept)
+     - 2.1
+     - 4.0
+     - 10.52
+     - 4.22
+
+The first three rows come before the series input coil, the others carry it with M_B's replica
+at 360 um, and the kept row at 350 um. A lower Q trades about 0.23 dB of spread for each dB of S21, so the
+spread cannot reach 4.2 dB with S21 at 10.5 dB by the load alone, and the rest of the band's
+gain would have to come from current, which power at typ does not leave. The kept load puts S21
+at slow at 10.52 dB and the 5 GHz gain at slow_cold at 14.74 dB, which spends the spread
+between the two margins. Peaking moved towards 7 GHz (3.7 nH) makes 3.1 GHz the band minimum and
+widens the spread again.
+
+Headroom
+~~~~~~~~
+
+x is set by the cascode gate, and at 1.08 V the PMOS source of the vcas branch (Mpcas) runs in
+triode, so vcas, and with it x, stops about 0.2 V below VDD at slow. Attempts (``op`` at slow):
+
+1. Mpcas twice as wide (490 um): x rose from 0.252 to 0.292 V and M_B's margin from 43 to 84 mV
+   (kept). At typ it carries 245 uA into the replica, twice M_C's density, and x sits at 0.42 V.
+2. The vcas branch's source resistor 20 % longer: x rose by only 3.6 mV at slow, because there the
+   branch current is set by the source, not by the resistor (not kept).
+3. A 1.2 kohm and a 0.5 kohm rppd from VDD instead of Mpcas: x at slow 0.216 and 0.259 V, below
+   Mpcas's 0.273 V, because the replica's own V_GS leaves the resistor too little of the supply
+   (not kept).
+
+The rising core bias then took M_B to 50 mV at slow (16 % more current, 25 uA/um where V_dsat is
+0.21 V in nmos_slow.csv). M_B's replica was cut from 410 to 350 um (15 % less I_B): M_B keeps
+61 mV at slow, at 0.07 dB more NF and 0.14 dB less S21 at slow. M_SN keeps 63 mV at slow_cold.
+
+Other attempts
+~~~~~~~~~~~~~~
+
+- The bleed's replica current halved (sink 40 um): 0.015 dB less NF at slow and 0.02 dB more
+  spread. Not kept, because its effect on x was not measured.
+- The damping 1.55 um long with R_L at 0.4 um and the series coil at 0.3 nH: the model bench's
+  S21 error at slow_cold came to 0.27 dB (``model`` at slow_cold), against 0.02 dB without the
+  series coil and 0.045 dB with the follower's capacitors as cap_cmim. It was not traced further,
+  because on the load of the next step it is 0.0005 dB.
+
+Figures on the re-paired corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench of signoff/lna.toml at every corner, the core extracted (``signoff sim
+signoff/lna.toml sp trim op twotone model tran power dac cgloop resnoise -j 3``), and trim_mc at
+slow with its 30 samples on the core's schematic. NF after the pick is given at codes 11 and 15,
+S21 and S11 at codes 8, 11 and 15 (the trim bench's per-code sweep at the corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target (limit)
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - S21 minimum, codes 8 / 15 (dB)
+     - 10.5 (10)
+     - 11.44 / 12.10
+     - 10.52 / 11.00
+     - 10.78 / 11.47
+     - 11.97 / 12.62
+   * - S21 minimum, code 11 (dB)
+     - 10.5 (10)
+     - 11.74
+     - 10.75
+     - 11.09
+     - 12.27
+   * - S11 worst, codes 8, 11 and 15 (dB)
+     - -7.5 (-7)
+     - -7.88
+     - -8.09
+     - -7.95
+     - -7.62
+   * - NF worst in band, code 11 / code 15 (dB)
+     - 4.7 (5)
+     - 4.30 / 4.18
+     - 4.88 / 4.80
+     - 4.08 / 3.97
+     - 3.88 / 3.78
+   * - NF at 5 GHz, code 11 (dB)
+     - (3.5 at typ, stretch)
+     - 3.77
+     - 4.32
+     - 3.50
+     - 3.37
+   * - Trim penalty (dB)
+     - (0.3)
+     - 0.12
+     - 0.08
+     - 0.11
+     - 0.10
+   * - S21 at 5 GHz, code 15 (dB)
+     -
+     - 15.29
+     - 14.02
+     - 14.74
+     - 15.97
+   * - Own spread, S21 at 5 GHz code 15 less the band minimum (dB)
+     -
+     - 3.85
+     - 3.50
+     - 3.97
+     - 4.00
+   * - IIP3 on the model, code 15 (dBm)
+     - -9 (-10)
+     - -8.42
+     - -8.44
+     - -8.30
+     - -7.28
+   * - Model S21 less transistor S21 at 5 GHz (dB)
+     - (1)
+     - 0.063
+     - 0.024
+     - 0.030
+     - 0.035
+   * - IIP3, transistor two-tone, code 15 (dBm)
+     - -9 (-10, own row)
+     - -7.79
+     - -8.81
+     - -8.95
+     - -7.42
+   * - mu, 0.1 to 30 GHz
+     - (1)
+     - 1.023
+     - 1.021
+     - 1.029
+     - 1.025
+   * - least V_DS - V_dsat, code 15 (mV)
+     - 60 (50, own row)
+     - 197
+     - 60.8
+     - 63.3
+     - 304
+   * - M_C margin, the downswing (mV)
+     - (300 at slow_cold, own row)
+     - 297
+     - 282
+     - 387
+     - 304
+   * - I_CG (mA)
+     - (1.52 to 2.28)
+     - 1.81
+     - 1.77
+     - 1.70
+     - 1.86
+   * - Transient gain, code 15 (dB)
+     - (10)
+     - 15.07
+     - 13.78
+     - 14.46
+     - 15.77
+   * - Power at code 15 (mW)
+     - 19.5 (20 at typ)
+     - 19.11
+     -
+     -
+     -
+
+The cross-corner spread (S21 at 5 GHz at slow_cold, code 15, less slow's band minimum) is
+4.22 dB. The least V_DS margin is M_B's at slow and M_SN's at slow_cold. The DAC steps are 2.70
+to 3.07 % with spans of -22.1 to -24.4 % and +19.0 to +21.1 %, and the CG loop shows no
+overshoot at any corner (``dac``, ``cgloop``). The resistor benches read 0.990 to 1.000 of 4kTR.
+
+``trim_mc`` at slow passes 30 of 30 (NF at 5 GHz after the pick 4.12 to 4.43 dB). S21 at the
+picked code is 10.06 dB or more and S11 -8.48 dB or less. The least S21 comes from the one sample
+in which the present procedure picks code 4 from the tester's error, and its bias current at the
+corner is the lowest of the 30. The rhigh resistor adds its own mismatch to the core current
+(I_A at code 15 spreads 5.42 to 6.49 mA over the samples, sigma 0.25 mA).
+
+Margins not reached
+~~~~~~~~~~~~~~~~~~~
+
+NF after the pick at slow, 4.88 dB at code 11 and 4.80 dB at code 15 against 4.7 dB (limit 5 dB),
+worst at 7 GHz. At 7 GHz and code 15 the shares of F - 1 (1.99) are M_A 0.66, M_C 0.31, R_CG
+0.26, M_B 0.19, R_D 0.12 and the follower 0.15 (scratch .noise from the trim bench's picked-code
+deck at 7 GHz). Attempts, ``trim`` at slow, code 11:
+
+1. The rising core bias: 5.23 to 4.92 dB (kept).
+2. The series input coil with L_in at 2.5 nH: 4.94 to 4.85 dB, with S11 at fast from -6.76 to
+   -7.55 dB (kept).
+3. The bleed's replica current halved: 0.015 dB less (not kept). M_B's replica cut by 15 % for
+   headroom cost 0.07 dB, and raising it back fails the 60 mV margin at slow.
+
+The plan's other margins are met, and the spread leaves 0.02 dB of S21 at slow and 0.05 dB of
+transistor IIP3 at slow_cold above them.

@@ -5,9 +5,13 @@ built from sg13_lv MOS only and runs from 1.08 to 1.32 V over -20 to 85 C. A com
 matches the 50 ohm source. Its channel noise is cancelled by two common-source devices whose
 currents meet in one NMOS cascode with a shunt-peaked load: M_A is gated at the input and M_B at
 the CG drain, and the CG noise cancels when gm_A·R_s = gm_B·R_CG while the signal of both paths
-adds. The load (12 ohm and a 4.4 nH coil) is damped by 217 ohm so that the gain peak at 5 GHz does
+adds. The load (25 ohm and a 4.0 nH coil) is damped by 306 ohm so that the gain peak at 5 GHz does
 not set the linearity, and a small PMOS bleed into the summing node x keeps the cascode output clear
 of its headroom at 1.08 V. A source follower drives the 50 ohm mixer port through a MIM capacitor.
+The RF-path capacitors are the kit's cap_rfcmim, so their bottom-plate networks are simulated, and a
+0.35 nH series coil ahead of L_in holds the match at 7 GHz. The core's currents (M_A, M_B and the
+cascode gate) follow the bench reference through an rhigh resistor, so they rise with temperature
+and with falling sheet resistance and hold the gain between the hot and the cold corner.
 A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac`
 bench, schematic), and a production procedure in Python picks the code from tester data taken at
 27 C and 1.2 V.
@@ -43,44 +47,43 @@ of 10 at 5 GHz and stay outside the drawn core.
 
 ## Results
 
-The figures below come from one `make datasheet JOBS=4` run, which ran every bench of
-`signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH` at each corner of
-`signoff/lna.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V,
--20 C; fast: ff, 1.32 V, -20 C). signoff/lna.toml lists lna_core with its drawn layout, so every
-figure is simulated with the core extracted from its layout (capacitance only) and the bias cell,
-the follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
-core's schematic, because the kit draws mismatch once per instance and the extraction has one
-instance a finger. NF is referred to 290 K. The trim procedure picks code 11 at every corner. IIP3 on
-the model comes from the Verilog-A model whose parameters the model bench fits at each corner from
-the extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables
-give every row with its corner.
+The figures below come from one run of every bench of `signoff/lna.toml` at each corner of
+`signoff/lna.limits.toml` (`signoff sim signoff/lna.toml sp trim op twotone model tran power dac
+cgloop resnoise -j 3`, and trim_mc at slow). The corners pair the passives the way this circuit is
+worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest);
+slow_cold is ss, 1.08 V, -20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff,
+1.32 V, -20 C with wcs passives (match worst). signoff/lna.toml lists lna_core with its drawn
+layout, so every figure is simulated with the core extracted from its layout (capacitance only)
+and the bias cell, the follower and the coils as schematics. The mismatch rows are the
+exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per instance
+and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure picks
+code 11 at every corner in this run. IIP3 on the model comes from the Verilog-A model whose
+parameters the model bench fits at each corner from the extracted core and the follower
+(doc/model.rst). doc/design_notes.rst gives every figure by corner. The datasheet
+(doc/datasheet.rst) has not been regenerated for these corners.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.62 | 10.23 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.40 | -7.08 | fast |
-| stability mu, 0.1 to 30 GHz | at least 1 | 1.022 | 1.016 | fast |
-| NF worst in band after trim (dB) | at most 5 | 4.20 | 4.93 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.56 | | typ only |
-| trim penalty (dB) | at most 0.3 | 0.10 | 0.11 | slow |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.44 | 10.52 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.88 | -7.62 | fast |
+| stability mu, 0.1 to 30 GHz | at least 1 | 1.023 | 1.021 | slow |
+| NF worst in band after trim (dB) | at most 5 | 4.30 | 4.88 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.77 | | typ only |
+| trim penalty (dB) | at most 0.3 | 0.12 | 0.12 | typ |
 | NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.78, -7.75 | slow |
-| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -7.16 | -9.62 | slow_cold |
-| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.0005 | 0.010 | slow |
-| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.16 | -9.59 | slow_cold |
-| power at code 15 (mW) | at most 20 | 19.65 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.10 | 13.76 | slow |
-| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 167 | 54.6 | slow |
-| downswing at the cascode output (mV) | own, at least 300 | | 443 | slow_cold |
-| S22, 3.1 to 7 GHz (dB) | none | -7.62 | -6.75 | fast |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.06, -8.48 | slow |
+| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -8.42 | -8.44 | slow |
+| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.063 | 0.063 | typ |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.79 | -8.95 | slow_cold |
+| power at code 15 (mW) | at most 20 | 19.11 | | typ only |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.07 | 13.78 | slow |
+| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 197 | 60.8 | slow |
+| downswing at the cascode output (mV) | own, at least 300 | | 387 | slow_cold |
+| S22, 3.1 to 7 GHz (dB) | none | -7.90 | -7.16 | fast |
 
-`signoff run signoff/lna.toml --release` on this circuit gave SIGNOFF PASS (26 of 26 spec items,
-both planted faults caught), and the drawn core has zero DRC errors and matches LVS
-(`signoff run signoff/lna_core.toml`). Several rows hold by a thin margin: NF at slow (0.07 dB),
-S11 at fast (0.08 dB), the least V_DS margin (4.6 mV), power (0.35 mW) and IIP3 at slow_cold
-(0.38 dB on the model). The stretch row is missed by 0.06 dB. The crossing of ss devices with bcs
-passives at 85 C and 1.08 V misses three rows (`make crossings`, doc/crossings.rst); it is the one
-item left in `signoff/pending`, which every run prints.
+The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold, code 15, less
+S21's band minimum at slow) is 4.22 dB. The stretch row is missed by 0.27 dB. The crossings
+(`make crossings`, doc/crossings.rst) have not been run again on this circuit.
 
 ## Running it
 
