@@ -1837,3 +1837,68 @@ deck at 7 GHz). Attempts, ``trim`` at slow, code 11:
 
 The plan's other margins are met, and the spread leaves 0.02 dB of S21 at slow and 0.05 dB of
 transistor IIP3 at slow_cold above them.
+
+Planted faults and run times
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both circuit faults were written again for the new input network and damping and checked with
+``signoff run signoff/lna.toml --only faults -j 1``. tests/faults/swapped_coupling_caps.patch
+takes the worst NF after the pick to 6.17 dB at slow and 5.32 dB at typ (nf_max fails at two
+corners). tests/faults/undamped_load.patch (R_D 21 um long) takes the model IIP3 to -15.6 to
+-14.4 dBm at the four corners (iip3 fails at all four). tests/faults/narrow_mb_fingers.patch still
+applies, and ``signoff run signoff/lna_core.toml`` (DRC, LVS, sp and that fault) passes, since the
+core's sizes did not change.
+
+Wall time of each bench and corner in the final run, read from its run folder (three simulators
+at a time, next to other jobs on the same machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typ (s)
+     - slow (s)
+     - slow_cold (s)
+     - fast (s)
+   * - twotone
+     - 628
+     - 632
+     - 621
+     - 568
+   * - tran
+     - 392
+     - 399
+     - 381
+     - 384
+   * - model
+     - 246
+     - 242
+     - 343
+     - 250
+   * - trim
+     - 33
+     - 27
+     - 47
+     - 36
+   * - dac
+     - 27
+     - 23
+     - 29
+     - 29
+   * - cgloop
+     - 11
+     - 12
+     - 14
+     - 13
+   * - op
+     - under 60
+     - under 60
+     - under 60
+     - under 60
+   * - sp, power, resnoise
+     - under 10
+     - under 10
+     - under 10
+     - under 10
+
+The whole run took 35 min 40 s of wall time, and trim_mc at slow 4 min 36 s on one simulator.
