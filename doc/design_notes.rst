@@ -1841,8 +1841,11 @@ transistor IIP3 at slow_cold above them.
 Planted faults and run times
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both circuit faults were written again for the new input network and damping and checked with
-``signoff run signoff/lna.toml --only faults -j 1``. tests/faults/swapped_coupling_caps.patch
+Both circuit faults were written again for the new input network and damping and run on their
+patched copies by ``signoff run signoff/lna.toml --only faults -j 1``. That run's clean rerun of
+the whole specification on one simulator was stopped for time before it ended, so the faults
+check itself has no verdict here, and the clean figures are those of the final run above.
+tests/faults/swapped_coupling_caps.patch
 takes the worst NF after the pick to 6.17 dB at slow and 5.32 dB at typ (nf_max fails at two
 corners). tests/faults/undamped_load.patch (R_D 21 um long) takes the model IIP3 to -15.6 to
 -14.4 dBm at the four corners (iip3 fails at all four). tests/faults/narrow_mb_fingers.patch still
