@@ -1494,9 +1494,10 @@ leaves 0.08 dB of residual (``test_dead_msb_is_below_the_threshold``), because t
 NF by less than half a dB. The procedure does not test the DAC, whose steps the ``dac`` bench checks
 in simulation.
 
-Results on the present circuit
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Results before the circuit was closed at the re-paired corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+On the circuit as it stood when the lock was re-paired (before the entries below),
 ``signoff sim signoff/lna.toml trim -j 2`` (core extracted, re-paired corners, 47 s of wall time)
 picks code 15 at every corner. The raw minimum is code 11 at every corner, and the residual is
 0.112 dB at every corner, because the tester's draw is the same at every corner and the curves
