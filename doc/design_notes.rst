@@ -451,8 +451,8 @@ Crossings run once
 ------------------
 
 The crossings of the specification's ranges were run once on the final schematic with scratch
-sp and .noise decks (code 15 for NF, codes 8 and 15 for S21 and S11). They are not CI corners and
-``make crossings`` is not built yet.
+sp and .noise decks (code 15 for NF, codes 8 and 15 for S21 and S11), before ``make crossings``
+existed. They are not CI corners. doc/crossings.rst gives the crossings of the present circuit.
 
 .. list-table::
    :header-rows: 1
