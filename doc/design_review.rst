@@ -304,8 +304,9 @@ was seen in a simulation, and the figures are the ones measured then.
      - Each remaining block is drawn by its own short script with the matching it needs (the DAC
        units in a common-centroid array with dummies), extracted and put back, with its analog
        configuration, one row on it alone and its LEF.
-     - ``signoff run`` on each block's configuration (DRC, LVS, LEF, its own row) and on
-       ``signoff/lna.toml`` with the drawn blocks extracted
+     - Open: not built yet, listed as ``blocks`` in ``signoff/pending``. Once built,
+       ``signoff run`` on each block's configuration (DRC, LVS, LEF, its own row) and on
+       ``signoff/lna.toml`` with the drawn blocks extracted.
    * - R5.5
      - The model was fitted at 5 GHz alone, so its S21 agreed at 5 GHz almost by construction
        (0.0005 dB at typ) and said nothing of the band edges, S11 or noise.
@@ -313,14 +314,16 @@ was seen in a simulation, and the figures are the ones measured then.
      - The model covers the band: S21 and S11 within 1 dB and NF within 0.5 dB of the
        transistors from 3.1 to 7 GHz at every corner and at codes 0, 8 and 15, with the code and
        the gain mode as parameters, and the locked IIP3 and S21 rows as they are.
-     - ``model`` bench (own band figures beside the locked rows) at every corner
+     - Open: not built yet, listed as ``model_band`` in ``signoff/pending``. Once built, the
+       ``model`` bench (own band figures beside the locked rows) at every corner.
    * - R5.6
      - Linearity was read from one input level of -30 dBm a tone, with no check that IM3 rises
        3 dB per dB, and the datasheet had no compression point.
      - low
      - A sweep of input power per corner gives the fundamental and IM3 with their slopes and the
        input 1 dB compression point in the datasheet.
-     - the ``compression`` bench of ``make datasheet`` at every corner
+     - Open: not built yet, listed as ``compression`` in ``signoff/pending``. Once built, the
+       ``compression`` bench of ``make datasheet`` at every corner.
    * - R5.7
      - Margins were thin at the locked corners too: NF at slow 0.07 dB, S11 at fast 0.08 dB, the
        least V_DS margin 4.6 mV over its own 50 mV, power 0.35 mW and model IIP3 at slow_cold
@@ -364,7 +367,9 @@ gm/ID tables, and no simulation was run. The two cases below bear on the rows of
      - high
      - The capacitors change first and alone, and L_in, C_A and the rfin wiring are retuned at
        fast and slow together before any margin is judged. A smaller C_A lowers the network but
-       costs NF, and its attempts (65 and 60 um) are recorded in the design notes.
+       costs NF. C_A stayed 70 um, because its network at 60 um is only about 7 fF less (design
+       notes, re-paired corners); a 0.35 nH series coil ahead of L_in and a 20 um feed on C_A took
+       its place.
      - ``sp`` at fast and ``trim`` at slow in ``signoff run signoff/lna.toml``
    * - R6.3
      - S21 at slow and IIP3 at slow_cold pull against each other through one number. The output
