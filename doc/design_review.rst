@@ -385,3 +385,96 @@ gm/ID tables, and no simulation was run. The two cases below bear on the rows of
      - ``sp`` at every corner (``gain_spread_db``); the gain-spread table of ``make datasheet``
        (S21 at 5 GHz at slow_cold and code 15 less ``s21_min_db`` at slow); ``twotone`` and
        ``model`` at slow_cold on the same commit
+
+Review of the circuit at the re-paired corners
+----------------------------------------------
+
+The circuit that closed the re-paired corners changes the architecture in five places: the
+RF-path capacitors are cap_rfcmim, a 0.35 nH series coil stands ahead of L_in (now 2.5 nH), a
+second core reference makes the current of M_B's replica, the DAC reference and the cascode gate
+source from the bench reference's mirror voltage across an rhigh resistor, the load has 25 ohm in
+series with 4.0 nH and 306 ohm of damping, and the cascode gate's PMOS source is 490 um. A
+reviewer who had no part in the change read the specification, the plan and the change, and ran
+own plain ngspice decks one at a time: operating points on the core's schematic, S-parameter and
+.noise decks copied from the sp bench's extracted-core run, and one power-up transient. To move
+rhigh apart from rppd, the decks set the kit's sheet parameters of each resistor separately. They
+reproduce the locked slow corner exactly (S21 10.5166 dB, S11 -8.0866 dB). No two-tone, trim or
+model bench was run. The cases below are open: the circuit has not been changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - The core current follows rhigh's process spread, which the kit draws apart from rppd's
+       (8.3 % against 3.3 % sigma in its process statistics), while the locked corners move both
+       sheets together. At ss, 1.08 V, 85 C with rppd and capacitors at bcs, S21 from 3.1 to
+       7 GHz at codes 8 and 15 is 10.52 and 11.00 dB with rhigh at bcs (the locked slow corner),
+       9.68 and 10.28 dB with rhigh typical, and 8.87 and 9.53 dB with rhigh at wcs. NF at code 15
+       rises from 4.21 to 4.42 and 4.66 dB over the same cases. At ss, 1.08 V, -20 C with rppd at
+       wcs, the 5 GHz gain at code 15 is 14.74, 15.52 and 16.31 dB for rhigh at wcs, typical and
+       bcs, which puts IIP3 near -9.2, -10.0 and -10.8 dBm by the output-intercept rule
+       (estimate, no two-tone run).
+     - high
+     - Take the temperature slope from a reference whose current follows rppd, for example a
+       constant-gm cell (the V_GS difference of two weak-inversion NMOS over an rppd resistor,
+       with a start-up), so that gm_A·R_L becomes a ratio of like resistors. Otherwise cut
+       rhigh's share of the core reference and recentre until every split case holds.
+     - Open, listed as ``resistor_split`` in ``signoff/pending``. A crossing set with the rhigh
+       and rppd sheets apart (sp at slow with rhigh typical and wcs, op at slow with rhigh at bcs
+       and rppd at wcs, two-tone and model at slow_cold with rhigh at bcs).
+   * - R7.2
+     - At ss, 1.08 V, 85 C with rhigh at bcs and rppd and capacitors at wcs, code 15, the core
+       reference carries 27.8 uA (19.6 uA at typ) and the least V_DS - V_dsat falls to 36 mV on
+       M_B (own row 50 mV), 47 mV on M_A, 18 mV on the DAC cascode Mk and 40 mV on Mpt.
+     - medium
+     - The fix of R7.1; failing that, M_A and M_B widened for a 28 uA reference.
+     - Open, with R7.1. The op bench at that split case.
+   * - R7.3
+     - The match at 7 GHz now depends on rhigh. At ff, -20 C, 1.32 V, code 15, S11 is -7.62 dB at
+       the locked fast corner (all wcs), -7.44 dB with every passive at bcs, and -7.17 dB with
+       rhigh at bcs and rppd and capacitors at wcs. mu stays between 1.018 and 1.029.
+     - medium
+     - The fix of R7.1, or more 7 GHz margin in the input network.
+     - Open, with R7.1. sp at fast with rhigh at bcs and rppd at wcs.
+   * - R7.4
+     - Power at typ follows the rhigh sheet. At tt, 1.2 V, code 15 the power bench's supply gives
+       19.11 mW at 27 C with typical resistors, 20.45 mW with every resistor at bcs, 18.19 mW at
+       wcs, and 20.48 mW at 85 C with typical resistors. A 1 sigma low rhigh adds about 0.42 mW.
+       The locked power row is judged at typ alone, with typical resistors.
+     - medium
+     - The fix of R7.1, or about 0.5 mW more margin at typ.
+     - Open, with R7.1. The power bench at tt, 1.2 V, 27 C with bcs resistors.
+   * - R7.5
+     - The cascode gate's PMOS source Mpcas sits in deep triode at every corner (V_SD 30 to
+       59 mV) and carries 118 uA at typ. vcas stays just under VDD (1.1565 V with rhigh at bcs
+       against 1.1559 V at wcs), so x follows the supply (0.327, 0.424 and 0.519 V at 1.08, 1.2
+       and 1.32 V, tt) and not the reference. At fast the replica cascodes leave saturation (xa
+       0.456 V, xb 0.499 V, x 0.566 V), and M_A and M_B run 7.6 % and 4.0 % above their replica
+       ratios, against +1.9 % and -3.1 % at typ.
+     - low
+     - The comments on Mpcas and the cascode replica now say what the circuit does. A vcas bias
+       from the reference with Mpcas in saturation would make x follow the reference.
+     - Open. The op bench (M_A's current against its replica's at fast and typ).
+   * - R7.6
+     - The pad and its ESD are not modelled, and the series coil makes their place matter. The
+       rfin wire load of 20 fF now sits behind the series coil, so rfin itself carries none. At
+       fast, code 15, the kit's 2 kV ESD pair at rfin gives S11 -7.62 dB, and 50, 100 and 200 fF
+       more at rfin give -7.58, -7.50 and -7.23 dB. The same ESD pair at rfi gives -7.09 dB.
+     - low
+     - Any ESD protection is placed on the pad side of the series coil (the datasheet says so),
+       and the wire load is split between rfin and rfi from the floorplan.
+     - Open for the split of the wire load (floorplan of the drawn macro). An sp case with ESD and
+       50 fF at rfin.
+
+Also seen in that review and not counted as faults: the new reference branch has no loop and no
+zero-current state (its gate hangs on the reference diode, and it settles 0.34 us after power-up
+at slow_cold), its current moves about 0.8 % either way over the supply at tt, its mismatch
+(about 1.2 % sigma) moves M_A and M_B together so that their ratio holds, and every cap_rfcmim
+lies within the kit's 7 to 75 um. The CG replica's source resistor is still 36 times the earlier
+L_in's 6.4 ohm against the present 8.95 ohm, so I_CG runs about 2 % low, inside its own row.
