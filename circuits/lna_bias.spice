@@ -30,9 +30,9 @@ XMpmt pt pt vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43
 * 61 mV over it.
 XMpb nb pt vdd vdd sg13_lv_pmos w=350u l=2u ng=70 as=67.7p ad=66.5p ps=385.5u pd=376.1u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-* Cascode gate source, twice the width that its current needs at typ. At 1.08 V it runs in
-* triode, and the width lets vcas rise to within about 0.15 V of VDD, which sets x and the
-* V_DS of M_A and M_B at slow.
+* Cascode gate source, wide enough to run in triode at every corner (V_SD 30 to 60 mV), so that
+* vcas sits just under VDD. x then follows the supply (about 0.33, 0.42 and 0.52 V at 1.08, 1.2
+* and 1.32 V, tt) rather than the core reference, which gives M_A and M_B their V_DS at slow.
 XMpcas vcas pt vdd vdd sg13_lv_pmos w=490u l=2u ng=98 as=94.6p ad=94.6p ps=537.84u pd=537.84u
 XMpdref vk pt vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
@@ -82,9 +82,9 @@ XMrsn vsn vsn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCsn vsn vss cap_cmim w=36.5u l=36.5u
 
 * cascode gate
-* One 2.5 um finger of M_C. It carries 245 uA at typ, twice M_C's density at code 15, and the
-* source resistor sets x near 0.41 V there. At 1.08 V the vcas source runs in triode and holds x
-* near 0.27 V at slow, where M_B keeps 61 mV.
+* One 2.5 um finger of M_C. With vcas just under VDD it carries about 118 uA at typ, near M_C's
+* density at code 15, and its source resistor holds x near 0.42 V there and 0.27 V at slow, where
+* M_B keeps 61 mV.
 XMrc vcas vcas sx vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XRx sx vss vss rppd w=0.5u l=6.85u
 XCcas vcas vss cap_cmim w=51.6u l=51.6u
