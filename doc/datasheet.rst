@@ -33,7 +33,7 @@ Block diagram
         |       |                      |                         |
         |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
         |       |                      |                         |
-  rfin -+----- rfin ---C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
+rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
                 |                      |
               L_in to VSS             M_BL bleed from VDD (gate vbl)
   iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
@@ -41,7 +41,8 @@ Block diagram
 The core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is the drawn part. The
 bias cell, the follower and the coils are always simulated from their schematics, and each plot
 and table row says whether the core was a schematic or an extraction in its run. The coils (L_in,
-L_pk) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn core.
+L_pk and the 0.35 nH series coil L_s ahead of L_in) are lumped models with a Q of 10 at 5 GHz and
+stay outside the drawn core.
 
 .. figure:: lna_core_layout.png
    :width: 600px
@@ -440,7 +441,10 @@ Input pad and ESD
 The macro has no bond pad and no ESD protection at rfin or rfout. Every figure above is taken with
 the 50 ohm port directly at rfin. The capacitance of a pad and its ESD diodes loads the input
 match and adds to the input-referred noise, so you must add them in your own top level and check
-S11 and NF again there.
+S11 and NF again there. Place any ESD protection at rfin, on the pad side of the series coil L_s.
+With the kit's 2 kV ESD pair at rfin, S11 at fast and code 15 stays at -7.62 dB, while the same
+pair behind L_s gives -7.09 dB (own sp decks of the design review, R7.6). Every 50 fF more at rfin
+costs about 0.04 dB of S11 at fast up to 100 fF.
 
 Output match
 ~~~~~~~~~~~~

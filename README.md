@@ -17,18 +17,18 @@ bench, schematic), and a production procedure in Python picks the code from test
 27 C and 1.2 V.
 
 ```
-             VDD                    VDD      VDD              VDD
-              |                      |        |                |
-            R_CG              R_L + L_pk     R_D               |
-              |                      |        |                |
-      +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
-      |       |                      |                         |
-      |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
-      |       |                      |                         |
-rfin -+----- rfin ---C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
-              |                      |
-            L_in to VSS             M_BL bleed from VDD (gate vbl)
-iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
+               VDD                    VDD      VDD              VDD
+                |                      |        |                |
+              R_CG              R_L + L_pk     R_D               |
+                |                      |        |                |
+        +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
+        |       |                      |                         |
+        |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
+        |       |                      |                         |
+rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
+                |                      |
+              L_in to VSS             M_BL bleed from VDD (gate vbl)
+  iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
 ```
 
 Only the core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is drawn, by
