@@ -47,43 +47,54 @@ of 10 at 5 GHz and stay outside the drawn core.
 
 ## Results
 
-The figures below come from one run of every bench of `signoff/lna.toml` at each corner of
-`signoff/lna.limits.toml` (`signoff sim signoff/lna.toml sp trim op twotone model tran power dac
-cgloop resnoise -j 3`, and trim_mc at slow). The corners pair the passives the way this circuit is
-worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest);
-slow_cold is ss, 1.08 V, -20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff,
-1.32 V, -20 C with wcs passives (match worst). signoff/lna.toml lists lna_core with its drawn
-layout, so every figure is simulated with the core extracted from its layout (capacitance only)
-and the bias cell, the follower and the coils as schematics. The mismatch rows are the
-exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per instance
-and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure picks
-code 11 at every corner in this run. IIP3 on the model comes from the Verilog-A model whose
-parameters the model bench fits at each corner from the extracted core and the follower
-(doc/model.rst). doc/design_notes.rst gives every figure by corner. The datasheet
-(doc/datasheet.rst) has not been regenerated for these corners.
+The figures below come from one `make datasheet JOBS=4` run on this circuit, which ran every bench
+of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at each corner of
+`signoff/lna.limits.toml`. The corners pair the passives the way this circuit is worst: typ is tt,
+1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest); slow_cold is ss, 1.08 V,
+-20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff, 1.32 V, -20 C with wcs
+passives (match worst). signoff/lna.toml lists lna_core with its drawn layout, so every figure is
+simulated with the core extracted from its layout (capacitance only) and the bias cell, the
+follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
+core's schematic, because the kit draws mismatch once per instance and the extraction has one
+instance a finger. NF is referred to 290 K. The trim procedure fits the 16 codes with a parabola
+and picks code 15 at every corner (the raw minimum of the tester data is code 11). IIP3 on the
+model comes from the Verilog-A model whose parameters the model bench fits at each corner from the
+extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables give
+every row with its corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
 | S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.44 | 10.52 | slow |
 | S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.88 | -7.62 | fast |
 | stability mu, 0.1 to 30 GHz | at least 1 | 1.023 | 1.021 | slow |
-| NF worst in band after trim (dB) | at most 5 | 4.30 | 4.88 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.77 | | typ only |
-| trim penalty (dB) | at most 0.3 | 0.12 | 0.12 | typ |
+| NF worst in band after trim (dB) | at most 5 | 4.18 | 4.80 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.68 | | typ only |
+| trim penalty (dB) | at most 0.3 | 0 | 0 | every corner |
+| S21 at the picked code (dB) | at least 10 | 12.10 | 11.00 | slow |
 | NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.06, -8.48 | slow |
+| samples whose pick leaves NF at 5 GHz above code 8's | none | | 0 of 30 | slow |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.52, -8.38 | slow |
 | IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -8.42 | -8.44 | slow |
 | model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.063 | 0.063 | typ |
 | IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.79 | -8.95 | slow_cold |
 | power at code 15 (mW) | at most 20 | 19.11 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.07 | 13.78 | slow |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.13 | 13.84 | slow |
 | least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 197 | 60.8 | slow |
 | downswing at the cascode output (mV) | own, at least 300 | | 387 | slow_cold |
-| S22, 3.1 to 7 GHz (dB) | none | -7.90 | -7.16 | fast |
+| S22, 3.1 to 7 GHz (dB) | none | -7.90 | -7.17 | fast |
 
-The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold, code 15, less
-S21's band minimum at slow) is 4.22 dB. The stretch row is missed by 0.27 dB. The crossings
-(`make crossings`, doc/crossings.rst) have not been run again on this circuit.
+The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold and code 15,
+14.74 dB, less the band minimum at slow, 10.52 dB) is 4.22 dB (doc/gain_spread.rst). The model
+reads IIP3 0.65 dB above the transistor two-tone at slow_cold. The stretch row is missed by
+0.18 dB and gates nothing. NF after the pick at slow (4.80 dB) misses the 4.7 dB target of the
+plan's margins, which every other row meets; doc/design_notes.rst gives the attempts.
+
+`make crossings` ran the other pairings of the corners on this circuit with the core extracted
+(doc/crossings.rst), and every crossing holds every row. The kit's corners move rhigh and rppd
+together, while its process statistics draw them apart; the core reference follows rhigh, and
+own decks that set the two sheets apart miss S21 at slow, the V_DS margin and power
+(doc/design_review.rst, R7.1 to R7.4). That case is listed as `resistor_split` in
+`signoff/pending`, which every run prints, with the parts not built yet.
 
 ## Running it
 
