@@ -249,15 +249,6 @@ def table(headers, body):
     return "\n".join(lines) + "\n"
 
 
-def table(headers, body):
-    """An RST list-table."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headers] + body:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
-
-
 def figure_table(results, rows):
     """Table rows of every figure at every crossing, and the figures that miss a limit."""
     figures, missed = [], []
