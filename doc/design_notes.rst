@@ -2061,3 +2061,96 @@ at a time, next to other jobs on the same machine):
      - under 10
 
 The whole run took 35 min 40 s of wall time, and trim_mc at slow 4 min 36 s on one simulator.
+
+Core reference against the resistor split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws the rhigh and rppd sheets apart (8.3 % against 3.3 % sigma), while the locked
+corners move them together. One attempt took rhigh out of the core reference. Mpt is 200 um
+(20 fingers, L 4) at 0.1 uA/um, 14 times below Min's density, with its gate on the reference diode
+as before and a 78.3 um by 1 um rppd resistor in its source. Its current is Rin's drop plus the
+V_GS difference of Min and Mpt, over an rppd resistor. Only the V_GS difference, which rises with
+temperature, follows 1/rppd, so that part of the current makes gm_A times R_L a ratio of like
+resistors.
+
+Locked corners come from ``signoff sim signoff/lna.toml sp --corner typ,slow,slow_cold,fast``
+and ``op power --corner slow,typ``, the core extracted. The baseline's I_A at slow_cold is the
+earlier op figure of this section, and the attempt's comes from ``op --corner slow_cold``. The split cases are plain ngspice decks
+copied from the ``sp`` run's deck and netlists at the named corner, in which the kit's
+cornerRES section is replaced by its own rsh_rhigh and rsh_rppd values (rhigh 1020, 1360 and
+1700 ohm for bcs, typical and wcs, rppd 234 and 286 ohm for bcs and wcs). The baseline split
+figures reproduce the review's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Baseline (rhigh)
+     - Attempt (rppd, low density)
+   * - I_A at code 15, typ / slow / slow_cold (mA)
+     - op
+     - 6.18 / 7.14 / 4.70
+     - 6.34 / 6.59 / 5.42
+   * - S21 minimum at typ, codes 8 / 15 (dB)
+     - sp
+     - 11.44 / 12.10
+     - 11.57 / 12.22
+   * - S21 minimum at slow, codes 8 / 15 (dB)
+     - sp
+     - 10.52 / 11.00
+     - 10.16 / 10.71
+   * - S21 minimum at slow_cold, codes 8 / 15 (dB)
+     - sp
+     - 10.78 / 11.47
+     - 11.50 / 12.13
+   * - S21 minimum at fast, codes 8 / 15 (dB)
+     - sp
+     - 11.97 / 12.62
+     - 12.61 / 13.20
+   * - S11 worst of codes 8 and 15, typ / slow / slow_cold / fast (dB)
+     - sp
+     - -7.88 / -8.09 / -7.95 / -7.62
+     - -7.84 / -8.20 / -7.77 / -7.46
+   * - S21 at 5 GHz at slow_cold, code 15 (dB)
+     - sp
+     - 14.74
+     - 15.41
+   * - Spread, S21 at 5 GHz at slow_cold, code 15, less slow's minimum (dB)
+     - sp
+     - 4.22
+     - 5.25
+   * - Least V_DS - V_dsat at slow, code 15 (mV)
+     - op
+     - 60.8 (M_B)
+     - 64.4 (M_SN), M_B 76.4
+   * - M_C margin at slow (mV)
+     - op
+     - 282
+     - 301
+   * - Power at typ, code 15 (mW)
+     - power
+     - 19.11
+     - 19.37
+   * - ss, 1.08 V, 85 C, rppd and cap bcs, S21 minimum at code 8 with rhigh bcs / typical / wcs (dB)
+     - scratch deck
+     - 10.52 / 9.68 / 8.87
+     - 10.16 / 10.16 / 10.16
+   * - ss, 1.08 V, -20 C, rppd and cap wcs, rhigh bcs, S21 at 5 GHz at code 15 (dB)
+     - scratch deck
+     - 16.31
+     - 15.41
+   * - ff, 1.32 V, -20 C, rppd and cap wcs, rhigh bcs, S11 worst of codes 8 and 15 (dB)
+     - scratch deck
+     - -7.17
+     - -7.46
+
+The attempt makes every split case equal to its locked corner, so the worst S21 at slow over
+rhigh's spread rises from 8.87 to 10.16 dB, the 5 GHz gain at slow_cold falls from 16.31 to
+15.41 dB and S11 at fast from -7.17 to -7.46 dB. Its temperature slope is much weaker than the
+rhigh reference's, though: I_A is 4 % over typ at slow and 15 % under it at slow_cold, against +16 % and -24 %, so S21 at slow loses 0.36 dB
+of the 10.5 dB margin, and the spread between the locked corners grows from 4.22 to 5.25 dB. By
+the output-intercept rule, IIP3 at slow_cold would sit near -9.7 dBm (estimate, no two-tone
+run). The V_GS difference at this density ratio is too small a share of Mpt's source voltage
+against Rin's 250 mV to give the slope back. It helped the split cases and cost the locked
+margins. Not run on the attempt: op at slow_cold, twotone, tran, trim, trim_mc and model.
