@@ -2074,8 +2074,9 @@ temperature, follows 1/rppd, so that part of the current makes gm_A times R_L a 
 resistors.
 
 Locked corners come from ``signoff sim signoff/lna.toml sp --corner typ,slow,slow_cold,fast``
-and ``op power --corner slow,typ``, the core extracted. The baseline's I_A at slow_cold is the
-earlier op figure of this section, and the attempt's comes from ``op --corner slow_cold``. The split cases are plain ngspice decks
+and ``op power --corner slow,slow_cold,typ``, the core extracted. The baseline's figures come
+from the ``make datasheet`` run of this circuit where the attempt's runs did not repeat them. The
+split cases are plain ngspice decks
 copied from the ``sp`` run's deck and netlists at the named corner, in which the kit's
 cornerRES section is replaced by its own rsh_rhigh and rsh_rppd values (rhigh 1020, 1360 and
 1700 ohm for bcs, typical and wcs, rppd 234 and 286 ohm for bcs and wcs). The baseline split
@@ -2090,7 +2091,7 @@ figures reproduce the review's.
      - Attempt (rppd, low density)
    * - I_A at code 15, typ / slow / slow_cold (mA)
      - op
-     - 6.18 / 7.14 / 4.70
+     - 6.18 / 7.14 / 4.71
      - 6.34 / 6.59 / 5.42
    * - S21 minimum at typ, codes 8 / 15 (dB)
      - sp
@@ -2153,4 +2154,9 @@ of the 10.5 dB margin, and the spread between the locked corners grows from 4.22
 the output-intercept rule, IIP3 at slow_cold would sit near -9.7 dBm (estimate, no two-tone
 run). The V_GS difference at this density ratio is too small a share of Mpt's source voltage
 against Rin's 250 mV to give the slope back. It helped the split cases and cost the locked
-margins. Not run on the attempt: op at slow_cold, twotone, tran, trim, trim_mc and model.
+margins. Not run on the attempt: twotone, tran, trim, trim_mc and model.
+
+The attempt is not kept. The landed circuit keeps the rhigh reference, and the split stays listed
+as ``resistor_split`` in signoff/pending. A mix of rhigh and rppd in R_pt, or a larger share of
+the V_GS difference in Mpt's source voltage, would keep more of the slope at a part of the rhigh
+spread; each sp run takes seconds, so the split cases can be swept directly.
