@@ -16,6 +16,9 @@ CORE_DEVICES = {
 }
 FOLLOWER_DEVICES = {"sf": "xmsf", "sn": "xmsn"}
 
+# The core reference's PMOS master: a diode on pt with its source on the supply
+REFERENCE_MASTER = ("sg13_lv_pmos", "pt", {"pt", "vdd"})
+
 STIMULUS = """
 * supply ramp and bench current
 Vdd vdd 0 pwl(0 0 50n {vdd})
@@ -107,12 +110,29 @@ def core_fingers(netlist_text):
     return fingers
 
 
-def probe_paths(fingers):
+def reference_fingers(netlist_text):
+    """Instance names of the core reference master's fingers in lna_bias."""
+    kind, gate_net, channel = REFERENCE_MASTER
+    names = []
+    for words in subckt_body(netlist_text, "lna_bias"):
+        if not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        drain, gate, source = (net.lower() for net in words[1:4])
+        if words[5].lower() == kind and gate == gate_net and {drain, source} == channel:
+            names.append(words[0].lower())
+    if not names:
+        raise runner.SimulationError("no instance of the core reference master in lna_bias")
+    return names
+
+
+def probe_paths(fingers, reference=()):
     """Device paths of every finger, by device."""
     paths = {device: [f"xlna.xcore.{name}.nsg13_lv_nmos" for name in names]
              for device, names in fingers.items()}
     for device, name in FOLLOWER_DEVICES.items():
         paths[device] = [f"xlna.xfollower.{name}.nsg13_lv_nmos"]
+    if reference:
+        paths["ref"] = [f"xlna.xbias.{name}.nsg13_lv_pmos" for name in reference]
     return paths
 
 
@@ -165,8 +185,9 @@ def read_probes(log, paths):
 
 
 def figures(devices, nodes):
-    margins = {device: margin for device, (_, margin) in devices.items()}
+    margins = {device: margin for device, (_, margin) in devices.items() if device != "ref"}
     return {
+        "i_ref_core_ua": 1e6 * devices["ref"][0],
         "i_cg_ma": 1000 * devices["cg"][0],
         "i_a_ma": 1000 * devices["a"][0],
         "v_out": nodes["out"],
@@ -188,10 +209,12 @@ def main():
         netlist_text = "\n".join(expanded(runner.ROOT / "circuits" / f"{cell}.spice")
                                  for cell in runner.LEAF_CELLS)
     fingers = core_fingers(netlist_text)
+    reference = reference_fingers(netlist_text)
     print(f"operating point at {corner_name()}, work in {folder}; fingers: "
-          + ", ".join(f"{device} {len(names)}" for device, names in fingers.items()), flush=True)
+          + ", ".join(f"{device} {len(names)}" for device, names in fingers.items())
+          + f", core reference master {len(reference)}", flush=True)
 
-    paths = probe_paths(fingers)
+    paths = probe_paths(fingers, reference)
     deck = (f"LNA operating point after power-up, trim code 15\n{preamble}"
             f".include {runner.ROOT}/circuits/lna.spice\n{STIMULUS}\n"
             f".control\n{control(paths)}.endc\n.end\n")

@@ -11,14 +11,17 @@ XRin sin vss vss rppd w=5u l=47.92u
 XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XRp sp vss vss rppd w=1u l=48.38u
 
-* Core reference, 20 uA at typ and rising with temperature. Mpt copies Min at its density, so its
-* current is Rin's drop over an rhigh resistor (12.9 kohm at typ). rhigh falls 13 % from 27 to
-* 85 C and rises 11 % at -20 C against rppd's 1 %, and it moves 25 % at bcs and wcs against
-* rppd's 10 %, so M_A, M_B and the cascode gate carry 16 % more current at slow and 24 % less at
-* slow_cold than at typ. gm per mA falls about 10 % from -20 to 85 C at M_A's density (gm/ID 10.8
-* at slow against 12.0 at slow_cold, 14 uA/um, nmos tables, L 0.13).
-XMpt pt iref tpt vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
-XRpt tpt vss vss rhigh w=1u l=8.6u
+* Core reference, 20 uA at typ and rising with temperature, no rhigh. Mgt takes 20 uA of the
+* bench current at 5 uA/um, near its zero-TC density (V_GS 0.48 V at typ, 0.52 V at slow and
+* slow_cold, nmos tables, L 2). Mpt hangs on its gate at 0.1 uA/um in weak inversion, where V_GS
+* falls with temperature, so Rpt carries the V_GS difference, about 0.25 V at typ. The current is
+* a device voltage over rppd, so gm_A times R_L is a ratio of like quantities, and Mgt's density
+* sets the slope: 24 uA at slow and 15.8 uA at slow_cold. Mgt's 8 um2 keeps the current's
+* mismatch near 0.6 % sigma.
+XMpgt gt pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMgt gt gt vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpt pt gt tpt vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+XRpt tpt vss vss rppd w=1u l=51u
 
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)

@@ -30,6 +30,19 @@ def test_schematic_core_gives_one_instance_each():
     assert fingers == {"cg": ["xmcg"], "a": ["xma"], "b": ["xmb"], "c": ["xmc"]}
 
 
+def test_reference_master_is_found_by_its_nets():
+    text = op.expanded(ROOT / "circuits" / "lna_bias.spice")
+    assert op.reference_fingers(text) == ["xmpmt"]
+    paths = op.probe_paths({"a": ["xma"]}, ["xmpmt"])
+    assert paths["ref"] == ["xlna.xbias.xmpmt.nsg13_lv_pmos"]
+
+
+def test_missing_reference_master_fails():
+    text = op.expanded(ROOT / "circuits" / "lna_bias.spice").replace("XMpmt pt pt", "XMpmt pt px")
+    with pytest.raises(runner.SimulationError, match="core reference"):
+        op.reference_fingers(text)
+
+
 def test_includes_are_read_in(tmp_path):
     (tmp_path / "cells.spice").write_text(f".include {CASES / 'op_extracted_core.spice'}\n")
     fingers = op.core_fingers(op.expanded(tmp_path / "cells.spice"))
@@ -75,8 +88,9 @@ def test_least_margin_in_either_order():
 
 def test_figures_take_the_worst_device():
     devices = {"cg": (1.9e-3, 0.40), "a": (5e-3, 0.07), "b": (1.7e-3, 0.06),
-               "c": (7e-3, 0.41), "sf": (6e-3, 0.5), "sn": (6e-3, 0.065)}
+               "c": (7e-3, 0.41), "sf": (6e-3, 0.5), "sn": (6e-3, 0.065), "ref": (24e-6, -0.5)}
     values = op.figures(devices, {"out": 0.9, "x": 0.26})
+    assert values["i_ref_core_ua"] == pytest.approx(24)
     assert values["i_cg_ma"] == pytest.approx(1.9)
     assert values["vds_margin_min_mv"] == pytest.approx(60)
     assert values["swing_out_mv"] == pytest.approx(410)
