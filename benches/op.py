@@ -190,6 +190,7 @@ def figures(devices, nodes):
         "i_ref_core_ua": 1e6 * devices["ref"][0],
         "i_cg_ma": 1000 * devices["cg"][0],
         "i_a_ma": 1000 * devices["a"][0],
+        "i_b_ma": 1000 * devices["b"][0],
         "v_out": nodes["out"],
         "v_x": nodes["x"],
         **{f"margin_{device}_mv": 1000 * margin for device, margin in margins.items()},

@@ -92,6 +92,7 @@ def test_figures_take_the_worst_device():
     values = op.figures(devices, {"out": 0.9, "x": 0.26})
     assert values["i_ref_core_ua"] == pytest.approx(24)
     assert values["i_cg_ma"] == pytest.approx(1.9)
+    assert values["i_b_ma"] == pytest.approx(1.7)
     assert values["vds_margin_min_mv"] == pytest.approx(60)
     assert values["swing_out_mv"] == pytest.approx(410)
 
