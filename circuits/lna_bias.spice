@@ -11,32 +11,35 @@ XRin sin vss vss rppd w=5u l=47.92u
 XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 XRp sp vss vss rppd w=1u l=48.38u
 
-* Core reference, 20 uA at typ and rising with temperature, no rhigh. Mgt takes 20 uA of the
-* bench current at 5 uA/um, near its zero-TC density (V_GS 0.48 V at typ, 0.52 V at slow and
-* slow_cold, nmos tables, L 2). Mpt hangs on its gate at 0.1 uA/um in weak inversion, where V_GS
-* falls with temperature, so Rpt carries the V_GS difference, about 0.25 V at typ. The current is
-* a device voltage over rppd, so gm_A times R_L is a ratio of like quantities, and Mgt's density
-* sets the slope: 24 uA at slow and 15.8 uA at slow_cold. Mgt's 8 um2 keeps the current's
-* mismatch near 0.6 % sigma.
+* Core reference, no rhigh
+* Mgt takes 20 uA of the bench current at 5 uA/um, near its zero-TC density (V_GS 0.48 V at typ
+* and 0.52 V at slow and slow_cold, nmos tables, L 2). Its 8 um2 holds the reference's mismatch
+* near 0.6 % sigma (1.4 mV of V_GS against the 0.25 V on Rpt).
 XMpgt gt pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMgt gt gt vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Mpt hangs on Mgt's gate at 0.1 uA/um, in weak inversion, where V_GS falls with temperature, so
+* Rpt carries a V_GS difference that rises with it. The current is a device voltage over rppd,
+* which makes gm_A times R_L a ratio of like quantities: 19.7 uA at typ, 24.2 at slow and 15.9 at
+* slow_cold. Mgt's density sets the slope.
 XMpt pt gt tpt vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XRpt tpt vss vss rppd w=1u l=51u
+XRpt tpt vss vss rppd w=1u l=50.6u
 
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
 XMpm pm pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * master of the core reference, the same device
 XMpmt pt pt vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* M_B at 175 uA a finger at typ, 22 uA/um, gm/ID 9.7 (nmos_typ, L 0.13). At slow the core
+* M_B at 168 uA a finger at typ, 21 uA/um, gm/ID 9.9 (nmos_typ, L 0.13). At slow the core
 * reference raises it to 25 uA/um, where V_dsat is 0.21 V (nmos_slow), and 350 um keeps M_B
-* 61 mV over it.
+* 64 mV over it.
 XMpb nb pt vdd vdd sg13_lv_pmos w=350u l=2u ng=70 as=67.7p ad=66.5p ps=385.5u pd=376.1u
 XMpsn vsn pm vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-* Cascode gate source, wide enough to run in triode at every corner (V_SD 30 to 60 mV), so that
-* vcas sits just under VDD. x then follows the supply (about 0.33, 0.42 and 0.52 V at 1.08, 1.2
+* Cascode gate source, wide enough to run in triode at every corner (V_SD 26 to 52 mV), so that
+* vcas sits just under VDD. x then follows the supply (about 0.33, 0.43 and 0.52 V at 1.08, 1.2
 * and 1.32 V, tt) rather than the core reference, which gives M_A and M_B their V_DS at slow.
-XMpcas vcas pt vdd vdd sg13_lv_pmos w=490u l=2u ng=98 as=94.6p ad=94.6p ps=537.84u pd=537.84u
+* L 1 keeps its gate area, the largest load on pt, at 300 um2, so that pt settles within 0.41 us
+* of power-up at slow_cold.
+XMpcas vcas pt vdd vdd sg13_lv_pmos w=300u l=1u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 XMpdref vk pt vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMpn nn pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
