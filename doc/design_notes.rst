@@ -2160,3 +2160,352 @@ The attempt is not kept. The landed circuit keeps the rhigh reference, and the s
 as ``resistor_split`` in signoff/pending. A mix of rhigh and rppd in R_pt, or a larger share of
 the V_GS difference in Mpt's source voltage, would keep more of the slope at a part of the rhigh
 spread; each sp run takes seconds, so the split cases can be swept directly.
+
+Core reference from a V_GS difference
+-------------------------------------
+
+The core reference now holds no rhigh. Mgt, a diode fed 20 uA from the bench master through
+Mpgt, runs at 5 uA/um near its zero-TC density, and Mpt hangs on its gate at 0.1 uA/um in weak
+inversion with Rpt (rppd, 1 by 50.6 um) in its source. Rpt carries V_GS(Mgt) - V_GS(Mpt), about
+0.25 V at typ, so the core current is a device voltage over an rppd resistor and gm_A times R_L
+becomes a ratio of like quantities. Mpmt and the branches on pt (Mpb, Mpcas, Mpdref) are as
+before, and the CG loop, the follower and the bleed stay on pm. The reference has no loop of its
+own and no zero-current state, because Mpt's gate is a diode that the bench current feeds, so
+it needs no start-up circuit.
+
+Figures marked scratch come from decks under build/. The reference-alone decks hold the bias
+input (Min, Rin, Mp, Rp, Mpm), the reference and Mpmt at each locked corner's MOS section,
+resistor section, temperature and supply. Every other figure comes from ``signoff sim
+signoff/lna.toml BENCH --corner C`` with the core extracted.
+
+Choosing the circuit
+~~~~~~~~~~~~~~~~~~~~
+
+The reference must give about 24 uA at slow, at most 16.5 uA at slow_cold and about 20 uA at
+typ, so slow over slow_cold must be at least 1.45 and slow over typ near 1.2. Both slow corners
+are ss, which raises every V_GS, and a term that follows the bench current through a ratio of
+like resistors does not fall at slow_cold. Either one mixed into a weak-inversion V_GS difference
+therefore lowers the ratio of slow to slow_cold. The pair with a dense Mgt keeps it, because near
+its zero-TC density Mgt's V_GS barely moves from -20 to 85 C but rises at ss like Mpt's. The ss
+shift then cancels in the difference, and the fall of Mpt's V_GS with temperature sets the slope.
+Mgt's density moves the slope at both ends, and the 4 um device gives the currents of the rhigh
+reference at every corner with one branch, no loop and no amplifier. Scratch, reference alone,
+Rpt 51 um except where a mix sets its own resistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - typ (uA)
+     - slow (uA)
+     - slow_cold (uA)
+     - slow / typ
+     - slow_cold / typ
+     - slow / slow_cold
+   * - rhigh, as before
+     - 19.65
+     - 24.14
+     - 15.97
+     - 1.228
+     - 0.813
+     - 1.511
+   * - Mgt 1 um (20 uA/um)
+     - 35.13
+     - 39.12
+     - 28.73
+     - 1.114
+     - 0.818
+     - 1.362
+   * - Mgt 2 um
+     - 26.24
+     - 32.45
+     - 21.35
+     - 1.237
+     - 0.813
+     - 1.520
+   * - Mgt 4 um (kept)
+     - 19.58
+     - 24.06
+     - 15.82
+     - 1.229
+     - 0.808
+     - 1.520
+   * - Mgt 8 um
+     - 14.37
+     - 17.55
+     - 11.50
+     - 1.221
+     - 0.800
+     - 1.527
+   * - Mgt 16 um
+     - 10.25
+     - 12.46
+     - 8.06
+     - 1.215
+     - 0.786
+     - 1.546
+   * - Mgt 40 um (0.5 uA/um), Rpt 20 um
+     - 11.81
+     - 13.98
+     - 8.90
+     - 1.183
+     - 0.753
+     - 1.571
+   * - Mgt 40 um pair (Rpt 19 um) for 61 %, a copy of Min over rppd for 39 %
+     - 19.79
+     - 22.28
+     - 16.37
+     - 1.126
+     - 0.827
+     - 1.361
+   * - Mgt 40 um pair (Rpt 14 um) for 74 %, a V_GS over rppd for 26 %
+     - 19.81
+     - 22.12
+     - 15.26
+     - 1.117
+     - 0.771
+     - 1.449
+
+Each share is the branch's own current at typ with the other branch left out. The V_GS term of
+the last row is a 4 um by 2 um NMOS one V_GS below two stacked bench-fed diodes of the same size,
+over 433 um of rppd. The weak-inversion pair alone (Mgt 40 um) has the steepest cold end, but at
+24 uA at slow it would put 20.5 uA into typ and 15.4 uA into slow_cold, and the mix with a V_GS
+would put 21.5 uA into typ. Rpt was then set to 50.6 um for
+24.2 uA at slow, which gives back the 0.01 dB of S21 that the cascode gate source below costs.
+
+Resistor split
+~~~~~~~~~~~~~~
+
+The split cases are plain ngspice runs of the ``op``, ``sp`` and ``power`` decks that signoff
+wrote at the named corner (the op bench run as its command with that corner's header), with the
+kit's cornerRES section replaced by its sheet parameters: rhigh 1020, 1360 and 1700 ohm, rppd
+234, 260 and 286 ohm and rsil 6.02, 7.0 and 7.98 ohm for bcs, typical and wcs, rsil following
+rppd. Capacitors stay at the corner's own section. Final circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - rhigh bcs
+     - rhigh typical
+     - rhigh wcs
+   * - ss, 1.08 V, 85 C, rppd and caps bcs
+     - core reference (uA)
+     - 24.215
+     - 24.215
+     - 24.215
+   * - the same
+     - S21 minimum, codes 8 / 15 (dB)
+     - 10.518 / 10.999
+     - 10.519 / 11.000
+     - 10.520 / 11.001
+   * - ss, 1.08 V, -20 C, rppd and caps wcs
+     - S21 at 5 GHz, code 15 (dB)
+     - 14.723
+     - 14.723
+     - 14.724
+   * - ff, 1.32 V, -20 C, rppd and caps wcs
+     - S11 worst of codes 8 and 15 (dB)
+     - -7.622
+     -
+     - -7.629
+   * - tt, 1.2 V, 27 C, rppd typical
+     - power at code 15 (mW)
+     - 19.183
+     - 19.174
+     - 19.168
+
+Before, the same cases gave S21 at slow of 10.52, 9.68 and 8.87 dB at code 8, 16.31, 15.52 and
+14.74 dB at 5 GHz at slow_cold, and S11 at fast of -7.17 dB with rhigh at bcs
+(doc/design_review.rst, R7.1 and R7.3). The current now follows rppd alone. With rhigh at bcs and
+rppd at wcs at ss, 1.08 V and 85 C (the case of R7.2), the reference carries 20.3 uA and M_B
+keeps 97 mV (M_SN 65 mV), and S21 there is 10.13 dB at code 8, because the larger R_CG and R_L
+move the 7 GHz edge down at less current. Power at typ with every resistor at bcs is 20.12 mW and
+with every one at wcs 18.39 mW (20.45 and 18.19 mW before), so power still follows rppd's spread.
+
+Start-up and supply
+~~~~~~~~~~~~~~~~~~~
+
+The first cut of this reference (Rpt 51 um, the cascode gate source Mpcas still 490 um at L 2)
+gave IIP3 -9.67 dBm at slow_cold (``twotone``, IM3 -58.7 and -56.3 dBm on the two sides). The
+two-tone deck opens its window at 0.7 us, and the bias was still moving there: after the supply
+ramp, pt must slew from VDD down with Mpt's current into the gates on pt, and Mgt's gate comes up
+through pm about 50 ns later than the reference diode did. Mpcas, which runs in triode, is now
+300 um at L 1. Its W/L is a little above the earlier 245, and its gate area falls from 980 to
+300 um2. Times after the start of the op bench's 50 ns supply ramp (scratch, the op deck with
+the reference current, the supply current and ga saved):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, corner
+     - reference at 99 % (ns)
+     - supply current at 99 % / 99.9 % (ns)
+     - ga within 1 mV (ns)
+   * - rhigh, slow_cold
+     - 588
+     - 695 / 884
+     - 745
+   * - first cut, slow_cold
+     - 652
+     - 758 / 949
+     - 808
+   * - kept, slow_cold
+     - 407
+     - 636 / 789
+     - 671
+   * - rhigh, slow / typ / fast
+     - 514 / 547 / 587
+     - 579 / 615 / 654 (99 %)
+     - 642 / 677 / 720
+   * - kept, slow / typ / fast
+     - 359 / 373 / 403
+     - 501 / 534 / 575 (99 %)
+     - 532 / 575 / 624
+
+With the kept circuit the two-tone gives -8.73 dBm at slow_cold (IM3 -59.2 and -58.1 dBm). Mpcas's
+V_SD is 26 to 52 mV over the corners. The lower triode resistance raises x at slow from 0.271 to
+0.275 V, which took M_B from 61.3 to 65.6 mV of margin (64.3 mV with Rpt at 50.6 um) and cost
+0.013 dB of S21 at slow. Mpcas at 245 um and L 1, the same W/L as before, left x at 0.269 V and
+M_B 59.7 mV.
+
+The reference moves -1.6 % and +1.4 % from 1.2 V to 1.08 and 1.32 V at tt (``op --corner typ --at
+vdd=1.08,1.32``: 19.40, 19.71 and 19.98 uA), against about 0.8 % before. An ideal 20 uA feed into
+Mgt leaves -1.1 and +0.9 %, and Mpt at L 4 -1.4 and +1.2 % (scratch), so most of it is Mpt's
+drain, which follows the supply through Mpmt. A cascode there was not tried, since the locked
+corners already hold the low and high supply. The mismatch of the reference is an estimate,
+about 0.6 % sigma from Mgt's 1.4 mV of V_GS (3.9 mV um over 8 um2) against the 0.25 V on Rpt.
+
+Widening M_A and M_B
+~~~~~~~~~~~~~~~~~~~~
+
+At the slow current M_A keeps 71.6 mV and M_B 61.3 mV with the first cut (74.6 and 64.3 mV with
+the kept circuit), so neither needs widening for 60 mV. Widening was tried on the first cut,
+with whole replica fingers at the devices' density: M_A in more 6 um fingers with the DAC mirror
+17:41 for 66 fingers, and M_B in more 8 um fingers with Mpb cut to hold I_B (``op`` and ``sp`` at
+every corner, ``trim`` at slow):
+
+.. list-table::
+   :header-rows: 1
+
+   * - M_A, M_B (fingers)
+     - Mpa, Mpb (fingers)
+     - margin M_A / M_B at slow (mV)
+     - S21 at slow, codes 8 / 15 (dB)
+     - S11 at fast (dB)
+     - spread (dB)
+     - NF at slow after the pick (dB)
+   * - 60, 10 (first cut)
+     - 45, 70
+     - 71.6 / 61.3
+     - 10.507 / 10.989
+     - -7.635
+     - 4.19
+     - 4.80
+   * - 60, 11
+     - 45, 64
+     - 71.6 / 66.3
+     - 10.397 / 10.885
+     - -7.691
+     - 4.18
+     - 4.86
+   * - 60, 12
+     - 45, 58
+     - 72.1 / 72.0
+     - 10.279 / 10.777
+     - -7.736
+     - 4.15
+     -
+   * - 66, 10
+     - 41, 70
+     - 77.0 / 62.0
+     - 10.222 / 10.721
+     - -7.025
+     - 4.29
+     - 4.85
+   * - 66, 12
+     - 41, 58
+     - 77.5 / 72.7
+     - 10.004 / 10.518
+     - -7.118
+     - 4.25
+     -
+   * - 60, 11, Rpt 50 um (24.5 uA at slow)
+     - 45, 64
+     - 68.6 / 63.3
+     - 10.458 / 10.930
+     - -7.671
+     - 4.20
+     -
+
+M_B's gate capacitance loads the CG drain, whose pole with R_CG already sits in the band, so each
+8 um finger costs about 0.11 dB of S21 at 7 GHz and 0.06 dB of NF. M_A's loads the input through
+C_A and costs 0.6 dB of S11 at fast for 10 % more width. Current bought back to hold S21 spends
+the margin again (last row), so no widening is kept and the core, its layout, its finger table,
+the gate estimates and the core wiring estimate are unchanged. M_B as nine 10 um fingers (Mpb 78
+fingers) was also drawn: band 2 became shorter than band 3, the bleed found no x bar below it,
+and ``signoff extract signoff/lna_core.toml`` split x (13 nets against 12). The sp bench ran on
+that extraction without a complaint, and only ``op``, which looks x up by name, stopped.
+
+Figures with the present circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lna.toml op sp --corner typ,slow,slow_cold,fast -j 2``, ``power --corner
+typ``, ``trim --corner slow`` and ``twotone --corner slow_cold``, the core extracted. The baseline
+comes from the datasheet run of the rhigh reference, its core reference current from the scratch
+deck of the reference alone and its margins from ``op`` at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Baseline (rhigh)
+     - Present
+   * - core reference, typ / slow / slow_cold / fast (uA)
+     - 19.65 / 24.14 / 15.97 / 16.35
+     - 19.71 / 24.21 / 15.93 / 16.26
+   * - I_A at code 15, typ / slow / slow_cold (mA)
+     - 6.18 / 7.14 / 4.71
+     - 6.20 / 7.17 / 4.70
+   * - S21 minimum at typ, codes 8 / 15 (dB)
+     - 11.44 / 12.10
+     - 11.44 / 12.10
+   * - S21 minimum at slow, codes 8 / 15 (dB)
+     - 10.52 / 11.00
+     - 10.52 / 11.00
+   * - S21 minimum at slow_cold, codes 8 / 15 (dB)
+     - 10.78 / 11.47
+     - 10.75 / 11.45
+   * - S21 minimum at fast, codes 8 / 15 (dB)
+     - 11.97 / 12.62
+     - 11.94 / 12.59
+   * - S11 worst of codes 8 and 15, typ / slow / slow_cold / fast (dB)
+     - -7.88 / -8.09 / -7.95 / -7.62
+     - -7.88 / -8.08 / -7.96 / -7.63
+   * - S21 at 5 GHz at slow_cold, code 15 (dB)
+     - 14.74
+     - 14.72
+   * - spread (dB)
+     - 4.22
+     - 4.21
+   * - least V_DS - V_dsat at slow, code 15 (mV)
+     - 60.8 (M_B), M_A 71.1
+     - 64.3 (M_B), M_A 74.6
+   * - cascode output swing at slow_cold (mV)
+     - 387
+     - 384
+   * - power at typ, code 15 (mW)
+     - 19.11
+     - 19.17
+   * - NF worst in band after the pick at slow (dB)
+     - 4.80
+     - 4.79
+   * - IIP3 at 5 GHz, transistor two-tone, slow_cold (dBm)
+     - -8.95
+     - -8.73
+
+Every margin of the plan holds except NF after the pick at slow, 4.79 dB against 4.7 dB, as
+before. ``cgloop`` at typ and slow_cold (0 % overshoot) and ``dac`` at slow (-24.3 % and +21.0 %,
+steps 2.98 to 3.06 %) are unchanged. Not run on this circuit: tran, model, trim_mc, resnoise and
+the two-tone at the other corners.

@@ -399,7 +399,9 @@ own plain ngspice decks one at a time: operating points on the core's schematic,
 .noise decks copied from the sp bench's extracted-core run, and one power-up transient. To move
 rhigh apart from rppd, the decks set the kit's sheet parameters of each resistor separately. They
 reproduce the locked slow corner exactly (S21 10.5166 dB, S11 -8.0866 dB). No two-tone, trim or
-model bench was run. The cases below are open: the circuit has not been changed for them.
+model bench was run. The cases below were open when they were written. R7.1 to R7.4 were answered
+later by the core reference of doc/design_notes.rst ("Core reference from a V_GS difference"),
+and their last column gives the state since then.
 
 .. list-table::
    :header-rows: 1
@@ -425,23 +427,26 @@ model bench was run. The cases below are open: the circuit has not been changed 
        constant-gm cell (the V_GS difference of two weak-inversion NMOS over an rppd resistor,
        with a start-up), so that gm_A·R_L becomes a ratio of like resistors. Otherwise cut
        rhigh's share of the core reference and recentre until every split case holds.
-     - Open, listed as ``resistor_split`` in ``signoff/pending``. A crossing set with the rhigh
-       and rppd sheets apart (sp at slow with rhigh typical and wcs, op at slow with rhigh at bcs
-       and rppd at wcs, two-tone and model at slow_cold with rhigh at bcs).
+     - The core reference holds no rhigh. At ss, 1.08 V, 85 C with rppd at bcs, S21 at code 8
+       is 10.52 dB for rhigh at bcs, typical and wcs, and the 5 GHz gain at slow_cold is 14.72 dB
+       for all three (own decks). Still open, as ``resistor_split`` in ``signoff/pending``: a
+       crossing set with the sheets apart in ``make crossings``.
    * - R7.2
      - At ss, 1.08 V, 85 C with rhigh at bcs and rppd and capacitors at wcs, code 15, the core
        reference carries 27.8 uA (19.6 uA at typ) and the least V_DS - V_dsat falls to 36 mV on
        M_B (own row 50 mV), 47 mV on M_A, 18 mV on the DAC cascode Mk and 40 mV on Mpt.
      - medium
      - The fix of R7.1; failing that, M_A and M_B widened for a 28 uA reference.
-     - Open, with R7.1. The op bench at that split case.
+     - With R7.1. At that split case the reference carries 20.3 uA and M_B keeps 97 mV (own op
+       deck). M_A and M_B were not widened.
    * - R7.3
      - The match at 7 GHz now depends on rhigh. At ff, -20 C, 1.32 V, code 15, S11 is -7.62 dB at
        the locked fast corner (all wcs), -7.44 dB with every passive at bcs, and -7.17 dB with
        rhigh at bcs and rppd and capacitors at wcs. mu stays between 1.018 and 1.029.
      - medium
      - The fix of R7.1, or more 7 GHz margin in the input network.
-     - Open, with R7.1. sp at fast with rhigh at bcs and rppd at wcs.
+     - With R7.1. S11 at fast with rhigh at bcs and rppd at wcs is -7.62 dB, against -7.63 dB
+       at the locked corner (own deck).
    * - R7.4
      - Power at typ follows the rhigh sheet. At tt, 1.2 V, code 15 the power bench's supply gives
        19.11 mW at 27 C with typical resistors, 20.45 mW with every resistor at bcs, 18.19 mW at
@@ -449,7 +454,8 @@ model bench was run. The cases below are open: the circuit has not been changed 
        The locked power row is judged at typ alone, with typical resistors.
      - medium
      - The fix of R7.1, or about 0.5 mW more margin at typ.
-     - Open, with R7.1. The power bench at tt, 1.2 V, 27 C with bcs resistors.
+     - With R7.1 for rhigh: 19.18 and 19.17 mW with rhigh at bcs and typical. Power still
+       follows rppd, 20.12 mW with every resistor at bcs (own power decks).
    * - R7.5
      - The cascode gate's PMOS source Mpcas sits in deep triode at every corner (V_SD 30 to
        59 mV) and carries 118 uA at typ. vcas stays just under VDD (1.1565 V with rhigh at bcs
@@ -460,7 +466,8 @@ model bench was run. The cases below are open: the circuit has not been changed 
      - low
      - The comments on Mpcas and the cascode replica now say what the circuit does. A vcas bias
        from the reference with Mpcas in saturation would make x follow the reference.
-     - Open. The op bench (M_A's current against its replica's at fast and typ).
+     - Open. The op bench (M_A's current against its replica's at fast and typ). Mpcas is now
+       300 um at L 1, still in triode (V_SD 26 to 52 mV), for a faster power-up.
    * - R7.6
      - The pad and its ESD are not modelled, and the series coil makes their place matter. The
        rfin wire load of 20 fF now sits behind the series coil, so rfin itself carries none. At

@@ -10,8 +10,9 @@ not set the linearity, and a small PMOS bleed into the summing node x keeps the 
 of its headroom at 1.08 V. A source follower drives the 50 ohm mixer port through a MIM capacitor.
 The RF-path capacitors are the kit's cap_rfcmim, so their bottom-plate networks are simulated, and a
 0.35 nH series coil ahead of L_in holds the match at 7 GHz. The core's currents (M_A, M_B and the
-cascode gate) follow the bench reference through an rhigh resistor, so they rise with temperature
-and with falling sheet resistance and hold the gain between the hot and the cold corner.
+cascode gate) follow a V_GS difference over an rppd resistor, so they rise with temperature and
+with falling sheet resistance, gm times the load stays a ratio of like resistors, and the gain
+holds between the hot and the cold corner.
 A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac`
 bench, schematic), and a production procedure in Python picks the code from tester data taken at
 27 C and 1.2 V.
@@ -47,20 +48,20 @@ of 10 at 5 GHz and stay outside the drawn core.
 
 ## Results
 
-The figures below come from one `make datasheet JOBS=4` run on this circuit, which ran every bench
-of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at each corner of
-`signoff/lna.limits.toml`. The corners pair the passives the way this circuit is worst: typ is tt,
-1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest); slow_cold is ss, 1.08 V,
--20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff, 1.32 V, -20 C with wcs
-passives (match worst). signoff/lna.toml lists lna_core with its drawn layout, so every figure is
-simulated with the core extracted from its layout (capacitance only) and the bias cell, the
-follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
-core's schematic, because the kit draws mismatch once per instance and the extraction has one
-instance a finger. NF is referred to 290 K. The trim procedure fits the 16 codes with a parabola
-and picks code 15 at every corner (the raw minimum of the tester data is code 11). IIP3 on the
-model comes from the Verilog-A model whose parameters the model bench fits at each corner from the
-extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables give
-every row with its corner.
+The figures below come from one `make datasheet JOBS=4` run on this circuit before its core
+reference lost its rhigh resistor. That run ran every bench of `signoff/lna.toml` through
+`signoff sim signoff/lna.toml BENCH -j 4` at each corner of `signoff/lna.limits.toml`. The corners
+pair the passives the way this circuit is worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C
+with bcs passives (gain lowest); slow_cold is ss, 1.08 V, -20 C with wcs passives (gain highest, so
+IIP3 lowest); fast is ff, 1.32 V, -20 C with wcs passives (match worst). signoff/lna.toml lists
+lna_core with its drawn layout, so every figure is simulated with the core extracted from its layout
+(capacitance only) and the bias cell, the follower and the coils as schematics. The mismatch rows
+are the exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per
+instance and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure
+fits the 16 codes with a parabola and picks code 15 at every corner (the raw minimum of the tester
+data is code 11). IIP3 on the model comes from the Verilog-A model whose parameters the model bench
+fits at each corner from the extracted core and the follower (doc/model.rst). doc/datasheet.rst and
+its generated tables give every row with its corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
@@ -89,12 +90,18 @@ reads IIP3 0.65 dB above the transistor two-tone at slow_cold. The stretch row i
 0.18 dB and gates nothing. NF after the pick at slow (4.80 dB) misses the 4.7 dB target of the
 plan's margins, which every other row meets; doc/design_notes.rst gives the attempts.
 
-`make crossings` ran the other pairings of the corners on this circuit with the core extracted
-(doc/crossings.rst), and every crossing holds every row. The kit's corners move rhigh and rppd
-together, while its process statistics draw them apart; the core reference follows rhigh, and
-own decks that set the two sheets apart miss S21 at slow, the V_DS margin and power
-(doc/design_review.rst, R7.1 to R7.4). That case is listed as `resistor_split` in
-`signoff/pending`, which every run prints, with the parts not built yet.
+The present core reference gives the same S21, S11, spread and NF within 0.03 dB at the locked
+corners, 64.3 mV of V_DS margin at slow (60.8 mV before), 19.17 mW at typ and a transistor IIP3
+of -8.73 dBm at slow_cold (doc/design_notes.rst, "Core reference from a V_GS difference"). The
+datasheet has not been run again on it.
+
+`make crossings` ran the other pairings of the corners on the circuit with the rhigh reference,
+with the core extracted (doc/crossings.rst), and every crossing holds every row. The kit's corners
+move rhigh and rppd together, while its process statistics draw them apart. The core reference
+no longer holds rhigh, and own decks that set the two sheets apart give the same S21 at slow for
+rhigh at bcs, typical and wcs. Crossings with the resistor families apart are not yet part of
+`make crossings`. That case is listed as `resistor_split` in `signoff/pending`, which every run
+prints, with the parts not built yet.
 
 ## Running it
 
