@@ -1530,8 +1530,6 @@ every corner, before any retuning):
    :header-rows: 1
 
    * - Figure
-     - Limit
-
      - cap_cmim
      - cap_rfcmim
    * - S21 at slow, code 8 (dB)
