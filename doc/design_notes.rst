@@ -2267,9 +2267,9 @@ Rpt 51 um except where a mix sets its own resistors:
 Each share is the branch's own current at typ with the other branch left out. The V_GS term of
 the last row is a 4 um by 2 um NMOS one V_GS below two stacked bench-fed diodes of the same size,
 over 433 um of rppd. The weak-inversion pair alone (Mgt 40 um) has the steepest cold end, but at
-24 uA at slow it would put 20.5 uA into typ and 15.4 uA into slow_cold, and the mix with a V_GS
-would put 21.5 uA into typ. Rpt was then set to 50.6 um for
-24.2 uA at slow, which gives back the 0.01 dB of S21 that the cascode gate source below costs.
+24 uA at slow it would put 20.3 uA into typ and 15.3 uA into slow_cold, and the mix with a V_GS
+would put 21.5 uA into typ. Rpt was then set to 50.6 um for 24.2 uA at slow, which gives back
+the 0.01 dB of S21 that the cascode gate source below costs.
 
 Resistor split
 ~~~~~~~~~~~~~~
@@ -2325,14 +2325,14 @@ with every one at wcs 18.39 mW (20.45 and 18.19 mW before), so power still follo
 Start-up and supply
 ~~~~~~~~~~~~~~~~~~~
 
-The first cut of this reference (Rpt 51 um, the cascode gate source Mpcas still 490 um at L 2)
-gave IIP3 -9.67 dBm at slow_cold (``twotone``, IM3 -58.7 and -56.3 dBm on the two sides). The
-two-tone deck opens its window at 0.7 us, and the bias was still moving there: after the supply
-ramp, pt must slew from VDD down with Mpt's current into the gates on pt, and Mgt's gate comes up
-through pm about 50 ns later than the reference diode did. Mpcas, which runs in triode, is now
-300 um at L 1. Its W/L is a little above the earlier 245, and its gate area falls from 980 to
-300 um2. Times after the start of the op bench's 50 ns supply ramp (scratch, the op deck with
-the reference current, the supply current and ga saved):
+The first cut of this reference (Rpt 51 um, the cascode gate source Mpcas still 490 um at L 2) gave
+IIP3 -9.67 dBm at slow_cold (``twotone``, IM3 -58.7 and -56.3 dBm on the two sides). The two-tone
+deck opens its window at 0.7 us, and the bias was still moving there: after the supply ramp, pt must
+slew from VDD down with Mpt's current into the gates on pt, and Mgt's gate comes up through pm about
+50 ns later than the reference diode did. Mpcas, which runs in triode, is now 300 um at L 1. Its W/L
+rises from 245 to 300, and its gate area falls from 980 to 300 um2. Times after the start of the op
+bench's 50 ns supply ramp (scratch, the op deck with the reference current, the supply current and
+ga saved):
 
 .. list-table::
    :header-rows: 1
