@@ -2450,7 +2450,8 @@ Figures with the present circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/lna.toml op sp --corner typ,slow,slow_cold,fast -j 2``, ``power --corner
-typ``, ``trim --corner slow`` and ``twotone --corner slow_cold``, the core extracted. The baseline
+typ``, ``trim --corner slow`` and ``twotone --corner slow_cold``, the core extracted, and
+``trim_mc --corner slow`` on the core's schematic. The baseline
 comes from the datasheet run of the rhigh reference, its core reference current from the scratch
 deck of the reference alone and its margins from ``op`` at slow.
 
@@ -2502,8 +2503,16 @@ deck of the reference alone and its margins from ``op`` at slow.
    * - IIP3 at 5 GHz, transistor two-tone, slow_cold (dBm)
      - -8.95
      - -8.73
+   * - NF yield at 5 GHz, 30 mismatch samples at slow, core schematic
+     - 30 of 30
+     - 30 of 30
+   * - S21 and S11 at the picked code over the same samples (dB)
+     - 10.52, -8.38
+     - 10.74, -8.35
 
 Every margin of the plan holds except NF after the pick at slow, 4.79 dB against 4.7 dB, as
-before. ``cgloop`` at typ and slow_cold (0 % overshoot) and ``dac`` at slow (-24.3 % and +21.0 %,
-steps 2.98 to 3.06 %) are unchanged. Not run on this circuit: tran, model, trim_mc, resnoise and
-the two-tone at the other corners.
+before. The mismatch samples come from ``trim_mc --corner slow -j 2``, in which I_A at code 15
+spreads 5.41 to 6.48 mA (sigma 0.26 mA, 0.25 mA with the rhigh reference). ``cgloop`` at typ
+and slow_cold (0 % overshoot) and ``dac`` at slow (-24.3 % and +21.0 %, steps 2.98 to 3.06 %)
+are unchanged. Not run on this circuit: tran, model, resnoise and the two-tone at the other
+corners.
