@@ -12,9 +12,9 @@ XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u 
 XRp sp vss vss rppd w=1u l=48.38u
 
 * Core reference, no rhigh
-* Mgt takes 20 uA of the bench current at 5 uA/um, near its zero-TC density (V_GS 0.48 V at typ
-* and 0.52 V at slow and slow_cold, nmos tables, L 2). Its 8 um2 holds the reference's mismatch
-* near 0.6 % sigma (1.4 mV of V_GS against the 0.25 V on Rpt).
+* Mpgt, a copy of Mpm, feeds Mgt 20 uA of the bench current at 5 uA/um, near its zero-TC density
+* (V_GS 0.48 V at typ and 0.52 V at slow and slow_cold, nmos tables, L 2). Mgt's 8 um2 holds the
+* reference's mismatch near 0.6 % sigma (1.4 mV of V_GS against the 0.25 V on Rpt).
 XMpgt gt pm vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMgt gt gt vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Mpt hangs on Mgt's gate at 0.1 uA/um, in weak inversion, where V_GS falls with temperature, so
