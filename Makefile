@@ -11,7 +11,7 @@ FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings \
-	datasheet trimcurve gainspread clean
+	statmc datasheet trimcurve gainspread clean
 
 all: build
 
@@ -84,6 +84,10 @@ typical: layout model
 # Crossings of the corners on the extracted core, outside CI: writes doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m benches.crossings --jobs $(or $(JOBS),2)
+
+# Kit's global process statistics on the extracted core, outside CI: writes doc/statmc.rst
+statmc: layout
+	$(PYTHON) -m benches.statmc run --jobs $(or $(JOBS),2)
 
 # Datasheet plots and tables from signoff sim runs of every bench (outside CI)
 datasheet: $(VENV)/matplotlib.stamp layout model
