@@ -388,7 +388,7 @@ def run_steps(crossings, splits, kick_corners):
     items = list(crossings) + list(splits)
     longest = [item for item in items if "twotone" in benches_for(item)]
     plan = [(item["name"], benches_for(item), [item["name"]]) for item in longest]
-    plan.append(("kick", ["kick"], list(kick_corners)))
+    plan += [(f"kick_{corner}", ["kick"], [corner]) for corner in kick_corners]
     plan += [(item["name"], benches_for(item), [item["name"]])
              for item in items if item not in longest]
     if splits:
@@ -402,7 +402,7 @@ def kick_results(out, corners):
     """Decay of each kick at each corner from the kick runs' data files."""
     kicks, failures = {}, []
     for corner in corners:
-        path = Path(out) / "spec" / "kick" / corner / "kick.dat"
+        path = Path(out) / f"kick_{corner}" / "spec" / "kick" / corner / "kick.dat"
         try:
             rows = runner.read_table(path)
             times = [row[0] for row in rows]
@@ -481,6 +481,16 @@ def meets(value, figure, rows):
         if "max" in row:
             verdicts.append(value <= row["max"])
     return all(verdicts) if verdicts else None
+
+
+def verdict(value, figure, rows, item):
+    """meets(), with the power row also judged at a crossing at its own temperature and supply."""
+    result = meets(value, figure, rows)
+    if figure == "power.p_mw" and (item["temp"], item["vdd"]) == POWER_CONDITIONS:
+        caps = [row["max"] for row in gating_rows(figure, rows) if "max" in row]
+        if caps:
+            result = value <= min(caps)
+    return result
 
 
 def target_limits(rows, targets=TARGETS):
@@ -597,9 +607,9 @@ def figure_table(results, rows, crossings=CROSSINGS, figures=FIGURES):
                 line.append("not printed")
                 missed.append(f"``{figure}`` was not printed at {item['name']}")
                 continue
-            verdict = meets(values[key], figure, rows)
-            line.append(f"{values[key]:.5g}" + (" (missed)" if verdict is False else ""))
-            if verdict is False:
+            met = verdict(values[key], figure, rows, item)
+            line.append(f"{values[key]:.5g}" + (" (missed)" if met is False else ""))
+            if met is False:
                 missed.append(f"``{figure}`` = {values[key]:.5g} at {item['name']} "
                               f"(limit {limits_of(figure, rows)})")
         lines.append(line)
@@ -640,7 +650,7 @@ def pending_text(results, rows, crossings=None):
         for figure in SPLIT_FIGURES:
             bench, key = figure.split(".")
             values = results.get((item["name"], bench), {})
-            if key in values and meets(values[key], figure, rows) is False:
+            if key in values and verdict(values[key], figure, rows, item) is False:
                 misses_by_name.setdefault(item["name"], []).append(f"{figure} {values[key]:.4g}")
     if not misses_by_name:
         return None
@@ -713,7 +723,7 @@ that every bench includes, decks and command benches alike, and ngspice keeps th
 of a parameter, so the typed sheets replace those of the resistor section that the corner
 names. The core stays extracted, because the cells, layout and benches are those of
 ``signoff/lna.toml``. The capacitors take rppd's corner where rppd is moved, as the kit's own
-corners pair them, and the HBT corner (no HBT is used) follows the capacitors.
+corners pair them. No HBT is used, and its corner is that of the named resistor section.
 
 {table(["crossing", "MOS", "temp (C)", "VDD (V)", "rhigh", "rppd", "rsil", "caps", "benches",
         "what it sets apart"], split_definition)}
@@ -732,8 +742,8 @@ Figures
 in benches/sp.sp), ``op`` and ``power`` run at code 15, and ``trim`` picks the code from tester
 data taken at 27 C and 1.2 V on the crossing's own process and sheets. The limits are those of
 the rows in ``signoff/lna.toml`` and ``signoff/lna.limits.toml`` on the same figure, and a
-figure is marked missed only against a row that holds at every corner. Power is run at the
-typical process only.
+figure is marked missed only against a row that holds at every corner, and power also at 27 C
+and 1.2 V, where its row applies. Power is run at the typical process only.
 
 {table(["figure", "limit"] + [item["name"] for item in CROSSINGS], figures)}
 With the resistor families set apart:
@@ -809,7 +819,7 @@ def main(argv=None):
     plan = run_steps(CROSSINGS, SPLITS, KICK_CORNERS)
     print(f"{len(plan)} signoff sim runs, {args.jobs} at a time", flush=True)
     results, failures = run_plan(config, plan, args.jobs, out)
-    kicks, read_failures = kick_results(out / "kick", KICK_CORNERS)
+    kicks, read_failures = kick_results(out, KICK_CORNERS)
     failures += read_failures
 
     # Check the typed sheets, then print every crossing's rows and margins

@@ -317,7 +317,9 @@ def test_every_crossing_runs_once_and_the_two_tone_first():
     plan = crossings.run_steps(crossings.CROSSINGS, crossings.SPLITS, crossings.KICK_CORNERS)
     print(plan[:3])
     assert plan[0][1] == ["twotone"]
-    crossing_steps = [step for step in plan if step[0] not in ("kick", "sheets")]
+    kicks = [step for step in plan if step[1] == ["kick"]]
+    assert [step[2] for step in kicks] == [[corner] for corner in crossings.KICK_CORNERS]
+    crossing_steps = [step for step in plan if step not in kicks and step[0] != "sheets"]
     assert sorted(step[2][0] for step in crossing_steps) == sorted(
         item["name"] for item in crossings.CROSSINGS + crossings.SPLITS)
     sheets = [step for step in plan if step[0] == "sheets"][0]
@@ -418,3 +420,23 @@ def test_power_is_judged_at_27_c_and_1_2_v_alone():
     print(body)
     assert body[0][-1] == "target: power at code 15"
     assert "23.5 (not judged)" in body[1]
+
+
+def test_a_kick_run_without_its_data_fails(tmp_path):
+    kicks, failures = crossings.kick_results(tmp_path, crossings.KICK_CORNERS)
+    print(failures)
+    assert kicks == {} and len(failures) == len(crossings.KICK_CORNERS)
+    assert all("could not be read" in failure for failure in failures)
+
+
+def test_power_at_27_c_and_1_2_v_is_marked_against_its_row():
+    rows = dict(ROWS, power=MARGIN_ROWS["power"])
+    typical = [item for item in crossings.SPLITS if item["name"] == "tt_rhigh_bcs"][0]
+    results = {("tt_rhigh_bcs", "power"): {"p_mw": 21.3}, ("tt_bcs_high", "power"): {"p_mw": 23.5}}
+    figures, missed = crossings.figure_table(results, rows, [typical], ["power.p_mw"])
+    print(figures, missed)
+    assert figures[0][2] == "21.3 (missed)" and len(missed) == 1
+    figures, missed = crossings.figure_table(results, rows, crossings.CROSSINGS, ["power.p_mw"])
+    assert not missed
+    text = crossings.pending_text(results, rows)
+    assert text == "tt_rhigh_bcs misses power.p_mw 21.3"
