@@ -584,7 +584,15 @@ def write_doc(data, limits, commit, jobs, seconds):
         gain_rows.append([where] + [f"{gains[code][0]:+.3f} to {gains[code][1]:+.3f}"
                                     for code in (8, 15)])
     power = power_summary(samples, limits)
-    codes = sorted({sample["trim_code"] for sample in samples})
+    picks = {}
+    for sample in samples:
+        picks[sample["trim_code"]] = picks.get(sample["trim_code"], 0) + 1
+    if len(picks) == 1:
+        picked = f"code {next(iter(picks))} in every sample"
+    else:
+        parts = [f"code {code} in {count}" for code, count in
+                 sorted(picks.items(), key=lambda item: (-item[1], item[0]))]
+        picked = ", ".join(parts[:-1]) + f" and {parts[-1]} samples"
     rhigh = [sample["rhigh_ohm"] for sample in samples]
     rppd = [sample["rppd_ohm"] for sample in samples]
     minutes = seconds / 60
@@ -620,8 +628,8 @@ sample's seed. Each sample is one ngspice run:
 
 The draw must stay through all of it. The supply current at code 8 and one rhigh and one rppd
 probe resistor are read at tester conditions before the first pass, at each judged pass and
-again after a ``reset``, and a sample whose tester readings moved by more than {SAME_REL:g} of
-their value, or whose hot and cold readings did not move, is refused. Seed {REPEAT_SEED} is run
+again after a ``reset``, and a sample whose tester readings moved by more than
+{100 * SAME_REL:g} %, or whose hot and cold readings did not move, is refused. Seed {REPEAT_SEED} is run
 twice and must repeat every figure, and seeds {REPEAT_SEED} and {OTHER_SEED} must draw different
 sheets and currents. A sample that is missing, short or garbled fails the run and is never
 counted.
@@ -642,8 +650,8 @@ Worst sample of each figure:
 
 {rst_table(["condition", "least S21 (dB)", "largest S11 (dB)", "largest NF after the pick (dB)"],
            worst_rows)}
-The procedure picks code {', '.join(str(code) for code in codes)} over the samples. The trim
-buys the NF after the pick less the NF at code 8 and at code 15, both worst in band:
+The procedure picks {picked}. What the trim buys is the NF after the pick less the NF at
+code 8 and at code 15, each worst in band, over the samples:
 
 {rst_table(["condition", "NF pick less code 8 (dB)", "NF pick less code 15 (dB)"], gain_rows)}
 Power and sheets
