@@ -121,7 +121,9 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`) run 
     make deps check
 
 `make layout` draws the core into build/gds/, `make crossings` runs the short benches at the
-crossings of the corners with the core extracted and rewrites doc/crossings.rst (outside CI),
+crossings of the corners and with the resistor families set apart, with the core extracted, and
+rewrites doc/crossings.rst (outside CI), `make statmc` runs 30 samples of the kit's global process
+statistics through the trim with the core extracted and rewrites doc/statmc.rst (outside CI),
 `make datasheet` runs every bench at its corners and redraws the datasheet's plots and tables
 (`make trimcurve` the NF against code alone, `make gainspread` the gain-spread table alone;
 `JOBS=N` runs N simulators at a time, 2 by default), and `make tables` regenerates the gm/ID
@@ -132,11 +134,11 @@ tables in `tables/` from which every device was sized.
 | folder | contents |
 |---|---|
 | circuits/ | lna_core, lna_bias, lna_follower, the lumped coil and the top cell lna |
-| benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick), the op, trim and trim_mc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner and crossings drivers |
+| benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick, sheets), the op, trim, trim_mc and statmc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner and crossings drivers |
 | trim/ | the production trim procedure that a tester runs |
 | layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
 | model/ | the Verilog-A model (lna.va), its fit from block simulations and the model bench (doc/model.rst) |
 | tables/ | the gm/ID sweep and its generated CSV files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the procedure and the bench arithmetic, test cases and planted faults |
-| doc/ | the datasheet (datasheet.rst, its plots in figures/ and generated tables), the model, the design review, the design notes, the layout notes and the crossings table |
+| doc/ | the datasheet (datasheet.rst, its plots in figures/ and generated tables), the model, the design review, the design notes, the layout notes, the crossings table and the process statistics |
