@@ -8,6 +8,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +31,7 @@ GENERATED = "lna_statmc.toml"
 DOC = runner.ROOT / "doc" / "statmc.rst"
 TABLE = runner.ROOT / "doc" / "statmc_samples.csv"
 RESULTS = "statmc.json"
+FOLLOW_SECONDS = 5
 
 SEEDS = tuple(range(1, 31))
 # The first seed is run a second time, and must give the same figures; the second must differ
@@ -367,13 +369,12 @@ def summary_lines(samples, limits):
     for condition in CONDITIONS:
         result = tally(samples, condition.name, limits)
         counts, worst, total = result["counts"], result["worst"], result["samples"]
-        lines.append(f"{condition.name} ({condition.temp:g} C, {condition.vdd:g} V), target "
-                     f"{TARGET_COUNT} of {total} for each limit:")
+        lines.append(f"{condition.name} ({condition.temp:g} C, {condition.vdd:g} V):")
         lines.append(f"  S21 >= {limits['s21']:g} dB at codes 8, 15 and the pick: "
                      f"{counts['s21']} of {total}")
         lines.append(f"  S11 <= {limits['s11']:g} dB at the same codes: {counts['s11']} of {total}")
         lines.append(f"  NF after the pick <= {limits['nf']:g} dB: {counts['nf']} of {total}")
-        lines.append(f"  all three: {counts['all']} of {total}, target {TARGET_COUNT}")
+        lines.append(f"  all three: {counts['all']} of {total}, target {TARGET_COUNT} of {total}")
         target = (f", target {NF_TARGET_COUNT} of {total}"
                   if condition.name == NF_TARGET_CONDITION else "")
         lines.append(f"  NF after the pick <= {NF_TARGET_DB:g} dB: {counts['nf_target']} of "
@@ -671,6 +672,20 @@ Every sample's figures are in ``doc/statmc_samples.csv``.
           flush=True)
 
 
+def follow(path, position):
+    """Print the whole lines that path gained after position, and return the new position."""
+    try:
+        with open(path, "rb") as handle:
+            handle.seek(position)
+            text = handle.read()
+    except OSError:
+        return position
+    end = text.rfind(b"\n") + 1
+    for line in text[:end].decode(errors="replace").splitlines():
+        print(f"  | {line}", flush=True)
+    return position + end
+
+
 def drive(args):
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -687,15 +702,23 @@ def drive(args):
     command = ["signoff", "sim", str(config), BENCH, "--corner", CORNER, "-j", "1", "--out",
                str(run_folder)]
     print(f"running {' '.join(command)}", flush=True)
+    bench_log = run_folder / "spec" / BENCH / CORNER / "command.log"
+    output = []
     process = subprocess.Popen(command, cwd=runner.ROOT, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
-    for line in process.stdout:
-        print(f"  {line.rstrip()}", flush=True)
+    reader = threading.Thread(target=lambda: output.extend(process.stdout), daemon=True)
+    reader.start()
+
+    # Show the bench's log as it grows, because signoff prints only at the end
+    position = 0
+    while process.poll() is None:
+        position = follow(bench_log, position)
+        time.sleep(FOLLOW_SECONDS)
     returncode = process.wait()
-    bench_log = run_folder / "spec" / BENCH / CORNER / "command.log"
-    if bench_log.is_file():
-        for line in bench_log.read_text().splitlines():
-            print(f"  | {line}", flush=True)
+    reader.join()
+    follow(bench_log, position)
+    for line in output:
+        print(f"  {line.rstrip()}", flush=True)
     if returncode != 0:
         print(f"error: signoff sim exited with {returncode}", file=sys.stderr)
         return 1

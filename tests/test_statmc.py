@@ -300,3 +300,14 @@ def test_targets_need_every_limit_together_and_nf_when_hot():
         good[seed - 1] = known_sample(seed, 11.0, -8.0, 4.8)
     assert not statmc.targets_met(statmc.tally(good, "hot_low", LIMITS))
     assert statmc.targets_met(statmc.tally(good, "room", LIMITS))
+
+
+def test_the_bench_log_is_followed_line_by_line(tmp_path, capsys):
+    log = tmp_path / "command.log"
+    assert statmc.follow(log, 0) == 0
+    log.write_text("seed 1: code 15\nseed 2: co")
+    position = statmc.follow(log, 0)
+    assert capsys.readouterr().out == "  | seed 1: code 15\n"
+    log.write_text("seed 1: code 15\nseed 2: code 13\n")
+    statmc.follow(log, position)
+    assert capsys.readouterr().out == "  | seed 2: code 13\n"
