@@ -532,7 +532,8 @@ def trim_curves(corners, runs=RUNS):
 
 
 def mismatch_samples(corner, samples, runs=RUNS):
-    """NF at 5 GHz at code 8 and at the picked code, and the pick, for every sample."""
+    """NF at 5 GHz at code 8, at the picked code and at code 15, and the pick, for every sample:
+    (sample, NF code 8, NF picked, picked code, above_code8, NF code 15)."""
     folder = spec_folder("trim_mc", runs) / "trim_mc"
     found = sorted(folder.glob(f"{corner}_sample_*")) if folder.is_dir() else []
     if len(found) != samples:
@@ -541,7 +542,7 @@ def mismatch_samples(corner, samples, runs=RUNS):
     for index in range(1, samples + 1):
         sample = folder / f"{corner}_sample_{index}"
         printed = printed_figures(sample / "command.log")
-        for name in ("nf_5g_db", "nf_5g_code8_db", "above_code8"):
+        for name in ("nf_5g_db", "nf_5g_code8_db", "nf_5g_code15_db", "above_code8"):
             if name not in printed:
                 raise DataError(f"{sample}: {name} was not printed")
         code = printed_code("trim_code", printed, sample)
@@ -554,7 +555,11 @@ def mismatch_samples(corner, samples, runs=RUNS):
         if abs(difference) > PRINTED_TOLERANCE and (difference > 0) != (above == 1):
             raise DataError(f"{sample}: above_code8 is {above:g}, but NF at the pick less NF "
                             f"at code 8 is {difference:+.4f} dB")
-        table.append((index, printed["nf_5g_code8_db"], printed["nf_5g_db"], code, int(above)))
+        if code == 15 and abs(printed["nf_5g_db"] - printed["nf_5g_code15_db"]) > PRINTED_TOLERANCE:
+            raise DataError(f"{sample}: the pick is code 15, but NF at the pick and at code 15 "
+                            "differ")
+        table.append((index, printed["nf_5g_code8_db"], printed["nf_5g_db"], code, int(above),
+                      printed["nf_5g_code15_db"]))
     return table
 
 
@@ -738,7 +743,8 @@ def mismatch_rst(samples, corner, limit_db, generator, netlist):
              f"bench, {netlist})", "   :header-rows: 1", "",
              "   * - Code", "     - Least (dB)", "     - Median (dB)", "     - Greatest (dB)",
              f"     - Samples at or below {limit_db:g} dB"]
-    for label, column in (("8", code8), ("picked", picked)):
+    code15 = [item[5] for item in samples]
+    for label, column in (("8", code8), ("15", code15), ("picked", picked)):
         lines += [f"   * - {label}", f"     - {min(column):.2f}",
                   f"     - {statistics.median(column):.2f}", f"     - {max(column):.2f}",
                   f"     - {sum(value <= limit_db for value in column)} of {len(column)}"]
@@ -746,8 +752,20 @@ def mismatch_rst(samples, corner, limit_db, generator, netlist):
     lines += ["   * - samples with above_code8 = 1", "     - ", "     - ", "     - ",
               f"     - {above} of {len(samples)}"]
     lines += ["", f"The procedure picked codes {', '.join(map(str, codes))} in the "
-              f"{len(samples)} samples. {worse_sentence(samples)}"]
+              f"{len(samples)} samples. {worse_sentence(samples)}", "", trim_buys_sentence(samples)]
     return "\n".join(lines) + "\n"
+
+
+def trim_buys_sentence(samples):
+    """NF at the pick less NF at code 8 and at code 15, over the samples, and where the pick is 15."""
+    less8 = [item[2] - item[1] for item in samples]
+    less15 = [item[2] - item[5] for item in samples]
+    at15 = sum(item[3] == 15 for item in samples)
+    return (f"What the trim buys: NF at 5 GHz at the pick less NF at code 8 is {min(less8):+.2f} to "
+            f"{max(less8):+.2f} dB (median {statistics.median(less8):+.2f} dB), and less NF at "
+            f"code 15 {min(less15):+.2f} to {max(less15):+.2f} dB (median "
+            f"{statistics.median(less15):+.2f} dB). The pick is code 15 in {at15} of "
+            f"{len(samples)} samples, where it buys nothing over a fixed code 15.")
 
 
 def gain_spread_rst(sp, generator, netlist, high=SPREAD_HIGH, low=SPREAD_LOW):

@@ -38,6 +38,10 @@ end
 echo "s21_min_db_code8 = $&s21_min"
 echo "s11_max_db_code8 = $&s11_max"
 echo "s21_5g_db_code8 = $&s21_5g"
+let s21_max = vecmax(db(s_2_1))
+let s21_flatness = s21_max - s21_min
+echo "s21_max_db_code8 = $&s21_max"
+echo "s21_flatness_db_code8 = $&s21_flatness"
 let s22_5g = db(s_2_2)[19]
 echo "s22_5g_db_code8 = $&s22_5g"
 wrdata sp_band_code8.dat db(s_2_1) db(s_1_1) db(s_2_2)
@@ -61,6 +65,10 @@ let s21_5g = db(s_2_1)[19]
 echo "s21_min_db_code15 = $&s21_min"
 echo "s11_max_db_code15 = $&s11_max"
 echo "s21_5g_db_code15 = $&s21_5g"
+let s21_max = vecmax(db(s_2_1))
+let s21_flatness = s21_max - s21_min
+echo "s21_max_db_code15 = $&s21_max"
+echo "s21_flatness_db_code15 = $&s21_flatness"
 let s22_5g = db(s_2_2)[19]
 echo "s22_5g_db_code15 = $&s22_5g"
 wrdata sp_band_code15.dat db(s_2_1) db(s_1_1) db(s_2_2)
@@ -85,5 +93,9 @@ echo "s21_5g_db = $&s21_5g_worst"
 * 5 GHz gain at code 15 over the least in-band gain of both codes
 let gain_spread = sp3.s21_5g - s21_worst
 echo "gain_spread_db = $&gain_spread"
+
+* in-band ripple, maximum less minimum at one code, the larger of both codes
+let s21_flatness_worst = max(sp1.s21_flatness, sp3.s21_flatness)
+echo "s21_flatness_db = $&s21_flatness_worst"
 .endc
 .end

@@ -107,6 +107,7 @@ def main():
     print(f"nf_code8_5g_db = {nf_5g[8]:.4f}")
     print(f"nf_picked_5g_db = {nf_5g[pick.code]:.4f}")
     print(f"nf_5g_code8_db = {nf_5g[8]:.4f}")
+    print(f"nf_5g_code15_db = {nf_5g[15]:.4f}")
     print(f"above_code8 = {above_code8(nf_5g, pick.code)}")
 
     # Refuse a run with a new draw or a corner that did not take effect
