@@ -2516,3 +2516,136 @@ spreads 5.41 to 6.48 mA (sigma 0.26 mA, 0.25 mA with the rhigh reference). ``cgl
 and slow_cold (0 % overshoot) and ``dac`` at slow (-24.3 % and +21.0 %, steps 2.98 to 3.06 %)
 are unchanged. Not run on this circuit: tran, model, resnoise and the two-tone at the other
 corners.
+
+Flatness
+--------
+
+With the new core reference S21 at slow peaked near 4.9 GHz and fell 3.06 dB to 7 GHz at code 8,
+and NF after the pick at slow, 4.79 dB, was worst at 7 GHz (4.72 dB at 3.1 GHz). The load's one
+306 ohm damping resistor damped the band edges as much as the peak. It is now split in two: 733
+ohm across the load, and a series trap from out (8.3 nH, 158 fF, 526 ohm of rppd) that damps near
+the peak alone. At 5 GHz the two together are about 315 ohm, so S21 at slow_cold, which sets the
+two-tone IIP3 there, barely moved, while at the band edges the trap's reactance takes it out. L_s,
+L_pk and R_L were retuned with it. The trap costs a third off-core coil.
+
+The attempts used a scratch deck under build/ with signoff's header and cell netlist (core
+extracted) at typ, slow, slow_cold and fast, and the trim bench's ac and noise sweeps at codes 8
+and 15; it repeats ``signoff sim`` sp and trim to the third decimal. NF is the worst in band of
+the better of codes 8 and 15 (the pick is code 15 at every locked corner); S11 is the worst over
+both codes and the four corners; the spread is S21 at 5 GHz at slow_cold, code 15, less the least
+S21 at slow. Parameters were searched by a scratch Nelder-Mead on the least of the margins to the
+plan's targets; the table gives the best of each search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21 slow, code 8 (dB)
+     - ripple slow (dB)
+     - NF slow (dB)
+     - S11 (dB)
+     - spread (dB)
+     - S21 5 GHz slow_cold c15 (dB)
+   * - before (306 ohm, L_s 0.35, L_pk 4.0 nH, R_L 25.4 ohm)
+     - 10.52
+     - 3.06
+     - 4.79
+     - -7.63
+     - 4.21
+     - 14.72
+   * - 1. series coil 1.0 nH from out to the follower
+     - 10.88
+     - 3.34
+     - 4.74
+     - -7.71
+     - 4.50
+     - 15.38
+   * - 1b. the same, 2.0 nH
+     - 11.17
+     - 3.74
+     - 4.71
+     - -7.79
+     - 4.90
+     - 16.07
+   * - 2. L_in 3.0 nH alone
+     - 10.45
+     - 3.08
+     - 4.79 (3.1 GHz 4.44)
+     - -7.30
+     - 4.22
+     - 14.67
+   * - 3. search of L_s, L_in, C_A, R_L, L_pk, R_d and the series coil
+     - 10.38
+     - 3.36
+     - 4.72
+     - -7.42
+     - 4.44
+     - 14.82
+   * - 4. series coil with a shunt MIM at the follower's gate
+     - 10.41
+     - 3.44
+     - 4.79
+     - -7.17
+     - 4.64
+     - 15.05
+   * - 5. trap with L_s 0.28 nH
+     - 11.04
+     - 2.65
+     - 4.71
+     - -7.45
+     - 3.81
+     - 14.86
+   * - 5b. trap with L_s 0.30 nH
+     - 11.03
+     - 2.66
+     - 4.72
+     - -7.48
+     - 3.82
+     - 14.86
+   * - 5c. trap with L_s 0.33 nH (kept)
+     - 11.02
+     - 2.67
+     - 4.73
+     - -7.53
+     - 3.84
+     - 14.86
+   * - 6. trap with the series coil and L_in searched too
+     - 10.62
+     - 3.13
+     - 4.72
+     - -7.45
+     - 4.16
+     - 14.78
+   * - 7. trap with L_s, C_A, L_in, R_d and L_t searched
+     - 10.97
+     - 2.66
+     - 4.71
+     - -7.45
+     - 3.83
+     - 14.80
+
+A series coil to the follower (attempts 1, 4) splits out's capacitance and lifts 7 GHz, but it
+lifts 5 GHz at slow_cold more and would cost the two-tone IIP3 there about as much. A larger L_in
+(2) lowers NF at 3.1 GHz but not at 7 GHz, where NF is worst, and loses S11. With the trap, NF at
+slow and S11 at fast trade through L_s: no point of the searches reached NF after the pick at most
+4.7 dB at slow with S11 at most -7.5 dB. 0.33 nH keeps the S11 target and leaves NF 0.03 dB above
+its target (the locked limit is 5 dB). At 7 GHz, code 15, slow, the schematic's noise by device
+(scratch .noise, schematic core) is about M_A 18 %, M_C 11 %, the follower 11 %, M_B 9 %, M_CG 9 %,
+R_CG 5 %, the bleed 4 % and R_d 3 % of the LNA's own output noise: the passive network reaches only
+the follower's and R_d's part of it, and 4.70 dB asks 1.1 % less of the whole.
+
+Signoff runs on the kept circuit (``signoff sim signoff/lna.toml BENCH --corner C``, core
+extracted), before the change in brackets:
+
+- sp: S21 least, codes 8 / 15: typ 12.03 / 12.69, slow 11.02 / 11.51 (10.52 / 11.00), slow_cold
+  11.17 / 11.80, fast 12.67 / 13.30. S11 worst: typ -7.76, slow -7.94, slow_cold -7.86, fast
+  -7.53 (-7.63). ``s21_flatness_db`` typ 2.74, slow 2.67 (3.06), slow_cold 3.07, fast 2.79.
+  Spread 14.86 - 11.02 = 3.84 dB (4.21).
+- trim: pick code 15 at every corner; NF worst in band after the pick typ 4.13, slow 4.73 (4.79),
+  slow_cold 3.92, fast 3.74 dB.
+- op: least V_DS margin slow 64.1 mV (M_B; M_A 74.5), slow_cold 63.3 mV (M_SN), swing at
+  slow_cold 383 mV; core reference 19.71 / 24.22 / 15.93 / 16.26 uA at typ / slow / slow_cold /
+  fast.
+- power at typ 19.17 mW (19.17).
+- twotone at slow_cold: IIP3 -8.74 dBm (-8.73); model at slow_cold: IIP3 -8.57 dBm, S21 error
+  0.05 dB.
