@@ -25,24 +25,27 @@ Block diagram
 
 ::
 
-               VDD                    VDD      VDD              VDD
-                |                      |        |                |
-              R_CG              R_L + L_pk     R_D               |
-                |                      |        |                |
-        +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
-        |       |                      |                         |
-        |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
-        |       |                      |                         |
-rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
-                |                      |
-              L_in to VSS             M_BL bleed from VDD (gate vbl)
-  iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
+                 VDD                    VDD      VDD              VDD
+                  |                      |        |                |
+                R_CG              R_L + L_pk     R_D, trap         |
+                  |                      |        |                |
+          +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
+          |       |                      |                         |
+          |     M_CG (gate vcg)         M_C (gate vcas)            +---C_O---> rfout
+          |       |                      |                         |
+  rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
+                  |                      |
+                L_in to VSS             M_BL bleed from VDD (gate vbl)
+    iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
 
 The core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is the drawn part. The
 bias cell, the follower and the coils are always simulated from their schematics, and each plot
 and table row says whether the core was a schematic or an extraction in its run. The coils (L_in,
-L_pk and the 0.35 nH series coil L_s ahead of L_in) are lumped models with a Q of 10 at 5 GHz and
-stay outside the drawn core.
+L_pk, the 0.33 nH series coil L_s ahead of L_in and the 8.3 nH coil L_t of the load's trap) are
+lumped models with a Q of 10 at 5 GHz and stay outside the drawn core. The load's damping is split
+in two: R_D (733 ohm) across the load, and a series trap from out to VSS (L_t, a 158 fF MIM and
+526 ohm) that damps near the 5 GHz peak alone, so that the band edges stand higher against the
+peak.
 
 .. figure:: lna_core_layout.png
    :width: 600px
@@ -118,9 +121,9 @@ The corners are those of the specification:
 
 The passives are paired the way this circuit is worst. Its gain and NF fall with resistance (R_L,
 R_D and R_CG are 10 % low at bcs), so slow takes bcs, and its match is worst with wcs, so fast
-takes wcs. The plots and generated tables of this document, except the gain spread, come from the
-``make datasheet`` run made before this pairing, when slow took wcs passives and fast bcs. The
-next ``make datasheet`` redraws them at the corners above.
+takes wcs. The plots and generated tables of this document come from one ``make datasheet JOBS=4``
+run on the present circuit (the load with its trap, the core reference from a V_GS difference over
+rppd, the follower's 112-finger sink).
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
@@ -157,7 +160,11 @@ as its 5 GHz gain rises, while S21 is judged at its least in band, which falls a
 ``sp`` bench prints each corner's spread (``gain_spread_db``), S21 at 5 GHz at code 15 less the
 least S21 from 3.1 to 7 GHz over codes 8 and 15. The last line of the table takes S21 at 5 GHz at
 slow_cold and code 15 less the least in-band S21 at slow, the spread between the corner of the
-IIP3 row and the corner of the S21 row.
+IIP3 row and the corner of the S21 row. Beside it the bench prints ``s21_flatness_db``, the
+in-band ripple: S21's maximum less its minimum from 3.1 to 7 GHz at one code, the larger of codes
+8 and 15. The load's trap holds it at 2.67 dB at slow and 3.06 dB at slow_cold, against 3.06 dB
+at slow with one 306 ohm damping resistor (``signoff sim signoff/lna.toml sp``, core extracted,
+design notes "Flatness").
 
 .. include:: gain_spread.rst
 
@@ -248,7 +255,8 @@ procedure pick, and judges the pick at the corner, all in one ngspice run. Over 
 the slow corner the plot compares NF at 5 GHz at code 8 (``nf_5g_code8_db``) with NF at the
 picked code (``nf_5g_db``). Each grey line joins the two values of one sample. Each sample also
 prints ``above_code8``, 1 where the pick left NF at 5 GHz above its code-8 value, and the table
-counts those samples.
+counts those samples. Each sample prints NF at code 15 too (``nf_5g_code15_db``), and the last
+paragraph below the table gives NF at the pick less NF at code 8 and at code 15.
 
 .. figure:: figures/trim_mc_spread.png
    :width: 600px
@@ -257,6 +265,14 @@ counts those samples.
    (``signoff sim signoff/lna.toml trim_mc``, slow).
 
 .. include:: mismatch_results.rst
+
+Over the 30 samples of the kit's process statistics (``make statmc``, core extracted, table in
+doc/statmc.rst), the procedure picks code 15 in 23 samples, and there the trim buys nothing over a
+fixed code 15. NF worst in band after the pick less NF worst in band at code 8 is -0.22 to
+-0.03 dB at 85 C and 1.08 V, and less NF at code 15 it is 0.00 to +0.17 dB: in the 7 samples whose
+pick from the tester data at 27 C falls below code 15, the pick costs up to 0.17 dB against code
+15 at the hot band edge. At slow over the mismatch samples the comparison is at 5 GHz, the figure
+of the yield row.
 
 Production trim procedure
 -------------------------
@@ -431,9 +447,59 @@ Crossings of the corners
 The locked corners pair the passives the way this circuit is worst. The other pairings of
 process, passives, temperature and supply (the previous slow and fast pairings, fast and typical devices
 at 1.08 V and 85 C, fast devices at 1.32 V and 85 C, and the typical process at both supply ends)
-are run once outside CI with the core extracted by ``make crossings``. Its table, with every
-figure that misses a row and the kick response at fast and slow_cold, is doc/crossings.rst, and a
-crossing that misses a row stays listed in signoff/pending above.
+are run once outside CI with the core extracted by ``make crossings``. The kit's corners move every
+resistor family together, so ``make crossings`` also sets the families apart by typing the kit's
+sheet parameters into each crossing's header: rhigh at bcs and at wcs with the other passives
+typical, and rppd (with the capacitors) at bcs and at wcs with rhigh typical, at the slow and fast
+corners' process, supply and temperature; the two-tone at slow_cold's with rhigh at bcs; and power
+at typ with each family at bcs. Its table, with every row's margin against the limit and against
+the plan's target, and the kick response at fast and slow_cold, is doc/crossings.rst. On the
+present circuit every crossing meets every row. The plan's targets are missed by NF after the pick
+at 85 C and 1.08 V with wcs passives (4.89 dB at ss against 4.7 dB), by S11 at ff, -20 C and
+1.32 V with bcs passives (-7.39 dB against -7.5 dB) and by power at typ with rppd at bcs
+(19.71 mW against 19.5 mW, the limit is 20 mW).
+
+Process statistics
+~~~~~~~~~~~~~~~~~~
+
+The kit's global process statistics (its ``*_stat`` sections of MOS, resistors and capacitors)
+draw rhigh and rppd apart, which its corners never do. ``make statmc`` runs 30 fixed-seed samples
+through the production trim with the core extracted: the tester pass at 27 C and 1.2 V, and the
+judged pass at each condition below, in one ngspice run a sample. The counts are from the run on
+the present circuit (doc/statmc.rst names its commit); S21 and S11 are judged at codes 8 and 15
+and at the pick, NF worst in band at the pick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - S21, S11 and NF within the limits
+     - NF after the pick at most 4.7 dB
+     - least S21 (dB)
+     - largest S11 (dB)
+     - largest NF (dB)
+   * - 85 C, 1.08 V
+     - 30 of 30
+     - 7 of 30 (target 27)
+     - 10.42
+     - -7.77
+     - 4.94
+   * - -20 C, 1.32 V
+     - 30 of 30
+     - 30 of 30
+     - 11.67
+     - -7.49
+     - 3.86
+   * - 27 C, 1.2 V
+     - 30 of 30
+     - 30 of 30
+     - 11.35
+     - -7.60
+     - 4.29
+
+Power at 27 C, 1.2 V and code 15 over the same samples is 17.48 to 20.04 mW, beside 18.77 mW at
+the typ corner: 29 of 30 samples draw at most 20 mW. NF after the pick at 85 C and 1.08 V misses
+the plan's 4.7 dB in 23 of 30 samples, while every sample meets the 5 dB limit.
 
 Input pad and ESD
 ~~~~~~~~~~~~~~~~~

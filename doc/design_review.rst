@@ -485,3 +485,83 @@ at slow_cold), its current moves about 0.8 % either way over the supply at tt, i
 (about 1.2 % sigma) moves M_A and M_B together so that their ratio holds, and every cap_rfcmim
 lies within the kit's 7 to 75 um. The CG replica's source resistor is still 36 times the earlier
 L_in's 6.4 ohm against the present 8.95 ohm, so I_CG runs about 2 % low, inside its own row.
+
+Review of the reference against the kit's process statistics
+------------------------------------------------------------
+
+The review of the circuit at the re-paired corners was followed by a second look at what the
+locked corners cannot show: the resistor families drawn apart, NF's worst crossing, the shape of
+the response inside the gain spread, and power and yield over the kit's global process statistics.
+R8.1 to R8.5 below were answered by the core reference from a V_GS difference over rppd, the load's
+in-band trap and the follower's 112-finger sink (doc/design_notes.rst, "Core reference from a V_GS
+difference" and "Flatness"). R8.6 and R8.7 concern the power-down mode and the time of a drawn
+macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8.1
+     - The binding S21 and NF rows were missed where rppd and rhigh part: at ss, 1.08 V, 85 C with
+       rppd and capacitors at bcs and rhigh typical, S21 9.68 dB at code 8 and NF 5.03 dB at
+       code 15; the two-tone at ss, 1.08 V, -20 C with rhigh at bcs -10.55 dBm; over 30 samples
+       of the process statistics at 85 C and 1.08 V only 13 met S21, S11 and NF at code 8.
+     - high
+     - The core current follows a V_GS difference over an rppd resistor and holds no rhigh; the
+       load's damping split into a broadband resistor and an in-band trap.
+     - ``make crossings``: every split crossing meets every row; at ss, 85 C, 1.08 V S21 at codes
+       8 and 15 is 10.90 to 10.97 dB and NF after the pick 4.73 to 4.89 dB over rhigh and rppd at
+       bcs and wcs; the two-tone at ss, -20 C, 1.08 V with rhigh at bcs gives -8.85 dBm.
+       ``make statmc``: S21, S11 and NF within the limits in 30 of 30 samples at each of the
+       three conditions. Closed.
+   * - R8.2
+     - NF's worst case is a crossing (ss, 85 C, 1.08 V, wcs passives, 4.99 dB), not the locked
+       slow corner, and margins were judged at the locked corners only.
+     - medium
+     - make crossings prints every row's margin against the plan's target at every crossing.
+     - ``make crossings`` (doc/crossings.rst): the worst NF after the pick is 4.89 dB at
+       ss_wcs_hot_low and ss_rppd_wcs_hot_low, 0.11 dB inside the limit and 0.19 dB over the
+       plan's 4.7 dB target, which is printed as missed. Closed for the print; the target stays
+       missed (design notes, "Flatness").
+   * - R8.3
+     - Gain flatness took about 3.1 dB of the 4.22 dB gain spread.
+     - medium
+     - Band edges raised against the peak; ``s21_flatness_db`` printed beside the spread.
+     - ``signoff sim signoff/lna.toml sp`` at every corner: ripple 2.74, 2.67, 3.06 and 2.80 dB
+       at typ, slow, slow_cold and fast (3.06 dB at slow before); spread 3.83 dB (4.21 dB with
+       the new reference and the old load). tests/test_sp_deck.py checks the ripple on known
+       networks. Closed.
+   * - R8.4
+     - Power followed rhigh's spread: 18.3 to 21.6 mW over the process statistics at 27 C and
+       1.2 V, and the datasheet gave the tt figure alone.
+     - low
+     - The datasheet gives power over the process statistics; the reference must not widen it.
+     - ``make statmc``: 17.48 to 20.04 mW, 29 of 30 samples within 20 mW (18.77 mW at typ);
+       ``make crossings``: 19.71 mW at typ with rppd at bcs, 18.78 mW with rhigh at bcs. The
+       datasheet's "Process statistics" gives both. Closed; one sample of 30 draws 0.04 mW over
+       the limit that the specification judges at the typ corner.
+   * - R8.5
+     - A reference mixing a device term and a like-resistor ratio lost rhigh's pairing with the
+       corners and missed the spread, S21 and IIP3 margins.
+     - high
+     - Specify the reference by what it delivers: about 24 uA at slow, at most 16.5 uA at
+       slow_cold, no rhigh; M_A and M_B keep 60 mV at the slow current.
+     - ``signoff sim signoff/lna.toml op``: 19.71, 24.22, 15.93 and 16.26 uA at typ, slow,
+       slow_cold and fast; least V_DS margin 64.1 mV (M_B) at slow and 63.3 mV at slow_cold
+       before the sink change, 70.7 mV (M_SN) after it. M_A and M_B were not widened, because
+       both keep 60 mV at the slow current. Closed.
+   * - R8.6
+     - Power-down draws 15.2 uA through the CG loop's resistor strings.
+     - medium
+     - An en-driven switch at the foot of each string.
+     - Open: the power-down mode is not built (``modes`` in ``signoff/pending``).
+   * - R8.7
+     - CI will not fit its budget once the macro is drawn.
+     - medium
+     - Transients start from the operating point; bias DC fingers cut before the layout lands.
+     - Open: the remaining blocks are not drawn (``blocks`` in ``signoff/pending``).
