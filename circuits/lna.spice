@@ -8,9 +8,9 @@
 .subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
 * series input coil: with the input capacitance it forms a low-pass section that holds S11 at
 * 7 GHz, where the substrate network of C_A's bottom plate adds about 31 fF, and it lets L_in
-* grow for NF at 3.1 GHz. 0.33 nH: its 1 ohm of loss adds at the input, and 0.30 nH gave 0.014 dB
-* less NF at slow but S11 -7.48 dB at fast, code 15
-Xls rfin rfi coil l=0.33n
+* grow for NF at 3.1 GHz. 0.35 nH: its 1.1 ohm of loss adds at the input, and 0.30 nH gave
+* 0.03 dB less NF at slow but S11 -7.48 dB at fast, code 15
+Xls rfin rfi coil l=0.35n
 
 * input coil to VSS: the match is best near 3.7 GHz, for NF at 3.1 GHz, 7.9 ohm DC
 Xlin rfi vss coil l=2.5n
@@ -30,14 +30,15 @@ Xlpk pk out coil l=3.9n
 
 * Damping in two parts, so that the band edges rise against the 5 GHz peak. Broadband, 733 ohm
 * across the load. In band, a series trap from out: 8.3 nH, 158 fF (resonant near 4.4 GHz) and
-* 526 ohm, 552 ohm with the coil's loss. At 5 GHz the two are about 315 ohm, as the one 306 ohm
-* was, so that the output intercept and IIP3 at slow_cold stay where they were; at 3.1 and 7 GHz
-* the trap's reactance takes it out and the edges see 733 ohm. With L_s, L_pk and R_L retuned it gives 0.5 dB more least S21 and
-* 0.4 dB less ripple at slow than the single 306 ohm (doc/design_notes.rst, Flatness).
+* 461 ohm, 487 ohm with the coil's loss. At 5 GHz the two are about 290 ohm, so that S21 at
+* 5 GHz at slow stays 0.3 dB under its value with the one 306 ohm, for IIP3 at slow; at 3.1 and
+* 7 GHz the trap's reactance takes it out and the edges see 733 ohm. With L_pk and R_L retuned it
+* gives 0.4 dB more least S21 and 0.7 dB less ripple at slow than the single 306 ohm
+* (doc/design_notes.rst, Flatness).
 XRd vdd out vss rppd w=2u l=5.4u
 Xlt out trp coil l=8.3n
 XCt trp trq vss cap_rfcmim w=10.2u l=10.2u
-XRt trq vss vss rppd w=2u l=3.8u
+XRt trq vss vss rppd w=2u l=3.3u
 
 * Gate resistance of the core devices, R_f = R_sq*W_f/(12*L) + R_c/4 a finger with two poly
 * contacts at each end, divided by the finger count (R_sq = 3 ohm, 20 ohm for the PMOS bleed,

@@ -119,7 +119,9 @@ XMk nsum vk s vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.04p ps=24.68u pd
 * 0.5 %*um for beta, and gm/ID up to 12.4 (slow_cold, fast), a 4 um by 10 um unit has 0.8 % sigma.
 * The switches sit at the drains so that they add no source degeneration.
 
-* 24 base units
+* 23 base units. With 24, M_A's span at fast fell to +19.0 % and -22.1 % (code 15 and code 0
+* against code 8, bounds 19 % and -22 %): the 23 give +21.9 % and -25.8 % by count, 31 units at
+* code 8 and 38 at code 15
 XMu_base0 d_base0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs_base0 s vdd d_base0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu_base1 d_base1 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -166,8 +168,6 @@ XMu_base21 d_base21 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps
 XMs_base21 s vdd d_base21 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu_base22 d_base22 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs_base22 s vdd d_base22 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMu_base23 d_base23 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMs_base23 s vdd d_base23 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * code0, 1 unit
 XMu_code0_0 d_code0_0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -208,10 +208,11 @@ XMu_code3_7 d_code3_7 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p 
 XMs_code3_7 s code3 d_code3_7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * A gate
-* DAC sum mirrored 17:45, 64 uA to 169 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
+* DAC sum mirrored 17:46, 62 uA to 168 uA at code 8: 0.75 uA/um, gm/ID 13 (pmos_typ, L 1).
+* 46 fingers against 45 make up most of the base unit taken out: code 15 carries 0.4 % less.
 * L 1 keeps nsum high enough for Mk at slow_cold.
 XMpd nsum nsum vdd vdd sg13_lv_pmos w=85u l=1u ng=17 as=16.9p ad=16.9p ps=96.76u pd=96.76u
-XMpa na nsum vdd vdd sg13_lv_pmos w=225u l=1u ng=45 as=43.5p ad=43.5p ps=247.4u pd=247.4u
+XMpa na nsum vdd vdd sg13_lv_pmos w=230u l=1u ng=46 as=45.2p ad=43.7p ps=258.08u pd=247.48u
 * two M_C fingers near M_C's density hold the drain of Mra 20 to 40 mV under x, near M_A's V_DS
 XMrca na vcas xa vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 * two 6 um fingers of M_A: 14 uA/um, gm/ID 11.2 (nmos_typ, L 0.13)
