@@ -703,6 +703,9 @@ def drive(args):
                str(run_folder)]
     print(f"running {' '.join(command)}", flush=True)
     bench_log = run_folder / "spec" / BENCH / CORNER / "command.log"
+    # A log left by the previous run would be shown as this run's until signoff empties the folder
+    if bench_log.exists():
+        bench_log.unlink()
     output = []
     process = subprocess.Popen(command, cwd=runner.ROOT, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)

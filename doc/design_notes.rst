@@ -2523,10 +2523,10 @@ Flatness
 With the new core reference S21 at slow peaked near 4.9 GHz and fell 3.06 dB to 7 GHz at code 8,
 and NF after the pick at slow, 4.79 dB, was worst at 7 GHz (4.72 dB at 3.1 GHz). The load's one
 306 ohm damping resistor damped the band edges as much as the peak. It is now split in two: 733
-ohm across the load, and a series trap from out (8.3 nH, 158 fF, 526 ohm of rppd) that damps near
-the peak alone. At 5 GHz the two together are about 315 ohm, so S21 at slow_cold, which sets the
-two-tone IIP3 there, barely moved, while at the band edges the trap's reactance takes it out. L_s,
-L_pk and R_L were retuned with it. The trap costs a third off-core coil.
+ohm across the load, and a series trap from out (8.3 nH, 158 fF and rppd) that damps near the
+peak alone, while at the band edges the trap's reactance takes it out. L_pk and R_L were retuned
+with it. The trap costs a third off-core coil. Its resistor was first 526 ohm (attempt 5c), and is
+461 ohm since the datasheet run showed IIP3 at slow (below).
 
 The attempts used a scratch deck under build/ with signoff's header and cell netlist (core
 extracted) at typ, slow, slow_cold and fast, and the trim bench's ac and noise sweeps at codes 8
@@ -2602,7 +2602,7 @@ plan's targets; the table gives the best of each search.
      - -7.48
      - 3.82
      - 14.86
-   * - 5c. trap with L_s 0.33 nH (kept)
+   * - 5c. trap with L_s 0.33 nH (kept first)
      - 11.02
      - 2.67
      - 4.73
@@ -2634,18 +2634,82 @@ its target (the locked limit is 5 dB). At 7 GHz, code 15, slow, the schematic's 
 R_CG 5 %, the bleed 4 % and R_d 3 % of the LNA's own output noise: the passive network reaches only
 the follower's and R_d's part of it, and 4.70 dB asks 1.1 % less of the whole.
 
-Signoff runs on the kept circuit (``signoff sim signoff/lna.toml BENCH --corner C``, core
-extracted), before the change in brackets:
+IIP3 at slow. The first kept point (5c, with the follower's sink cut to 112 fingers, next
+paragraph) held the two-tone at slow_cold (-8.74 dBm) but the datasheet run gave IIP3 at slow
+-9.12 dBm on the model and -8.96 dBm on transistors, against the plan's -9 dBm (the limit is
+-10 dBm; -8.44 dBm on the model in the datasheet run before the new reference and the trap). With
+120 sink fingers the model gave -9.00 dBm at slow, so the sink took 0.12 dB, and the trap with the
+new reference 0.56 dB, while S21 at 5 GHz at slow rose only 0.07 dB. The trap's resistor shortened from 3.8 to 3.3 um lowers S21 at 5 GHz at slow by
+0.32 dB and the ripple by 0.27 dB, and costs 0.02 dB of S11 at fast, which L_s back at 0.35 nH
+returns for 0.02 dB of NF at slow (scratch deck, above):
 
-- sp: S21 least, codes 8 / 15: typ 12.03 / 12.69, slow 11.02 / 11.51 (10.52 / 11.00), slow_cold
-  11.17 / 11.80, fast 12.67 / 13.30. S11 worst: typ -7.76, slow -7.94, slow_cold -7.86, fast
-  -7.53 (-7.63). ``s21_flatness_db`` typ 2.74, slow 2.67 (3.06), slow_cold 3.07, fast 2.79.
-  Spread 14.86 - 11.02 = 3.84 dB (4.21).
-- trim: pick code 15 at every corner; NF worst in band after the pick typ 4.13, slow 4.73 (4.79),
-  slow_cold 3.92, fast 3.74 dB.
-- op: least V_DS margin slow 64.1 mV (M_B; M_A 74.5), slow_cold 63.3 mV (M_SN), swing at
-  slow_cold 383 mV; core reference 19.71 / 24.22 / 15.93 / 16.26 uA at typ / slow / slow_cold /
-  fast.
-- power at typ 19.17 mW (19.17).
-- twotone at slow_cold: IIP3 -8.74 dBm (-8.73); model at slow_cold: IIP3 -8.57 dBm, S21 error
-  0.05 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21 slow, code 8 (dB)
+     - ripple slow (dB)
+     - NF slow (dB)
+     - S11 (dB)
+     - S21 5 GHz slow, code 15 (dB)
+   * - 5c with the 112-finger sink
+     - 10.97
+     - 2.67
+     - 4.73
+     - -7.53
+     - 14.10
+   * - 8a. R_t 3.3 um
+     - 10.92
+     - 2.39
+     - 4.74
+     - -7.49
+     - 13.78
+   * - 8b. R_t 3.5 um, L_s 0.33 nH
+     - 10.94
+     - 2.51
+     - 4.74
+     - -7.51
+     - 13.92
+   * - 8c. R_t 3.4 um, L_s 0.34 nH
+     - 10.93
+     - 2.46
+     - 4.74
+     - -7.51
+     - 13.85
+   * - 8d. R_t 3.3 um, L_s 0.35 nH (kept)
+     - 10.91
+     - 2.40
+     - 4.75
+     - -7.52
+     - 13.78
+
+Power with rppd at bcs. The first ``make crossings`` on the trap gave 20.11 mW at typ with rppd
+at bcs, over the 20 mW limit, because the core current is a V_GS difference over rppd. M_SN's
+sink went from 120 to 112 fingers: 0.43 mW less at every corner for 0.03 dB of S21 at slow and no
+change of NF (18.77 mW at typ, 19.71 mW with rppd at bcs).
+
+DAC span at fast. The datasheet run showed ``dac_span_high`` at fast at 18.96 % against its 19 %
+bound (``dac_span_low`` -22.06 % against -22 %). It was already so on the merged core reference
+alone (``signoff sim signoff/lna.toml dac --corner fast`` on a copy at that commit gives
+18.963 %), which had lowered the DAC reference at fast to 16.3 uA from 19.7 uA at typ, where M_A's
+ratio to its replica compresses the span. The base went from 24 to 23 units, so that codes 0, 8
+and 15 are 23, 31 and 38 units (+22.6 % and -25.8 % by count), and the A gate mirror from 17:45 to
+17:46 returns all but 0.4 % of the code-15 current. ``dac`` now gives +19.57 % and -22.77 % at
+fast, +21.15 % and -24.34 % at typ, steps 2.78 to 3.17 %.
+
+Signoff runs on the kept circuit (``signoff sim signoff/lna.toml BENCH --corner C``, core
+extracted), before the trap in brackets:
+
+- sp: S21 least, codes 8 / 15: typ 11.84 / 12.52, slow 10.89 / 11.40 (10.52 / 11.00), slow_cold
+  10.98 / 11.63, fast 12.50 / 13.14. S11 worst: typ -7.75, slow -7.95, slow_cold -7.86, fast
+  -7.52 (-7.63). ``s21_flatness_db`` typ 2.51, slow 2.40 (3.06), slow_cold 2.86, fast 2.56.
+  Spread 14.48 - 10.89 = 3.59 dB (4.21).
+- trim: pick code 15 at every corner; NF worst in band after the pick typ 4.15, slow 4.75 (4.79),
+  slow_cold 3.94, fast 3.76 dB.
+- op: least V_DS margin slow 64.5 mV (M_B), slow_cold 70.7 mV (M_SN), swing at slow_cold 383 mV;
+  core reference 19.71 / 24.22 / 15.93 / 16.26 uA at typ / slow / slow_cold / fast.
+- power at typ 18.75 mW (19.17).
+- dac: span +19.57 % / -22.77 % at fast.
+
+NF after the pick at slow stays 0.05 dB over the plan's 4.7 dB target after the attempts above
+(limit 5 dB).
