@@ -41,10 +41,10 @@ Block diagram
 The core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is the drawn part. The
 bias cell, the follower and the coils are always simulated from their schematics, and each plot
 and table row says whether the core was a schematic or an extraction in its run. The coils (L_in,
-L_pk, the 0.33 nH series coil L_s ahead of L_in and the 8.3 nH coil L_t of the load's trap) are
+L_pk, the 0.35 nH series coil L_s ahead of L_in and the 8.3 nH coil L_t of the load's trap) are
 lumped models with a Q of 10 at 5 GHz and stay outside the drawn core. The load's damping is split
 in two: R_D (733 ohm) across the load, and a series trap from out to VSS (L_t, a 158 fF MIM and
-526 ohm) that damps near the 5 GHz peak alone, so that the band edges stand higher against the
+461 ohm) that damps near the 5 GHz peak alone, so that the band edges stand higher against the
 peak.
 
 .. figure:: lna_core_layout.png
@@ -123,7 +123,8 @@ The passives are paired the way this circuit is worst. Its gain and NF fall with
 R_D and R_CG are 10 % low at bcs), so slow takes bcs, and its match is worst with wcs, so fast
 takes wcs. The plots and generated tables of this document come from one ``make datasheet JOBS=4``
 run on the present circuit (the load with its trap, the core reference from a V_GS difference over
-rppd, the follower's 112-finger sink).
+rppd, the follower's 112-finger sink, the DAC's 23 base units), with the core extracted. It took
+18 min of wall time.
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
@@ -162,7 +163,7 @@ least S21 from 3.1 to 7 GHz over codes 8 and 15. The last line of the table take
 slow_cold and code 15 less the least in-band S21 at slow, the spread between the corner of the
 IIP3 row and the corner of the S21 row. Beside it the bench prints ``s21_flatness_db``, the
 in-band ripple: S21's maximum less its minimum from 3.1 to 7 GHz at one code, the larger of codes
-8 and 15. The load's trap holds it at 2.67 dB at slow and 3.06 dB at slow_cold, against 3.06 dB
+8 and 15. The load's trap holds it at 2.40 dB at slow and 2.86 dB at slow_cold, against 3.06 dB
 at slow with one 306 ohm damping resistor (``signoff sim signoff/lna.toml sp``, core extracted,
 design notes "Flatness").
 
@@ -268,8 +269,8 @@ paragraph below the table gives NF at the pick less NF at code 8 and at code 15.
 
 Over the 30 samples of the kit's process statistics (``make statmc``, core extracted, table in
 doc/statmc.rst), the procedure picks code 15 in 23 samples, and there the trim buys nothing over a
-fixed code 15. NF worst in band after the pick less NF worst in band at code 8 is -0.22 to
--0.03 dB at 85 C and 1.08 V, and less NF at code 15 it is 0.00 to +0.17 dB: in the 7 samples whose
+fixed code 15. NF worst in band after the pick less NF worst in band at code 8 is -0.23 to
+-0.04 dB at 85 C and 1.08 V, and less NF at code 15 it is 0.00 to +0.17 dB: in the 7 samples whose
 pick from the tester data at 27 C falls below code 15, the pick costs up to 0.17 dB against code
 15 at the hot band edge. At slow over the mismatch samples the comparison is at 5 GHz, the figure
 of the yield row.
@@ -455,9 +456,9 @@ corners' process, supply and temperature; the two-tone at slow_cold's with rhigh
 at typ with each family at bcs. Its table, with every row's margin against the limit and against
 the plan's target, and the kick response at fast and slow_cold, is doc/crossings.rst. On the
 present circuit every crossing meets every row. The plan's targets are missed by NF after the pick
-at 85 C and 1.08 V with wcs passives (4.89 dB at ss against 4.7 dB), by S11 at ff, -20 C and
-1.32 V with bcs passives (-7.39 dB against -7.5 dB) and by power at typ with rppd at bcs
-(19.71 mW against 19.5 mW, the limit is 20 mW).
+at 85 C and 1.08 V (up to 4.91 dB at ss with rppd and the capacitors at wcs, against 4.7 dB), by S11
+at ff, -20 C and 1.32 V (down to -7.37 dB with bcs passives, against -7.5 dB) and by power at typ
+with rppd at bcs (19.68 mW against 19.5 mW; the limit is 20 mW).
 
 Process statistics
 ~~~~~~~~~~~~~~~~~~
@@ -480,26 +481,26 @@ and at the pick, NF worst in band at the pick.
      - largest NF (dB)
    * - 85 C, 1.08 V
      - 30 of 30
-     - 7 of 30 (target 27)
-     - 10.42
-     - -7.77
-     - 4.94
+     - 5 of 30 (target 27)
+     - 10.33
+     - -7.76
+     - 4.96
    * - -20 C, 1.32 V
      - 30 of 30
      - 30 of 30
-     - 11.67
-     - -7.49
-     - 3.86
+     - 11.55
+     - -7.48
+     - 3.88
    * - 27 C, 1.2 V
      - 30 of 30
      - 30 of 30
-     - 11.35
-     - -7.60
-     - 4.29
+     - 11.23
+     - -7.59
+     - 4.32
 
-Power at 27 C, 1.2 V and code 15 over the same samples is 17.48 to 20.04 mW, beside 18.77 mW at
+Power at 27 C, 1.2 V and code 15 over the same samples is 17.46 to 20.01 mW, beside 18.75 mW at
 the typ corner: 29 of 30 samples draw at most 20 mW. NF after the pick at 85 C and 1.08 V misses
-the plan's 4.7 dB in 23 of 30 samples, while every sample meets the 5 dB limit.
+the plan's 4.7 dB in 25 of 30 samples, while every sample meets the 5 dB limit.
 
 Input pad and ESD
 ~~~~~~~~~~~~~~~~~

@@ -515,8 +515,8 @@ macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pen
      - The core current follows a V_GS difference over an rppd resistor and holds no rhigh; the
        load's damping split into a broadband resistor and an in-band trap.
      - ``make crossings``: every split crossing meets every row; at ss, 85 C, 1.08 V S21 at codes
-       8 and 15 is 10.90 to 10.97 dB and NF after the pick 4.73 to 4.89 dB over rhigh and rppd at
-       bcs and wcs; the two-tone at ss, -20 C, 1.08 V with rhigh at bcs gives -8.85 dBm.
+       8 and 15 is 10.69 to 10.89 dB and NF after the pick 4.75 to 4.91 dB over rhigh and rppd at
+       bcs and wcs; the two-tone at ss, -20 C, 1.08 V with rhigh at bcs gives -8.54 dBm.
        ``make statmc``: S21, S11 and NF within the limits in 30 of 30 samples at each of the
        three conditions. Closed.
    * - R8.2
@@ -524,26 +524,26 @@ macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pen
        slow corner, and margins were judged at the locked corners only.
      - medium
      - make crossings prints every row's margin against the plan's target at every crossing.
-     - ``make crossings`` (doc/crossings.rst): the worst NF after the pick is 4.89 dB at
-       ss_wcs_hot_low and ss_rppd_wcs_hot_low, 0.11 dB inside the limit and 0.19 dB over the
+     - ``make crossings`` (doc/crossings.rst): the worst NF after the pick is 4.91 dB at
+       ss_wcs_hot_low and ss_rppd_wcs_hot_low, 0.09 dB inside the limit and 0.21 dB over the
        plan's 4.7 dB target, which is printed as missed. Closed for the print; the target stays
        missed (design notes, "Flatness").
    * - R8.3
      - Gain flatness took about 3.1 dB of the 4.22 dB gain spread.
      - medium
      - Band edges raised against the peak; ``s21_flatness_db`` printed beside the spread.
-     - ``signoff sim signoff/lna.toml sp`` at every corner: ripple 2.74, 2.67, 3.06 and 2.80 dB
-       at typ, slow, slow_cold and fast (3.06 dB at slow before); spread 3.83 dB (4.21 dB with
-       the new reference and the old load). tests/test_sp_deck.py checks the ripple on known
+     - ``make datasheet`` (``signoff sim signoff/lna.toml sp`` at every corner): ripple 2.51,
+       2.40, 2.86 and 2.56 dB at typ, slow, slow_cold and fast (3.06 dB at slow before); spread
+       3.59 dB (4.21 dB with the new reference and the old load). tests/test_sp_deck.py checks the ripple on known
        networks. Closed.
    * - R8.4
      - Power followed rhigh's spread: 18.3 to 21.6 mW over the process statistics at 27 C and
        1.2 V, and the datasheet gave the tt figure alone.
      - low
      - The datasheet gives power over the process statistics; the reference must not widen it.
-     - ``make statmc``: 17.48 to 20.04 mW, 29 of 30 samples within 20 mW (18.77 mW at typ);
-       ``make crossings``: 19.71 mW at typ with rppd at bcs, 18.78 mW with rhigh at bcs. The
-       datasheet's "Process statistics" gives both. Closed; one sample of 30 draws 0.04 mW over
+     - ``make statmc``: 17.46 to 20.01 mW, 29 of 30 samples within 20 mW (18.75 mW at typ);
+       ``make crossings``: 19.68 mW at typ with rppd at bcs, 18.76 mW with rhigh at bcs. The
+       datasheet's "Process statistics" gives both. Closed; one sample of 30 draws 0.01 mW over
        the limit that the specification judges at the typ corner.
    * - R8.5
      - A reference mixing a device term and a like-resistor ratio lost rhigh's pairing with the
@@ -552,8 +552,8 @@ macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pen
      - Specify the reference by what it delivers: about 24 uA at slow, at most 16.5 uA at
        slow_cold, no rhigh; M_A and M_B keep 60 mV at the slow current.
      - ``signoff sim signoff/lna.toml op``: 19.71, 24.22, 15.93 and 16.26 uA at typ, slow,
-       slow_cold and fast; least V_DS margin 64.1 mV (M_B) at slow and 63.3 mV at slow_cold
-       before the sink change, 70.7 mV (M_SN) after it. M_A and M_B were not widened, because
+       slow_cold and fast; least V_DS margin 64.5 mV (M_B) at slow and 70.7 mV (M_SN) at
+       slow_cold. M_A and M_B were not widened, because
        both keep 60 mV at the slow current. Closed.
    * - R8.6
      - Power-down draws 15.2 uA through the CG loop's resistor strings.

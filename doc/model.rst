@@ -150,9 +150,9 @@ signoff/lna.toml lists it. S21 is taken at 5 GHz and code 15 in the model bench.
 
 Before the core's layout went into signoff/lna.toml, the same benches on the core's schematic gave
 a model IIP3 of -7.63, -8.56, -10.007 and -6.72 dBm at typ, slow, slow_cold and fast against
--7.49, -8.50, -9.85 and -6.58 dBm on transistors, with S21 errors of 0.018 to 0.027 dB. The
-present circuit (fewer, wider core fingers and R_D of 217 ohm, doc/design_notes.rst) has 0.4 dB
-less gain at 5 GHz with the core extracted, and its IIP3 is correspondingly higher.
+-7.49, -8.50, -9.85 and -6.58 dBm on transistors, with S21 errors of 0.018 to 0.027 dB. That
+circuit had a 217 ohm R_D and the rhigh core reference; the present load (R_D of 733 ohm with the
+in-band trap) and reference are in doc/design_notes.rst.
 
 The bench used 118 to 160 s of simulator CPU time a corner with the core's schematic (78 to 101 s
 for the core's runs and 40 to 60 s for the follower's), and 320 s at slow_cold with the extracted
@@ -170,8 +170,8 @@ cannot carry. It changes only a little with the spacing: with the tones 20 MHz a
 run at slow_cold (the bench's code, outside signoff) gave 2.83e-4 and 3.48e-4 V of IM3 at out (1.8
 dB apart), against 2.66e-4 and 3.47e-4 V at 10 MHz (2.3 dB apart). The model takes the stronger
 side of each block. With the core's schematic its IIP3 lay 0.06 to 0.16 dB below the transistors'
-at every corner. With the extracted core (the table above) the two differ by 0.11 dB at most, and
-at slow the model reads above the transistors. The cause of that small excess was not looked
+at every corner. With the extracted core (the table above) the two differ by 0.17 dB at most, and
+at slow_cold the model reads above the transistors. The cause of that small excess was not looked
 into. Either is well inside 1 dB, so the model
 keeps its memoryless form.
 A difference-frequency term (a low-pass of v² that modulates Gm1) could reproduce both sides at one
@@ -186,12 +186,12 @@ The two add nearly in phase to the 6.1e-4 V that the transistor two-tone shows a
 Circuit fault
 -------------
 
-tests/faults/undamped_load.patch draws R_D 14 um long instead of 1.4 um, a slipped decimal point in
-circuits/lna.spice. The load is then hardly damped, so the gain at 5 GHz rises and the output
-intercept falls (by 7 dB and 0.7 to 1.6 dB with the earlier 1.7 um R_D), and the IIP3 row fails. It is entered in signoff/lna.toml as a
+tests/faults/undamped_load.patch draws the trap's resistor R_t 33 um long instead of 3.3 um, a
+slipped decimal point in circuits/lna.spice. The load is then hardly damped near 5 GHz, so the
+gain there rises by about 2.5 dB, and the IIP3 row fails. It is entered in signoff/lna.toml as a
 [[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the
-project, ``signoff sim signoff/lna.toml model`` gave a model IIP3 of -16.63 dBm at typ and -17.86
-dBm at slow_cold with the core's schematic and the earlier R_D of 1.7 um, against -7.63 and
--10.007 dBm without the patch. signoff's faults check plants it in every run of
+project with the core extracted, ``signoff sim signoff/lna.toml model`` gave a model IIP3 of
+-11.34 dBm at slow_cold, against -8.37 dBm without the patch (the ``make datasheet`` run). Earlier
+circuits planted the same slip in R_D. signoff's faults check plants it in every run of
 signoff/lna.toml. The model is refitted from the patched circuit, so no fault can be aimed at the
 S21 agreement.

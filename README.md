@@ -5,22 +5,23 @@ built from sg13_lv MOS only and runs from 1.08 to 1.32 V over -20 to 85 C. A com
 matches the 50 ohm source. Its channel noise is cancelled by two common-source devices whose
 currents meet in one NMOS cascode with a shunt-peaked load: M_A is gated at the input and M_B at
 the CG drain, and the CG noise cancels when gm_A·R_s = gm_B·R_CG while the signal of both paths
-adds. The load (25 ohm and a 4.0 nH coil) is damped by 306 ohm so that the gain peak at 5 GHz does
-not set the linearity, and a small PMOS bleed into the summing node x keeps the cascode output clear
+adds. The load (24 ohm and a 3.9 nH coil) is damped twice: 733 ohm across it over the whole band,
+and a series trap from out (8.3 nH, 158 fF and 461 ohm) near the 5 GHz peak alone, so that the
+band edges stand higher against the peak and the peak does not set the linearity. A small PMOS bleed into the summing node x keeps the cascode output clear
 of its headroom at 1.08 V. A source follower drives the 50 ohm mixer port through a MIM capacitor.
 The RF-path capacitors are the kit's cap_rfcmim, so their bottom-plate networks are simulated, and a
 0.35 nH series coil ahead of L_in holds the match at 7 GHz. The core's currents (M_A, M_B and the
 cascode gate) follow a V_GS difference over an rppd resistor, so they rise with temperature and
 with falling sheet resistance, gm times the load stays a ratio of like resistors, and the gain
 holds between the hot and the cold corner.
-A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps (`dac`
-bench, schematic), and a production procedure in Python picks the code from tester data taken at
+A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 3.0 % steps at typ
+(`dac` bench, core extracted), and a production procedure in Python picks the code from tester data taken at
 27 C and 1.2 V.
 
 ```
                VDD                    VDD      VDD              VDD
                 |                      |        |                |
-              R_CG              R_L + L_pk     R_D               |
+              R_CG              R_L + L_pk     R_D, trap         |
                 |                      |        |                |
         +----- cgd ---C_B---> M_B gate out -----+---C_F---> M_SF gate
         |       |                      |                         |
@@ -33,8 +34,8 @@ rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
 ```
 
 Only the core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is drawn, by
-`layout/lna_core.py` from the kit's PCells (doc/layout.rst). The coils are lumped models with a Q
-of 10 at 5 GHz and stay outside the drawn core.
+`layout/lna_core.py` from the kit's PCells (doc/layout.rst). The coils (L_s, L_in, L_pk and the
+trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn core.
 
 ## Ports
 
@@ -48,60 +49,59 @@ of 10 at 5 GHz and stay outside the drawn core.
 
 ## Results
 
-The figures below come from one `make datasheet JOBS=4` run on this circuit before its core
-reference lost its rhigh resistor. That run ran every bench of `signoff/lna.toml` through
-`signoff sim signoff/lna.toml BENCH -j 4` at each corner of `signoff/lna.limits.toml`. The corners
-pair the passives the way this circuit is worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C
-with bcs passives (gain lowest); slow_cold is ss, 1.08 V, -20 C with wcs passives (gain highest, so
-IIP3 lowest); fast is ff, 1.32 V, -20 C with wcs passives (match worst). signoff/lna.toml lists
-lna_core with its drawn layout, so every figure is simulated with the core extracted from its layout
-(capacitance only) and the bias cell, the follower and the coils as schematics. The mismatch rows
-are the exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per
-instance and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure
-fits the 16 codes with a parabola and picks code 15 at every corner (the raw minimum of the tester
-data is code 11). IIP3 on the model comes from the Verilog-A model whose parameters the model bench
-fits at each corner from the extracted core and the follower (doc/model.rst). doc/datasheet.rst and
-its generated tables give every row with its corner.
+The figures below come from one `make datasheet JOBS=4` run on this circuit (18 min of wall time).
+That run ran every bench of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at
+each corner of `signoff/lna.limits.toml`. The corners pair the passives the way this circuit is
+worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest); slow_cold
+is ss, 1.08 V, -20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff, 1.32 V, -20 C
+with wcs passives (match worst). signoff/lna.toml lists lna_core with its drawn layout, so every
+figure is simulated with the core extracted from its layout (capacitance only) and the bias cell,
+the follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
+core's schematic, because the kit draws mismatch once per instance and the extraction has one
+instance a finger. NF is referred to 290 K. The trim procedure fits the 16 codes with a parabola
+and picks code 15 at every corner (the raw minimum of the tester data is code 11). IIP3 on the
+model comes from the Verilog-A model whose parameters the model bench fits at each corner from the
+extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables give
+every row with its corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.44 | 10.52 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.88 | -7.62 | fast |
-| stability mu, 0.1 to 30 GHz | at least 1 | 1.023 | 1.021 | slow |
-| NF worst in band after trim (dB) | at most 5 | 4.18 | 4.80 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.68 | | typ only |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.84 | 10.89 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.75 | -7.52 | fast |
+| stability mu, 0.1 to 30 GHz | at least 1 | 1.024 | 1.022 | slow |
+| NF worst in band after trim (dB) | at most 5 | 4.15 | 4.75 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.69 | | typ only |
 | trim penalty (dB) | at most 0.3 | 0 | 0 | every corner |
-| S21 at the picked code (dB) | at least 10 | 12.10 | 11.00 | slow |
+| S21 at the picked code (dB) | at least 10 | 12.52 | 11.40 | slow |
 | NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
 | samples whose pick leaves NF at 5 GHz above code 8's | none | | 0 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 10.52, -8.38 | slow |
-| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -8.42 | -8.44 | slow |
-| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.063 | 0.063 | typ |
-| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.79 | -8.95 | slow_cold |
-| power at code 15 (mW) | at most 20 | 19.11 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 15.13 | 13.84 | slow |
-| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 197 | 60.8 | slow |
-| downswing at the cascode output (mV) | own, at least 300 | | 387 | slow_cold |
-| S22, 3.1 to 7 GHz (dB) | none | -7.90 | -7.17 | fast |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 11.00, -7.99 | slow |
+| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -8.02 | -8.73 | slow |
+| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.060 | 0.060 | typ |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.87 | -8.56 | slow |
+| power at code 15 (mW) | at most 20 | 18.75 | | typ only |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.91 | 13.64 | slow |
+| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 205 | 64.5 | slow |
+| downswing at the cascode output (mV) | own, at least 300 | | 383 | slow_cold |
+| in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.51 | 2.86 | slow_cold |
+| S22, 3.1 to 7 GHz (dB) | none | -8.29 | -7.52 | fast |
 
 The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold and code 15,
-14.74 dB, less the band minimum at slow, 10.52 dB) is 4.22 dB (doc/gain_spread.rst). The model
-reads IIP3 0.65 dB above the transistor two-tone at slow_cold. The stretch row is missed by
-0.18 dB and gates nothing. NF after the pick at slow (4.80 dB) misses the 4.7 dB target of the
-plan's margins, which every other row meets; doc/design_notes.rst gives the attempts.
+14.47 dB, less the band minimum at slow, 10.89 dB) is 3.59 dB (doc/gain_spread.rst). NF after the
+pick at slow (4.75 dB) misses the 4.7 dB target of the plan's margins, which every other row meets
+at the locked corners; doc/design_notes.rst ("Flatness") gives the attempts. The stretch row is
+missed by 0.19 dB and gates nothing.
 
-The present core reference gives the same S21, S11, spread and NF within 0.03 dB at the locked
-corners, 64.3 mV of V_DS margin at slow (60.8 mV before), 19.17 mW at typ and a transistor IIP3
-of -8.73 dBm at slow_cold (doc/design_notes.rst, "Core reference from a V_GS difference"). The
-datasheet has not been run again on it.
-
-`make crossings` ran the other pairings of the corners on the circuit with the rhigh reference,
-with the core extracted (doc/crossings.rst), and every crossing holds every row. The kit's corners
-move rhigh and rppd together, while its process statistics draw them apart. The core reference
-no longer holds rhigh, and own decks that set the two sheets apart give the same S21 at slow for
-rhigh at bcs, typical and wcs. Crossings with the resistor families apart are not yet part of
-`make crossings`. That case is listed as `resistor_split` in `signoff/pending`, which every run
-prints, with the parts not built yet.
+`make crossings` ran the other pairings of the corners, and the resistor families set apart (rhigh
+and rppd each at bcs and at wcs with the other typical), on this circuit with the core extracted
+(doc/crossings.rst), and every crossing meets every row. Beside the targets missed at the locked
+corners, NF after the pick reaches 4.91 dB at ss, 85 C, 1.08 V with wcs passives, S11 -7.37 dB at
+ff, -20 C, 1.32 V with bcs passives, and power at typ 19.68 mW with rppd at bcs, each inside its
+limit and past the plan's target. `make statmc` ran 30 samples of the kit's global process
+statistics through the trim (doc/statmc.rst): S21, S11 and NF within their limits in 30 of 30
+samples at each of 85 C and 1.08 V, -20 C and 1.32 V, and 27 C and 1.2 V; NF after the pick at
+most 4.7 dB in 5 of 30 at 85 C and 1.08 V (target 27); power 17.46 to 20.01 mW at 27 C and 1.2 V,
+29 of 30 within 20 mW.
 
 ## Running it
 
