@@ -120,7 +120,7 @@ XMk nsum vk s vss sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34p ad=3.04p ps=24.68u pd
 * The switches sit at the drains so that they add no source degeneration.
 
 * 23 base units. With 24, M_A's span at fast fell to +19.0 % and -22.1 % (code 15 and code 0
-* against code 8, bounds 19 % and -22 %): the 23 give +21.9 % and -25.8 % by count, 31 units at
+* against code 8, bounds 19 % and -22 %): the 23 give +22.6 % and -25.8 % by count, 31 units at
 * code 8 and 38 at code 15
 XMu_base0 d_base0 nd vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs_base0 s vdd d_base0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
