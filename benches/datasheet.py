@@ -555,7 +555,8 @@ def mismatch_samples(corner, samples, runs=RUNS):
         if abs(difference) > PRINTED_TOLERANCE and (difference > 0) != (above == 1):
             raise DataError(f"{sample}: above_code8 is {above:g}, but NF at the pick less NF "
                             f"at code 8 is {difference:+.4f} dB")
-        if code == 15 and abs(printed["nf_5g_db"] - printed["nf_5g_code15_db"]) > PRINTED_TOLERANCE:
+        at_15 = printed["nf_5g_db"] - printed["nf_5g_code15_db"]
+        if code == 15 and abs(at_15) > PRINTED_TOLERANCE:
             raise DataError(f"{sample}: the pick is code 15, but NF at the pick and at code 15 "
                             "differ")
         table.append((index, printed["nf_5g_code8_db"], printed["nf_5g_db"], code, int(above),
@@ -752,18 +753,20 @@ def mismatch_rst(samples, corner, limit_db, generator, netlist):
     lines += ["   * - samples with above_code8 = 1", "     - ", "     - ", "     - ",
               f"     - {above} of {len(samples)}"]
     lines += ["", f"The procedure picked codes {', '.join(map(str, codes))} in the "
-              f"{len(samples)} samples. {worse_sentence(samples)}", "", trim_buys_sentence(samples)]
+              f"{len(samples)} samples. {worse_sentence(samples)}", "",
+              trim_buys_sentence(samples)]
     return "\n".join(lines) + "\n"
 
 
 def trim_buys_sentence(samples):
-    """NF at the pick less NF at code 8 and at code 15, over the samples, and where the pick is 15."""
+    """NF at the pick less NF at codes 8 and 15 over the samples, and how often the pick is 15."""
     less8 = [item[2] - item[1] for item in samples]
     less15 = [item[2] - item[5] for item in samples]
     at15 = sum(item[3] == 15 for item in samples)
-    return (f"What the trim buys: NF at 5 GHz at the pick less NF at code 8 is {min(less8):+.2f} to "
-            f"{max(less8):+.2f} dB (median {statistics.median(less8):+.2f} dB), and less NF at "
-            f"code 15 {min(less15):+.2f} to {max(less15):+.2f} dB (median "
+    return (f"What the trim buys: NF at 5 GHz at the pick less NF at code 8 is "
+            f"{min(less8):+.2f} to {max(less8):+.2f} dB (median "
+            f"{statistics.median(less8):+.2f} dB), and less NF at code 15 {min(less15):+.2f} to "
+            f"{max(less15):+.2f} dB (median "
             f"{statistics.median(less15):+.2f} dB). The pick is code 15 in {at15} of "
             f"{len(samples)} samples, where it buys nothing over a fixed code 15.")
 

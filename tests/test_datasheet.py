@@ -562,7 +562,8 @@ def test_mismatch_sample_without_a_figure_refused(tmp_path, name):
     ({"above_code8": 1}, "above_code8 is 1, but NF at the pick"),
     ({"above_code8": 0.5}, "above_code8 is 0.5, not 0 or 1"),
     ({"nf_5g_db": 4.5}, "above_code8 is 0, but NF at the pick"),
-    ({"nf_5g_code15_db": 4.3, "trim_code": 15}, "the pick is code 15, but NF at the pick and at code 15 differ"),
+    ({"nf_5g_code15_db": 4.3, "trim_code": 15},
+     "the pick is code 15, but NF at the pick and at code 15 differ"),
     ({"trim_code": 16}, "trim_code is 16, not a code"),
 ])
 def test_mismatch_sample_disagreeing_refused(tmp_path, changed, message):
