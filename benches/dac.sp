@@ -13,6 +13,10 @@ Vcode1 drive1 0 pulse(0 {vdd} 4u 10n 10n 3.99u 8u)
 Vcode2 drive2 0 pulse(0 {vdd} 8u 10n 10n 7.99u 16u)
 Vcode3 drive3 0 pulse(0 {vdd} 16u 10n 10n 15.99u 32u)
 Rcode0 drive0 code0 1k
+
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
 Rcode1 drive1 code1 1k
 Rcode2 drive2 code2 1k
 Rcode3 drive3 code3 1k
@@ -22,7 +26,7 @@ Rsource rfin 0 50
 Rload rfout 0 50
 
 * the whole LNA, so that the DAC drives the core's own M_A at its own summing node
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 
 .control

@@ -11,6 +11,10 @@ Rc2 vdd code2 1k
 Rc1 vdd code1 1k
 Rc0 vdd code0 1k
 
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
 * 50 ohm terminations, no RF
 Rsource rfin 0 50
 Rload rfout 0 50
@@ -21,7 +25,7 @@ Rload rfout 0 50
 Ikick_out 0 xlna.out pulse(0 1m {kick_out} 10p 10p 50p 1)
 Ikick_x 0 xlna.xcore.x pulse(0 1m {kick_x} 10p 10p 50p 1)
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 
 .control

@@ -11,11 +11,15 @@ Rc2 vdd code2 1k
 Rc1 vdd code1 1k
 Rc0 vdd code0 1k
 
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
 * 50 ohm terminations, no RF
 Rsource rfin 0 50
 Rload rfout 0 50
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 
 .control

@@ -13,11 +13,15 @@ Rc2 c2 code2 1k
 Rc1 c1 code1 1k
 Rc0 c0 code0 1k
 
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
 * 50 ohm ports
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 .include circuits/lna_bias.spice
 .include circuits/lna_follower.spice

@@ -11,6 +11,10 @@ Rc2 vdd code2 1k
 Rc1 vdd code1 1k
 Rc0 vdd code0 1k
 
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
 * tone of tone_dbm available from 50 ohm, switched on once the bias is up
 .param tone_dbm = -30
 .param tone_amp = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
@@ -26,7 +30,7 @@ Vlevel tone_level 0 {tone_amp}
 Bcos dft_cos 0 v = v(rfout)*cos(2*pi*5e9*(time - tone_on))
 Bsin dft_sin 0 v = v(rfout)*sin(2*pi*5e9*(time - tone_on))
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 
 .control

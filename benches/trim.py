@@ -43,7 +43,11 @@ Rc2 c2 code2 1k
 Rc1 c1 code1 1k
 Rc0 c0 code0 1k
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 """
 
 # Port resistors are noiseless, so .noise gives the LNA's own output noise alone

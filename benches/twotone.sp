@@ -11,6 +11,10 @@ Rc2 vdd code2 1k
 Rc1 vdd code1 1k
 Rc0 vdd code0 1k
 
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
+
 * two tones of tone_dbm available each from 50 ohm, 10 MHz apart
 .param tone_dbm = -30
 .param tone_amp = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
@@ -23,7 +27,7 @@ Rload rfout 0 50
 * tone EMF amplitude as a node, so that the control lines read the value the sources use
 Vlevel tone_level 0 {tone_amp}
 
-Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna
+Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 .include circuits/lna.spice
 
 .control

@@ -5,7 +5,7 @@
 .include coil.spice
 .include lna_core_wiring.spice
 
-.subckt lna rfin rfout iref code3 code2 code1 code0 vdd vss
+.subckt lna rfin rfout iref code3 code2 code1 code0 en lg vdd vss
 * series input coil: with the input capacitance it forms a low-pass section that holds S11 at
 * 7 GHz, where the substrate network of C_A's bottom plate adds about 31 fF, and it lets L_in
 * grow for NF at 3.1 GHz. 0.35 nH: its 1.1 ohm of loss adds at the input, and 0.30 nH gave
@@ -58,7 +58,7 @@ XCvcas vcas_gate vss cap_cmim w=80u l=80u
 XCvbl vbl_gate vdd cap_cmim w=50u l=50u
 
 Xcore vdd vss rfi ga_gate gb_gate cgd vcg_gate vcas_gate out vbl_gate lna_core
-Xbias vdd vss iref code3 code2 code1 code0 vcg ga gb vcas vsf vsn vbl lna_bias
+Xbias vdd vss iref code3 code2 code1 code0 en lg vcg ga gb vcas vsf vsn vbl lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
 * wire loads outside the core, estimated from the floorplan

@@ -41,6 +41,10 @@ Rc3 vdd code3 1k
 Rc2 vdd code2 1k
 Rc1 vdd code1 1k
 Rc0 vdd code0 1k
+
+* normal mode: on, full gain
+Ren vdd en 1k
+Rlg lg 0 1k
 """
 
 TONES = """
@@ -169,7 +173,7 @@ def core_blocks(folder, amplitude):
     circuit = tone_sources(amplitude, TONE_DBM) + (
         "Rload rfout 0 50\n"
         "Iout 0 out dc 0 ac 0\n"
-        "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 out lna_probe\n")
+        "Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 out lna_probe\n")
     start, stop, points = LOAD_SWEEP
     control = (
         "op\nlet out_dc = v(out)\necho \"out_dc = $&out_dc\"\n"
@@ -197,7 +201,7 @@ def follower_block(folder, out_dc, amplitude):
         f"Vdrive1 drive 0 dc {out_dc:.9g} ac 0 sin({out_dc:.9g} {amplitude:.9g} {BINS[1]:.9g} 0)\n"
         f"Vdrive2 out drive dc 0 sin(0 {amplitude:.9g} {BINS[2]:.9g} 0)\n"
         "Iinject 0 rfout dc 0 ac 1\n"
-        "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 out lna_probe\n")
+        "Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 out lna_probe\n")
     control = (f"ac lin 1 {F0:g} {F0:g}\nwrdata follower_output.dat {complex_pairs('v(rfout)')}\n"
                + transient(("v(out)", "v(rfout)"), "follower_tones.dat", FOLLOWER_SETTLE))
     runner.run(block_deck("model bench: follower driven at out", circuit, control,
@@ -211,7 +215,7 @@ def transistor_s21(folder):
     """S21 of the whole LNA at 5 GHz, code 15, between 50 ohm ports."""
     deck = (f"model bench: transistor S21\n{preamble()}.include {TOP}\n"
             f"{SUPPLY}Vsource source 0 dc 0 ac 1\nRsource source rfin 50\nRload rfout 0 50\n"
-            "Xlna rfin rfout iref code3 code2 code1 code0 vdd 0 lna\n"
+            "Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna\n"
             f".control\nset noaskquit\nac lin 1 {F0:g} {F0:g}\n"
             f"wrdata transistor_s21.dat {complex_pairs('v(rfout)')}\n.endc\n.end\n")
     runner.run(deck, folder, name="transistor_s21")
