@@ -30,7 +30,7 @@ A 4-bit current DAC trims M_A's bias from -24 % to +21 % of its code-8 value in 
 rfin-L_s+----- rfi ----C_A---> M_A gate x = M_A, M_B drains     M_SN (gate vsn)
                 |                      |
               L_in to VSS             M_BL bleed from VDD (gate vbl)
-  iref, code[3:0] -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn
+  iref, code[3:0], en, lg -> lna_bias -> vcg, va, vb, vcas, vbl, vsf, vsn (and the mode switches)
 ```
 
 Only the core (M_CG, R_CG, M_A, M_B, M_C and the bleed M_BL with its resistor) is drawn, by
@@ -45,6 +45,8 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 | rfout | out | RF output, AC-coupled, drives the 50 ohm mixer port |
 | iref | in | bias reference, 100 uA sourced into the pin |
 | code3 code2 code1 code0 | in | trim code, static CMOS levels, code3 is the MSB |
+| en | in | 1: on, 0: power-down (static CMOS level) |
+| lg | in | 1: low-gain mode, 0: normal gain (static CMOS level) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
