@@ -124,42 +124,60 @@ def _solve(matrix, vector):
     return result
 
 
-def fit_load(freqs, admittances, start, iterations=200):
-    """R_L, L_pk, R_D and C_out that fit the admittance at out, relative error least squares.
+def fit_positive(function, freqs, values, start, iterations=200):
+    """Positive parameters of function(params, freq) fitted to complex values.
 
-    Levenberg-Marquardt on the logarithms of the four values, so that each stays positive."""
-    if len(freqs) != len(admittances) or len(freqs) < 2:
-        raise FitError("the load fit needs at least two frequencies")
+    Levenberg-Marquardt on the logarithms of the parameters, so that each stays positive, with
+    the relative error as residual. Returns the parameters and the rms relative error."""
+    if len(freqs) != len(values) or 2 * len(freqs) < len(start):
+        raise FitError(f"{len(values)} points are too few for {len(start)} parameters")
+    if any(not cmath.isfinite(value) or value == 0 for value in values):
+        raise FitError("a point of the response is zero or not a number")
+    if min(start) <= 0:
+        raise FitError("every start value must be positive")
+    size = len(start)
 
     def residuals(logs):
         params = [math.exp(value) for value in logs]
         result = []
-        for freq, measured in zip(freqs, admittances):
-            error = (load_admittance(params, freq) - measured) / abs(measured)
+        for freq, measured in zip(freqs, values):
+            error = (function(params, freq) - measured) / abs(measured)
             result += [error.real, error.imag]
         return result
 
     def cost(values):
         return sum(value * value for value in values)
 
+    # Each value stays within a factor of 1e6 of its start, so that an unused element cannot
+    # run off to zero or infinity
     logs = [math.log(value) for value in start]
+    lowest = [value - math.log(1e6) for value in logs]
+    highest = [value + math.log(1e6) for value in logs]
     current = residuals(logs)
     damping = 1e-3
     for _ in range(iterations):
         jacobian = []
-        for k in range(4):
+        for k in range(size):
             shifted = list(logs)
             shifted[k] += 1e-7
             jacobian.append([(a - b) / 1e-7 for a, b in zip(residuals(shifted), current)])
-        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(4)]
-                  for i in range(4)]
-        gradient = [sum(a * b for a, b in zip(jacobian[i], current)) for i in range(4)]
-        damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(4)]
-                  for i in range(4)]
-        step = _solve(damped, [-value for value in gradient])
-        trial_logs = [a + b for a, b in zip(logs, step)]
-        trial = residuals(trial_logs)
-        if cost(trial) < cost(current):
+        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(size)]
+                  for i in range(size)]
+        gradient = [sum(a * b for a, b in zip(jacobian[i], current)) for i in range(size)]
+        damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(size)]
+                  for i in range(size)]
+        try:
+            step = _solve(damped, [-value for value in gradient])
+        except FitError:
+            damping *= 5
+            continue
+        trial_logs = [min(max(a + b, low), high)
+                      for a, b, low, high in zip(logs, step, lowest, highest)]
+        try:
+            trial = residuals(trial_logs)
+        except (OverflowError, ZeroDivisionError):
+            trial = None
+        if trial is not None and cost(trial) < cost(current):
             improvement = cost(current) - cost(trial)
             logs, current = trial_logs, trial
             damping = max(damping / 3, 1e-12)
@@ -173,6 +191,155 @@ def fit_load(freqs, admittances, start, iterations=200):
     return [math.exp(value) for value in logs], rms
 
 
+def fit_load(freqs, admittances, start, iterations=200):
+    """R_L, L_pk, R_D and C_out that fit the admittance at out, relative error least squares."""
+    if len(freqs) != len(admittances) or len(freqs) < 2:
+        raise FitError("the load fit needs at least two frequencies")
+    return fit_positive(load_admittance, freqs, admittances, start, iterations)
+
+
+def input_admittance(params, freq):
+    """Admittance of R_s + s*L_s in series with (R_p + s*L_p), G_p, C_p and (R_x + 1/(s*C_x))."""
+    r_s, l_s, r_p, l_p, g_p, c_p, r_x, c_x = params
+    omega = 2 * math.pi * freq
+    shunt = (1 / complex(r_p, omega * l_p) + g_p + 1j * omega * c_p
+             + 1 / complex(r_x, -1 / (omega * c_x)))
+    return 1 / (complex(r_s, omega * l_s) + 1 / shunt)
+
+
+def reflection(admittance, r_port=R_PORT):
+    """Reflection coefficient of an admittance against r_port."""
+    return (1 - r_port * admittance) / (1 + r_port * admittance)
+
+
+def fit_input(freqs, admittances, starts):
+    """Input network that fits the admittance at rfin, and the largest S11 error in dB.
+
+    A first fit on the admittance's relative error from each start, then, from the best of
+    them, a second on the reflection's relative error, which weighs the match where it is
+    good and S11 in dB is most sensitive."""
+    best = None
+    for start in starts:
+        params, rms = fit_positive(input_admittance, freqs, admittances, start)
+        if best is None or rms < best[1]:
+            best = (params, rms)
+    measured = [reflection(value) for value in admittances]
+
+    def model(params, freq):
+        return reflection(input_admittance(params, freq))
+
+    params, _ = fit_positive(model, freqs, measured, best[0])
+    error = max(abs(20 * math.log10(abs(model(params, freq)) / abs(value)))
+                for freq, value in zip(freqs, measured))
+    return params, error
+
+
 def thevenin(loaded_gain, z_out, r_load=R_PORT):
     """Open-circuit gain behind the real part of z_out that gives loaded_gain into r_load."""
     return loaded_gain * (r_load + z_out.real) / r_load
+
+
+def _least_squares(rows, targets):
+    """Least squares of a small real system, through its normal equations."""
+    size = len(rows[0])
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(size)]
+    return _solve(normal, right)
+
+
+def rational(coefficients, freq, f0):
+    """(b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2) at s = j f/f0; coefficients b0, b1, b2, a1, a2."""
+    b0, b1, b2, a1, a2 = coefficients
+    s = 1j * freq / f0
+    return (b0 + b1 * s + b2 * s * s) / (1 + a1 * s + a2 * s * s)
+
+
+def fit_rational(freqs, values, f0, orders=(2, 2), iterations=30):
+    """b0, b1, b2, a1, a2 of a rational function with real coefficients fitted to values.
+
+    Sanathanan-Koerner iteration on the relative error, with s = j f/f0. orders gives the
+    degrees of the numerator and the denominator (at most 2 each); the coefficients left out are
+    zero. The denominator must come out stable (a1 > 0, a2 >= 0)."""
+    numerator, denominator = orders
+    if not (0 <= numerator <= 2 and 0 <= denominator <= 2):
+        raise FitError(f"orders {orders} outside 0 to 2")
+    unknowns = numerator + 1 + denominator
+    if len(freqs) != len(values) or 2 * len(freqs) < unknowns + 2:
+        raise FitError(f"{len(values)} points are too few for orders {orders}")
+    if any(not cmath.isfinite(value) or value == 0 for value in values):
+        raise FitError("a point of the response is zero or not a number")
+    if len(set(freqs)) != len(freqs) or min(freqs) <= 0:
+        raise FitError("frequencies must be positive and distinct")
+
+    weights = [1.0] * len(freqs)
+    coefficients = None
+    for _ in range(iterations):
+        rows, targets = [], []
+        for freq, value, weight in zip(freqs, values, weights):
+            s = 1j * freq / f0
+            scale = 1 / (abs(value) * weight)
+            terms = [s ** k for k in range(numerator + 1)]
+            terms += [-value * s ** k for k in range(1, denominator + 1)]
+            for part in (lambda z: z.real, lambda z: z.imag):
+                rows.append([part(term) * scale for term in terms])
+                targets.append(part(value) * scale)
+        solution = _least_squares(rows, targets)
+        b = solution[:numerator + 1] + [0.0] * (2 - numerator)
+        a = solution[numerator + 1:] + [0.0] * (2 - denominator)
+        coefficients = b + a
+        weights = [abs(1 + a[0] * 1j * f / f0 + a[1] * (1j * f / f0) ** 2) for f in freqs]
+    a1, a2 = coefficients[3:]
+    if denominator and (a1 <= 0 or a2 < 0):
+        raise FitError(f"the fitted denominator is unstable (a1 {a1:.4g}, a2 {a2:.4g})")
+    errors = [abs(rational(coefficients, f, f0) / value - 1) for f, value in zip(freqs, values)]
+    return coefficients, max(errors)
+
+
+SPECTRUM_POWERS = (-2, 0, 2, 4)
+
+
+def fit_spectrum(freqs, densities, f0):
+    """Terms c_-2, c0, c2, c4 >= 0 of S(f) = sum of c_k (f/f0)^k fitted to densities.
+
+    Least squares on the relative error over every set of non-zero terms, keeping the best set
+    whose terms are all positive. Returns the terms and the largest relative error."""
+    if len(freqs) != len(densities) or len(freqs) < len(SPECTRUM_POWERS):
+        raise FitError("the spectrum fit needs at least four points")
+    if any(not math.isfinite(value) or value <= 0 for value in densities):
+        raise FitError("a noise density is zero, negative or not a number")
+    best = None
+    for mask in range(1, 2 ** len(SPECTRUM_POWERS)):
+        chosen = [power for index, power in enumerate(SPECTRUM_POWERS) if mask >> index & 1]
+        rows = [[(f / f0) ** power / value for power in chosen] for f, value in zip(freqs, densities)]
+        try:
+            solution = _least_squares(rows, [1.0] * len(freqs))
+        except FitError:
+            continue
+        if min(solution) <= 0:
+            continue
+        terms = [0.0] * len(SPECTRUM_POWERS)
+        for power, value in zip(chosen, solution):
+            terms[SPECTRUM_POWERS.index(power)] = value
+        errors = [abs(spectrum(terms, f, f0) / value - 1) for f, value in zip(freqs, densities)]
+        cost = sum(error * error for error in errors)
+        if best is None or cost < best[0]:
+            best = (cost, terms, max(errors))
+    if best is None:
+        raise FitError("no positive spectrum fits")
+    return best[1], best[2]
+
+
+def spectrum(terms, freq, f0):
+    return sum(term * (freq / f0) ** power for term, power in zip(terms, SPECTRUM_POWERS))
+
+
+def by_code(values, code, codes=(0, 8, 15)):
+    """Quadratic through the values at the three codes, at code."""
+    total = 0.0
+    for i, (known, value) in enumerate(zip(codes, values)):
+        weight = 1.0
+        for j, other in enumerate(codes):
+            if j != i:
+                weight *= (code - other) / (known - other)
+        total += weight * value
+    return total

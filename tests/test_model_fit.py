@@ -240,3 +240,203 @@ def test_missing_or_stale_model_fails(tmp_path, monkeypatch):
     os.utime(compiled, (1000, 1000))
     with pytest.raises(runner.SimulationError, match="older"):
         bench.check_osdi()
+
+
+# Band fits
+BAND_FREQS = [3.1e9 + 0.1e9 * i for i in range(40)]
+F0_BAND = 5e9
+
+
+def test_rational_fit_recovers_known_poles_and_zeros():
+    print("biquad with poles at 0.6 f0 +- j and a zero pair, fitted over 3.1 to 7 GHz")
+    known = [0.083, -0.022, 0.0016, 0.54, 0.31]
+    values = [fit.rational(known, f, F0_BAND) for f in BAND_FREQS]
+    coefficients, error = fit.fit_rational(BAND_FREQS, values, F0_BAND)
+    assert error < 1e-6
+    for value, expected in zip(coefficients, known):
+        assert value == pytest.approx(expected, rel=1e-4, abs=1e-9)
+
+
+def test_rational_fit_of_lower_order():
+    print("one pole, one zero: (0.5 + 0.02 s)/(1 + 0.3 s)")
+    known = [0.5, 0.02, 0.0, 0.3, 0.0]
+    values = [fit.rational(known, f, F0_BAND) for f in BAND_FREQS]
+    coefficients, error = fit.fit_rational(BAND_FREQS, values, F0_BAND, orders=(1, 1))
+    assert error < 1e-9
+    assert coefficients == pytest.approx(known, abs=1e-9)
+
+
+def test_rational_fit_catches_factor_two_and_sign():
+    known = [0.083, -0.022, 0.0016, 0.54, 0.31]
+    values = [fit.rational(known, f, F0_BAND) for f in BAND_FREQS]
+    coefficients, _ = fit.fit_rational(BAND_FREQS, [2 * value for value in values], F0_BAND)
+    assert coefficients[0] == pytest.approx(2 * known[0], rel=1e-4)
+    coefficients, _ = fit.fit_rational(BAND_FREQS, [-value for value in values], F0_BAND)
+    assert coefficients[0] == pytest.approx(-known[0], rel=1e-4)
+
+
+def test_rational_fit_refuses_an_unstable_response():
+    print("a right-half-plane pole pair must not be fitted")
+    known = [0.08, 0.0, 0.0, -0.3, 0.3]
+    values = [fit.rational(known, f, F0_BAND) for f in BAND_FREQS]
+    with pytest.raises(fit.FitError, match="unstable"):
+        fit.fit_rational(BAND_FREQS, values, F0_BAND)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0])
+def test_rational_fit_refuses_garbled_input(bad):
+    values = [fit.rational([0.08, 0, 0, 0.5, 0.3], f, F0_BAND) for f in BAND_FREQS]
+    values[11] = complex(bad, 0) if bad == 0 else complex(bad, bad)
+    with pytest.raises(fit.FitError):
+        fit.fit_rational(BAND_FREQS, values, F0_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_rational(BAND_FREQS[:2], values[:2], F0_BAND)
+
+
+def test_spectrum_fit_recovers_known_terms():
+    print("noise density 2e-22 (f0/f)^2 + 1e-22 + 5e-23 (f/f0)^2")
+    known = [2e-22, 1e-22, 5e-23, 0.0]
+    densities = [fit.spectrum(known, f, F0_BAND) for f in BAND_FREQS]
+    terms, error = fit.fit_spectrum(BAND_FREQS, densities, F0_BAND)
+    assert error < 1e-9
+    for value, expected in zip(terms, known):
+        assert value == pytest.approx(expected, rel=1e-6, abs=1e-30)
+    doubled, _ = fit.fit_spectrum(BAND_FREQS, [2 * value for value in densities], F0_BAND)
+    assert doubled[1] == pytest.approx(2e-22, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1e-22])
+def test_spectrum_fit_refuses_garbled_input(bad):
+    densities = [1e-22] * len(BAND_FREQS)
+    densities[5] = bad
+    with pytest.raises(fit.FitError):
+        fit.fit_spectrum(BAND_FREQS, densities, F0_BAND)
+
+
+def test_input_network_fits_back():
+    print("input network: 1.6 ohm + 0.29 nH to 10.5 ohm + 1.9 nH, 9 mS, 60 fF, 14 ohm + 1.2 pF")
+    known = (1.6, 0.29e-9, 10.5, 1.9e-9, 0.009, 60e-15, 14.0, 1.2e-12)
+    admittances = [fit.input_admittance(known, f) for f in BAND_FREQS]
+    params, error = fit.fit_input(BAND_FREQS, admittances, [bench.INPUT_START])
+    assert error < 0.01
+    for f in BAND_FREQS:
+        assert abs(fit.input_admittance(params, f) / fit.input_admittance(known, f) - 1) < 1e-3
+
+
+def test_input_network_fit_refuses_garbled_input():
+    admittances = [fit.input_admittance(bench.INPUT_START, f) for f in BAND_FREQS]
+    admittances[3] = complex(float("nan"), 0)
+    with pytest.raises(fit.FitError):
+        fit.fit_input(BAND_FREQS, admittances, [bench.INPUT_START])
+
+
+def test_reflection():
+    assert fit.reflection(1 / 50) == pytest.approx(0)
+    assert fit.reflection(1 / 25) == pytest.approx(-1 / 3)
+    assert fit.reflection(1 / 100) == pytest.approx(1 / 3)
+
+
+def test_code_law_holds_the_three_codes():
+    print("quadratic law in code through codes 0, 8 and 15")
+    values = (0.07, 0.079, 0.083)
+    for code, value in zip((0, 8, 15), values):
+        assert fit.by_code(values, code) == pytest.approx(value)
+    assert fit.by_code((1.0, 9.0, 16.0), 4) == pytest.approx(5.0)
+    assert fit.by_code((0.0, 64.0, 225.0), 5) == pytest.approx(25.0)
+
+
+# Band errors
+def test_band_errors_take_the_largest_magnitude():
+    rows = [(12.0, -9.0, 4.0)] * 40
+    model = {(15, 0): list(rows), (0, 1): list(rows)}
+    transistors = {(15, 0): list(rows), (0, 1): list(rows)}
+    transistors[0, 1][39] = (12.6, -9.0, 4.0)
+    transistors[15, 0][0] = (12.0, -8.2, 4.3)
+    (s21, s21_where), (s11, s11_where), (nf, nf_where) = bench.band_errors(model, transistors)
+    assert s21 == pytest.approx(0.6) and s21_where == ((0, 1), 7.0e9)
+    assert s11 == pytest.approx(0.8) and s11_where == ((15, 0), 3.1e9)
+    assert nf == pytest.approx(0.3)
+    del transistors[0, 1]
+    with pytest.raises(runner.SimulationError):
+        bench.band_errors(model, transistors)
+
+
+def test_band_grid_is_checked():
+    bench.check_band([3.1e9 + 0.1e9 * i for i in range(40)], "good")
+    with pytest.raises(runner.SimulationError, match="point 1"):
+        bench.check_band([3.1e9, 3.3e9], "bad")
+    assert bench.f0_index() == 19
+
+
+def test_noise_file_must_be_positive(tmp_path):
+    lines = [f"{3.1e9 + 0.1e9 * i:.6e} {1e-9 if i != 7 else -1e-9:.6e}" for i in range(40)]
+    (tmp_path / "noise.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(runner.SimulationError, match="not positive"):
+        bench.read_noise(tmp_path, "noise.dat")
+    (tmp_path / "short.dat").write_text("\n".join(lines[:30]) + "\n")
+    with pytest.raises(runner.SimulationError, match="points"):
+        bench.read_noise(tmp_path, "short.dat")
+
+
+def synthetic_blocks(noise_density=1e-22):
+    """Core and follower band runs of a known model at code 15 (the same at every code)."""
+    network = (1.6, 0.29e-9, 10.5, 1.9e-9, 0.009, 60e-15, 14.0, 1.2e-12)
+    gm = [0.083, -0.022, 0.0016, 0.54, 0.31]
+    load = (44.0, 4.6e-9, 213.0, 0.2e-12)
+    gain = [0.0, 6.0, -0.17, 12.0, 0.45]
+    r_o = 24.0
+    core, freqs = {}, BAND_FREQS
+    for code in bench.CODES:
+        v_rfin, v_out, z_out, noise = [], [], [], []
+        for f in freqs:
+            y_in = fit.input_admittance(network, f)
+            v = 1 / (1 + 50 * y_in)
+            y_load = fit.load_admittance(load, f)
+            path = fit.rational(gm, f, F0_BAND) / (y_in + 1 / 50) / y_load
+            v_rfin.append(v)
+            v_out.append(-fit.rational(gm, f, F0_BAND) * v / y_load)
+            z_out.append(1 / y_load)
+            noise.append(math.sqrt(noise_density) * abs(path))
+        core[code, 0] = (freqs, v_rfin, v_out, z_out, noise)
+    loaded = [fit.rational(gain, f, F0_BAND) for f in freqs]
+    z_follower = [complex(r_o, -8.0)] * len(freqs)
+    follower = (freqs, loaded, z_follower, [3e-10] * len(freqs))
+    return core, follower, (network, gm, load, gain, r_o)
+
+
+def test_mode_fit_recovers_known_blocks():
+    print("band fit of one mode on blocks made from known networks")
+    core, follower, (network, gm, load, gain, r_o) = synthetic_blocks()
+    params, errors = bench.fit_mode(core, follower, 0)
+    assert errors["load_rms"] < 1e-6 and errors["gm15"] < 1e-6 and errors["follower"] < 1e-6
+    assert params["r_o_n"] == pytest.approx(r_o)
+    assert params["r_l_n"] == pytest.approx(load[0], rel=1e-3)
+    assert params["af_b1_n"] == pytest.approx(gain[1] * (50 + r_o) / 50, rel=1e-4)
+    assert params["gm_b0_n0"] == pytest.approx(gm[0], rel=1e-4)
+    assert params["in_c0_n8"] == pytest.approx(1e-22, rel=1e-3)
+    assert params["en_c0_n"] == pytest.approx(9e-20 * ((50 + r_o) / 50) ** 2, rel=1e-6)
+    for name in ("in_cm2_n15", "in_c2_n15", "in_c4_n15"):
+        assert params[name] < 1e-3 * 1e-22
+
+
+def declared_parameters():
+    names = set()
+    for line in bench.SOURCE.read_text().splitlines():
+        if "parameter " not in line:
+            continue
+        body = line.split("parameter ", 1)[1].split(None, 1)[1].rstrip(";")
+        for item in body.split(","):
+            names.add(item.split("=")[0].split()[-1])
+    return names
+
+
+def test_every_fitted_parameter_is_in_the_model():
+    print("every name of the model card, in both gain modes, is a parameter of lna.va")
+    core, follower, _ = synthetic_blocks()
+    params, _ = bench.fit_mode(core, follower, 0)
+    declared = declared_parameters()
+    written = set(params) | {"gm3", "gm3_deg", "a_f3", "a_f3_deg"}
+    assert not sorted(name for name in written if name not in declared)
+    low = {name[::-1].replace("n_", "l_", 1)[::-1] for name in params}
+    assert not sorted(name for name in low if name not in declared)
+    assert "gm_b0_l15" in low and "r_o_l" in low
