@@ -425,14 +425,14 @@ def fit_mode(core, follower, mode):
         params[f"en_{name}{suffix}"] = value
 
     # input network, transconductance and input noise at each code, from code 15 down
-    starts = [INPUT_START]
+    starts = fit.input_starts(INPUT_START)
     for code in sorted(CODES, reverse=True):
         _, v_rfin, v_out, _, out_noise = core[code, mode]
         tag = f"{suffix}{code}"
         admittances = [(1 - v) / R_PORT / fit.complex_gain(v, 1) for v in v_rfin]
         network, errors[f"input{code}"] = fit_error(f"input fit at code {code}", fit.fit_input,
                                                     freqs, admittances, starts)
-        starts = [INPUT_START, network]
+        starts = fit.input_starts(INPUT_START) + [network]
         for name, value in zip(("r_s", "l_s", "r_p", "l_p", "g_p", "c_p", "r_x", "c_x"), network):
             params[f"{name}{tag}"] = value
 

@@ -212,26 +212,44 @@ def reflection(admittance, r_port=R_PORT):
     return (1 - r_port * admittance) / (1 + r_port * admittance)
 
 
-def fit_input(freqs, admittances, starts):
+def fit_input(freqs, admittances, starts, refined=2):
     """Input network that fits the admittance at rfin, and the largest S11 error in dB.
 
-    A first fit on the admittance's relative error from each start, then, from the best of
-    them, a second on the reflection's relative error, which weighs the match where it is
-    good and S11 in dB is most sensitive."""
-    best = None
+    A first fit on the admittance's relative error from each start, then, from the best
+    refined of them, a second on the reflection's relative error, which weighs the match where
+    it is good and S11 in dB is most sensitive. The network with the least S11 error is kept."""
+    first = []
     for start in starts:
         params, rms = fit_positive(input_admittance, freqs, admittances, start)
-        if best is None or rms < best[1]:
-            best = (params, rms)
+        first.append((rms, params))
+    first.sort(key=lambda item: item[0])
     measured = [reflection(value) for value in admittances]
 
     def model(params, freq):
         return reflection(input_admittance(params, freq))
 
-    params, _ = fit_positive(model, freqs, measured, best[0])
-    error = max(abs(20 * math.log10(abs(model(params, freq)) / abs(value)))
-                for freq, value in zip(freqs, measured))
-    return params, error
+    best = None
+    for _, start in first[:refined]:
+        params, _ = fit_positive(model, freqs, measured, start)
+        error = max(abs(20 * math.log10(abs(model(params, freq)) / abs(value)))
+                    for freq, value in zip(freqs, measured))
+        if best is None or error < best[1]:
+            best = (params, error)
+    return best
+
+
+def input_starts(start):
+    """Eight starts about start, with L_s, L_p and C_p each halved or doubled.
+
+    The admittance fit has local minima, in which one element runs to a bound, and which start
+    wins changes with the corner."""
+    result = []
+    for mask in range(8):
+        values = list(start)
+        for bit, index in enumerate((1, 3, 5)):
+            values[index] *= 2.0 if mask >> bit & 1 else 0.5
+        result.append(tuple(values))
+    return result
 
 
 def thevenin(loaded_gain, z_out, r_load=R_PORT):
