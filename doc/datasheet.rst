@@ -427,9 +427,10 @@ corner. Load it in the deck's control section before the netlist is parsed::
    pre_osdi build/model/lna.osdi
    .endc
 
-A relative path is taken from the deck's folder. An OSDI instance name starts with N. The model's
-own document, doc/model.rst, gives its ports, its parameters and how closely it follows the
-transistors.
+A relative path is taken from the deck's folder. An OSDI instance name starts with N, and it
+takes the trim code and the gain mode (``Nlna rfin rfout 0 lna_fit code=15 lg=0``). The model gives
+S21, S11 and NF with a 50 ohm source from 3.1 to 7 GHz, and IIP3 at 5 GHz. Its own document,
+doc/model.rst, gives its ports, its parameters and how closely it follows the transistors.
 
 Limits
 ------

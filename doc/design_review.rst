@@ -314,8 +314,12 @@ was seen in a simulation, and the figures are the ones measured then.
      - The model covers the band: S21 and S11 within 1 dB and NF within 0.5 dB of the
        transistors from 3.1 to 7 GHz at every corner and at codes 0, 8 and 15, with the code and
        the gain mode as parameters, and the locked IIP3 and S21 rows as they are.
-     - Open: not built yet, listed as ``model_band`` in ``signoff/pending``. Once built, the
-       ``model`` bench (own band figures beside the locked rows) at every corner.
+     - Built: the model carries an input network, Gm(s), the load, A_F(s) and two noise
+       sources, with the code and lg as parameters (doc/model.rst), and the ``model`` bench
+       prints the band errors of S21, S11 and NF beside the locked rows, judged by the own rows
+       model_s21_band, model_s11_band and model_nf_band. Met at each corner in ``signoff sim
+       signoff/lna.toml model``. The low-gain circuit is not in yet, so lg = 1 is fitted and
+       judged on the normal circuit until it lands.
    * - R5.6
      - Linearity was read from one input level of -30 dBm a tone, with no check that IM3 rises
        3 dB per dB, and the datasheet had no compression point.

@@ -217,7 +217,7 @@ def set_configuration(code, mode):
 
 def band_sweep(kind, *arguments):
     points, start, stop = BAND
-    return f"{kind} {' '.join(arguments)} lin {points} {start:g} {stop:g}".replace("  ", " ")
+    return " ".join((kind,) + arguments + ("lin", str(points), f"{start:g}", f"{stop:g}"))
 
 
 def noise_run(output, source, data):
