@@ -367,7 +367,11 @@ Circuit fault
 tests/faults/undamped_load.patch draws the trap's resistor R_t 33 um long instead of 3.3 um, a
 slipped decimal point in circuits/lna.spice. The load is then hardly damped near 5 GHz, so the
 gain there rises by about 2.5 dB, and the IIP3 row fails. It is entered in signoff/lna.toml as a
-[[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. FAULT_RESULT Earlier circuits
+[[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the project at commit 5ebd996 with the core
+extracted, ``signoff sim signoff/lna.toml model --corner slow_cold`` gave a model IIP3 of
+-11.33 dBm against -8.36 dBm without the patch, and the band rows stayed met (0.14, 0.69 and
+0.09 dB), because the model is refitted from the patched circuit. That run took 6 min 21 s,
+323 s of it in the core's two-tone, which settles more slowly on the undamped load. Earlier circuits
 planted the same slip in R_D. signoff's faults check plants it in every run of signoff/lna.toml.
 The model is refitted from the patched circuit, so no fault can be aimed at the model's agreement
 with the transistors.
