@@ -371,7 +371,8 @@ gain there rises by about 2.5 dB, and the IIP3 row fails. It is entered in signo
 extracted, ``signoff sim signoff/lna.toml model --corner slow_cold`` gave a model IIP3 of
 -11.33 dBm against -8.36 dBm without the patch, and the band rows stayed met (0.14, 0.69 and
 0.09 dB), because the model is refitted from the patched circuit. That run took 6 min 21 s,
-323 s of it in the core's two-tone, which settles more slowly on the undamped load. Earlier circuits
+323 s of it in the core's two-tone against 170 s without the patch. The two-tone deck is the
+one the bench had before the band terms, and the cause of the longer run was not looked into. Earlier circuits
 planted the same slip in R_D. signoff's faults check plants it in every run of signoff/lna.toml.
 The model is refitted from the patched circuit, so no fault can be aimed at the model's agreement
 with the transistors.
