@@ -51,7 +51,7 @@ s = j·f/f0 with f0 = 5 GHz:
      - v_t = A_F(s)·v_out + A_F3·v_out³ behind R_o into rfout, with A_F(s) of the same form as
        Gm(s)
    * - input noise
-     - a current at rfin of density S_in(f) = c_-2·(f0/f)² + c0 + c2·(f/f0)² + c4·(f/f0)⁴
+     - a current at rfin of density S_in(f) = cm2·(f0/f)² + c0 + c2·(f/f0)² + c4·(f/f0)⁴
    * - follower noise
      - a voltage in series with v_t, of density S_en(f) of the same form
 
@@ -166,9 +166,10 @@ injected there. The fits then run in this order:
    reproduces v_out even where the load fit is not exact. Its rational function is fitted by
    Sanathanan-Koerner iteration (30 steps) on the relative error. A denominator that is not
    stable (a1 or a2 below zero) stops the bench.
-4. Input noise. The density at out is divided by the model's own gain from a current at rfin to
-   out, |Z_in‖50 ohm · Gm · Z_L|², and the four terms are fitted on the relative error by least
-   squares over every set of terms, keeping the best set whose terms are all positive.
+4. Input noise. The density at out is divided by the squared magnitude of the model's own gain
+   from a current at rfin to out, which is Z_in in parallel with 50 ohm, times Gm, times Z_L.
+   The four terms are fitted on the relative error by least squares over every set of terms,
+   keeping the best set whose terms are all positive.
 
 The follower is simulated in the same top cell with the core instance left out, its input out
 driven from an ideal source at out's operating-point voltage. With the core gone, the CG drain net
@@ -214,7 +215,8 @@ from the output noise and the gain, with the formulas of benches/trim.py. The be
      - meaning
      - row
    * - s21_band_error_db
-     - largest |model S21 - transistor S21| over 3.1 to 7 GHz, codes 0, 8 and 15, lg 0 and 1
+     - largest magnitude of model S21 less transistor S21 over 3.1 to 7 GHz, codes 0, 8
+       and 15, lg 0 and 1
      - model_s21_band, at most 1 dB
    * - s11_band_error_db
      - the same of S11
@@ -365,14 +367,13 @@ Circuit fault
 -------------
 
 tests/faults/undamped_load.patch draws the trap's resistor R_t 33 um long instead of 3.3 um, a
-slipped decimal point in circuits/lna.spice. The load is then hardly damped near 5 GHz, so the
-gain there rises by about 2.5 dB, and the IIP3 row fails. It is entered in signoff/lna.toml as a
-[[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the project at commit 5ebd996 with the core
-extracted, ``signoff sim signoff/lna.toml model --corner slow_cold`` gave a model IIP3 of
--11.33 dBm against -8.36 dBm without the patch, and the band rows stayed met (0.14, 0.69 and
-0.09 dB), because the model is refitted from the patched circuit. That run took 6 min 21 s,
-323 s of it in the core's two-tone against 170 s without the patch. The two-tone deck is the
-one the bench had before the band terms, and the cause of the longer run was not looked into. Earlier circuits
-planted the same slip in R_D. signoff's faults check plants it in every run of signoff/lna.toml.
-The model is refitted from the patched circuit, so no fault can be aimed at the model's agreement
-with the transistors.
+slipped decimal point in circuits/lna.spice. The load is then hardly damped near 5 GHz, so the gain
+there rises by about 2.5 dB, and the IIP3 row fails. It is entered in signoff/lna.toml as a
+[[fault]] with ``fails = "spec:iip3"`` and ``build = "make model"``. On a patched copy of the
+project at commit 5ebd996 with the core extracted, ``signoff sim signoff/lna.toml model --corner
+slow_cold`` gave a model IIP3 of -11.33 dBm against -8.36 dBm without the patch, and the band rows
+stayed met (0.14, 0.69 and 0.09 dB). That run took 6 min 21 s, 323 s of it in the core's two-tone
+against 170 s without the patch. The two-tone deck is the one the bench had before the band terms,
+and the cause of the longer run was not looked into. Earlier circuits planted the same slip in R_D.
+signoff's faults check plants it in every run of signoff/lna.toml. The model is refitted from the
+patched circuit, so no fault can be aimed at the model's agreement with the transistors.

@@ -270,7 +270,8 @@ def core_band(folder):
         name = label(code, mode)
         control += set_configuration(code, mode)
         control += "alter @Vsource[acmag] = 1\nalter @Iout[acmag] = 0\n"
-        control += f"{band_sweep('ac')}\nwrdata core_{name}.dat {complex_pairs('v(rfin)', 'v(out)')}\n"
+        control += (f"{band_sweep('ac')}\n"
+                    f"wrdata core_{name}.dat {complex_pairs('v(rfin)', 'v(out)')}\n")
         control += noise_run("v(out)", "Vsource", f"core_noise_{name}.dat")
         control += "alter @Vsource[acmag] = 0\nalter @Iout[acmag] = 1\n"
         control += f"{band_sweep('ac')}\nwrdata core_load_{name}.dat {complex_pairs('v(out)')}\n"
@@ -361,7 +362,8 @@ def transistor_band(folder):
     for code, mode in configurations():
         name = label(code, mode)
         control += set_configuration(code, mode)
-        control += f"{band_sweep('ac')}\nwrdata transistor_{name}.dat {complex_pairs('v(rfin)', 'v(rfout)')}\n"
+        control += (f"{band_sweep('ac')}\n"
+                    f"wrdata transistor_{name}.dat {complex_pairs('v(rfin)', 'v(rfout)')}\n")
         control += noise_run("v(rfout)", "Vsource", f"transistor_noise_{name}.dat")
     deck = (f"model bench: transistors over the band\n{preamble()}.include {TOP}\n"
             f"{SWEEP_SUPPLY}Vsource source 0 dc 0 ac 1\nRsource source rfin 50 noisy=0\n"
@@ -437,7 +439,8 @@ def fit_mode(core, follower, mode):
             params[f"{name}{tag}"] = value
 
         # current drawn from out, against the model's own load
-        drawn = [-v * fit.load_admittance(load, f) / v_in for v, v_in, f in zip(v_out, v_rfin, freqs)]
+        drawn = [-v * fit.load_admittance(load, f) / v_in
+                 for v, v_in, f in zip(v_out, v_rfin, freqs)]
         coefficients, errors[f"gm{code}"] = fit_error(f"Gm fit at code {code}", fit.fit_rational,
                                                       freqs, drawn, F0)
         for name, value in zip(("b0", "b1", "b2", "a1", "a2"), coefficients):
@@ -611,8 +614,9 @@ def main():
         worst = errors[mode]
         print(f"lg {mode}: load rms {worst['load_rms']:.4f}, follower {worst['follower']:.4f}, "
               f"follower noise {worst['follower_noise']:.4f}; by code "
-              + "; ".join(f"{code}: S11 {worst[f'input{code}']:.3f} dB, Gm {worst[f'gm{code}']:.4f}, "
-                          f"noise {worst[f'noise{code}']:.4f}" for code in CODES))
+              + "; ".join(f"{code}: S11 {worst[f'input{code}']:.3f} dB, "
+                          f"Gm {worst[f'gm{code}']:.4f}, noise {worst[f'noise{code}']:.4f}"
+                          for code in CODES))
 
     # Band table
     print("code lg  freq GHz  S21 model  transistor  S11 model  transistor  NF model  transistor")

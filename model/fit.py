@@ -328,7 +328,8 @@ def fit_spectrum(freqs, densities, f0):
     best = None
     for mask in range(1, 2 ** len(SPECTRUM_POWERS)):
         chosen = [power for index, power in enumerate(SPECTRUM_POWERS) if mask >> index & 1]
-        rows = [[(f / f0) ** power / value for power in chosen] for f, value in zip(freqs, densities)]
+        rows = [[(f / f0) ** power / value for power in chosen]
+                for f, value in zip(freqs, densities)]
         try:
             solution = _least_squares(rows, [1.0] * len(freqs))
         except FitError:

@@ -37,17 +37,24 @@ module lna_model(rfin, rfout, gnd);
     // current drawn from out
     parameter real gm_b0_n0 = 0.08, gm_b0_n8 = 0.08, gm_b0_n15 = 0.08;
     parameter real gm_b0_l0 = 0.08, gm_b0_l8 = 0.08, gm_b0_l15 = 0.08;
-    parameter real gm_b1_n0 = 0, gm_b1_n8 = 0, gm_b1_n15 = 0, gm_b1_l0 = 0, gm_b1_l8 = 0, gm_b1_l15 = 0;
-    parameter real gm_b2_n0 = 0, gm_b2_n8 = 0, gm_b2_n15 = 0, gm_b2_l0 = 0, gm_b2_l8 = 0, gm_b2_l15 = 0;
-    parameter real gm_a1_n0 = 0, gm_a1_n8 = 0, gm_a1_n15 = 0, gm_a1_l0 = 0, gm_a1_l8 = 0, gm_a1_l15 = 0;
-    parameter real gm_a2_n0 = 0, gm_a2_n8 = 0, gm_a2_n15 = 0, gm_a2_l0 = 0, gm_a2_l8 = 0, gm_a2_l15 = 0;
+    parameter real gm_b1_n0 = 0, gm_b1_n8 = 0, gm_b1_n15 = 0;
+    parameter real gm_b1_l0 = 0, gm_b1_l8 = 0, gm_b1_l15 = 0;
+    parameter real gm_b2_n0 = 0, gm_b2_n8 = 0, gm_b2_n15 = 0;
+    parameter real gm_b2_l0 = 0, gm_b2_l8 = 0, gm_b2_l15 = 0;
+    parameter real gm_a1_n0 = 0, gm_a1_n8 = 0, gm_a1_n15 = 0;
+    parameter real gm_a1_l0 = 0, gm_a1_l8 = 0, gm_a1_l15 = 0;
+    parameter real gm_a2_n0 = 0, gm_a2_n8 = 0, gm_a2_n15 = 0;
+    parameter real gm_a2_l0 = 0, gm_a2_l8 = 0, gm_a2_l15 = 0;
 
     // input noise current density in_cm2*(f0/f)^2 + in_c0 + in_c2*(f/f0)^2 + in_c4*(f/f0)^4, A^2/Hz
     parameter real in_cm2_n0 = 0, in_cm2_n8 = 0, in_cm2_n15 = 0;
     parameter real in_cm2_l0 = 0, in_cm2_l8 = 0, in_cm2_l15 = 0;
-    parameter real in_c0_n0 = 0, in_c0_n8 = 0, in_c0_n15 = 0, in_c0_l0 = 0, in_c0_l8 = 0, in_c0_l15 = 0;
-    parameter real in_c2_n0 = 0, in_c2_n8 = 0, in_c2_n15 = 0, in_c2_l0 = 0, in_c2_l8 = 0, in_c2_l15 = 0;
-    parameter real in_c4_n0 = 0, in_c4_n8 = 0, in_c4_n15 = 0, in_c4_l0 = 0, in_c4_l8 = 0, in_c4_l15 = 0;
+    parameter real in_c0_n0 = 0, in_c0_n8 = 0, in_c0_n15 = 0;
+    parameter real in_c0_l0 = 0, in_c0_l8 = 0, in_c0_l15 = 0;
+    parameter real in_c2_n0 = 0, in_c2_n8 = 0, in_c2_n15 = 0;
+    parameter real in_c2_l0 = 0, in_c2_l8 = 0, in_c2_l15 = 0;
+    parameter real in_c4_n0 = 0, in_c4_n8 = 0, in_c4_n15 = 0;
+    parameter real in_c4_l0 = 0, in_c4_l8 = 0, in_c4_l15 = 0;
 
     // core third-order term at f0, fitted at code 15 in normal gain
     parameter real gm3 = 0;
@@ -70,7 +77,8 @@ module lna_model(rfin, rfout, gnd);
     parameter real a_f3_deg = 0 from [-180:180];
 
     // follower noise voltage density of the input's form, V^2/Hz
-    parameter real en_cm2_n = 0, en_cm2_l = 0, en_c0_n = 0, en_c0_l = 0, en_c2_n = 0, en_c2_l = 0, en_c4_n = 0, en_c4_l = 0;
+    parameter real en_cm2_n = 0, en_cm2_l = 0, en_c0_n = 0, en_c0_l = 0;
+    parameter real en_c2_n = 0, en_c2_l = 0, en_c4_n = 0, en_c4_l = 0;
 
     real w0, sign3, sign_f3, tau3, tau_f3;
     real r_s, l_s, r_p, l_p, g_p, c_p, r_x, c_x;
@@ -135,9 +143,12 @@ module lna_model(rfin, rfout, gnd);
         gm_a2 = by_code(code, lg, gm_a2_n0, gm_a2_n8, gm_a2_n15, gm_a2_l0, gm_a2_l8, gm_a2_l15);
         in_cm2 = max(0, by_code(code, lg, in_cm2_n0, in_cm2_n8, in_cm2_n15, in_cm2_l0, in_cm2_l8,
                                 in_cm2_l15));
-        in_c0 = max(0, by_code(code, lg, in_c0_n0, in_c0_n8, in_c0_n15, in_c0_l0, in_c0_l8, in_c0_l15));
-        in_c2 = max(0, by_code(code, lg, in_c2_n0, in_c2_n8, in_c2_n15, in_c2_l0, in_c2_l8, in_c2_l15));
-        in_c4 = max(0, by_code(code, lg, in_c4_n0, in_c4_n8, in_c4_n15, in_c4_l0, in_c4_l8, in_c4_l15));
+        in_c0 = max(0, by_code(code, lg, in_c0_n0, in_c0_n8, in_c0_n15, in_c0_l0, in_c0_l8,
+                               in_c0_l15));
+        in_c2 = max(0, by_code(code, lg, in_c2_n0, in_c2_n8, in_c2_n15, in_c2_l0, in_c2_l8,
+                               in_c2_l15));
+        in_c4 = max(0, by_code(code, lg, in_c4_n0, in_c4_n8, in_c4_n15, in_c4_l0, in_c4_l8,
+                               in_c4_l15));
         r_l = lg ? r_l_l : r_l_n;
         l_pk = lg ? l_pk_l : l_pk_n;
         r_d = lg ? r_d_l : r_d_n;
@@ -177,12 +188,14 @@ module lna_model(rfin, rfout, gnd);
         I(rfin, gnd) <+ sqrt(in_c4) * ddt(V(noise_in4d, gnd)) / w0;
 
         // Gm(s): core1 = v/(1 + a1*s + a2*s^2), core2 and core3 its first and second derivatives
-        I(core1, gnd) <+ V(core1, gnd) + gm_a1 * V(core2, gnd) + gm_a2 * V(core3, gnd) - V(rfin, gnd);
+        I(core1, gnd) <+ V(core1, gnd) + gm_a1 * V(core2, gnd) + gm_a2 * V(core3, gnd)
+                         - V(rfin, gnd);
         I(core2, gnd) <+ V(core2, gnd) - ddt(V(core1, gnd)) / w0;
         I(core3, gnd) <+ V(core3, gnd) - ddt(V(core2, gnd)) / w0;
 
         // phase of the core's cubic term
-        I(cube, gnd) <+ V(cube, gnd) + tau3 * ddt(V(cube, gnd)) - V(rfin, gnd) + tau3 * ddt(V(rfin, gnd));
+        I(cube, gnd) <+ V(cube, gnd) + tau3 * ddt(V(cube, gnd))
+                        - V(rfin, gnd) + tau3 * ddt(V(rfin, gnd));
 
         // core: i = Gm(s)*v + Gm3*v^3
         I(out, gnd) <+ gm_b0 * V(core1, gnd) + gm_b1 * V(core2, gnd) + gm_b2 * V(core3, gnd)
@@ -194,7 +207,8 @@ module lna_model(rfin, rfout, gnd);
         I(out, gnd) <+ V(out, gnd) / r_d + c_out * ddt(V(out, gnd));
 
         // A_F(s) on out, as Gm(s) on rfin
-        I(follow1, gnd) <+ V(follow1, gnd) + af_a1 * V(follow2, gnd) + af_a2 * V(follow3, gnd) - V(out, gnd);
+        I(follow1, gnd) <+ V(follow1, gnd) + af_a1 * V(follow2, gnd) + af_a2 * V(follow3, gnd)
+                           - V(out, gnd);
         I(follow2, gnd) <+ V(follow2, gnd) - ddt(V(follow1, gnd)) / w0;
         I(follow3, gnd) <+ V(follow3, gnd) - ddt(V(follow2, gnd)) / w0;
 
@@ -210,7 +224,8 @@ module lna_model(rfin, rfout, gnd);
         I(noise_f4d, gnd) <+ V(noise_f4d, gnd) - ddt(V(noise_f4, gnd)) / w0;
 
         // follower: v = A_F(s)*v_out + A_F3*v_out^3 + noise, behind R_o
-        V(thevenin, gnd) <+ af_b0 * V(follow1, gnd) + af_b1 * V(follow2, gnd) + af_b2 * V(follow3, gnd)
+        V(thevenin, gnd) <+ af_b0 * V(follow1, gnd) + af_b1 * V(follow2, gnd)
+                            + af_b2 * V(follow3, gnd)
                             + sign_f3 * a_f3 * pow(V(follow_cube, gnd), 3)
                             + sqrt(en_cm2) * V(noise_fm2, gnd) + white_noise(en_c0, "follower")
                             + sqrt(en_c2) * ddt(V(noise_f2, gnd)) / w0
