@@ -7,9 +7,9 @@
 * 100 uA at 1.4 uA/um, gm/ID 10 (nmos_typ, L 4). The 250 mV on Rin and Rp cuts the error of the
 * 1:5 copy that the 0.35 V swing of the Mp drain over the supply range would cause.
 XMin iref iref sin vss sg13_lv_nmos w=72u l=4u ng=10 as=15.84p ad=13.68p ps=90.8u pd=75.8u
-XRin sin vss vss rppd w=5u l=47.92u
+XRin sin fin vss rppd w=5u l=47.92u
 XMp pm iref sp vss sg13_lv_nmos w=14.4u l=4u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
-XRp sp vss vss rppd w=1u l=48.38u
+XRp sp fp vss rppd w=1u l=48.38u
 
 * Core reference, no rhigh
 * Mpgt, a copy of Mpm, feeds Mgt 20 uA of the bench current at 5 uA/um, near its zero-TC density
@@ -63,9 +63,9 @@ XRref vdd dref vss rppd w=0.5u l=14.76u
 * Equal rhigh dividers bring both drops down to 0.6 of the drain voltage, where a PMOS pair
 * still has room at 1.08 V and the output can reach vcg at fast.
 XRdr1 dr tr vss rhigh w=0.5u l=18.5u
-XRdr2 tr vss vss rhigh w=0.5u l=27.8u
+XRdr2 tr fdr vss rhigh w=0.5u l=27.8u
 XRdf1 dref tf vss rhigh w=0.5u l=18.5u
-XRdf2 tf vss vss rhigh w=0.5u l=27.8u
+XRdf2 tf fdf vss rhigh w=0.5u l=27.8u
 * OTA: 5 uA a side, pair at 0.5 uA/um (pmos_typ, L 0.5), mirror at 1 uA/um (nmos_typ, L 1)
 XMptail tail pm vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMo1 o1 tr tail vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -220,6 +220,27 @@ XMra xa na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u
+
+* power-down
+* Feet of the reference input, 5:1 like the currents, so that both drops match
+XMfin fin en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMfp fp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Feet of the CG loop's dividers, equal so that the 0.6 division still matches
+XMfdr fdr en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfdf fdf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS masters and the bleed gate to vdd
+XMhpm pm en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhpt pt en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhbl vbl en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS diode gates and the CG gate to vss
+XMhgt gt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhnn nn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhnd nd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhvk vk enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhsn vsn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhnb nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhcas vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhcg vcg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mode logic
 * Static CMOS from the pins: enb is power-down, lgb the normal gain, and aon (en and not lg)
