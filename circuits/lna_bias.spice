@@ -22,7 +22,7 @@ XMgt gt gt vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * which makes gm_A times R_L a ratio of like quantities: 19.7 uA at typ, 24.2 at slow and 15.9 at
 * slow_cold. Mgt's density sets the slope.
 XMpt pt gt tpt vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XRpt tpt vss vss rppd w=1u l=50.6u
+XRpt tpt fpt vss rppd w=1u l=50.6u
 
 * PMOS master and branch sources
 * 2.5 uA per 5 um finger: 0.5 uA/um, gm/ID 12, gm/gds 270 (pmos_typ, L 2)
@@ -225,6 +225,9 @@ XRa na va vss rppd w=0.5u l=11.54u
 * Feet of the reference input, 5:1 like the currents, so that both drops match
 XMfin fin en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMfp fp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Foot of the core reference. Mpt's 200 um leaked 0.35 uA at slow with its gate held at vss; the
+* 40 um foot adds about 0.2 % to Rpt.
+XMfpt fpt en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * Feet of the CG loop's dividers, equal so that the 0.6 division still matches
 XMfdr fdr en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfdf fdf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
