@@ -75,6 +75,9 @@ Ports
    * - code3, code2, code1, code0
      - in
      - trim code, static CMOS levels (0 or VDD), code3 is the MSB
+   * - en
+     - in
+     - 1: on, 0: power-down (static CMOS level)
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -84,6 +87,14 @@ Ports
 
 Every bias current is mirrored from iref, so the macro has no start-up circuit and no clock. Drive
 the code pins with static levels before you measure.
+
+With en low every current of the macro stops. The macro opens its reference input, so the iref
+pin rises to VDD and a reference that sources the pin from VDD delivers no current. With such a
+reference (a PMOS mirror in the ``modes`` bench) the supply current in power-down, the reference's
+output included, is 0.059 uA at typ and at most 0.131 uA over the corners (slow). After en rises,
+the 5 GHz output is within 1 dB of its settled amplitude in 540 ns at worst (slow_cold), and the
+bias settles 472 to 596 ns after a supply ramp. Both come from ``signoff sim signoff/lna.toml
+modes`` with the core extracted.
 
 Electrical characteristics
 --------------------------

@@ -2713,3 +2713,239 @@ extracted), before the trap in brackets:
 
 NF after the pick at slow stays 0.05 dB over the plan's 4.7 dB target after the attempts above
 (limit 5 dB).
+
+Power-down
+----------
+
+With en low every current of the macro stops, and every bias node sits at a rail. The switches
+are in the "power-down" section of ``circuits/lna_bias.spice`` and take en or enb from the mode
+logic. The top cell needs none.
+
+The reference input is cut at its feet. NMOS switches under Rin and Rp (20 um and 4 um by
+0.13 um, in the 5:1 ratio of their 100 and 20 uA) open, so the iref pin rises to VDD through the
+bench reference and its current stops. In normal mode the two drops match within 0.06 mV
+against the 250 mV on each resistor, so the 1:5 copy holds. The pin then sits low enough that a
+PMOS reference from VDD stays in saturation (the bench's mirror, 100 um by 1 um at 1 uA/um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rin / Rp foot drop (mV)
+     - V(iref) (V)
+     - reference's V_DS - V_dsat (mV)
+   * - typ
+     - 3.13 / 3.18
+     - 0.652
+     - 378
+   * - slow
+     - 4.27 / 4.31
+     - 0.653
+     - 234
+   * - slow_cold
+     - 3.57 / 3.60
+     - 0.712
+     - 217
+   * - fast
+     - 2.64 / 2.70
+     - 0.654
+     - 516
+
+Holds of 1 um (NMOS, gate enb) or 2 um (PMOS, gate en) by 0.13 um set every other node. The PMOS
+masters pm and pt and the bleed gate vbl go to VDD. The NMOS diode gates gt, nn, nd, vk, vsn, nb
+and vcas and the CG gate vcg go to VSS. Each bypass capacitor (C_cg, C_b, C_sn, C_cas, C_bl and
+the top's local bypasses of vcas and vbl) sits on one of those nodes, and C_sf hangs on VDD through
+R_sf. The switches add a few femtofarads to nodes that carry picofarads of bypass. The rows that
+normal mode judges, before the switches (the parent commit) and with them, from the same benches
+(``signoff sim signoff/lna.toml BENCH --corner C``, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - With the switches
+   * - S21 least, codes 8 / 15 (dB)
+     - slow
+     - 10.886 / 11.396
+     - 10.878 / 11.389
+   * - S11 worst (dB)
+     - fast
+     - -7.521
+     - -7.522
+   * - NF worst in band after the pick (dB)
+     - slow / fast
+     - 4.751 / 3.763
+     - 4.753 / 3.764
+   * - least V_DS - V_dsat (mV)
+     - slow
+     - 64.54
+     - 64.86
+   * - downswing at the cascode output (mV)
+     - slow_cold
+     - 383.28
+     - 383.51
+   * - core reference (uA)
+     - typ / slow / slow_cold / fast
+     - 19.71 / 24.22 / 15.93 / 16.26
+     - 19.68 / 24.17 / 15.91 / 16.25
+   * - power (mW)
+     - typ
+     - 18.747
+     - 18.732
+   * - DAC span, code 15 / code 0 (%)
+     - fast
+     - 19.565 / -22.772
+     - 19.564 / -22.771
+   * - CG loop overshoot (%)
+     - slow_cold
+     - 0
+     - 0
+
+The CG current stays 1.70 to 1.86 mA over the corners and the trim picks code 15 at slow and fast,
+as before.
+
+M_A's gate path (Mpd, Mpa, Mrca, Mra, nsum, na, C_a and R_a) has no hold yet. Its holds on aon and
+aonb belong to the low-gain circuit. Until they land, nsum and na rest on leakage. The power-down
+operating point puts na at 1.08 V at typ and slow, 0.56 V at fast and 0.12 V at slow_cold, and
+after a change into power-down ga is still 0.04 V (fast) to 0.52 V (typ) away from that point
+2 us later. This costs no current, because M_A's drain x has no path to VDD while M_C (gate vcas)
+and the bleed (gate vbl) are off. It does count in the wake-up, which starts from the power-down
+operating point with ga wherever leakage left it. The ``modes_settled`` row counts these two
+nodes and stays pending until the holds land.
+
+Resistor paths
+~~~~~~~~~~~~~~
+
+Every path from VDD to VSS through a resistor, and what opens it with en low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Opened by
+   * - bench reference, Min, Rin
+     - foot switch under Rin
+   * - Mp, Rp (the 20 uA copy into pm)
+     - foot switch under Rp
+   * - Rrep, Rdr1, Rdr2 (replica divider)
+     - foot switch under Rdr2
+   * - Rref, Rdf1, Rdf2 (reference divider)
+     - foot switch under Rdf2, equal to the one under Rdr2, so that the 0.6 division still
+       matches
+   * - Rrep, Mrcg, Rcgs (CG replica)
+     - Mrcg off, vcg at VSS
+   * - Rref, Mkref, Msref (reference sink)
+     - Mkref and Msref off, vk and nn at VSS
+   * - Mpt, Rpt (core reference)
+     - foot switch under Rpt; Mpt off, gt at VSS; Mpmt off, pt at VDD
+   * - Rrbl, Mrbl, Msbl (bleed replica)
+     - Mrbl off, vbl at VDD; Msbl off, nn at VSS
+   * - Mpcas, Mrc, Rx (cascode gate)
+     - Mpcas off, pt at VDD; Mrc off, vcas at VSS
+   * - R_CG, M_CG, L_in
+     - M_CG off, vcg at VSS
+   * - R_L and L_pk, R_D, then M_C and M_A or M_B
+     - M_C off, vcas at VSS
+   * - R_BL, M_BL, then M_A or M_B
+     - M_BL off, vbl at VDD
+   * - R_sf (VDD to vsf), R_t (behind C_t)
+     - no DC path: they end on a gate and a capacitor
+
+Without the feet under Rdr2 and Rdf2 the two divider strings, about 158 kohm each, would draw
+about 15 uA at typ. The follower (M_SF over M_SN) stops with vsn at VSS.
+
+The first cut had no foot under Rpt, and drew 0.177 uA at typ and 0.475 uA at slow in power-down
+(``modes``). The operating point in power-down with every bias device's current listed (scratch,
+slow, core schematic) put 0.35 uA of it in Mpt. Its 200 um run in weak inversion by design, and
+with its gate held at VSS it still leaks from pt, which the hold keeps at VDD, into Rpt. A 40 um
+by 0.13 um foot under Rpt (gate en) now stops that path. It drops 0.3 to 0.5 mV in normal mode
+against the 0.23 to 0.29 V on Rpt, and the core reference moved from 24.21 to 24.17 uA at slow
+(``op``). The next largest leak is Msbl's, 84 nA at slow from vbl, which its hold keeps at VDD.
+It stays, because a switch in Msbl's source would degenerate the bleed's mirror and one in its
+drain would have little gate drive at slow_cold.
+
+Wake-up
+~~~~~~~
+
+By hand, a wake-up recharges about 14 pF of PMOS gate on pm and pt with the reference's 20 uA,
+and the OTA slews the CG bypass with its 10 uA, near 1 us at slow_cold together. The simulated
+wake-up is shorter. The 5 GHz output is within 1 dB of its settled amplitude 540 ns after en
+rises at slow_cold, and nb and vcg are the last bias nodes within 5 mV of their operating point
+(588 and 558 ns), so the holds stay at their least size and no restart path was added.
+
+The wake-up run of the ``modes`` bench steps at most 10 ps (20 points a period) with reltol eased
+to 1e-3 for that run alone. On the first cut (no foot under Rpt) at slow_cold it gave 538.9 ns
+and a settled amplitude of 51.15 mV in 7.9 min, against 539.2 ns and 51.96 mV with 20 ps steps at
+reltol 1e-4 in 15.5 min (the bench's own run and a scratch copy of its deck). 20 ps with reltol
+1e-3 gave 544.3 ns and 46.9 mV, with 0.24 dB of spread over the last 100 ns, so it was not used.
+The envelope is a one-period sliding DFT of rfout, and ``tests/test_modes_deck.py`` checks it on
+known envelopes in place of the LNA.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/lna.toml modes --corner C`` on the circuit with the foot under Rpt, core
+extracted, trim code 15. The power-down current includes the bench reference's output device.
+Its branches are the reference's output, the four feet of the reference input, the two divider
+feet and M_SN; the rest is the core, the mode logic and the holds. lg changes nothing yet, so the
+low-gain step and power read 0 and the low-gain S11 and NF are those of normal mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - power-down current (uA)
+     - 0.0587
+     - 0.131
+     - 0.0020
+     - 0.0334
+   * - V(iref) (V) and I(iref) (nA) in power-down
+     - 1.20, 1.11
+     - 1.08, 1.19
+     - 1.08, 0.09
+     - 1.32, 1.02
+   * - feet, dividers, M_SN, rest (nA)
+     - 1.0, 0.13, 2.6, 53.9
+     - 1.3, 0.15, 2.9, 125.4
+     - 0.002, 0.0002, 0.004, 1.9
+     - 0.6, 0.08, 1.7, 30.0
+   * - wake-up to within 1 dB at 5 GHz (ns)
+     - 335
+     - 287
+     - 540
+     - 399
+   * - power-up, last bias node within 5 mV (ns)
+     - 506
+     - 472
+     - 596
+     - 534
+   * - power-down to normal, last node within 5 mV (ns)
+     - 462 (ga)
+     - 471 (vcg, nb)
+     - 588 (nb)
+     - 465 (ga)
+   * - S11 worst in low gain (dB)
+     - -7.74
+     - -7.96
+     - -7.90
+     - -7.49
+   * - NF worst in band in low gain (dB)
+     - 4.15
+     - 4.75
+     - 3.95
+     - 3.76
+   * - bench time (min)
+     - 6.6
+     - 6.8
+     - 7.3
+     - 6.8
+
+The changes into power-down settle within 118 ns at every node but ga. The changes between normal
+and low gain read 0, since lg drives nothing yet.
+
