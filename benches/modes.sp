@@ -40,7 +40,6 @@ Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd_lna 0 lna
 .control
 set noaskquit
 let vsupply = @Vdd[dc]
-let t_edge = 1n
 
 * operating point of each mode, the targets of the mode changes
 delete all
@@ -69,13 +68,12 @@ alter Ven dc = 0
 alter Vlg dc = 0
 op
 set plot_down = $curplot
-print v(xlna.vcg) v(xlna.xbias.pt) v(xlna.xbias.pm) v(xlna.vcas) v(xlna.gb) v(xlna.vsn)
-print v(xlna.vbl) v(xlna.xbias.nd) v(xlna.ga) i(Vmacro) i(Vrefo) v(iref)
 
 * power-down current from a transient that starts at the power-down operating point
 delete all
 save i(Vmacro) i(Vrefo) v(iref) v(xlna.xbias.nsum) v(xlna.xbias.na)
 + @n.xlna.xbias.xmfin.nsg13_lv_nmos[ids] @n.xlna.xbias.xmfp.nsg13_lv_nmos[ids]
++ @n.xlna.xbias.xmfpt.nsg13_lv_nmos[ids]
 + @n.xlna.xbias.xmfdr.nsg13_lv_nmos[ids] @n.xlna.xbias.xmfdf.nsg13_lv_nmos[ids]
 + @n.xlna.xfollower.xmsn.nsg13_lv_nmos[ids]
 alter @Ven[pwl] = [ 0 0 1 0 ]
@@ -86,6 +84,7 @@ meas tran i_ref avg i(Vrefo) from=100n to=200n
 meas tran v_iref find v(iref) at=200n
 meas tran i_feet_in avg @n.xlna.xbias.xmfin.nsg13_lv_nmos[ids] from=100n to=200n
 meas tran i_feet_p avg @n.xlna.xbias.xmfp.nsg13_lv_nmos[ids] from=100n to=200n
+meas tran i_feet_pt avg @n.xlna.xbias.xmfpt.nsg13_lv_nmos[ids] from=100n to=200n
 meas tran i_div_r avg @n.xlna.xbias.xmfdr.nsg13_lv_nmos[ids] from=100n to=200n
 meas tran i_div_f avg @n.xlna.xbias.xmfdf.nsg13_lv_nmos[ids] from=100n to=200n
 meas tran i_sink avg @n.xlna.xfollower.xmsn.nsg13_lv_nmos[ids] from=100n to=200n
@@ -93,7 +92,7 @@ meas tran v_nsum find v(xlna.xbias.nsum) at=200n
 meas tran v_na find v(xlna.xbias.na) at=200n
 let off_ua = 1e6*(i_macro + i_ref)
 let ref_ua = 1e6*i_ref
-let feet_ua = 1e6*(i_feet_in + i_feet_p)
+let feet_ua = 1e6*(i_feet_in + i_feet_p + i_feet_pt)
 let dividers_ua = 1e6*(i_div_r + i_div_f)
 let follower_ua = 1e6*i_sink
 let rest_ua = off_ua - ref_ua - feet_ua - dividers_ua - follower_ua
@@ -118,7 +117,6 @@ delete all
 save v(xlna.vcg) v(xlna.xbias.pt) v(xlna.xbias.pm) v(xlna.vcas) v(xlna.gb) v(xlna.vsn)
 + v(xlna.vbl) v(xlna.xbias.nd) v(xlna.ga) i(Vmacro) i(Vrefo)
 tran 1n 14u 0 5n
-set plot_changes = $curplot
 wrdata modes_bias.dat v(xlna.vcg) v(xlna.xbias.pt) v(xlna.xbias.pm) v(xlna.vcas) v(xlna.gb)
 + v(xlna.vsn) v(xlna.vbl) v(xlna.xbias.nd) v(xlna.ga)
 

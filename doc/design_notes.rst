@@ -2888,8 +2888,8 @@ Figures
 
 ``signoff sim signoff/lna.toml modes --corner C`` on the circuit with the foot under Rpt, core
 extracted, trim code 15. The power-down current includes the bench reference's output device.
-Its branches are the reference's output, the four feet of the reference input, the two divider
-feet and M_SN; the rest is the core, the mode logic and the holds. lg changes nothing yet, so the
+Its branches are the reference's output, the feet under Rin, Rp and Rpt, the two divider feet and
+M_SN; the rest is the core, the mode logic and the holds. lg changes nothing yet, so the
 low-gain step and power read 0 and the low-gain S11 and NF are those of normal mode.
 
 .. list-table::
@@ -2911,10 +2911,10 @@ low-gain step and power read 0 and the low-gain S11 and NF are those of normal m
      - 1.08, 0.09
      - 1.32, 1.02
    * - feet, dividers, M_SN, rest (nA)
-     - 1.0, 0.13, 2.6, 53.9
-     - 1.3, 0.15, 2.9, 125.4
-     - 0.002, 0.0002, 0.004, 1.9
-     - 0.6, 0.08, 1.7, 30.0
+     - 1.5, 0.13, 2.6, 53.4
+     - 2.0, 0.15, 2.9, 124.6
+     - 0.003, 0.0002, 0.004, 1.9
+     - 0.9, 0.08, 1.7, 29.7
    * - wake-up to within 1 dB at 5 GHz (ns)
      - 335
      - 287
@@ -2941,10 +2941,10 @@ low-gain step and power read 0 and the low-gain S11 and NF are those of normal m
      - 3.95
      - 3.76
    * - bench time (min)
-     - 6.6
-     - 6.8
      - 7.3
-     - 6.8
+     - 7.2
+     - 8.0
+     - 7.3
 
 The changes into power-down settle within 118 ns at every node but ga. The changes between normal
 and low gain read 0, since lg drives nothing yet.
