@@ -58,8 +58,16 @@ XCvcas vcas_gate vss cap_cmim w=80u l=80u
 XCvbl vbl_gate vdd cap_cmim w=50u l=50u
 
 Xcore vdd vss rfi ga_gate gb_gate cgd vcg_gate vcas_gate out vbl_gate lna_core
-Xbias vdd vss iref code3 code2 code1 code0 en lg vcg ga gb vcas vsf vsn vbl lna_bias
+Xbias vdd vss iref code3 code2 code1 code0 en lg vcg ga gb vcas vsf vsn vbl lgb lna_bias
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
+
+* low gain
+* With lg at 1 M_A's bias is off and R_lg in parallel with R_CG cuts A_CG to about 0.3 of its
+* normal value, so that M_B alone carries the signal. The step at 5 GHz is 11.7 dB at slow and
+* 13.4 dB at fast. The 40 um switch (about 41 ohm at typ) sits at vdd, so that its drain
+* junction reaches cgd through R_lg; in normal mode the pair costs 0.15 dB of S21 at 7 GHz.
+XMlg lgd lgb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+XRlg lgd cgd vss rppd w=4u l=0.75u
 
 * wire loads outside the core, estimated from the floorplan
 Xwrfin rfi vss cparasitic c=20f

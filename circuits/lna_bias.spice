@@ -1,7 +1,7 @@
 * LNA bias generator
 
 * Device notes quote tables/nmos_typ.csv and pmos_typ.csv.
-.subckt lna_bias vdd vss iref code3 code2 code1 code0 en lg vcg va vb vcas vsf vsn vbl
+.subckt lna_bias vdd vss iref code3 code2 code1 code0 en lg vcg va vb vcas vsf vsn vbl lgb
 
 * reference input
 * 100 uA at 1.4 uA/um, gm/ID 10 (nmos_typ, L 4). The 250 mV on Rin and Rp cuts the error of the
@@ -220,6 +220,10 @@ XMra xa na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u
+* M_A off when aon is low: nsum at vdd stops Mpd and Mpa, and na at vss holds M_A's gate. The
+* DAC then sinks its code current through the pull-up.
+XMpd_off nsum aon vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMra_off na aonb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mode logic
 * Static CMOS from the pins: enb is power-down, lgb the normal gain, and aon (en and not lg)
