@@ -62,12 +62,12 @@ Xbias vdd vss iref code3 code2 code1 code0 en lg vcg ga gb vcas vsf vsn vbl lgb 
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
 * low gain
-* With lg at 1 M_A's bias is off and R_lg in parallel with R_CG cuts A_CG to about 0.3 of its
-* normal value, so that M_B alone carries the signal. The step at 5 GHz is 11.7 dB at slow and
-* 13.4 dB at fast. The 40 um switch (about 41 ohm at typ) sits at vdd, so that its drain
-* junction reaches cgd through R_lg; in normal mode the pair costs 0.15 dB of S21 at 7 GHz.
-XMlg lgd lgb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
-XRlg lgd cgd vss rppd w=4u l=0.75u
+* M_B is off, so M_A alone carries the signal and the CG's gain to M_B no longer sets the IM3, and
+* R_lg with the switch shunts out to take the rest of the step behind the core. The switch sits
+* at vdd with full V_SG; 60 um (about 0.3 mS/um in saturation at 1.08 V, pmos_typ, L 0.13) keeps
+* its share of the shunt small, so that the step stays within 10 to 14 dB at every corner.
+XMlg lgd lgb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
+XRlg lgd out vss rppd w=4u l=0.3u
 
 * wire loads outside the core, estimated from the floorplan
 Xwrfin rfi vss cparasitic c=20f

@@ -220,10 +220,15 @@ XMra xa na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u
-* M_A off when aon is low: nsum at vdd stops Mpd and Mpa, and na at vss holds M_A's gate. The
-* DAC then sinks its code current through the pull-up.
-XMpd_off nsum aon vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMra_off na aonb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M_A off in power-down: nsum at vdd stops Mpd and Mpa, and na at vss holds M_A's gate. The DAC
+* then sinks its code current through the pull-up. M_A stays on in low gain, so these follow en
+* and not aon.
+XMpd_off nsum en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMra_off na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* low gain
+* M_B off: nb at vss takes gb down through Rb. Mpb's 0.2 mA then flows into the pull-down.
+XMb_off nb lg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * mode logic
 * Static CMOS from the pins: enb is power-down, lgb the normal gain, and aon (en and not lg)
