@@ -11,7 +11,7 @@ FINGERS := build/gds/lna_core_fingers.csv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build tables layout model rulecheck gatecheck test check pending typical crossings \
-	statmc datasheet trimcurve gainspread clean
+	statmc datasheet trimcurve gainspread compression clean
 
 all: build
 
@@ -103,6 +103,12 @@ trimcurve: $(VENV)/matplotlib.stamp layout
 gainspread: layout
 	$(PYTHON) -m benches.datasheet run sp --jobs $(or $(JOBS),2)
 	$(PYTHON) -m benches.datasheet gainspread
+
+# Input power sweep at 5 GHz in both gain modes at every corner, outside CI: writes
+# doc/compression.rst and doc/figures/compression.png
+compression: $(VENV)/matplotlib.stamp layout
+	$(VENV)/bin/python -m benches.compression run --jobs $(or $(JOBS),2)
+	$(VENV)/bin/python -m benches.compression report
 
 clean:
 	rm -rf build

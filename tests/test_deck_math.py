@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 from benches import runner  # noqa: E402
 
 TWOTONE = ROOT / "benches" / "twotone.sp"
+TWOTONE_LG = ROOT / "benches" / "twotone_lg.sp"
+COMPRESSION = ROOT / "benches" / "compression.sp"
 TRAN = ROOT / "benches" / "tran.sp"
 
 
@@ -103,7 +105,7 @@ def test_twotone_ignores_tones_on_other_bins(tmp_path):
 
 def test_twotone_refuses_a_window_that_is_not_one_beat(tmp_path):
     deck = synthetic_deck(TWOTONE, two_tones(0.1, 0.1, 0.001, 0.001),
-                          [("tran 5p 0.8u 0.7u 5p", "tran 5p 0.79u 0.7u 5p")])
+                          [("tran 5p 140n 40n 5p", "tran 5p 139n 40n 5p")])
     with pytest.raises(runner.SimulationError, match="not one 100 ns beat"):
         run(tmp_path, deck)
 
@@ -125,3 +127,52 @@ def test_tran_gain_known_answer(tmp_path, tone_dbm):
     print(f"tran at {tone_dbm} dBm: gain {values['gain_db']:.4f} dB, expected {expected:.4f}")
     assert values["gain_db"] == pytest.approx(expected, abs=0.02)
     assert values["out_amplitude_mv"] == pytest.approx(1000 * amplitude, rel=2e-3)
+
+
+# Low-gain two-tone
+
+def test_twotone_lg_known_answer(tmp_path):
+    values = run(tmp_path, synthetic_deck(TWOTONE_LG, two_tones(0.100, 0.090, 0.001, 0.002)))
+    print(f"twotone_lg: {values}")
+    assert values["pin_dbm"] == pytest.approx(-20.0, abs=1e-6)
+    expected = -20 + (dbm(0.090) - dbm(0.002)) / 2
+    assert values["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert values["gain_db"] == pytest.approx(dbm(0.090) + 20, abs=0.05)
+
+
+def test_twotone_lg_drives_lg_high():
+    text = TWOTONE_LG.read_text()
+    assert "Rlg vdd lg 1k" in text
+    assert "Rlg lg 0 1k" not in text
+
+
+def test_twotone_lg_refuses_a_missing_signal(tmp_path):
+    with pytest.raises(runner.SimulationError, match="DFT bin is empty"):
+        run(tmp_path, synthetic_deck(TWOTONE_LG, "Rsilent rfout 0 1k"))
+
+
+# Compression sweep
+
+def test_compression_deck_writes_known_levels(tmp_path):
+    from benches import compression
+    # Every tone but the first scales with pair, so the one-tone sweep sees the first alone
+    signal = sine_chain([("{pair*0.001}", 4.990e9, 30), (0.100, 5.000e9, 70),
+                         ("{pair*0.090}", 5.010e9, -110), ("{pair*0.002}", 5.020e9, 200)])
+    runner.run(synthetic_deck(COMPRESSION, signal), tmp_path, name="synthetic")
+    twotone = compression.read_twotone(tmp_path / "compression_twotone.dat")
+    single = compression.read_single(tmp_path / "compression_single.dat")
+    print(f"compression rows: {twotone}, {single}")
+    assert [row[0] for row in twotone[0]] == pytest.approx([-42, -36, -30, -24], abs=1e-4)
+    assert [row[0] for row in twotone[1]] == pytest.approx([-32, -26, -20, -14], abs=1e-4)
+    for mode in (0, 1):
+        for _, fund, im3 in twotone[mode]:
+            assert fund == pytest.approx(dbm(0.090), abs=0.05)
+            assert im3 == pytest.approx(dbm(0.002), abs=0.05)
+        assert len(single[mode]) == 11
+        for _, out in single[mode]:
+            assert out == pytest.approx(dbm(0.100), abs=0.05)
+
+
+def test_compression_deck_refuses_a_missing_signal(tmp_path):
+    with pytest.raises(runner.SimulationError, match="DFT bin is empty"):
+        runner.run(synthetic_deck(COMPRESSION, "Rsilent rfout 0 1k"), tmp_path, name="synthetic")
