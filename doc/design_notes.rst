@@ -2713,3 +2713,95 @@ extracted), before the trap in brackets:
 
 NF after the pick at slow stays 0.05 dB over the plan's 4.7 dB target after the attempts above
 (limit 5 dB).
+
+Low gain
+--------
+
+With lg at 1 the LNA must lose 10 to 14 dB of S21 at 5 GHz, keep S11 at -7 dB or less over the
+band, reach an IIP3 of at least 0 dBm on a transistor two-tone and draw no more than in normal mode,
+at every corner and code 15. The kept circuit turns M_B off and leaves M_A on: M_B's replica gate
+``nb`` is pulled to vss by an NMOS on lg in lna_bias, so that gb falls through Rb, and a 60 um PMOS
+switch from vdd on lgb with 0.3 um of rppd (about 47 ohm at typ in all) shunts out. M_A alone then
+carries the signal, the CG's gain to M_B no longer sets the third-order product, and the shunt takes
+the rest of the step behind the core, where it also lowers the follower's share of IM3. M_A's hold
+switches in the A gate section follow en rather than aon, because M_A stays on in low gain.
+
+Every figure in this entry comes from ngspice with the core extracted, at code 15. The low-gain
+step, S11 and the supply current come from a scratch S-parameter deck under build/ (both modes in
+one run, ``signoff sim`` on a scratch configuration that includes ``signoff/lna.toml``); IIP3 from
+``signoff sim signoff/lna.toml twotone_lg`` or the same deck on a scratch copy. Attempts, with the
+step at 5 GHz at its least and greatest corner and IIP3 at slow_cold unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Step (dB)
+     - S11 in low gain (dB)
+     - IIP3 (dBm)
+     - Normal mode, S21 slow code 8 / NF slow (dB)
+   * - 1. M_A off, 40 um PMOS and 0.75 um rppd across R_CG (A_CG to 0.3)
+     - 11.63 slow, 13.36 fast
+     - -11.88
+     - -2.77 (typ -0.73, slow -0.28, fast -1.58)
+     - 10.68 / 4.89
+   * - 1b. the same with 30 um and 1.3 um (A_CG to 0.47)
+     - 10.67 slow, 11.63 typ (two corners run)
+     - -12.38
+     - -3.50
+     -
+   * - 1c. the same with 60 um and 0.3 um (A_CG to 0.22)
+     - 14.8 typ, from the two-tone gains
+     -
+     - -1.49 (typ +0.61)
+     -
+   * - 2. 1c with M_B's bias raised by a second 100 um source on pt
+     - 9.43 slow_cold
+     - -12.1
+     - -1.79
+     -
+   * - 3. 2 with the CG current 1.5 times
+     - 8.58 slow_cold
+     - -9.9
+     - -1.98
+     -
+   * - 4. 1c with C_A cut to 7 um (M_A's off gate taken off the input)
+     - gain 0.23 dB in low gain
+     -
+     - -2.48
+     -
+   * - 5. M_B off, M_A on, shunt at out (60 um, 0.3 um), kept
+     - 10.38 slow, 13.58 fast
+     - -7.42
+     - +6.95 (typ +10.99, slow +2.31, fast +7.10)
+     - 10.25 / 4.81
+   * - 6. M_B off, NMOS shunt with rppd at the input
+     - 4.15 slow, 5.12 fast
+     - -6.40
+     -
+     -
+   * - 7. 5 with a smaller switch and a share of the DAC current taken from Mpd in low gain
+     - 9.11 to 14.20 in three sizings (slow and fast)
+     - -7.66 to -7.94
+     -
+     - 10.68 to 10.83 (two of three run)
+   * - 8. 5 with L_pk at 3.7 nH
+     -
+     -
+     -
+     - 10.38 / not run
+
+Attempts 1 to 4 stay near -2 dBm at slow_cold whatever is done to M_B or the CG. Halving A_CG
+again (1c) buys about 2 dB for a step past 14 dB, and a stronger M_B (2, 3) adds gain without
+IIP3. In all of them the lower IM3 side stands 5 to 7 dB above the upper, so a product at the
+10 MHz beat is mixed back, and M_A's off gate is not the cause (4). With M_B off (5) the IM3
+sides are equal within 1.4 dB and IIP3 rises by 5 to 10 dB. Attempt 1 was committed first
+(0c00292) and is superseded.
+
+The shunt at out costs normal-mode gain at the band edges: its drain junction and overlap, about
+30 fF on out, lower the least S21 at slow and code 8 from 10.89 to 10.25 dB and raise the in-band
+ripple at slow from 2.40 to 2.90 dB. Attempt 1 cost NF instead (4.89 dB at slow), which leaves less
+room at the crossings than S21 does. A narrower switch holds the normal S21 (attempt 7 at 20 um,
+10.83 dB) but lets the step spread past the 4 dB window, because M_A alone carries more of the
+normal-mode gain at slow than at fast. L_pk at 3.7 nH would give back 0.13 dB at slow and code 8
+but retunes the load of "Flatness", and was not taken here.
