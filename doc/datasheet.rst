@@ -75,6 +75,9 @@ Ports
    * - code3, code2, code1, code0
      - in
      - trim code, static CMOS levels (0 or VDD), code3 is the MSB
+   * - lg
+     - in
+     - 1: low gain, 0: normal gain (static CMOS level)
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -190,8 +193,8 @@ are named by their instance below the top cell (``xcore.xma`` is M_A, ``xcore.xr
 Linearity
 ~~~~~~~~~
 
-The ``twotone`` bench drives two tones of -30 dBm each at 5.000 and 5.010 GHz at code 15 after the
-power-up and reads the output over one 100 ns beat. The spectrum shows the two fundamentals, the
+The ``twotone`` bench drives two tones of -30 dBm each at 5.000 and 5.010 GHz at code 15 from the
+operating point and reads the output over one 100 ns beat from 40 ns. The spectrum shows the two fundamentals, the
 IM3 products at 4.990 and 5.020 GHz and the weaker higher-order products beside them.
 
 .. figure:: figures/twotone_spectrum.png
@@ -214,6 +217,81 @@ corner). The model takes the stronger IM3 side of each block. Where it differs f
 transistors, doc/model.rst discusses the difference.
 
 .. include:: linearity_results.rst
+
+Low gain
+~~~~~~~~
+
+Drive lg to VDD for strong in-band signals, such as a 5 GHz WLAN blocker. M_B is then switched
+off, so M_A alone carries the signal, and a switched resistor shunts the cascode output. The
+input match stays with the CG device. The table gives each corner at code 15, with the core
+extracted. S21, S11 and NF come from a scratch deck with both modes in one run (the ``sp`` and
+``trim`` arithmetic, ``signoff sim`` on a configuration that includes ``signoff/lna.toml``), IIP3
+from ``signoff sim signoff/lna.toml twotone_lg`` (two tones of -20 dBm, read as in normal mode),
+and the current from the operating point of the same scratch deck (in brackets, the normal-mode
+average of the ``tran`` bench over its window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 5 GHz (dB)
+     - Step from normal (dB)
+     - S11, 3.1 to 7 GHz (dB)
+     - NF at 5 GHz / worst in band (dB)
+     - IIP3 (dBm)
+     - Supply current (mA)
+   * - typ
+     - 2.50
+     - 12.28
+     - -7.61
+     - 6.76 / 7.38
+     - +10.99
+     - 14.08 (15.64)
+   * - slow
+     - 3.18
+     - 10.38
+     - -7.74
+     - 7.06 / 7.66
+     - +2.31
+     - 14.63 (16.37)
+   * - slow_cold
+     - 2.32
+     - 11.93
+     - -7.68
+     - 6.47 / 7.14
+     - +6.95
+     - 11.59 (12.82)
+   * - fast
+     - 1.81
+     - 13.58
+     - -7.41
+     - 6.53 / 7.15
+     - +7.10
+     - 13.98 (15.40)
+
+The row ``iip3_low_gain`` of signoff/lna.toml holds IIP3 at 0 dBm or more at every corner. The
+step (10 to 14 dB) and S11 (-7 dB or less) in low gain have no row yet. NF in low gain is printed
+only: it rises by about 3 dB, because M_B no longer cancels the CG noise.
+
+Compression
+~~~~~~~~~~~
+
+``make compression`` sweeps the input power at 5 GHz in both gain modes at every corner, code 15,
+with the core extracted (``benches/compression.sp`` through ``signoff sim``, outside CI). Two
+tones 10 MHz apart are read as in the ``twotone`` bench at four levels a mode, from the operating
+point with one 100 ns beat from 40 ns. The slopes are fitted over the three lowest levels, with
+the fundamental taken on its weaker tone and IM3 on its stronger side, and IIP3 is read at the
+lowest level. The input 1 dB compression point comes from a separate single-tone sweep in 2 dB
+steps (50 periods read from 20 ns), interpolated where the gain falls 1 dB below its value at the
+lowest level. ``make compression JOBS=N`` runs N corners at a time.
+
+.. include:: compression.rst
+
+.. figure:: figures/compression.png
+   :width: 600px
+
+   Fundamental, IM3 and the single-tone output against the tone power at typ (``make
+   compression``, core extracted).
 
 Trim
 ----
@@ -394,7 +472,7 @@ The netlists are hand-written SPICE in circuits/:
    * - File
      - Contents
    * - lna.spice
-     - top cell ``lna rfin rfout iref code3 code2 code1 code0 vdd vss``, with the coils, the
+     - top cell ``lna rfin rfout iref code3 code2 code1 code0 en lg vdd vss``, with the coils, the
        coupling capacitors, the load, the gate-resistance estimates and the wire loads outside
        the core
    * - lna_core.spice

@@ -2805,3 +2805,44 @@ room at the crossings than S21 does. A narrower switch holds the normal S21 (att
 10.83 dB) but lets the step spread past the 4 dB window, because M_A alone carries more of the
 normal-mode gain at slow than at fast. L_pk at 3.7 nH would give back 0.13 dB at slow and code 8
 but retunes the load of "Flatness", and was not taken here.
+
+Normal-mode rows with the kept low-gain circuit, ``signoff sim signoff/lna.toml BENCH`` at every
+corner unless named, core extracted (before the low-gain circuit in brackets, from "Flatness"):
+
+- sp: S21 least, codes 8 / 15: typ 11.02 / 11.71 (11.84 / 12.52), slow 10.25 / 10.76 (10.89 /
+  11.40), slow_cold 10.24 / 10.98 (10.98 / 11.63), fast 11.37 / 12.05 (12.50 / 13.14). S11 worst
+  -7.67 dB at fast (-7.52). ``s21_flatness_db`` typ 3.15, slow 2.90, slow_cold 3.34, fast 3.44.
+  mu at least 1.022.
+- trim at slow and fast: code 15, NF worst in band after the pick 4.81 and 3.81 dB (4.75 and
+  3.76), S21 at the pick 10.76 and 12.05 dB.
+- twotone: -7.77, -8.48, -8.21 and -7.32 dBm at typ, slow, slow_cold and fast (see the next entry
+  for the deck).
+- model at slow_cold: IIP3 -8.19 dBm (-8.37), S21 error 0.025 dB.
+- tran: 14.62, 13.40, 14.10 and 15.24 dB.
+- op: unchanged, because the switches are off in normal mode (headroom 64.5 mV at slow, swing
+  383 mV at slow_cold, CG current 1.70 to 1.86 mA). power at typ 18.75 mW.
+
+The least S21 at code 8 now sits 0.24 dB over its limit at slow and slow_cold, against the plan's
+10.5 dB target. ``make crossings`` was not run on this circuit. Before it, the crossings at ss,
+85 C and 1.08 V gave 10.69 to 10.89 dB at codes 8 and 15, so a loss like the one at slow would
+leave them near 10.05 dB.
+
+Transients from the operating point
+-----------------------------------
+
+tran, twotone and twotone_lg no longer ramp the supply. They start from the operating point with
+the tones on at t = 0, and power-up belongs to the modes bench. A sine that starts at zero phase
+gives C_A's 6 kohm gate feed only a transient of about a thousandth of the tone, so the window can
+open once the RF network and the rectified shifts have settled. A scratch two-tone that read the
+100 ns beat from 0, 10, 20, 40, 60, 80 and 100 ns (core extracted, with attempt 1 at an early
+sizing of its switch)
+gave IIP3 of -8.72, -7.63, -7.68, -7.72, -7.72, -7.72 and -7.71 dBm at typ in normal mode and
+-3.71, -2.33, -3.07, -3.50, -3.50, -3.51 and -3.49 dBm at slow_cold in low gain. The two-tone
+benches therefore read from 40 ns (140 ns in all). The two-tone gain had settled within 0.001 dB
+by 10 ns, so tran reads 100 periods from 20 ns (40 ns in all).
+
+The same twotone deck on the circuit before the low-gain switches gives -8.28 dBm at slow_cold,
+against -8.55 dBm from the power-up deck (``signoff sim`` on a scratch copy at aaa82ce). The
+figures of the kept circuit above therefore carry both the deck's change and the shunt's lower
+gain. Run times, one simulator each, are about 35 s a corner for tran, 100 s for twotone and 110 s
+for twotone_lg, against about 6.5 and 10 min for tran and twotone before.

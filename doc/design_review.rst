@@ -322,8 +322,11 @@ was seen in a simulation, and the figures are the ones measured then.
      - low
      - A sweep of input power per corner gives the fundamental and IM3 with their slopes and the
        input 1 dB compression point in the datasheet.
-     - Open: not built yet, listed as ``compression`` in ``signoff/pending``. Once built, the
-       ``compression`` bench of ``make datasheet`` at every corner.
+     - ``make compression`` (benches/compression.sp and benches/compression.py, outside CI):
+       fundamental and IM3 against input power in both gain modes at every corner with their
+       fitted slopes, IIP3 and the single-tone input P1dB, in doc/compression.rst and the
+       datasheet's "Compression". tests/test_compression.py holds a cubic with known intercept
+       and P1dB. Closed.
    * - R5.7
      - Margins were thin at the locked corners too: NF at slow 0.07 dB, S11 at fast 0.08 dB, the
        least V_DS margin 4.6 mV over its own 50 mV, power 0.35 mW and model IIP3 at slow_cold
@@ -564,4 +567,7 @@ macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pen
      - CI will not fit its budget once the macro is drawn.
      - medium
      - Transients start from the operating point; bias DC fingers cut before the layout lands.
-     - Open: the remaining blocks are not drawn (``blocks`` in ``signoff/pending``).
+     - tran, twotone and twotone_lg start from the operating point with the tones on at t = 0
+       (about 35, 100 and 110 s a corner on the present netlist, against about 6.5 and 10 min
+       before) and set ``minutes``. Open for the drawn blocks and the wake-up bench (``blocks``
+       and ``modes`` in ``signoff/pending``).

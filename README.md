@@ -45,6 +45,7 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 | rfout | out | RF output, AC-coupled, drives the 50 ohm mixer port |
 | iref | in | bias reference, 100 uA sourced into the pin |
 | code3 code2 code1 code0 | in | trim code, static CMOS levels, code3 is the MSB |
+| lg | in | 1: low gain (M_B off, output shunted), 0: normal gain, static CMOS level |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
@@ -85,6 +86,13 @@ every row with its corner.
 | downswing at the cascode output (mV) | own, at least 300 | | 383 | slow_cold |
 | in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.51 | 2.86 | slow_cold |
 | S22, 3.1 to 7 GHz (dB) | none | -8.29 | -7.52 | fast |
+
+The low-gain mode (lg at 1) and the transients from the operating point came after that run.
+With the low-gain shunt in place the least S21 at code 8 falls to 10.25 dB at slow and 10.24 dB at
+slow_cold, NF after the pick at slow rises to 4.81 dB, and the transistor two-tone reads -7.77 to
+-8.48 dBm (`signoff sim`, core extracted, doc/design_notes.rst "Low gain"). In low gain S21 at
+5 GHz lies 10.4 to 13.6 dB below normal, S11 stays at -7.4 dB or less and IIP3 is +2.3 dBm or more
+(`twotone_lg`, own row at 0 dBm).
 
 The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold and code 15,
 14.47 dB, less the band minimum at slow, 10.89 dB) is 3.59 dB (doc/gain_spread.rst). NF after the
@@ -131,7 +139,7 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`) run 
 crossings of the corners and with the resistor families set apart, with the core extracted, and
 rewrites doc/crossings.rst (outside CI), `make statmc` runs 30 samples of the kit's global process
 statistics through the trim with the core extracted and rewrites doc/statmc.rst (outside CI),
-`make datasheet` runs every bench at its corners and redraws the datasheet's plots and tables
+`make compression` sweeps the input power at 5 GHz in both gain modes at every corner and rewrites doc/compression.rst and its plot (outside CI, `JOBS=N` corners at a time), `make datasheet` runs every bench at its corners and redraws the datasheet's plots and tables
 (`make trimcurve` the NF against code alone, `make gainspread` the gain-spread table alone;
 `JOBS=N` runs N simulators at a time, 2 by default), and `make tables` regenerates the gm/ID
 tables in `tables/` from which every device was sized.
@@ -141,7 +149,7 @@ tables in `tables/` from which every device was sized.
 | folder | contents |
 |---|---|
 | circuits/ | lna_core, lna_bias, lna_follower, the lumped coil and the top cell lna |
-| benches/ | ngspice decks (sp, tran, twotone, power, dac, cgloop, resnoise, kick, sheets), the op, trim, trim_mc and statmc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner and crossings drivers |
+| benches/ | ngspice decks (sp, tran, twotone, twotone_lg, compression, power, dac, cgloop, resnoise, kick, sheets), the op, trim, trim_mc and statmc command benches, the runner that reads the dac and cgloop decks' device currents as sums over the extracted fingers, the small ngspice runner, the typical-corner, crossings and compression drivers |
 | trim/ | the production trim procedure that a tester runs |
 | layout/ | the gdstk script that draws lna_core (`make layout`), its finger measurement, the own LU.b and wide-metal checks and the gate check (doc/layout.rst) |
 | model/ | the Verilog-A model (lna.va), its fit from block simulations and the model bench (doc/model.rst) |
