@@ -17,9 +17,10 @@ CORNER = "typ"
 OUT = ROOT / "build" / "typical"
 # Simulators at a time over all benches; 4 leaves half of an 8-core machine free
 JOBS = 4
-# Started first, longest first (twotone about 510 s, trim_mc 235 s on one simulator, tran and
-# model about 210 s at typ), so that the short benches fill in beside them
-LONG_BENCHES = ["twotone", "trim_mc", "tran", "model"]
+# Started first, longest first (trim_mc 235 s on one simulator, model about 210 s, twotone_lg
+# and twotone about 110 and 100 s, tran about 35 s at typ), so that the short benches fill in
+# beside them
+LONG_BENCHES = ["trim_mc", "model", "twotone_lg", "twotone", "tran"]
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 FIGURE = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")

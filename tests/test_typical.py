@@ -243,6 +243,8 @@ def test_one_simulator_runs_every_bench_in_turn(tmp_path):
 
 
 def test_long_benches_start_first():
-    benches = ["sp", "tran", "twotone", "power", "op", "trim", "trim_mc", "model", "extra"]
+    benches = ["sp", "tran", "twotone", "twotone_lg", "power", "op", "trim", "trim_mc", "model",
+               "extra"]
     order = typical.schedule(benches, {"trim_mc", "extra"})
-    assert order == ["twotone", "trim_mc", "tran", "model", "extra", "sp", "power", "op", "trim"]
+    assert order == ["trim_mc", "model", "twotone_lg", "twotone", "tran", "extra", "sp", "power",
+                     "op", "trim"]
