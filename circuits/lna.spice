@@ -62,10 +62,11 @@ Xbias vdd vss iref code3 code2 code1 code0 en lg vcg ga gb vcas vsf vsn vbl lgb 
 Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 
 * low gain
-* M_B is off, so M_A alone carries the signal and the CG's gain to M_B no longer sets the IM3, and
-* R_lg with the switch shunts out to take the rest of the step behind the core. The switch sits
-* at vdd with full V_SG; 60 um (about 0.3 mS/um in saturation at 1.08 V, pmos_typ, L 0.13) keeps
-* its share of the shunt small, so that the step stays within 10 to 14 dB at every corner.
+* With lg at 1 M_B is off, so M_A alone carries the signal and the CG's gain to M_B no longer sets
+* the IM3, and R_lg with the switch shunts out for the rest of the step. The switch sits at vdd
+* with full V_SG (0.3 mS/um in saturation at 1.08 V, pmos_typ, L 0.13), near R_lg's value. A
+* narrower one lets the step spread past 10 to 14 dB over the corners, because its resistance
+* follows the corner. Off, it adds about 30 fF at out.
 XMlg lgd lgb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
 XRlg lgd out vss rppd w=4u l=0.3u
 
