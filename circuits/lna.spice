@@ -66,7 +66,7 @@ Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 * the IM3, and R_lg with the switch shunts out for the rest of the step. The switch sits at vdd
 * with full V_SG (0.3 mS/um in saturation at 1.08 V, pmos_typ, L 0.13), near R_lg's value. A
 * narrower one lets the step spread past 10 to 14 dB over the corners, because its resistance
-* follows the corner. Off, it adds about 30 fF at out.
+* follows the corner. Off, it adds an estimated 30 to 40 fF at out.
 XMlg lgd lgb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
 XRlg lgd out vss rppd w=4u l=0.3u
 

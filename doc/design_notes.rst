@@ -2798,8 +2798,8 @@ IIP3. In all of them the lower IM3 side stands 5 to 7 dB above the upper, so a p
 sides are equal within 1.4 dB and IIP3 rises by 5 to 10 dB. Attempt 1 was committed first
 (0c00292) and is superseded.
 
-The shunt at out costs normal-mode gain at the band edges: its drain junction and overlap, about
-30 fF on out, lower the least S21 at slow and code 8 from 10.89 to 10.25 dB and raise the in-band
+The shunt at out costs normal-mode gain at the band edges: its drain junction and overlap, an
+estimated 30 to 40 fF on out, lower the least S21 at slow and code 8 from 10.89 to 10.25 dB and raise the in-band
 ripple at slow from 2.40 to 2.90 dB. Attempt 1 cost NF instead (4.89 dB at slow), which leaves less
 room at the crossings than S21 does. A narrower switch holds the normal S21 (attempt 7 at 20 um,
 10.83 dB) but lets the step spread past the 4 dB window, because M_A alone carries more of the
