@@ -94,7 +94,9 @@ def twotone_fit(rows, points=SMALL_SIGNAL_POINTS):
     low = rows[:points]
     fund_slope, _ = fit_line([(pin, fund) for pin, fund, _ in low])
     im3_slope, _ = fit_line([(pin, im3) for pin, _, im3 in low])
-    if im3_slope - fund_slope < 1:
+    # A null of IM3 can bend its slope, but IM3 that grows no faster than the fundamental is
+    # no third-order product, so the columns are swapped or garbled
+    if im3_slope <= fund_slope:
         raise DataError(f"IM3 slope {im3_slope:.2f} is not above the fundamental's "
                         f"{fund_slope:.2f}, so the lines do not meet")
     pin, fund, im3 = rows[0]
