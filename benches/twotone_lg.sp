@@ -33,10 +33,12 @@ Xlna rfin rfout iref code3 code2 code1 code0 en lg vdd 0 lna
 set noaskquit
 save v(rfout) v(tone_level)
 
-* Start from the operating point with both tones on at t = 0 and open the window at 40 ns. The
-* figure then lies within 0.01 dB of windows that open at 60 to 100 ns, while a window from 20 ns
-* reads 0.04 dB high. Steps are held at 5 ps: against 2.5 ps the IIP3 at typ moves by 0.02 dB, and
-* 6 dB less drive lowers IM3 by 18.6 dB, so IM3 lies well above the simulator's numerical floor.
+* Start from the operating point with both tones on at t = 0 and open the window at 40 ns, as in
+* the normal-mode bench. At slow_cold the figure lies within 0.02 dB of windows that open at 60 to
+* 100 ns. The tones are 10 dB stronger than there because low gain is 10 to 14 dB more linear. At
+* slow, where the row binds, IM3 rises 3.2 dB per dB from -32 to -20 dBm, so -20 dBm reads lower
+* than a weaker drive. At typ IM3 lies near a null of the third-order term and rises only about
+* 2 dB per dB, so the figure there reads high (make compression).
 tran 5p 140n 40n 5p
 
 * DFT over one 100 ns beat, the window also into twotone_lg_rfout.dat
