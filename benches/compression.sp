@@ -84,10 +84,12 @@ foreach mode 0 1
   end
 end
 
-* One tone for the 1 dB compression point, 50 periods from 20 ns, when the gain has settled
+* One tone for the 1 dB compression point, 50 periods from 20 ns, when the gain has settled.
+* The gain at the lowest level of each mode is printed as the bench's figure.
 foreach mode 0 1
   alterparam lg_on = $mode
   alterparam pair = 0
+  set first = 1
   if $mode = 0
     set levels = ( -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 )
   else
@@ -117,7 +119,17 @@ foreach mode 0 1
     let pin_dbm = 10*log10(v(tone_level)[0]^2/(8*50)/1e-3)
     let out_dbm = 10*log10(amplitude^2/(2*50)/1e-3)
     echo "$mode $&pin_dbm $&out_dbm" >> compression_single.dat
+    if $first = 1
+      let small_gain = out_dbm - pin_dbm
+      set small_gain_db = "$&small_gain"
+      set first = 0
+    end
     destroy all
+  end
+  if $mode = 0
+    echo "gain_normal_db = $small_gain_db"
+  else
+    echo "gain_low_gain_db = $small_gain_db"
   end
 end
 .endc

@@ -293,6 +293,16 @@ lowest level. ``make compression JOBS=N`` runs N corners at a time.
    Fundamental, IM3 and the single-tone output against the tone power at typ (``make
    compression``, core extracted).
 
+In normal mode the fundamental rises 0.99 dB per dB and IM3 3.02 to 3.06 dB per dB at every
+corner, and the input P1dB lies between -17.7 and -17.1 dBm. In low gain the input P1dB rises to
+-8.2 dBm at slow and -3.5 dBm at fast. IM3 rises 3.17 dB per dB at slow, where the low-gain IIP3
+row binds, but only 2.1 to 2.8 dB per dB at the other corners, where the third-order term of M_A
+and the follower passes near a null. There the intercept depends on the level at which it is read
+(typ +5.78 dBm at -32 dBm a tone, +10.99 dBm at -20 dBm in ``twotone_lg``). The table comes from
+one ``make compression JOBS=2`` run (50 min of wall time, 24 to 26 min a corner). The deck has
+printed the small-signal gain of each mode as its figure since that run, which changes none of the
+rows it writes.
+
 Trim
 ----
 

@@ -2846,3 +2846,16 @@ against -8.55 dBm from the power-up deck (``signoff sim`` on a scratch copy at a
 figures of the kept circuit above therefore carry both the deck's change and the shunt's lower
 gain. Run times, one simulator each, are about 35 s a corner for tran, 100 s for twotone and 110 s
 for twotone_lg, against about 6.5 and 10 min for tran and twotone before.
+
+Compression
+-----------
+
+``make compression JOBS=2`` ran benches/compression.sp at every corner on the kept low-gain
+circuit, core extracted (doc/compression.rst). Each corner takes 24 to 26 min on one simulator:
+eight two-tone windows of 140 ns and 22 single-tone windows of 30 ns, each from the operating
+point. The two-tone level of -30 dBm in normal mode repeats the ``twotone`` bench's reading at typ
+(fundamental -15.42 and -15.43 dBm, IM3 -60.49 and -59.89 dBm in both). The sweep shows what the
+single-level benches cannot: in low gain IM3 rises 3.17 dB per dB at slow, so ``twotone_lg`` at
+-20 dBm reads 1.1 dB under the -32 dBm reading there, while at typ, slow_cold and fast the
+third-order term passes near a null (slopes 2.13, 2.80 and 2.49), and the typ figure of +10.99 dBm
+at -20 dBm is that null rather than a margin.

@@ -158,7 +158,11 @@ def test_compression_deck_writes_known_levels(tmp_path):
     # Every tone but the first scales with pair, so the one-tone sweep sees the first alone
     signal = sine_chain([("{pair*0.001}", 4.990e9, 30), (0.100, 5.000e9, 70),
                          ("{pair*0.090}", 5.010e9, -110), ("{pair*0.002}", 5.020e9, 200)])
-    runner.run(synthetic_deck(COMPRESSION, signal), tmp_path, name="synthetic")
+    values = runner.figures(runner.run(synthetic_deck(COMPRESSION, signal), tmp_path,
+                                       name="synthetic"))
+    print(f"compression figures: {values}")
+    assert values["gain_normal_db"] == pytest.approx(dbm(0.100) + 28, abs=0.05)
+    assert values["gain_low_gain_db"] == pytest.approx(dbm(0.100) + 22, abs=0.05)
     twotone = compression.read_twotone(tmp_path / "compression_twotone.dat")
     single = compression.read_single(tmp_path / "compression_single.dat")
     print(f"compression rows: {twotone}, {single}")
