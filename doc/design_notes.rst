@@ -2841,8 +2841,9 @@ gave IIP3 of -8.72, -7.63, -7.68, -7.72, -7.72, -7.72 and -7.71 dBm at typ in no
 benches therefore read from 40 ns (140 ns in all). The two-tone gain had settled within 0.001 dB
 by 10 ns, so tran reads 100 periods from 20 ns (40 ns in all).
 
-The same twotone deck on the circuit before the low-gain switches gives -8.28 dBm at slow_cold,
-against -8.55 dBm from the power-up deck (``signoff sim`` on a scratch copy at aaa82ce). The
+On the circuit before the low-gain switches (``signoff sim`` on a scratch copy at aaa82ce), the
+new tran deck gives 14.92 dB at typ against 14.91 dB from the power-up deck, and the new twotone
+deck -8.28 dBm at slow_cold against -8.55 dBm. The
 figures of the kept circuit above therefore carry both the deck's change and the shunt's lower
 gain. Run times, one simulator each, are about 35 s a corner for tran, 100 s for twotone and 110 s
 for twotone_lg, against about 6.5 and 10 min for tran and twotone before.
