@@ -2843,7 +2843,10 @@ by 10 ns, so tran reads 100 periods from 20 ns (40 ns in all).
 
 On the circuit before the low-gain switches (``signoff sim`` on a scratch copy at aaa82ce), the
 new tran deck gives 14.92 dB at typ against 14.91 dB from the power-up deck, and the new twotone
-deck -8.28 dBm at slow_cold against -8.55 dBm. The
+deck -8.28 dBm at slow_cold against -8.55 dBm. On the kept circuit at slow_cold in normal mode
+the same scratch study reads -8.21 dBm from windows that open at 40, 60, 80 and 100 ns alike
+(within 0.01 dB), so the 0.27 dB is not the new deck's settling. The power-up deck's state at
+0.7 us was not examined. The
 figures of the kept circuit above therefore carry both the deck's change and the shunt's lower
 gain. Run times, one simulator each, are about 35 s a corner for tran, 100 s for twotone and 110 s
 for twotone_lg, against about 6.5 and 10 min for tran and twotone before.
