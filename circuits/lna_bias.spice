@@ -227,7 +227,8 @@ XMpd_off nsum en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.3
 XMra_off na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * low gain
-* M_B off: nb at vss takes gb down through Rb. Mpb's 0.2 mA then flows into the pull-down.
+* M_B off: nb near vss takes gb down through Rb. Mpb's 0.2 mA flows into the pull-down, whose
+* 4 um holds nb at 20 to 53 mV (fast, slow).
 XMb_off nb lg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * mode logic
