@@ -2949,3 +2949,152 @@ low-gain step and power read 0 and the low-gain S11 and NF are those of normal m
 The changes into power-down settle within 118 ns at every node but ga. The changes between normal
 and low gain read 0, since lg drives nothing yet.
 
+Low gain
+--------
+
+With lg at 1 the LNA must lose 10 to 14 dB of S21 at 5 GHz, keep S11 at -7 dB or less over the
+band, reach an IIP3 of at least 0 dBm on a transistor two-tone and draw no more than in normal mode,
+at every corner and code 15. The kept circuit turns M_B off and leaves M_A on: M_B's replica gate
+``nb`` is pulled to vss by an NMOS on lg in lna_bias, so that gb falls through Rb, and a 60 um PMOS
+switch from vdd on lgb with 0.3 um of rppd (about 47 ohm at typ in all) shunts out. M_A alone then
+carries the signal, the CG's gain to M_B no longer sets the third-order product, and the shunt takes
+the rest of the step behind the core, where it also lowers the follower's share of IM3. M_A's hold
+switches in the A gate section follow en rather than aon, because M_A stays on in low gain.
+
+Every figure in this entry comes from ngspice with the core extracted, at code 15. The low-gain
+step, S11 and the supply current come from a scratch S-parameter deck under build/ (both modes in
+one run, ``signoff sim`` on a scratch configuration that includes ``signoff/lna.toml``); IIP3 from
+``signoff sim signoff/lna.toml twotone_lg`` or the same deck on a scratch copy. Attempts, with the
+step at 5 GHz at its least and greatest corner and IIP3 at slow_cold unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Step (dB)
+     - S11 in low gain (dB)
+     - IIP3 (dBm)
+     - Normal mode, S21 slow code 8 / NF slow (dB)
+   * - 1. M_A off, 40 um PMOS and 0.75 um rppd across R_CG (A_CG to 0.3)
+     - 11.63 slow, 13.36 fast
+     - -11.88
+     - -2.77 (typ -0.73, slow -0.28, fast -1.58)
+     - 10.68 / 4.89
+   * - 1b. the same with 30 um and 1.3 um (A_CG to 0.47)
+     - 10.67 slow, 11.63 typ (two corners run)
+     - -12.38
+     - -3.50
+     -
+   * - 1c. the same with 60 um and 0.3 um (A_CG to 0.22)
+     - 14.8 typ, from the two-tone gains
+     -
+     - -1.49 (typ +0.61)
+     -
+   * - 2. 1c with M_B's bias raised by a second 100 um source on pt
+     - 9.43 slow_cold
+     - -12.1
+     - -1.79
+     -
+   * - 3. 2 with the CG current 1.5 times
+     - 8.58 slow_cold
+     - -9.9
+     - -1.98
+     -
+   * - 4. 1c with C_A cut to 7 um (M_A's off gate taken off the input)
+     - gain 0.23 dB in low gain
+     -
+     - -2.48
+     -
+   * - 5. M_B off, M_A on, shunt at out (60 um, 0.3 um), kept
+     - 10.38 slow, 13.58 fast
+     - -7.42
+     - +6.95 (typ +10.99, slow +2.31, fast +7.10)
+     - 10.25 / 4.81
+   * - 6. M_B off, NMOS shunt with rppd at the input
+     - 4.15 slow, 5.12 fast
+     - -6.40
+     -
+     -
+   * - 7. 5 with a smaller switch and a share of the DAC current taken from Mpd in low gain
+     - 9.11 to 14.20 in three sizings (slow and fast)
+     - -7.66 to -7.94
+     -
+     - 10.68 to 10.83 (two of three run)
+   * - 8. 5 with L_pk at 3.7 nH
+     -
+     -
+     -
+     - 10.38 / not run
+
+Attempts 1 to 4 stay near -2 dBm at slow_cold whatever is done to M_B or the CG. Halving A_CG
+again (1c) buys about 2 dB for a step past 14 dB, and a stronger M_B (2, 3) adds gain without
+IIP3. In all of them the lower IM3 side stands 5 to 7 dB above the upper, so a product at the
+10 MHz beat is mixed back, and M_A's off gate is not the cause (4). With M_B off (5) the IM3
+sides are equal within 1.4 dB and IIP3 rises by 5 to 10 dB. Attempt 1 was committed first
+(0c00292) and is superseded.
+
+The shunt at out costs normal-mode gain at the band edges: its drain junction and overlap, an
+estimated 30 to 40 fF on out, lower the least S21 at slow and code 8 from 10.89 to 10.25 dB and raise the in-band
+ripple at slow from 2.40 to 2.90 dB. Attempt 1 cost NF instead (4.89 dB at slow), which leaves less
+room at the crossings than S21 does. A narrower switch holds the normal S21 (attempt 7 at 20 um,
+10.83 dB) but lets the step spread past the 4 dB window, because M_A alone carries more of the
+normal-mode gain at slow than at fast. L_pk at 3.7 nH would give back 0.13 dB at slow and code 8
+but retunes the load of "Flatness", and was not taken here.
+
+Normal-mode rows with the kept low-gain circuit, ``signoff sim signoff/lna.toml BENCH`` at every
+corner unless named, core extracted (before the low-gain circuit in brackets, from "Flatness"):
+
+- sp: S21 least, codes 8 / 15: typ 11.02 / 11.71 (11.84 / 12.52), slow 10.25 / 10.76 (10.89 /
+  11.40), slow_cold 10.24 / 10.98 (10.98 / 11.63), fast 11.37 / 12.05 (12.50 / 13.14). S11 worst
+  -7.67 dB at fast (-7.52). ``s21_flatness_db`` typ 3.15, slow 2.90, slow_cold 3.34, fast 3.44.
+  mu at least 1.022.
+- trim at slow and fast: code 15, NF worst in band after the pick 4.81 and 3.81 dB (4.75 and
+  3.76), S21 at the pick 10.76 and 12.05 dB.
+- twotone: -7.77, -8.48, -8.21 and -7.32 dBm at typ, slow, slow_cold and fast (see the next entry
+  for the deck).
+- model at slow_cold: IIP3 -8.19 dBm (-8.37), S21 error 0.025 dB.
+- tran: 14.62, 13.40, 14.10 and 15.24 dB.
+- op: unchanged, because the switches are off in normal mode (headroom 64.5 mV at slow, swing
+  383 mV at slow_cold, CG current 1.70 to 1.86 mA). power at typ 18.75 mW.
+
+The least S21 at code 8 now sits 0.24 dB over its limit at slow and slow_cold, against the plan's
+10.5 dB target. ``make crossings`` was not run on this circuit. Before it, the crossings at ss,
+85 C and 1.08 V gave 10.69 to 10.89 dB at codes 8 and 15, so a loss like the one at slow would
+leave them near 10.05 dB.
+
+Transients from the operating point
+-----------------------------------
+
+tran, twotone and twotone_lg no longer ramp the supply. They start from the operating point with
+the tones on at t = 0, and power-up belongs to the modes bench. A sine that starts at zero phase
+gives C_A's 6 kohm gate feed only a transient of about a thousandth of the tone, so the window can
+open once the RF network and the rectified shifts have settled. A scratch two-tone that read the
+100 ns beat from 0, 10, 20, 40, 60, 80 and 100 ns (core extracted, with attempt 1 at an early
+sizing of its switch)
+gave IIP3 of -8.72, -7.63, -7.68, -7.72, -7.72, -7.72 and -7.71 dBm at typ in normal mode and
+-3.71, -2.33, -3.07, -3.50, -3.50, -3.51 and -3.49 dBm at slow_cold in low gain. The two-tone
+benches therefore read from 40 ns (140 ns in all). The two-tone gain had settled within 0.001 dB
+by 10 ns, so tran reads 100 periods from 20 ns (40 ns in all).
+
+On the circuit before the low-gain switches (``signoff sim`` on a scratch copy at aaa82ce), the
+new tran deck gives 14.92 dB at typ against 14.91 dB from the power-up deck, and the new twotone
+deck -8.28 dBm at slow_cold against -8.55 dBm. On the kept circuit at slow_cold in normal mode
+the same scratch study reads -8.21 dBm from windows that open at 40, 60, 80 and 100 ns alike
+(within 0.01 dB), so the 0.27 dB is not the new deck's settling. The power-up deck's state at
+0.7 us was not examined. The
+figures of the kept circuit above therefore carry both the deck's change and the shunt's lower
+gain. Run times, one simulator each, are about 35 s a corner for tran, 100 s for twotone and 110 s
+for twotone_lg, against about 6.5 and 10 min for tran and twotone before.
+
+Compression
+-----------
+
+``make compression JOBS=2`` ran benches/compression.sp at every corner on the kept low-gain
+circuit, core extracted (doc/compression.rst). Each corner takes 24 to 26 min on one simulator:
+eight two-tone windows of 140 ns and 22 single-tone windows of 30 ns, each from the operating
+point. The two-tone level of -30 dBm in normal mode repeats the ``twotone`` bench's reading at typ
+(fundamental -15.42 and -15.43 dBm, IM3 -60.49 and -59.89 dBm in both). The sweep shows what the
+single-level benches cannot: in low gain IM3 rises 3.17 dB per dB at slow, so ``twotone_lg`` at
+-20 dBm reads 1.1 dB under the -32 dBm reading there, while at typ, slow_cold and fast the
+third-order term passes near a null (slopes 2.13, 2.80 and 2.49), and the typ figure of +10.99 dBm
+at -20 dBm is that null rather than a margin.
