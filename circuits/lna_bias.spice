@@ -220,9 +220,8 @@ XMra xa na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XCa na vss cap_cmim w=36.5u l=36.5u
 * 6 kohm gate feed: ga settles with C_A in about 50 ns
 XRa na va vss rppd w=0.5u l=11.54u
-* M_A off in power-down: nsum at vdd stops Mpd and Mpa, and na at vss holds M_A's gate. The DAC
-* then sinks its code current through the pull-up. M_A stays on in low gain, so these follow en
-* and not aon.
+* M_A off in power-down: nsum at vdd stops Mpd and Mpa, and na at vss holds M_A's gate. M_A stays
+* on in low gain, so both follow en alone.
 XMpd_off nsum en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMra_off na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -256,19 +255,12 @@ XMhcas vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMhcg vcg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mode logic
-* Static CMOS from the pins: enb is power-down, lgb the normal gain, and aon (en and not lg)
-* keeps M_A's bias on, aonb its complement. Inverters at 1 um and 2 um by 0.13 um switch the
-* pull-downs and pull-ups of the bias nodes, whose gates load them with a few fF each.
+* Static CMOS inverters from the pins: enb is power-down and lgb the normal gain. At 1 um and 2 um
+* by 0.13 um they switch the pull-downs and pull-ups of the bias nodes and the low-gain shunt's
+* gate.
 XMen_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMen_p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlg_n lgb lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlg_p lgb lg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* aonb = enb or lg, as a NOR and an inverter
-XMnor_na aon enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnor_nb aon lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnor_pa nor_mid enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMnor_pb aon lg nor_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMaon_n aonb aon vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMaon_p aonb aon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends lna_bias
