@@ -2954,12 +2954,13 @@ Low gain
 
 With lg at 1 the LNA must lose 10 to 14 dB of S21 at 5 GHz, keep S11 at -7 dB or less over the
 band, reach an IIP3 of at least 0 dBm on a transistor two-tone and draw no more than in normal mode,
-at every corner and code 15. The kept circuit turns M_B off and leaves M_A on: M_B's replica gate
-``nb`` is pulled to vss by an NMOS on lg in lna_bias, so that gb falls through Rb, and a 60 um PMOS
-switch from vdd on lgb with 0.3 um of rppd (about 47 ohm at typ in all) shunts out. M_A alone then
+at every corner and code 15. The kept circuit turns M_B off and halves M_A's current: M_B's
+replica gate ``nb`` is pulled to vss by an NMOS on lg in lna_bias, so that gb falls through Rb; a
+second replica of M_A joins the A gate diode when lg pulls its source to vss; and a 26 um PMOS
+switch from vdd on lgb with 1.0 um of rppd (about 100 ohm at typ in all) shunts out. M_A alone then
 carries the signal, the CG's gain to M_B no longer sets the third-order product, and the shunt takes
 the rest of the step behind the core, where it also lowers the follower's share of IM3. M_A's hold
-switches in the A gate section follow en rather than aon, because M_A stays on in low gain.
+switches in the A gate section follow en, because M_A stays on in low gain.
 
 Every figure in this entry comes from ngspice with the core extracted, at code 15. The low-gain
 step, S11 and the supply current come from a scratch S-parameter deck under build/ (both modes in
@@ -3025,6 +3026,12 @@ step at 5 GHz at its least and greatest corner and IIP3 at slow_cold unless name
      -
      -
      - 10.38 / not run
+   * - 9. 5 with M_A at half current (a second replica switched in), 26 um switch and 1.0 um of
+       rppd, kept
+     - 10.83 slow, 13.58 fast
+     - -8.33
+     - +2.27 (typ +4.30, slow +6.67)
+     - 10.71 / see below
 
 Attempts 1 to 4 stay near -2 dBm at slow_cold whatever is done to M_B or the CG. Halving A_CG
 again (1c) buys about 2 dB for a step past 14 dB, and a stronger M_B (2, 3) adds gain without
@@ -3033,13 +3040,21 @@ IIP3. In all of them the lower IM3 side stands 5 to 7 dB above the upper, so a p
 sides are equal within 1.4 dB and IIP3 rises by 5 to 10 dB. Attempt 1 was committed first
 (0c00292) and is superseded.
 
-The shunt at out costs normal-mode gain at the band edges: its drain junction and overlap, an
-estimated 30 to 40 fF on out, lower the least S21 at slow and code 8 from 10.89 to 10.25 dB and raise the in-band
-ripple at slow from 2.40 to 2.90 dB. Attempt 1 cost NF instead (4.89 dB at slow), which leaves less
-room at the crossings than S21 does. A narrower switch holds the normal S21 (attempt 7 at 20 um,
-10.83 dB) but lets the step spread past the 4 dB window, because M_A alone carries more of the
-normal-mode gain at slow than at fast. L_pk at 3.7 nH would give back 0.13 dB at slow and code 8
-but retunes the load of "Flatness", and was not taken here.
+The shunt at out costs normal-mode gain at the band edges. In attempt 5 the 60 um switch's drain
+junction and overlap (an estimated 30 to 40 fF on out) lowered the least S21 at slow and code 8
+from 10.89 to 10.25 dB. A scratch sweep with the switch taken out alone gave 10.89 dB back, so the
+resistor costs nothing. Under process statistics that loss would have put 8 of the 30 samples of
+``make statmc`` at 85 C and 1.08 V below 10 dB (their least S21 was 10.33 to 10.65 dB), so the
+switch had to shrink. A narrower switch alone (attempt 7, and a scratch sweep at 30 um: step 8.1
+dB at slow and 12.8 dB at fast) lets the step spread past the 4 dB window, because the switch's
+resistance rises at slow, where M_A alone already carries the least share of the normal gain.
+Attempt 9 takes about 5 dB of the step from M_A's current, whose ratio holds at every corner, and
+leaves the shunt to a resistor that outweighs the switch and follows the rppd load. The least S21
+at slow and code 8 is then 10.71 dB, and the step spans 10.8 to 13.6 dB. IIP3 at slow_cold falls
+to +2.27 dBm, because M_A at half current sits nearer weak inversion there, about the same margin
+as attempt 5 had at slow (+2.31 dBm). Attempt 9 is the kept circuit. Its figures come from a
+scratch S-parameter deck for the step and the normal S21, and from ``signoff sim
+signoff/lna.toml twotone_lg`` for IIP3.
 
 Normal-mode rows with the kept low-gain circuit, ``signoff sim signoff/lna.toml BENCH`` at every
 corner unless named, core extracted (before the low-gain circuit in brackets, from "Flatness"):
