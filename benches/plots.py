@@ -170,3 +170,22 @@ def iip3(results, limit, netlist, folder):
     axes.set_title(f"IIP3, twotone bench at every corner, code 15, {netlist}")
     axes.legend()
     return save(figure, folder, "twotone_iip3.png")
+
+
+def wake_up(envelopes, limit_ns, netlist, folder):
+    """5 GHz output envelope after en rises, against its settled amplitude, at every corner."""
+    figure, axes = new_axes()
+    for corner, (times_ns, relative_db, wake_ns) in envelopes.items():
+        axes.plot(times_ns, relative_db, color=COLOURS[corner], linewidth=1,
+                  label=f"{corner}, {wake_ns:.0f} ns")
+    for level in (-1, 1):
+        axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(limit_ns, color="black", linestyle=":", linewidth=1,
+                 label=f"own row {limit_ns:g} ns")
+    axes.set_ylim(-12, 3)
+    axes.set_xlim(0, 1100)
+    axes.set_xlabel("time after en rises (ns)")
+    axes.set_ylabel("5 GHz output less settled (dB)")
+    axes.set_title(f"Wake-up from power-down, -30 dBm tone from en rising, code 15, {netlist}")
+    legend_below(axes, columns=5)
+    return save(figure, folder, "wake_up.png")

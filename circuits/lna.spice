@@ -69,7 +69,7 @@ Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 * about 15 fF at out, which costs 0.18 dB of the least S21 at slow; the 60 um switch that took
 * the whole step behind M_B alone cost 0.65 dB (doc/design_notes.rst, Low gain).
 XMlg lgd lgb vdd vdd sg13_lv_pmos w=26u l=0.13u ng=13 as=5.2p ad=4.94p ps=33u pd=30.9u
-XRlg lgd out vss rppd w=4u l=1.0u
+XRlg lgd out vss rppd w=4u l=1.2u
 
 * wire loads outside the core, estimated from the floorplan
 Xwrfin rfi vss cparasitic c=20f

@@ -230,11 +230,13 @@ XMra_off na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * 4 um holds nb at 20 to 53 mV (fast, slow).
 XMb_off nb lg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * M_A at half current: a second replica, equal to Mra under its own cascode finger, joins the
-* diode when lg pulls its source to vss, so that na sees twice the replica width. The ratio holds
-* over the corners, and the switch at the source, 20 um for 3 mV, adds no drain load to na.
-XMrca_lg na vcas xa_lg vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XMra_lg xa_lg na sa_lg vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMsa_lg sa_lg lg vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.4p ad=3.4p ps=28u pd=21u
+* diode when lg closes the switch above it, so that na sees twice the replica width and the ratio
+* holds over the corners. The switch sits at the top, so that with lg low the replica's own
+* conduction holds its nodes at vss; with the switch at the foot they floated between off
+* devices, and one mismatch sample of trim_mc found no operating point at 85 C.
+XMsa_lg na lg da_lg vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.4p ad=3.4p ps=28u pd=21u
+XMrca_lg da_lg vcas xa_lg vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMra_lg xa_lg na vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * power-down
 * Feet of the reference input, 5:1 like the currents, so that both drops match

@@ -91,13 +91,8 @@ Ports
 Every bias current is mirrored from iref, so the macro has no start-up circuit and no clock. Drive
 the code pins with static levels before you measure.
 
-With en low every current of the macro stops. The macro opens its reference input, so the iref
-pin rises to VDD and a reference that sources the pin from VDD delivers no current. With such a
-reference (a PMOS mirror in the ``modes`` bench) the supply current in power-down, the reference's
-output included, is 0.059 uA at typ and at most 0.131 uA over the corners (slow). After en rises,
-the 5 GHz output is within 1 dB of its settled amplitude in 540 ns at worst (slow_cold), and the
-bias settles 472 to 596 ns after a supply ramp. Both come from ``signoff sim signoff/lna.toml
-modes`` with the core extracted.
+The en pin switches the macro off and lg to its low-gain mode. The section Modes gives what each
+mode does, what the system does with iref in power-down, and the figures of both modes.
 
 Electrical characteristics
 --------------------------
@@ -229,60 +224,62 @@ transistors, doc/model.rst discusses the difference.
 
 .. include:: linearity_results.rst
 
-Low gain
-~~~~~~~~
+Modes
+~~~~~
 
-Drive lg to VDD for strong in-band signals, such as a 5 GHz WLAN blocker. M_B is then switched
-off, so M_A alone carries the signal, and a switched resistor shunts the cascode output. The
-input match stays with the CG device. The table gives each corner at code 15, with the core
-extracted. S21, S11 and NF come from a scratch deck with both modes in one run (the ``sp`` and
-``trim`` arithmetic, ``signoff sim`` on a configuration that includes ``signoff/lna.toml``), IIP3
-from ``signoff sim signoff/lna.toml twotone_lg`` (two tones of -20 dBm, read as in normal mode),
-and the current from the operating point of the same scratch deck (in brackets, the normal-mode
-average of the ``tran`` bench over its window).
+Two static pins set the mode. Switch them like the code pins, with CMOS levels.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - S21 at 5 GHz (dB)
-     - Step from normal (dB)
-     - S11, 3.1 to 7 GHz (dB)
-     - NF at 5 GHz / worst in band (dB)
-     - IIP3 (dBm)
-     - Supply current (mA)
-   * - typ
-     - 2.50
-     - 12.28
-     - -7.61
-     - 6.76 / 7.38
-     - +10.99
-     - 14.08 (15.64)
-   * - slow
-     - 3.18
-     - 10.38
-     - -7.74
-     - 7.06 / 7.66
-     - +2.31
-     - 14.63 (16.37)
-   * - slow_cold
-     - 2.32
-     - 11.93
-     - -7.68
-     - 6.47 / 7.14
-     - +6.95
-     - 11.59 (12.82)
-   * - fast
-     - 1.81
-     - 13.58
-     - -7.41
-     - 6.53 / 7.15
-     - +7.10
-     - 13.98 (15.40)
+   * - Mode
+     - en
+     - lg
+     - Use
+   * - normal
+     - 1
+     - 0
+     - every row of the electrical characteristics
+   * - low gain
+     - 1
+     - 1
+     - strong in-band signals, such as a 5 GHz WLAN blocker
+   * - power-down
+     - 0
+     - 0 or 1
+     - between packets of a duty-cycled receiver
 
-The row ``iip3_low_gain`` of signoff/lna.toml holds IIP3 at 0 dBm or more at every corner. The
-step (10 to 14 dB) and S11 (-7 dB or less) in low gain have no row yet. NF in low gain is printed
-only: it rises by about 3 dB, because M_B no longer cancels the CG noise.
+In power-down every current of the macro stops and every bias node is held at a rail. The macro
+opens its reference input at the feet of the input resistors, so the iref pin rises to VDD. A
+reference that sources the pin from VDD (a PMOS mirror, as the ``modes`` bench models it) then
+delivers no current, and you can leave it running. A reference that forces a fixed current into
+the pin drives the pin to its own compliance instead, so switch such a reference off with en.
+The two resistor strings of the CG loop and the core reference's resistor have en-driven switches
+at their feet, so no resistor path from VDD to VSS stays closed (the design notes list every
+path). The power-down current below is taken from a transient that starts at the power-down
+operating point and counts the bench reference's output device.
+
+When en rises, the bias restarts as it does after a supply ramp, with no start-up circuit, and the
+5 GHz output reaches its settled amplitude within the time in the table. The ``modes`` bench
+also runs a supply ramp and every change between the three modes with coarse steps, and checks
+that each bias node settles within 5 mV of the operating point of the mode it enters.
+
+In low gain M_B is switched off and M_A runs at half its current, so M_A alone carries the signal
+and the CG's gain to M_B no longer sets the third-order product. A switched resistor from VDD
+shunts the cascode output for the rest of the step. The input match stays with the CG device. NF
+rises by about 3 dB, because M_B no longer cancels the CG noise, and has no row. The rows
+``lg_s21_step``, ``lg_s11_max``, ``lg_power_delta`` and ``iip3_low_gain`` of signoff/lna.toml
+hold the step at 10 to 14 dB, S11 at -7 dB or less, the power at no more than in normal mode and
+IIP3 at 0 dBm or more at every corner; ``off_current`` holds the power-down current at 1 uA or
+less at typ, and ``wake`` the wake-up at 1 us or less at every corner.
+
+.. include:: modes_results.rst
+
+.. figure:: figures/wake_up.png
+   :width: 600px
+
+   5 GHz output after en rises from power-down, against its settled amplitude, at every corner
+   (``signoff sim signoff/lna.toml modes``, core extracted). The dashed lines mark 1 dB.
 
 Compression
 ~~~~~~~~~~~

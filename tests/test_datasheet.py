@@ -836,3 +836,64 @@ def test_noise_table_orders_by_the_first_corner(reverse):
     assert text.index("xcore.xma") < text.index("xcore.xrcg") < text.index("``xlin``")
     assert "     - 0.095\n     - 0.080" in text
     assert "     - 2.55\n     - 3.80" in text
+
+
+# Modes section
+
+def modes_run(tmp_path, corner, printed, envelope_rows=None):
+    folder = datasheet.spec_folder("modes", tmp_path) / "modes" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    if envelope_rows is not None:
+        write_lines(folder / "modes_wake_envelope.dat", envelope_rows)
+    lowgain = datasheet.spec_folder("twotone_lg", tmp_path) / "twotone_lg" / corner
+    lowgain.mkdir(parents=True, exist_ok=True)
+    (lowgain / "run.log").write_text("iip3_dbm = 2.5\n")
+    return folder
+
+
+MODES_PRINTED = {name: 0.5 for name in datasheet.MODES_FIGURES}
+
+
+def test_wake_envelope_known_answer(tmp_path):
+    # settled 20 mV: 2 mV reads -20 dB, 20 mV reads 0 dB; en rises 10 ns into the run
+    rows = ["1.1e-08 0.002", "5.1e-07 0.02"]
+    printed = dict(MODES_PRINTED, wake_settled_mv=20.0, wake_ns=400.0)
+    modes_run(tmp_path, "typ", printed, rows)
+    times, relative, wake = datasheet.wake_envelope("typ", printed, tmp_path)
+    print(f"wake envelope: {times}, {relative}, {wake}")
+    assert times == pytest.approx([1.0, 500.0])
+    assert relative == pytest.approx([-20.0, 0.0])
+    assert wake == 400.0
+
+
+def test_wake_envelope_without_settled_amplitude_refused(tmp_path):
+    modes_run(tmp_path, "typ", MODES_PRINTED, ["1e-08 0.01"])
+    with pytest.raises(DataError):
+        datasheet.wake_envelope("typ", dict(MODES_PRINTED, wake_ns=1.0), tmp_path)
+
+
+def test_garbled_wake_envelope_refused(tmp_path):
+    printed = dict(MODES_PRINTED, wake_settled_mv=20.0, wake_ns=400.0)
+    modes_run(tmp_path, "typ", printed, ["1e-08 zero"])
+    with pytest.raises(DataError):
+        datasheet.wake_envelope("typ", printed, tmp_path)
+
+
+def test_modes_table_scales_currents_to_nanoamperes(tmp_path):
+    printed = dict(MODES_PRINTED, i_iref_pd_ua=0.00111, off_current_ua=0.0587)
+    modes_run(tmp_path, "typ", printed)
+    results = datasheet.modes_results(["typ"], tmp_path)
+    text = datasheet.modes_rst(results, "test", "core extracted")
+    print(text)
+    assert "     - 1.11" in text
+    assert "     - 0.059" in text
+    assert "     - +2.50" in text
+
+
+def test_modes_figure_missing_refused(tmp_path):
+    printed = dict(MODES_PRINTED)
+    del printed["wake_ns"]
+    modes_run(tmp_path, "typ", printed)
+    with pytest.raises(DataError):
+        datasheet.modes_results(["typ"], tmp_path)
