@@ -2957,7 +2957,7 @@ band, reach an IIP3 of at least 0 dBm on a transistor two-tone and draw no more 
 at every corner and code 15. The kept circuit turns M_B off and halves M_A's current: M_B's
 replica gate ``nb`` is pulled to vss by an NMOS on lg in lna_bias, so that gb falls through Rb; a
 second replica of M_A joins the A gate diode when lg pulls its source to vss; and a 26 um PMOS
-switch from vdd on lgb with 1.0 um of rppd (about 100 ohm at typ in all) shunts out. M_A alone then
+switch from vdd on lgb with 1.2 um of rppd (about 115 ohm at typ in all) shunts out. M_A alone then
 carries the signal, the CG's gain to M_B no longer sets the third-order product, and the shunt takes
 the rest of the step behind the core, where it also lowers the follower's share of IM3. M_A's hold
 switches in the A gate section follow en, because M_A stays on in low gain.
@@ -3026,12 +3026,17 @@ step at 5 GHz at its least and greatest corner and IIP3 at slow_cold unless name
      -
      -
      - 10.38 / not run
-   * - 9. 5 with M_A at half current (a second replica switched in), 26 um switch and 1.0 um of
-       rppd, kept
+   * - 9. 5 with M_A at half current (a second replica switched in at its foot), 26 um switch
+       and 1.0 um of rppd
      - 10.83 slow, 13.58 fast
      - -8.33
      - +2.27 (typ +4.30, slow +6.67)
      - 10.71 / see below
+   * - 10. 9 with the replica's switch at its top and 1.2 um of rppd, kept
+     - 10.80 slow, 13.26 fast
+     - -8.35
+     - +2.16
+     - 10.70 / see below
 
 Attempts 1 to 4 stay near -2 dBm at slow_cold whatever is done to M_B or the CG. Halving A_CG
 again (1c) buys about 2 dB for a step past 14 dB, and a stronger M_B (2, 3) adds gain without
@@ -3052,9 +3057,16 @@ Attempt 9 takes about 5 dB of the step from M_A's current, whose ratio holds at 
 leaves the shunt to a resistor that outweighs the switch and follows the rppd load. The least S21
 at slow and code 8 is then 10.71 dB, and the step spans 10.8 to 13.6 dB. IIP3 at slow_cold falls
 to +2.27 dBm, because M_A at half current sits nearer weak inversion there, about the same margin
-as attempt 5 had at slow (+2.31 dBm). Attempt 9 is the kept circuit. Its figures come from a
-scratch S-parameter deck for the step and the normal S21, and from ``signoff sim
-signoff/lna.toml twotone_lg`` for IIP3.
+as attempt 5 had at slow (+2.31 dBm). Its figures come from a scratch S-parameter deck for the
+step and the normal S21, and from ``signoff sim signoff/lna.toml twotone_lg`` for IIP3.
+
+Attempt 9 switched the second replica in at its source. With lg low its two inner nodes then sat
+between off devices, and in ``make datasheet``'s trim_mc run one mismatch sample (slow, seed 25)
+found no operating point when the bench moved from 27 C to 85 C (gmin stepping failed). The switch
+now sits at the replica's top, between na and its cascode finger, so that with lg low the
+replica's own conduction holds both nodes at vss; the same sample's deck rerun by hand with that
+change converged. The step then rose by about 0.2 dB, and 1.2 um of rppd centres it in the window
+(attempt 10, the kept circuit).
 
 Normal-mode rows with the kept low-gain circuit, ``signoff sim signoff/lna.toml BENCH`` at every
 corner unless named, core extracted (before the low-gain circuit in brackets, from "Flatness"):
