@@ -2806,14 +2806,14 @@ normal mode judges, before the switches (the parent commit) and with them, from 
 The CG current stays 1.70 to 1.86 mA over the corners and the trim picks code 15 at slow and fast,
 as before.
 
-M_A's gate path (Mpd, Mpa, Mrca, Mra, nsum, na, C_a and R_a) has no hold yet. Its holds on aon and
-aonb belong to the low-gain circuit. Until they land, nsum and na rest on leakage. The power-down
-operating point puts na at 1.08 V at typ and slow, 0.56 V at fast and 0.12 V at slow_cold, and
-after a change into power-down ga is still 0.04 V (fast) to 0.52 V (typ) away from that point
-2 us later. This costs no current, because M_A's drain x has no path to VDD while M_C (gate vcas)
-and the bleed (gate vbl) are off. It does count in the wake-up, which starts from the power-down
-operating point with ga wherever leakage left it. The ``modes_settled`` row counts these two
-nodes and stays pending until the holds land.
+M_A's gate path (Mpd, Mpa, Mrca, Mra, nsum, na, C_a and R_a) had no hold in the first cut, so
+nsum and na rested on leakage. The power-down operating point put na at 1.08 V at typ and slow,
+0.56 V at fast and 0.12 V at slow_cold, and after a change into power-down ga was still 0.04 V
+(fast) to 0.52 V (typ) away from that point 2 us later. It cost no current, because M_A's drain x
+has no path to VDD while M_C and the bleed are off, but the wake-up started with ga wherever
+leakage had left it, and the ``modes_settled`` row counted the two nodes. The A gate section now
+pulls nsum to VDD (4 um PMOS on en) and na to VSS (1 um NMOS on enb), and the ``make datasheet``
+run reads no unsettled node at any corner.
 
 Resistor paths
 ~~~~~~~~~~~~~~
@@ -2850,6 +2850,8 @@ Every path from VDD to VSS through a resistor, and what opens it with en low:
      - M_C off, vcas at VSS
    * - R_BL, M_BL, then M_A or M_B
      - M_BL off, vbl at VDD
+   * - the low-gain switch and R_lg, then M_C
+     - M_C off, vcas at VSS (the switch itself follows lg, not en)
    * - R_sf (VDD to vsf), R_t (behind C_t)
      - no DC path: they end on a gate and a capacitor
 
@@ -2948,6 +2950,12 @@ low-gain step and power read 0 and the low-gain S11 and NF are those of normal m
 
 The changes into power-down settle within 118 ns at every node but ga. The changes between normal
 and low gain read 0, since lg drives nothing yet.
+
+With the low-gain circuit and M_A's holds in, the ``make datasheet JOBS=4`` run (doc/modes_results.rst,
+core extracted) reads a power-down current of 0.049, 0.128, 0.002 and 0.031 uA at typ, slow,
+slow_cold and fast, a wake-up of 435, 390, 549 and 465 ns, a power-up of 503, 476, 595 and 535 ns,
+and no unsettled node after any change of mode. The wake-up at typ and slow grew by about 100 ns,
+because ga now starts from VSS, where the hold keeps it, rather than from where leakage left it.
 
 Low gain
 --------
@@ -3068,26 +3076,26 @@ replica's own conduction holds both nodes at vss; the same sample's deck rerun b
 change converged. The step then rose by about 0.2 dB, and 1.2 um of rppd centres it in the window
 (attempt 10, the kept circuit).
 
-Normal-mode rows with the kept low-gain circuit, ``signoff sim signoff/lna.toml BENCH`` at every
-corner unless named, core extracted (before the low-gain circuit in brackets, from "Flatness"):
+Normal-mode rows with the kept low-gain circuit (attempt 10), from the ``make datasheet JOBS=4``
+run with the core extracted (before the low-gain circuit in brackets, from "Flatness"):
 
-- sp: S21 least, codes 8 / 15: typ 11.02 / 11.71 (11.84 / 12.52), slow 10.25 / 10.76 (10.89 /
-  11.40), slow_cold 10.24 / 10.98 (10.98 / 11.63), fast 11.37 / 12.05 (12.50 / 13.14). S11 worst
-  -7.67 dB at fast (-7.52). ``s21_flatness_db`` typ 3.15, slow 2.90, slow_cold 3.34, fast 3.44.
-  mu at least 1.022.
-- trim at slow and fast: code 15, NF worst in band after the pick 4.81 and 3.81 dB (4.75 and
-  3.76), S21 at the pick 10.76 and 12.05 dB.
-- twotone: -7.77, -8.48, -8.21 and -7.32 dBm at typ, slow, slow_cold and fast (see the next entry
-  for the deck).
-- model at slow_cold: IIP3 -8.19 dBm (-8.37), S21 error 0.025 dB.
-- tran: 14.62, 13.40, 14.10 and 15.24 dB.
-- op: unchanged, because the switches are off in normal mode (headroom 64.5 mV at slow, swing
-  383 mV at slow_cold, CG current 1.70 to 1.86 mA). power at typ 18.75 mW.
+- sp: S21 least, codes 8 / 15: typ 11.51 / 12.18 (11.84 / 12.52), slow 10.70 / 11.19 (10.89 /
+  11.40), slow_cold 10.78 / 11.50 (10.98 / 11.63), fast 11.92 / 12.58 (12.50 / 13.14). S11 worst
+  -7.61 dB at fast (-7.52). ``s21_flatness_db`` typ 2.75, slow 2.50, slow_cold 2.89, fast 3.02.
+  Gain spread 3.66 dB (3.59).
+- trim: code 15 at every corner, NF worst in band after the pick 4.18, 4.78, 3.97 and 3.79 dB
+  (4.15, 4.75, 3.94 and 3.76).
+- twotone: -7.85, -8.55, -8.24 and -7.47 dBm (-7.87, -8.56, -8.55 and -7.51).
+- model: IIP3 -7.97, -8.68, -8.28 and -7.57 dBm (-8.02, -8.73, -8.37 and -7.60).
+- tran: 14.78, 13.53, 14.23 and 15.44 dB.
+- op: least V_DS margin 64.9 mV at slow, downswing 383.5 mV at slow_cold, CG current 1.70 to
+  1.86 mA. power at typ 18.73 mW (18.75).
 
-The least S21 at code 8 now sits 0.24 dB over its limit at slow and slow_cold, against the plan's
-10.5 dB target. ``make crossings`` was not run on this circuit. Before it, the crossings at ss,
-85 C and 1.08 V gave 10.69 to 10.89 dB at codes 8 and 15, so a loss like the one at slow would
-leave them near 10.05 dB.
+The least S21 at code 8 meets the plan's 10.5 dB target by 0.20 dB at slow and 0.28 dB at
+slow_cold, after 0.19 and 0.20 dB went to the switch. ``make crossings`` and ``make statmc`` were
+not rerun on this circuit. Before it, the crossings at ss, 85 C and 1.08 V gave 10.69 to 10.89 dB
+at codes 8 and 15, and the least S21 over the 30 process samples at 85 C and 1.08 V was 10.33 dB;
+a loss like the one at slow would leave them near 10.5 and 10.14 dB.
 
 Transients from the operating point
 -----------------------------------

@@ -355,7 +355,7 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The plan for the product revision was worked by hand with the kit's equations and the project's
-gm/ID tables, and no simulation was run. The two cases below bear on the rows of this revision.
+gm/ID tables, and no simulation was run. The three cases below bear on the rows of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +366,20 @@ gm/ID tables, and no simulation was run. The two cases below bear on the rows of
      - Severity
      - Fix
      - Covered by
+   * - R6.1
+     - Power-down with the bench still feeding iref: 100 uA behind 10 Mohm sends the pin towards
+       1 kV when the macro opens the reference path, and a path shunted to vss passes 100 uA that
+       I(vdd) never shows, so a 1 uA row would pass while a receiver feeding iref from VDD draws
+       about 101 uA.
+     - high
+     - The benches model the reference as a PMOS mirror from VDD whose output current counts in
+       the power-down figure; en cuts the iref path inside the macro; the bench prints V(iref)
+       and I(iref); the datasheet says what the system does with iref in power-down.
+     - ``modes`` at every corner: en opens NMOS feet under the input resistors, the pin rises to
+       VDD and the mirror's output delivers about 1 nA. Supply current in power-down 0.049 uA at
+       typ (own row, at most 1 uA), printed at every corner with V(iref), I(iref) and the
+       branches. The datasheet's "Modes" says to leave a VDD-sourced reference running or to
+       switch a forced reference off with en. Closed.
    * - R6.2
      - cap_rfcmim hangs its substrate network on its MINUS pin, which is ga, gb, gsf and rfout.
        At 7 GHz C_A's network adds about 31 fF and 0.2 mS at the input, which moves S11 at fast
@@ -566,12 +580,18 @@ macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pen
      - Power-down draws 15.2 uA through the CG loop's resistor strings.
      - medium
      - An en-driven switch at the foot of each string.
-     - Open: the power-down mode is not built (``modes`` in ``signoff/pending``).
+     - NMOS feet on en under Rdr2 and Rdf2, equal so that the 0.6 division holds, and under Rin,
+       Rp and Rpt; the design notes ("Power-down") list every resistor path from VDD to VSS and
+       how it opens. ``modes`` prints the power-down current by branch at every corner: the
+       dividers draw under 1 nA and the whole macro 0.049 uA at typ. Closed.
    * - R8.7
      - CI will not fit its budget once the macro is drawn.
      - medium
      - Transients start from the operating point; bias DC fingers cut before the layout lands.
      - tran, twotone and twotone_lg start from the operating point with the tones on at t = 0
        (about 35, 100 and 110 s a corner on the present netlist, against about 6.5 and 10 min
-       before) and set ``minutes``. Open for the drawn blocks and the wake-up bench (``blocks``
-       and ``modes`` in ``signoff/pending``).
+       before) and set ``minutes``. The ``modes`` bench shows power-up once a corner with coarse
+       steps and starts its wake-up at the power-down operating point with the tone switched on
+       at en rising, for 1.1 us (about 7 to 8 min a corner, ``minutes`` 15). The bias's DC
+       fingers are cut when the bias is drawn, which stays open with ``blocks`` in
+       ``signoff/pending``.

@@ -51,55 +51,61 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 
 ## Results
 
-The figures below come from one `make datasheet JOBS=4` run on this circuit (18 min of wall time).
+The figures below come from one `make datasheet JOBS=4` run on this circuit (19 min of wall time).
 That run ran every bench of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at
 each corner of `signoff/lna.limits.toml`. The corners pair the passives the way this circuit is
 worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest); slow_cold
 is ss, 1.08 V, -20 C with wcs passives (gain highest, so IIP3 lowest); fast is ff, 1.32 V, -20 C
 with wcs passives (match worst). signoff/lna.toml lists lna_core with its drawn layout, so every
-figure is simulated with the core extracted from its layout (capacitance only) and the bias cell,
-the follower and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the
-core's schematic, because the kit draws mismatch once per instance and the extraction has one
-instance a finger. NF is referred to 290 K. The trim procedure fits the 16 codes with a parabola
-and picks code 15 at every corner (the raw minimum of the tester data is code 11). IIP3 on the
-model comes from the Verilog-A model whose parameters the model bench fits at each corner from the
-extracted core and the follower (doc/model.rst). doc/datasheet.rst and its generated tables give
-every row with its corner.
+figure is simulated with the core extracted from its layout (capacitance only) and the bias cell
+with its mode switches, the follower and the coils as schematics. The mismatch rows are the
+exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per instance
+and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure fits the
+16 codes with a parabola and picks code 15 at every corner. IIP3 on the model comes from the
+Verilog-A model whose parameters the model bench fits at each corner from the extracted core and
+the follower (doc/model.rst). doc/datasheet.rst and its generated tables give every row with its
+corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.84 | 10.89 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.75 | -7.52 | fast |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.51 | 10.70 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.85 | -7.61 | fast |
 | stability mu, 0.1 to 30 GHz | at least 1 | 1.024 | 1.022 | slow |
-| NF worst in band after trim (dB) | at most 5 | 4.15 | 4.75 | slow |
-| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.69 | | typ only |
+| NF worst in band after trim (dB) | at most 5 | 4.18 | 4.78 | slow |
+| NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.70 | | typ only |
 | trim penalty (dB) | at most 0.3 | 0 | 0 | every corner |
-| S21 at the picked code (dB) | at least 10 | 12.52 | 11.40 | slow |
+| S21 at the picked code (dB) | at least 10 | 12.18 | 11.19 | slow |
 | NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
 | samples whose pick leaves NF at 5 GHz above code 8's | none | | 0 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 11.00, -7.99 | slow |
-| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -8.02 | -8.73 | slow |
-| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.060 | 0.060 | typ |
-| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.87 | -8.56 | slow |
-| power at code 15 (mW) | at most 20 | 18.75 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.91 | 13.64 | slow |
-| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 205 | 64.5 | slow |
-| downswing at the cascode output (mV) | own, at least 300 | | 383 | slow_cold |
-| in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.51 | 2.86 | slow_cold |
-| S22, 3.1 to 7 GHz (dB) | none | -8.29 | -7.52 | fast |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 11.09, -8.09 | slow |
+| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -7.97 | -8.68 | slow |
+| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.021 | 0.034 | slow |
+| model S21, S11 and NF less transistors, 3.1 to 7 GHz, codes 0, 8, 15, both modes (dB) | own, 1, 1 and 0.5 | 0.06, 0.23, 0.06 | 0.08, 0.24, 0.08 | slow_cold, slow, slow_cold |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.85 | -8.55 | slow |
+| power at code 15 (mW) | at most 20 | 18.73 | | typ only |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.78 | 13.53 | slow |
+| least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 205 | 64.9 | slow |
+| downswing at the cascode output (mV) | own, at least 300 | | 384 | slow_cold |
+| power-down supply current, bench reference included (uA) | own, at most 1 at typ | 0.049 | 0.128 | slow (printed) |
+| wake-up from en rising to within 1 dB at 5 GHz (ns) | own, at most 1000 | 435 | 549 | slow_cold |
+| low gain: S21 step at 5 GHz from normal (dB) | own, 10 to 14 | 12.51 | 10.80, 13.29 | slow, fast |
+| low gain: S11, 3.1 to 7 GHz (dB) | own, at most -7 | -8.69 | -8.32 | fast |
+| low gain: IIP3 at 5 GHz, transistor two-tone (dBm) | own, at least 0 | +4.20 | +2.16 | slow_cold |
+| low gain: power less normal (mW) | own, at most 0 | -5.4 | -3.8 | slow_cold |
+| in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.75 | 3.02 | fast |
+| S22, 3.1 to 7 GHz (dB) | none | -8.32 | -7.53 | fast |
 
-The low-gain mode (lg at 1) and the transients from the operating point came after that run.
-With the low-gain shunt in place the least S21 at code 8 falls to 10.25 dB at slow and 10.24 dB at
-slow_cold, NF after the pick at slow rises to 4.81 dB, and the transistor two-tone reads -7.77 to
--8.48 dBm (`signoff sim`, core extracted, doc/design_notes.rst "Low gain"). In low gain S21 at
-5 GHz lies 10.4 to 13.6 dB below normal, S11 stays at -7.4 dB or less and IIP3 is +2.3 dBm or more
-(`twotone_lg`, own row at 0 dBm).
+In low gain NF worst in band is 8.5 to 9.0 dB (printed, no row), because M_B no longer cancels the
+CG noise and M_A runs at half its current. The datasheet's "Modes" gives both modes at every corner
+and the wake-up transient, and "Compression" the input power sweep with the input 1 dB
+compression point in both modes.
 
 The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold and code 15,
-14.47 dB, less the band minimum at slow, 10.89 dB) is 3.59 dB (doc/gain_spread.rst). NF after the
-pick at slow (4.75 dB) misses the 4.7 dB target of the plan's margins, which every other row meets
-at the locked corners; doc/design_notes.rst ("Flatness") gives the attempts. The stretch row is
-missed by 0.19 dB and gates nothing.
+14.36 dB, less the band minimum at slow, 10.70 dB) is 3.66 dB (doc/gain_spread.rst). NF after the
+pick at slow (4.78 dB) misses the 4.7 dB target of the plan's margins, which every other row meets
+at the locked corners; doc/design_notes.rst ("Flatness") gives the attempts. The low-gain switch
+at the cascode output costs 0.19 dB of the least S21 at slow ("Low gain"). The stretch row is
+missed by 0.20 dB and gates nothing.
 
 `make crossings` ran the other pairings of the corners, and the resistor families set apart (rhigh
 and rppd each at bcs and at wcs with the other typical), on this circuit with the core extracted
