@@ -132,8 +132,8 @@ The passives are paired the way this circuit is worst. Its gain and NF fall with
 R_D and R_CG are 10 % low at bcs), so slow takes bcs, and its match is worst with wcs, so fast
 takes wcs. The plots and generated tables of this document come from one ``make datasheet JOBS=4``
 run on the present circuit (the load with its trap, the core reference from a V_GS difference over
-rppd, the follower's 112-finger sink, the DAC's 23 base units), with the core extracted. It took
-18 min of wall time.
+rppd, the follower's 112-finger sink, the DAC's 23 base units, the power-down and low-gain
+switches), with the core extracted. It took 19 min of wall time.
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
@@ -267,7 +267,8 @@ that each bias node settles within 5 mV of the operating point of the mode it en
 In low gain M_B is switched off and M_A runs at half its current, so M_A alone carries the signal
 and the CG's gain to M_B no longer sets the third-order product. A switched resistor from VDD
 shunts the cascode output for the rest of the step. The input match stays with the CG device. NF
-rises by about 3 dB, because M_B no longer cancels the CG noise, and has no row. The rows
+rises by about 4.5 dB, because M_B no longer cancels the CG noise and M_A runs at half its
+current, and has no row. The rows
 ``lg_s21_step``, ``lg_s11_max``, ``lg_power_delta`` and ``iip3_low_gain`` of signoff/lna.toml
 hold the step at 10 to 14 dB, S11 at -7 dB or less, the power at no more than in normal mode and
 IIP3 at 0 dBm or more at every corner; ``off_current`` holds the power-down current at 1 uA or

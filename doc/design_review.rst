@@ -317,9 +317,9 @@ was seen in a simulation, and the figures are the ones measured then.
      - Built: the model carries an input network, Gm(s), the load, A_F(s) and two noise
        sources, with the code and lg as parameters (doc/model.rst), and the ``model`` bench
        prints the band errors of S21, S11 and NF beside the locked rows, judged by the own rows
-       model_s21_band, model_s11_band and model_nf_band. Met at each corner in ``signoff sim
-       signoff/lna.toml model``. The low-gain circuit is not in yet, so lg = 1 is fitted and
-       judged on the normal circuit until it lands.
+       model_s21_band, model_s11_band and model_nf_band. With both gain modes in the circuit,
+       the ``make datasheet JOBS=4`` run reads at most 0.079, 0.243 and 0.075 dB over the
+       corners. Closed.
    * - R5.6
      - Linearity was read from one input level of -30 dBm a tone, with no check that IM3 rises
        3 dB per dB, and the datasheet had no compression point.
@@ -515,8 +515,9 @@ locked corners cannot show: the resistor families drawn apart, NF's worst crossi
 the response inside the gain spread, and power and yield over the kit's global process statistics.
 R8.1 to R8.5 below were answered by the core reference from a V_GS difference over rppd, the load's
 in-band trap and the follower's 112-finger sink (doc/design_notes.rst, "Core reference from a V_GS
-difference" and "Flatness"). R8.6 and R8.7 concern the power-down mode and the time of a drawn
-macro, and stay open with those parts (``modes`` and ``blocks`` in ``signoff/pending``).
+difference" and "Flatness"). R8.6 was answered by the power-down switches ("Power-down"); R8.7,
+the time of a drawn macro, is answered for the transients and stays open with the drawing of the
+remaining blocks (``blocks`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

@@ -234,26 +234,21 @@ The low-gain mode
 -----------------
 
 Every band run is made at lg = 0 and at lg = 1, and every band parameter is fitted in each mode
-from its own runs. Until the low-gain circuit is in circuits/, lg = 1 drives the mode logic of
-lna_bias and nothing else, so the runs of both modes agree to about 1e-9. Their fits can still
-differ a little where the input network's starts land apart (an S11 fit error of 0.154 dB at
-lg = 0 and 0.188 dB at lg = 1, code 0, slow_cold). Once the low-gain
-circuit is in, you refit by running the bench again (``make model``, then
-``signoff sim signoff/lna.toml model --corner C`` at each corner). Nothing in the bench names the
-low-gain circuit, so it needs no change, provided that the mode still switches with the lg pin
-alone. Two things stay fitted in normal gain only: the third-order terms, so the model's IIP3 in
-low gain is not that of the low-gain circuit, and the follower runs, which keep the core out and
-drive out from an ideal source. If the low-gain step is placed between the core and out, the
-core run sees it and the model carries it in Gm(s) and the load.
+from its own runs. Nothing in the bench names the low-gain circuit (M_B off, M_A at half its
+current and the switched shunt at out, circuits/lna.spice and circuits/lna_bias.spice): the block
+runs drive the lg pin, so the core run sees the step in Gm(s) and the load. Two things stay fitted
+in normal gain only: the third-order terms, so the model's IIP3 in low gain is not that of the
+low-gain circuit (the ``twotone_lg`` bench gives it on transistors), and the follower runs, which
+keep the core out and drive out from an ideal source.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/lna.toml model --corner C`` at each corner on
-this model (commit 5ebd996, one corner at a time, two at most at
-once), with the core extracted from its layout as signoff/lna.toml lists it, and the
-bias cell, the follower and the coils as schematics. Both sides of every band figure come from the
-same run.
+The figures below come from the ``model`` bench of one ``make datasheet JOBS=4`` run
+(``signoff sim signoff/lna.toml model -j 4``, 257 s of wall time for the four corners side by
+side) on the circuit with both gain modes, with the core extracted from its layout as
+signoff/lna.toml lists it, and the bias cell, the follower and the coils as schematics. Both sides
+of every band figure come from the same run.
 
 .. list-table:: The model against the transistors (core extracted)
    :header-rows: 1
@@ -264,50 +259,45 @@ same run.
      - S21 band error (dB)
      - S11 band error (dB)
      - NF band error (dB)
-     - Wall time (min:s)
    * - typ
-     - -8.02
-     - 0.026
-     - 0.084
-     - 0.230
-     - 0.035
-     - 3:16
+     - -7.97
+     - 0.021
+     - 0.061
+     - 0.229
+     - 0.057
    * - slow
-     - -8.73
-     - 0.040
-     - 0.079
-     - 0.230
-     - 0.048
-     - 3:11
+     - -8.68
+     - 0.034
+     - 0.065
+     - 0.243
+     - 0.074
    * - slow_cold
-     - -8.36
-     - 0.029
-     - 0.096
-     - 0.250
-     - 0.046
-     - 3:40
-   * - fast
-     - -7.63
-     - 0.012
+     - -8.28
+     - 0.022
+     - 0.079
+     - 0.235
      - 0.075
-     - 0.192
-     - 0.031
-     - 3:15
+   * - fast
+     - -7.57
+     - 0.006
+     - 0.065
+     - 0.174
+     - 0.058
    * - limit
      - at least -10
      - at most 1
      - at most 1
      - at most 1
      - at most 0.5
-     -
 
-Every largest band error lies at a band edge, at 3.1 GHz for S21 and S11 and at 3.1 or 7 GHz for
-NF. With the 5 GHz fit the model read -8.02, -8.73, -8.37 and -7.60 dBm of IIP3 and 0.050 to
-0.060 dB of S21 error (the ``make datasheet`` run in the tables below), so the band terms moved
-the IIP3 by 0.03 dB at most. The runs each took 3 to 3.7 minutes of wall time on one thread, of
-which 139 to 170 s went into the core's two-tone, 30 to 34 s into the follower's, and 10 to 12 s
-into every band run together (core, follower, model and transistors, twelve AC and twelve noise
-sweeps of the LNA). Before the band terms the bench took about 3 minutes at typ.
+Every largest band error lies at a band edge: S21 at 3.1 or 7 GHz in normal gain, S11 at 3.1 GHz
+at code 15 in normal gain, and NF at code 0 in low gain, at 3.1 GHz at three corners and 7 GHz at
+the fourth. Before the band terms, with the 5 GHz fit, the model read -8.02, -8.73, -8.37 and
+-7.60 dBm of IIP3, so the band terms and the low-gain switches together moved it by 0.09 dB at
+most. A model run takes 3 to 3.7 minutes of wall time on one thread, of which 139 to 170 s go into
+the core's two-tone, 30 to 34 s into the follower's, and 10 to 12 s into every band run together
+(core, follower, model and transistors, twelve AC and twelve noise sweeps of the LNA), timed one
+corner at a time on the circuit before the low-gain switches.
 
 The fit errors behind these figures, over the four corners: the load's rms relative error 0.005
 to 0.008, the largest relative error of Gm(s) 0.010 to 0.025 and of A_F(s) 0.0001, the input

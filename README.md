@@ -46,7 +46,7 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 | iref | in | bias reference, 100 uA sourced into the pin |
 | code3 code2 code1 code0 | in | trim code, static CMOS levels, code3 is the MSB |
 | en | in | 1: on, 0: power-down (static CMOS level) |
-| lg | in | 1: low gain (M_B off, output shunted), 0: normal gain, static CMOS level |
+| lg | in | 1: low gain (M_B off, M_A at half current, output shunted), 0: normal gain, static CMOS level |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
