@@ -64,10 +64,10 @@ Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 * low gain
 * With lg at 1 M_B is off and M_A runs at half its current, so M_A alone carries the signal and
 * the CG's gain to M_B no longer sets the IM3; R_lg with the switch shunts out for the rest of the
-* step. The switch is about 45 ohm at typ (0.3 mS/um at full V_SG, pmos_typ, L 0.13) beside R_lg's
-* 55 ohm. Off, it loads out with its junction and overlap: 20 um costs 0.09 dB of the least S21 at
-* slow and 0.45 dB at fast, and the 60 um switch that took the whole step behind M_B alone cost
-* 0.65 dB at slow. A narrower switch lets the step spread past 10 to 14 dB over the corners,
+* step. In triode at full V_SG the switch is about 80 ohm at typ beside R_lg's 55 ohm. Off, it
+* loads out with its junction and overlap: 20 um costs 0.08 dB of the least S21 at slow and
+* 0.45 dB at fast, and the 60 um switch that took the whole step behind M_B alone cost 0.65 dB at
+* slow. A narrower switch lets the step spread past 10 to 14 dB over the corners,
 * because its resistance follows the corner (doc/design_notes.rst, Low gain).
 XMlg lgd lgb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4p ad=3.8p ps=25.4u pd=23.8u
 XRlg lgd out vss rppd w=4u l=0.8u
