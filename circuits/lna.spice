@@ -65,7 +65,7 @@ Xfollower vdd vss out vsf vsn rfout gsf gsf_gate lna_follower
 * With lg at 1 M_B is off and M_A runs at half its current, so M_A alone carries the signal and
 * the CG's gain to M_B no longer sets the IM3; R_lg with the switch shunts out for the rest of the
 * step. In triode at full V_SG the switch is about 80 ohm at typ beside R_lg's 55 ohm. Off, it
-* loads out with its junction and overlap: 20 um costs 0.08 dB of the least S21 at slow and
+* loads out with its junction and overlap: 20 um costs 0.09 dB of the least S21 at slow and
 * 0.45 dB at fast, and the 60 um switch that took the whole step behind M_B alone cost 0.65 dB at
 * slow. A narrower switch lets the step spread past 10 to 14 dB over the corners,
 * because its resistance follows the corner (doc/design_notes.rst, Low gain).

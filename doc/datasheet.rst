@@ -367,8 +367,8 @@ paragraph below the table gives NF at the pick less NF at code 8 and at code 15.
 Over the 30 samples of the kit's process statistics (``make statmc``, core extracted, table in
 doc/statmc.rst), the procedure picks code 15 in 23 samples, and there the trim buys nothing over a
 fixed code 15. NF worst in band after the pick less NF worst in band at code 8 is -0.23 to
--0.04 dB at 85 C and 1.08 V, and less NF at code 15 it is 0.00 to +0.17 dB: in the 7 samples whose
-pick from the tester data at 27 C falls below code 15, the pick costs up to 0.17 dB against code
+-0.07 dB at 85 C and 1.08 V, and less NF at code 15 it is 0.00 to +0.14 dB: in the 7 samples whose
+pick from the tester data at 27 C falls below code 15, the pick costs up to 0.14 dB against code
 15 at the hot band edge. At slow over the mismatch samples the comparison is at 5 GHz, the figure
 of the yield row.
 
@@ -552,8 +552,10 @@ sheet parameters into each crossing's header: rhigh at bcs and at wcs with the o
 typical, and rppd (with the capacitors) at bcs and at wcs with rhigh typical, at the slow and fast
 corners' process, supply and temperature; the two-tone at slow_cold's with rhigh at bcs; and power
 at typ with each family at bcs. Its table, with every row's margin against the limit and against
-the plan's target, and the kick response at fast and slow_cold, is doc/crossings.rst. On the
-present circuit every crossing meets every row. The plan's targets are missed by NF after the pick
+the plan's target, and the kick response at fast and slow_cold, is doc/crossings.rst, from the circuit before the mode
+switches, where every crossing met every row. A run with the low-gain shunt at 26 um and 1.2 um of
+rppd, one step before the kept shunt, also met every limit at every crossing; its tables were not
+kept, and the kept circuit has not been run at the crossings. The plan's targets are missed by NF after the pick
 at 85 C and 1.08 V (up to 4.91 dB at ss with rppd and the capacitors at wcs, against 4.7 dB), by S11
 at ff, -20 C and 1.32 V (down to -7.37 dB with bcs passives, against -7.5 dB) and by power at typ
 with rppd at bcs (19.68 mW against 19.5 mW; the limit is 20 mW).
@@ -578,27 +580,31 @@ and at the pick, NF worst in band at the pick.
      - largest S11 (dB)
      - largest NF (dB)
    * - 85 C, 1.08 V
-     - 30 of 30
+     - 29 of 30 (target 29)
      - 5 of 30 (target 27)
-     - 10.33
-     - -7.76
-     - 4.96
+     - 9.95
+     - -7.85
+     - 4.99
    * - -20 C, 1.32 V
      - 30 of 30
      - 30 of 30
-     - 11.55
-     - -7.48
-     - 3.88
+     - 11.46
+     - -7.57
+     - 3.91
    * - 27 C, 1.2 V
      - 30 of 30
      - 30 of 30
-     - 11.23
-     - -7.59
-     - 4.32
+     - 10.96
+     - -7.68
+     - 4.34
 
-Power at 27 C, 1.2 V and code 15 over the same samples is 17.46 to 20.01 mW, beside 18.75 mW at
-the typ corner: 29 of 30 samples draw at most 20 mW. NF after the pick at 85 C and 1.08 V misses
-the plan's 4.7 dB in 25 of 30 samples, while every sample meets the 5 dB limit.
+Power at 27 C, 1.2 V and code 15 over the same samples is 17.45 to 20.00 mW, beside 18.73 mW at
+the typ corner: all 30 samples draw at most 20 mW. At 85 C and 1.08 V one sample (seed 6) has
+S21 of 9.95 dB at code 8: the low-gain switch's load on the cascode output costs 0.10 to
+0.44 dB of the least S21 there (0.37 dB on average against the run before the mode switches),
+more than the 0.09 dB it costs at the slow corner, whose passives are at bcs (design notes, "Low
+gain"). NF after the pick there misses the plan's 4.7 dB in 25 of 30 samples, while
+every sample meets the 5 dB limit.
 
 Input pad and ESD
 ~~~~~~~~~~~~~~~~~

@@ -2953,7 +2953,7 @@ and low gain read 0, since lg drives nothing yet.
 
 With the low-gain circuit and M_A's holds in, the ``make datasheet JOBS=4`` run (doc/modes_results.rst,
 core extracted) reads a power-down current of 0.049, 0.128, 0.002 and 0.031 uA at typ, slow,
-slow_cold and fast, a wake-up of 435, 390, 549 and 465 ns, a power-up of 503, 476, 595 and 535 ns,
+slow_cold and fast, a wake-up of 435, 390, 549 and 465 ns, a power-up of 502, 475, 595 and 536 ns,
 and no unsettled node after any change of mode. The wake-up at typ and slow grew by about 100 ns,
 because ga now starts from VSS, where the hold keeps it, rather than from where leakage left it.
 
@@ -3040,11 +3040,16 @@ step at 5 GHz at its least and greatest corner and IIP3 at slow_cold unless name
      - -8.33
      - +2.27 (typ +4.30, slow +6.67)
      - 10.71 / see below
-   * - 10. 9 with the replica's switch at its top and 1.2 um of rppd, kept
-     - 10.80 slow, 13.26 fast
-     - -8.35
-     - +2.16
-     - 10.70 / see below
+   * - 10. 9 with the replica's switch at its top and 1.2 um of rppd
+     - 10.80 slow, 13.29 fast
+     - -8.32
+     - +2.16 (typ +4.20, slow +6.13, fast +2.91)
+     - 10.70 / 4.78
+   * - 11. 10 with a 20 um switch and 0.8 um of rppd, kept
+     - 10.57 slow, 13.67 fast
+     - -8.36
+     - +2.01
+     - 10.81 / see below
 
 Attempts 1 to 4 stay near -2 dBm at slow_cold whatever is done to M_B or the CG. Halving A_CG
 again (1c) buys about 2 dB for a step past 14 dB, and a stronger M_B (2, 3) adds gain without
@@ -3073,10 +3078,19 @@ between off devices, and in ``make datasheet``'s trim_mc run one mismatch sample
 found no operating point when the bench moved from 27 C to 85 C (gmin stepping failed). The switch
 now sits at the replica's top, between na and its cascode finger, so that with lg low the
 replica's own conduction holds both nodes at vss; the same sample's deck rerun by hand with that
-change converged. The step then rose by about 0.2 dB, and 1.2 um of rppd centres it in the window
-(attempt 10, the kept circuit).
+change converged. The step then rose by about 0.2 dB, and 1.2 um of rppd centred it in the window
+(attempt 10).
 
-Normal-mode rows with the kept low-gain circuit (attempt 10), from the ``make datasheet JOBS=4``
+Attempt 10 still cost more normal S21 than the locked corners showed. The switch's load on out
+costs most where the load's impedance is highest: 0.19 dB of the least S21 at slow, 0.33 dB at typ
+and 0.58 dB at fast (``make datasheet``). ``make statmc`` at 85 C and 1.08 V, whose samples take
+typical passives, then lost 0.48 dB on average, and only 27 of its 30 samples kept S21 at 10 dB
+(least 9.84 dB, seed 6; the plan's target is 29). A 20 um switch with 0.8 um of rppd (attempt 11,
+the kept circuit) gives 0.11 dB of it back at slow and typ in a scratch sweep, and still holds the
+step inside the window at every corner, with 0.3 dB to spare at fast. 18 um with 0.6 um would have
+left 0.1 dB at fast, and 16 um with 0.4 um passes 14 dB there.
+
+Normal-mode rows with attempt 10, from the ``make datasheet JOBS=4``
 run with the core extracted (before the low-gain circuit in brackets, from "Flatness"):
 
 - sp: S21 least, codes 8 / 15: typ 11.51 / 12.18 (11.84 / 12.52), slow 10.70 / 11.19 (10.89 /
@@ -3091,11 +3105,21 @@ run with the core extracted (before the low-gain circuit in brackets, from "Flat
 - op: least V_DS margin 64.9 mV at slow, downswing 383.5 mV at slow_cold, CG current 1.70 to
   1.86 mA. power at typ 18.73 mW (18.75).
 
-The least S21 at code 8 meets the plan's 10.5 dB target by 0.20 dB at slow and 0.28 dB at
-slow_cold, after 0.19 and 0.20 dB went to the switch. ``make crossings`` and ``make statmc`` were
-not rerun on this circuit. Before it, the crossings at ss, 85 C and 1.08 V gave 10.69 to 10.89 dB
-at codes 8 and 15, and the least S21 over the 30 process samples at 85 C and 1.08 V was 10.33 dB;
-a loss like the one at slow would leave them near 10.5 and 10.14 dB.
+With attempt 10 ``make crossings`` met every limit at every crossing (its tables were not kept),
+and ``make statmc`` left the 27 of 30 samples at 85 C and 1.08 V given above.
+
+The kept circuit (attempt 11), from a second ``make datasheet JOBS=4`` run, core extracted:
+
+- sp: S21 least, codes 8 / 15: typ 11.62 / 12.30, slow 10.80 / 11.29, slow_cold 10.91 / 11.63,
+  fast 12.05 / 12.71. S11 worst -7.60 dB at fast. ``s21_flatness_db`` typ 2.67, slow 2.43,
+  slow_cold 2.80, fast 2.92. Gain spread 3.60 dB.
+- trim: code 15 at every corner, NF worst in band after the pick 4.17, 4.77, 3.97 and 3.78 dB.
+- twotone: -7.86, -8.56, -8.26 and -7.51 dBm; model IIP3 -7.98, -8.70, -8.30 and -7.62 dBm.
+- low gain (``modes``, ``twotone_lg``): step 12.57, 10.57, 12.49 and 13.69 dB, S11 at most
+  -8.33 dB, IIP3 +3.85, +7.44, +2.01 and +2.63 dBm, power 3.8 to 5.7 mW under normal.
+- ``make statmc`` at 85 C and 1.08 V: S21 holds 10 dB in 29 of 30 samples (least 9.95 dB, seed
+  6), against 30 of 30 before the mode switches; the switch still costs 0.10 to 0.44 dB there.
+  ``make crossings`` was not run on the kept circuit.
 
 Transients from the operating point
 -----------------------------------

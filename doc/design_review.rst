@@ -318,7 +318,7 @@ was seen in a simulation, and the figures are the ones measured then.
        sources, with the code and lg as parameters (doc/model.rst), and the ``model`` bench
        prints the band errors of S21, S11 and NF beside the locked rows, judged by the own rows
        model_s21_band, model_s11_band and model_nf_band. With both gain modes in the circuit,
-       the ``make datasheet JOBS=4`` run reads at most 0.079, 0.243 and 0.075 dB over the
+       the ``make datasheet JOBS=4`` run reads at most 0.079, 0.255 and 0.079 dB over the
        corners. Closed.
    * - R5.6
      - Linearity was read from one input level of -30 dBm a tone, with no check that IM3 rises

@@ -245,8 +245,8 @@ Results
 -------
 
 The figures below come from the ``model`` bench of one ``make datasheet JOBS=4`` run
-(``signoff sim signoff/lna.toml model -j 4``, 257 s of wall time for the four corners side by
-side) on the circuit with both gain modes, with the core extracted from its layout as
+(``signoff sim signoff/lna.toml model -j 4``, 296 s of wall time for the four corners side by
+side, beside other runs) on the circuit with both gain modes, with the core extracted from its layout as
 signoff/lna.toml lists it, and the bias cell, the follower and the coils as schematics. Both sides
 of every band figure come from the same run.
 
@@ -260,29 +260,29 @@ of every band figure come from the same run.
      - S11 band error (dB)
      - NF band error (dB)
    * - typ
-     - -7.97
-     - 0.021
-     - 0.061
-     - 0.229
-     - 0.057
-   * - slow
-     - -8.68
-     - 0.034
+     - -7.98
+     - 0.022
      - 0.065
-     - 0.243
-     - 0.074
+     - 0.230
+     - 0.058
+   * - slow
+     - -8.70
+     - 0.035
+     - 0.068
+     - 0.255
+     - 0.079
    * - slow_cold
-     - -8.28
+     - -8.30
      - 0.022
      - 0.079
-     - 0.235
-     - 0.075
+     - 0.244
+     - 0.078
    * - fast
-     - -7.57
-     - 0.006
+     - -7.62
+     - 0.007
      - 0.065
-     - 0.174
-     - 0.058
+     - 0.176
+     - 0.056
    * - limit
      - at least -10
      - at most 1
@@ -290,10 +290,10 @@ of every band figure come from the same run.
      - at most 1
      - at most 0.5
 
-Every largest band error lies at a band edge: S21 at 3.1 or 7 GHz in normal gain, S11 at 3.1 GHz
-at code 15 in normal gain, and NF at code 0 in low gain, at 3.1 GHz at three corners and 7 GHz at
-the fourth. Before the band terms, with the 5 GHz fit, the model read -8.02, -8.73, -8.37 and
--7.60 dBm of IIP3, so the band terms and the low-gain switches together moved it by 0.09 dB at
+Every largest band error lies at a band edge: S21 at 3.1 or 7 GHz at codes 0 and 8 in normal gain,
+S11 at 3.1 GHz at codes 8 and 15 in normal gain, and NF at code 0 in low gain, at 3.1 GHz at three
+corners and 7 GHz at the fourth. Before the band terms, with the 5 GHz fit, the model read -8.02, -8.73, -8.37 and
+-7.60 dBm of IIP3, so the band terms and the mode switches together moved it by 0.07 dB at
 most. A model run takes 3 to 3.7 minutes of wall time on one thread, of which 139 to 170 s go into
 the core's two-tone, 30 to 34 s into the follower's, and 10 to 12 s into every band run together
 (core, follower, model and transistors, twelve AC and twelve noise sweeps of the LNA), timed one

@@ -51,7 +51,8 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 
 ## Results
 
-The figures below come from one `make datasheet JOBS=4` run on this circuit (19 min of wall time).
+The figures below come from one `make datasheet` run on this circuit (`JOBS=4`, 24 min of wall time beside
+other runs).
 That run ran every bench of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at
 each corner of `signoff/lna.limits.toml`. The corners pair the passives the way this circuit is
 worst: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs passives (gain lowest); slow_cold
@@ -68,55 +69,56 @@ corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
-| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.51 | 10.70 | slow |
-| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.85 | -7.61 | fast |
+| S21, 3.1 to 7 GHz, codes 8 and 15 (dB) | at least 10 | 11.62 | 10.80 | slow |
+| S11, 3.1 to 7 GHz, codes 8 and 15 (dB) | at most -7 | -7.83 | -7.60 | fast |
 | stability mu, 0.1 to 30 GHz | at least 1 | 1.024 | 1.022 | slow |
-| NF worst in band after trim (dB) | at most 5 | 4.18 | 4.78 | slow |
+| NF worst in band after trim (dB) | at most 5 | 4.17 | 4.77 | slow |
 | NF at 5 GHz after trim (dB) | at most 3.5 (stretch) | 3.70 | | typ only |
 | trim penalty (dB) | at most 0.3 | 0 | 0 | every corner |
-| S21 at the picked code (dB) | at least 10 | 12.18 | 11.19 | slow |
+| S21 at the picked code (dB) | at least 10 | 12.30 | 11.29 | slow |
 | NF yield at 5 GHz, 30 mismatch samples, core schematic | at least 27 of 30 | | 30 of 30 | slow |
 | samples whose pick leaves NF at 5 GHz above code 8's | none | | 0 of 30 | slow |
-| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 11.09, -8.09 | slow |
-| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -7.97 | -8.68 | slow |
-| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.021 | 0.034 | slow |
-| model S21, S11 and NF less transistors, 3.1 to 7 GHz, codes 0, 8, 15, both modes (dB) | own, 1, 1 and 0.5 | 0.06, 0.23, 0.06 | 0.08, 0.24, 0.08 | slow_cold, slow, slow_cold |
-| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.85 | -8.55 | slow |
+| S21 and S11 at the picked code, 30 mismatch samples, core schematic (dB) | own, 10 and -7 | | 11.07, -8.08 | slow |
+| IIP3 at 5 GHz on the model, code 15 (dBm) | at least -10 | -7.98 | -8.70 | slow |
+| model S21 less transistor S21 at 5 GHz (dB) | at most 1 | 0.022 | 0.035 | slow |
+| model S21, S11 and NF less transistors, 3.1 to 7 GHz, codes 0, 8, 15, both modes (dB) | own, 1, 1 and 0.5 | 0.07, 0.23, 0.06 | 0.08, 0.26, 0.08 | slow_cold, slow, slow |
+| IIP3 at 5 GHz, transistor two-tone, code 15 (dBm) | own, at least -10 | -7.86 | -8.56 | slow |
 | power at code 15 (mW) | at most 20 | 18.73 | | typ only |
-| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.78 | 13.53 | slow |
+| transient gain, -30 dBm at 5 GHz, code 15 (dB) | at least 10 | 14.83 | 13.57 | slow |
 | least V_DS - V_dsat, code 15 (mV) | own, at least 50 | 205 | 64.9 | slow |
 | downswing at the cascode output (mV) | own, at least 300 | | 384 | slow_cold |
 | power-down supply current, bench reference included (uA) | own, at most 1 at typ | 0.049 | 0.128 | slow (printed) |
 | wake-up from en rising to within 1 dB at 5 GHz (ns) | own, at most 1000 | 435 | 549 | slow_cold |
-| low gain: S21 step at 5 GHz from normal (dB) | own, 10 to 14 | 12.51 | 10.80, 13.29 | slow, fast |
-| low gain: S11, 3.1 to 7 GHz (dB) | own, at most -7 | -8.69 | -8.32 | fast |
-| low gain: IIP3 at 5 GHz, transistor two-tone (dBm) | own, at least 0 | +4.20 | +2.16 | slow_cold |
+| low gain: S21 step at 5 GHz from normal (dB) | own, 10 to 14 | 12.57 | 10.57, 13.69 | slow, fast |
+| low gain: S11, 3.1 to 7 GHz (dB) | own, at most -7 | -8.70 | -8.33 | fast |
+| low gain: IIP3 at 5 GHz, transistor two-tone (dBm) | own, at least 0 | +3.85 | +2.01 | slow_cold |
 | low gain: power less normal (mW) | own, at most 0 | -5.4 | -3.8 | slow_cold |
-| in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.75 | 3.02 | fast |
-| S22, 3.1 to 7 GHz (dB) | none | -8.32 | -7.53 | fast |
+| in-band ripple of S21, larger of codes 8 and 15 (dB) | none | 2.67 | 2.92 | fast |
+| S22, 3.1 to 7 GHz (dB) | none | -8.31 | -7.54 | fast |
 
-In low gain NF worst in band is 8.5 to 9.0 dB (printed, no row), because M_B no longer cancels the
+In low gain NF worst in band is 8.6 to 9.0 dB (printed, no row), because M_B no longer cancels the
 CG noise and M_A runs at half its current. The datasheet's "Modes" gives both modes at every corner
 and the wake-up transient, and "Compression" the input power sweep with the input 1 dB
 compression point in both modes.
 
 The gain spread between the two corners that limit it (S21 at 5 GHz at slow_cold and code 15,
-14.36 dB, less the band minimum at slow, 10.70 dB) is 3.66 dB (doc/gain_spread.rst). NF after the
-pick at slow (4.78 dB) misses the 4.7 dB target of the plan's margins, which every other row meets
+14.40 dB, less the band minimum at slow, 10.80 dB) is 3.60 dB (doc/gain_spread.rst). NF after the
+pick at slow (4.77 dB) misses the 4.7 dB target of the plan's margins, which every other row meets
 at the locked corners; doc/design_notes.rst ("Flatness") gives the attempts. The low-gain switch
-at the cascode output costs 0.19 dB of the least S21 at slow ("Low gain"). The stretch row is
-missed by 0.20 dB and gates nothing.
+at the cascode output costs 0.09 dB of the least S21 at slow and 0.45 dB at fast ("Low gain").
+The stretch row is missed by 0.20 dB and gates nothing.
 
 `make crossings` ran the other pairings of the corners, and the resistor families set apart (rhigh
-and rppd each at bcs and at wcs with the other typical), on this circuit with the core extracted
-(doc/crossings.rst), and every crossing meets every row. Beside the targets missed at the locked
-corners, NF after the pick reaches 4.91 dB at ss, 85 C, 1.08 V with wcs passives, S11 -7.37 dB at
-ff, -20 C, 1.32 V with bcs passives, and power at typ 19.68 mW with rppd at bcs, each inside its
-limit and past the plan's target. `make statmc` ran 30 samples of the kit's global process
-statistics through the trim (doc/statmc.rst): S21, S11 and NF within their limits in 30 of 30
-samples at each of 85 C and 1.08 V, -20 C and 1.32 V, and 27 C and 1.2 V; NF after the pick at
-most 4.7 dB in 5 of 30 at 85 C and 1.08 V (target 27); power 17.46 to 20.01 mW at 27 C and 1.2 V,
-29 of 30 within 20 mW.
+and rppd each at bcs and at wcs with the other typical), with the core extracted, on the circuit
+before the mode switches (doc/crossings.rst), and every crossing met every row. It was run again
+with the low-gain shunt at 26 um and 1.2 um of rppd (one step before the kept 20 um and 0.8 um,
+which gives back about 0.1 dB of S21), and every crossing met every limit; that run's tables were
+not kept, and it was not repeated on the kept circuit. `make statmc` ran 30 samples of the kit's
+global process statistics through the trim on the kept circuit (doc/statmc.rst): at 85 C and
+1.08 V S21 holds 10 dB in 29 of 30 samples (least 9.95 dB, seed 6; the plan's target is 29), S11
+and NF hold in 30 of 30 (largest NF after the pick 4.99 dB), and NF after the pick is at most
+4.7 dB in 5 of 30 (target 27); at -20 C and 1.32 V and at 27 C and 1.2 V every limit holds in 30
+of 30; power at 27 C and 1.2 V is 17.45 to 20.00 mW, 30 of 30 within 20 mW.
 
 ## Running it
 
