@@ -302,15 +302,15 @@ lowest level. ``make compression JOBS=N`` runs N corners at a time.
    Fundamental, IM3 and the single-tone output against the tone power at typ (``make
    compression``, core extracted).
 
-In normal mode the fundamental rises 0.99 dB per dB and IM3 3.02 to 3.06 dB per dB at every
-corner, and the input P1dB lies between -17.7 and -17.1 dBm. In low gain the input P1dB rises to
--8.2 dBm at slow and -3.5 dBm at fast. IM3 rises 3.17 dB per dB at slow, where the low-gain IIP3
-row binds, but only 2.1 to 2.8 dB per dB at the other corners, where the third-order term of M_A
-and the follower passes near a null. There the intercept depends on the level at which it is read
-(typ +5.78 dBm at -32 dBm a tone, +10.99 dBm at -20 dBm in ``twotone_lg``). The table comes from
-one ``make compression JOBS=2`` run (50 min of wall time, 24 to 26 min a corner). The deck has
-printed the small-signal gain of each mode as its figure since that run, which changes none of the
-rows it writes.
+In normal mode the fundamental rises 0.99 dB per dB and IM3 3.03 to 3.06 dB per dB at every
+corner, and the input P1dB lies between -17.7 and -17.3 dBm. In low gain the input P1dB rises to
+-6.6 dBm at slow and -2.4 dBm at fast. IM3 in low gain rises only 2.3 to 2.7 dB per dB over
+-32 to -20 dBm a tone, so the intercept depends on the level at which it is read: at -32 dBm a tone it is -0.02 dBm at
+slow_cold, +0.85 dBm at fast, +1.24 dBm at typ and +3.10 dBm at slow, while the ``twotone_lg``
+bench, which holds the low-gain row at two tones of -20 dBm, reads +2.01, +2.63, +3.85 and
++7.44 dBm. Read at -32 dBm a tone, the low-gain intercept at slow_cold sits 0.02 dB under the
+0 dBm of the row. The table comes from one ``make compression JOBS=4`` run on the present circuit
+(40 min of wall time beside other runs, 33 to 40 min a corner).
 
 Trim
 ----

@@ -330,7 +330,9 @@ was seen in a simulation, and the figures are the ones measured then.
        fundamental and IM3 against input power in both gain modes at every corner with their
        fitted slopes, IIP3 and the single-tone input P1dB, in doc/compression.rst and the
        datasheet's "Compression". tests/test_compression.py holds a cubic with known intercept
-       and P1dB. Closed.
+       and P1dB. In low gain IM3 rises only 2.3 to 2.7 dB per dB, so the intercept read at -32 dBm
+       a tone (-0.02 dBm at slow_cold) lies under the +2.01 dBm that the low-gain row reads at
+       -20 dBm a tone; the datasheet gives both. Closed.
    * - R5.7
      - Margins were thin at the locked corners too: NF at slow 0.07 dB, S11 at fast 0.08 dB, the
        least V_DS margin 4.6 mV over its own 50 mV, power 0.35 mW and model IIP3 at slow_cold
