@@ -29,7 +29,7 @@ ERROR_SEED = "lna tester"
 TESTER_GRID = (2, PICK_FREQ, PICK_FREQ * 1.02)
 BAND_GRID = (BAND_POINTS, BAND_START, BAND_STOP)
 
-STIMULUS = """
+CODE_PINS = """
 * supply, bench current and code pins
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 100u
@@ -42,7 +42,9 @@ Rc3 c3 code3 1k
 Rc2 c2 code2 1k
 Rc1 c1 code1 1k
 Rc0 c0 code0 1k
+"""
 
+STIMULUS = CODE_PINS + """
 * normal mode: on, full gain
 Ren vdd en 1k
 Rlg lg 0 1k

@@ -53,19 +53,8 @@ Rlg lg 0 1k
 """
 
 # Code and gain mode from sources, so that one deck can step through them
-SWEEP_SUPPLY = """
-* supply, bench current, code and mode pins
-Vdd vdd 0 {vdd}
-Iref 0 iref dc 100u
-Rref iref 0 10Meg
-Vc3 c3 0 0
-Vc2 c2 0 0
-Vc1 c1 0 0
-Vc0 c0 0 0
-Rc3 c3 code3 1k
-Rc2 c2 code2 1k
-Rc1 c1 code1 1k
-Rc0 c0 code0 1k
+SWEEP_SUPPLY = trim_bench.CODE_PINS + """
+* gain mode from a source
 Ren vdd en 1k
 Vlg glg 0 0
 Rlg glg lg 1k
