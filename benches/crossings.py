@@ -30,20 +30,20 @@ def crossing(process, passives, temp, vdd, about):
             "cap": passives, "hbt": passives, "temp": temp, "vdd": vdd, "about": about}
 
 
-# Gain and NF are worst with bcs passives (low R), the match with wcs, so both are run
+# Gain and NF are worst with wcs resistors, the match with bcs passives, so both are run
 CROSSINGS = [
     crossing("ss", "wcs", 85, 1.08, "the slow corner of the previous pairing"),
     crossing("ff", "bcs", -20, 1.32, "the fast corner of the previous pairing"),
-    crossing("ff", "bcs", 85, 1.08, "fast devices, hot, low supply, least gain"),
-    crossing("ff", "wcs", 85, 1.08, "fast devices, hot, low supply, worst match"),
-    crossing("tt", "bcs", 85, 1.08, "typical devices, hot, low supply, least gain"),
-    crossing("tt", "wcs", 85, 1.08, "typical devices, hot, low supply, worst match"),
-    crossing("ff", "bcs", 85, 1.32, "fast devices, hot, high supply, least gain"),
-    crossing("ff", "wcs", 85, 1.32, "fast devices, hot, high supply, worst match"),
-    crossing("tt", "bcs", 27, 1.08, "typical process at the low supply end, least gain"),
-    crossing("tt", "wcs", 27, 1.08, "typical process at the low supply end, worst match"),
-    crossing("tt", "bcs", 27, 1.32, "typical process at the high supply end, least gain"),
-    crossing("tt", "wcs", 27, 1.32, "typical process at the high supply end, worst match"),
+    crossing("ff", "bcs", 85, 1.08, "fast devices, hot, low supply, worst match"),
+    crossing("ff", "wcs", 85, 1.08, "fast devices, hot, low supply, least gain"),
+    crossing("tt", "bcs", 85, 1.08, "typical devices, hot, low supply, worst match"),
+    crossing("tt", "wcs", 85, 1.08, "typical devices, hot, low supply, least gain"),
+    crossing("ff", "bcs", 85, 1.32, "fast devices, hot, high supply, worst match"),
+    crossing("ff", "wcs", 85, 1.32, "fast devices, hot, high supply, least gain"),
+    crossing("tt", "bcs", 27, 1.08, "typical process at the low supply end, worst match"),
+    crossing("tt", "wcs", 27, 1.08, "typical process at the low supply end, least gain"),
+    crossing("tt", "bcs", 27, 1.32, "typical process at the high supply end, worst match"),
+    crossing("tt", "wcs", 27, 1.32, "typical process at the high supply end, least gain"),
 ]
 KICK_CORNERS = ["fast", "slow_cold"]
 BENCHES = ["sp", "op", "trim"]
@@ -80,12 +80,12 @@ TYPICAL = ("tt", 27, 1.2)
 SPLITS = [
     split(*SLOW, {}, {"rhigh": "bcs"}, BENCHES, "slow, rhigh low, most core current"),
     split(*SLOW, {}, {"rhigh": "wcs"}, BENCHES, "slow, rhigh high, least core current"),
-    split(*SLOW, {"cap": "bcs"}, {"rppd": "bcs"}, BENCHES, "slow, rppd low, least gain"),
-    split(*SLOW, {"cap": "wcs"}, {"rppd": "wcs"}, BENCHES, "slow, rppd high"),
+    split(*SLOW, {"cap": "bcs"}, {"rppd": "bcs"}, BENCHES, "slow, rppd low"),
+    split(*SLOW, {"cap": "wcs"}, {"rppd": "wcs"}, BENCHES, "slow, rppd high, least gain"),
     split(*FAST, {}, {"rhigh": "bcs"}, BENCHES, "fast, rhigh low, most core current"),
     split(*FAST, {}, {"rhigh": "wcs"}, BENCHES, "fast, rhigh high, least core current"),
-    split(*FAST, {"cap": "bcs"}, {"rppd": "bcs"}, BENCHES, "fast, rppd low"),
-    split(*FAST, {"cap": "wcs"}, {"rppd": "wcs"}, BENCHES, "fast, rppd high, worst match"),
+    split(*FAST, {"cap": "bcs"}, {"rppd": "bcs"}, BENCHES, "fast, rppd low, worst match"),
+    split(*FAST, {"cap": "wcs"}, {"rppd": "wcs"}, BENCHES, "fast, rppd high"),
     split(*SLOW_COLD, {"res": "wcs", "cap": "wcs", "hbt": "wcs"}, {"rhigh": "bcs"},
           ["twotone"], "slow_cold with rhigh low, most gain"),
     split(*TYPICAL, {}, {"rhigh": "bcs"}, ["power"], "typical, rhigh low"),
@@ -690,22 +690,22 @@ def write_doc(results, failures, kicks, rows, jobs, seconds, sheet_lines):
 Corner crossings
 ================
 
-The locked corners pair the passives the way this circuit is worst: slow takes bcs passives,
-because the gain and the NF fall with resistance (R_L, R_D, R_CG), and fast takes wcs, because
-the match worsens with it. The crossings below are the other pairings of the specification's
-ranges, and the resistor families set apart from one another. Each is run once, outside CI, with
-the shortest bench of each figure and with the core extracted from its layout, the bias cell, the
-follower and the coils as schematics, as ``signoff/lna.toml`` simulates them. ``{COMMAND}``
-writes a configuration that holds the crossings as corners beside the cells, layout and benches
-of ``signoff/lna.toml`` (and no rows), and runs ``signoff sim`` on it, one run a crossing with
-{jobs} simulators at a time. You rerun it after any change to the circuit. This run took
-{seconds / 60:.1f} min of wall time.
+Slow takes bcs passives and fast takes wcs. These are not this circuit's worst pairings. The gain
+and the NF are worse at ss, 1.08 V and 85 C with wcs resistors, and the match is worse at ff,
+1.32 V and -20 C with bcs passives. The crossings below are the other pairings of the
+specification's ranges, and the resistor families set apart from one another. Each is run once,
+outside CI, with the shortest bench of each figure and with the core extracted from its layout,
+the bias cell, the follower and the coils as schematics, as ``signoff/lna.toml`` simulates them.
+``{COMMAND}`` writes a configuration that holds the crossings as corners beside the cells,
+layout and benches of ``signoff/lna.toml`` (and no rows), and runs ``signoff sim`` on it, one run
+a crossing with {jobs} simulators at a time. You rerun it after any change to the circuit. This run
+took {seconds / 60:.1f} min of wall time.
 
 Crossings
 ---------
 
 The two previous pairings (ss with wcs, ff with bcs) are run as they were. Every other crossing
-is run with both passive corners, bcs for the least gain and the worst NF, wcs for the worst
+is run with both passive corners, wcs for the least gain and the worst NF, bcs for the worst
 match, because the short benches make both cheap. The passives column gives the resistor,
 capacitor and HBT corner together.
 

@@ -128,12 +128,13 @@ The corners are those of the specification:
      - -20
      - wcs
 
-The passives are paired the way this circuit is worst. Its gain and NF fall with resistance (R_L,
-R_D and R_CG are 10 % low at bcs), so slow takes bcs, and its match is worst with wcs, so fast
-takes wcs. The plots and generated tables of this document come from one ``make datasheet JOBS=4``
-run on the present circuit (the load with its trap, the core reference from a V_GS difference over
-rppd, the follower's 112-finger sink, the DAC's 23 base units, the power-down and low-gain
-switches), with the core extracted. It took 19 min of wall time.
+Slow takes bcs passives and fast takes wcs. These are not this circuit's worst pairings: S21 and
+NF are worse at ss, 1.08 V and 85 C with wcs resistors, and S11 is worse at ff, 1.32 V and -20 C
+with bcs passives (see Crossings of the corners). The plots and generated tables of this document
+come from one ``make datasheet JOBS=4`` run on the present circuit (the load with its trap, the
+core reference from a V_GS difference over rppd, the follower's 112-finger sink, the DAC's 23 base
+units, the power-down and low-gain switches), with the core extracted. It took 19 min of wall
+time.
 
 The table below gives the least, typical and greatest value of every row over the corners at
 which the row is judged, with the corner (or mismatch sample) of each extreme. A limit marked
@@ -543,20 +544,20 @@ Every row and part below is still open in signoff/pending. A release is not cut 
 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The locked corners pair the passives the way this circuit is worst. The other pairings of
-process, passives, temperature and supply (the previous slow and fast pairings, fast and typical devices
-at 1.08 V and 85 C, fast devices at 1.32 V and 85 C, and the typical process at both supply ends)
-are run once outside CI with the core extracted by ``make crossings``. The kit's corners move every
-resistor family together, so ``make crossings`` also sets the families apart by typing the kit's
-sheet parameters into each crossing's header: rhigh at bcs and at wcs with the other passives
-typical, and rppd (with the capacitors) at bcs and at wcs with rhigh typical, at the slow and fast
-corners' process, supply and temperature; the two-tone at slow_cold's with rhigh at bcs; and power
-at typ with each family at bcs. Its table, with every row's margin against the limit and against
-the plan's target, and the kick response at fast and slow_cold, is doc/crossings.rst, from the circuit before the mode
-switches, where every crossing met every row. A run with the low-gain shunt at 26 um and 1.2 um of
-rppd, one step before the kept shunt, also met every limit at every crossing; its tables were not
-kept, and the kept circuit has not been run at the crossings. The plan's targets are missed by NF after the pick
-at 85 C and 1.08 V (up to 4.91 dB at ss with rppd and the capacitors at wcs, against 4.7 dB), by S11
+The other pairings of process, passives, temperature and supply (the previous slow and fast
+pairings, fast and typical devices at 1.08 V and 85 C, fast devices at 1.32 V and 85 C, and the
+typical process at both supply ends) are run once outside CI with the core extracted by
+``make crossings``. The kit's corners move every resistor family together, so ``make crossings``
+also sets the families apart by typing the kit's sheet parameters into each crossing's header:
+rhigh at bcs and at wcs with the other passives typical, and rppd (with the capacitors) at bcs and
+at wcs with rhigh typical, at the slow and fast corners' process, supply and temperature; the
+two-tone at slow_cold's with rhigh at bcs; and power at typ with each family at bcs. Its table,
+with every row's margin against the limit and against the plan's target, and the kick response at
+fast and slow_cold, is doc/crossings.rst, from the circuit before the mode switches, where every
+crossing met every row. A run with the low-gain shunt at 26 um and 1.2 um of rppd, one step before
+the kept shunt, also met every limit at every crossing; its tables were not kept, and the kept
+circuit has not been run at the crossings. The plan's targets are missed by NF after the pick at
+85 C and 1.08 V (up to 4.91 dB at ss with rppd and the capacitors at wcs, against 4.7 dB), by S11
 at ff, -20 C and 1.32 V (down to -7.37 dB with bcs passives, against -7.5 dB) and by power at typ
 with rppd at bcs (19.68 mW against 19.5 mW; the limit is 20 mW).
 

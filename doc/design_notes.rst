@@ -1506,14 +1506,14 @@ differ far less than the draw.
 Re-paired corners
 -----------------
 
-The locked corners now pair the passives the way this circuit is worst: slow takes bcs (R_L, R_D
-and R_CG 10 % low, so the gain is low) and fast and slow_cold take wcs. Every figure in this
-section is judged with the core extracted, from ``signoff sim signoff/lna.toml BENCH --corner C``
-on the circuit as it stood at each step (each step's runs are kept as their own ``--out``
-folder and were not committed). NF after the pick is given at code 11, which the procedure picked
-at every corner in these runs, and at code 15, near which a procedure that fits the 16 codes will
-pick (the trim bench's per-code table gives both). S21 and S11 are the worst of codes 8 and 15
-unless a code is named.
+The locked corners were re-paired the way the circuit of that time, before the rppd reference, was
+worst: slow takes bcs (R_L, R_D and R_CG 10 % low, so the gain was low) and fast and slow_cold
+take wcs. Every figure in this section is judged with the core extracted, from
+``signoff sim signoff/lna.toml BENCH --corner C`` on the circuit as it stood at each step (each
+step's runs are kept as their own ``--out`` folder and were not committed). NF after the pick is
+given at code 11, which the procedure picked at every corner in these runs, and at code 15, near
+which a procedure that fits the 16 codes will pick (the trim bench's per-code table gives both).
+S21 and S11 are the worst of codes 8 and 15 unless a code is named.
 
 At the start (the commit that copied the re-paired lock), S21 at slow was 9.48 dB at code 8, S11
 at fast -7.03 dB at code 15, the worst NF at slow 5.09 dB at code 11, and the least V_DS margin

@@ -258,18 +258,18 @@ was seen in a simulation, and the figures are the ones measured then.
      - Covered by
    * - R5.1
      - The corners paired slow devices with high-resistance passives and fast devices with low
-       ones, but the gain of this circuit falls with resistance (R_L, R_D, R_CG) and its match
-       worsens with it. With the extracted core, ss devices with bcs passives at 85 C and 1.08 V
+       ones, but the gain of the circuit then fell with resistance (R_L, R_D, R_CG) and its match
+       worsened with it. With the extracted core, ss devices with bcs passives at 85 C and 1.08 V
        gave S21 9.48 dB at code 8 and NF 4.99 dB at code 15 (5.19 dB at code 8), ff devices with
        bcs passives at 85 C and 1.08 V gave S21 9.97 dB at code 8, and ff with wcs at 1.32 V and
        -20 C gave S11 -7.03 dB at code 15. The crossings run on the core's schematic also missed
        S21, headroom (43 mV) and NF there. Every locked row was met only at corners that are not
        the worst.
      - high
-     - The locked corners pair the passives the way this circuit is worst: slow takes bcs, fast
-       takes wcs. The circuit is brought back inside every row there with the plan's margins.
-       ``make crossings`` runs on the extracted core, with the previous pairings as crossings and
-       both passive corners at the other pairings.
+     - The locked corners pair the passives the way the circuit of that time was worst: slow takes
+       bcs, fast takes wcs. The circuit is brought back inside every row there with the plan's
+       margins. ``make crossings`` runs on the extracted core, with the previous pairings as
+       crossings and both passive corners at the other pairings.
      - ``signoff run signoff/lna.toml`` at the re-paired slow and fast (``sp``, ``trim``, ``op``
        and every other bench); ``make crossings`` (doc/crossings.rst), its misses listed in
        ``signoff/pending``.
@@ -598,3 +598,9 @@ remaining blocks (``blocks`` in ``signoff/pending``).
        at en rising, for 1.1 us (about 7 to 8 min a corner, ``minutes`` 15). The bias's DC
        fingers are cut when the bias is drawn, which stays open with ``blocks`` in
        ``signoff/pending``.
+   * - R8.8
+     - Documents called the locked passive pairing this circuit's worst. Since the rppd reference,
+       wcs resistors give the least S21 and worst NF, and bcs passives the worst S11.
+     - low
+     - Statements corrected; corners unchanged.
+     - doc/crossings.rst tables. Closed.
