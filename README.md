@@ -54,19 +54,17 @@ trap's L_t) are lumped models with a Q of 10 at 5 GHz and stay outside the drawn
 The figures below come from one `make datasheet` run on this circuit (`JOBS=4`, 24 min of wall time beside
 other runs).
 That run ran every bench of `signoff/lna.toml` through `signoff sim signoff/lna.toml BENCH -j 4` at
-each corner of `signoff/lna.limits.toml`. Typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with
-bcs passives; slow_cold is ss, 1.08 V, -20 C with wcs passives; fast is ff, 1.32 V, -20 C with wcs
-passives. These are not this circuit's worst passive pairings: S21 and NF are worse at ss, 1.08 V
-and 85 C with wcs resistors, and S11 is worse at ff, 1.32 V and -20 C with bcs passives
-(doc/crossings.rst). signoff/lna.toml lists lna_core with its drawn layout, so every
-figure is simulated with the core extracted from its layout (capacitance only) and the bias cell
-with its mode switches, the follower and the coils as schematics. The mismatch rows are the
-exception: trim_mc keeps the core's schematic, because the kit draws mismatch once per instance
-and the extraction has one instance a finger. NF is referred to 290 K. The trim procedure fits the
-16 codes with a parabola and picks code 15 at every corner. IIP3 on the model comes from the
-Verilog-A model whose parameters the model bench fits at each corner from the extracted core and
-the follower (doc/model.rst). doc/datasheet.rst and its generated tables give every row with its
-corner.
+each corner of `signoff/lna.limits.toml`. Typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C with bcs
+passives; slow_cold is ss, 1.08 V, -20 C with wcs passives; fast is ff, 1.32 V, -20 C with wcs
+passives. These are not this circuit's worst passive pairings, which doc/crossings.rst gives.
+signoff/lna.toml lists lna_core with its drawn layout, so every figure is simulated with the core
+extracted from its layout (capacitance only) and the bias cell with its mode switches, the follower
+and the coils as schematics. The mismatch rows are the exception: trim_mc keeps the core's
+schematic, because the kit draws mismatch once per instance and the extraction has one instance a
+finger. NF is referred to 290 K. The trim procedure fits the 16 codes with a parabola and picks
+code 15 at every corner. IIP3 on the model comes from the Verilog-A model whose parameters the
+model bench fits at each corner from the extracted core and the follower (doc/model.rst).
+doc/datasheet.rst and its generated tables give every row with its corner.
 
 | figure | limit | typ | worst | at |
 |---|---|---|---|---|
